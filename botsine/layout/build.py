@@ -1,0 +1,177 @@
+"""Sine shaper layout from the cell netlists."""
+
+import time
+from pathlib import Path
+
+from .. import ROOT
+from ..kit import load_sizes
+from . import LayoutError, magic
+from .cell import RING, TRACK, CellLayout, plan_cell
+from .circuit import buffer_stages, buffer_terminals, check_devices, mixer_terminals, read_netlist
+from .devices import GRID_UM, calibration_script, read_footprints
+from .placement import QUAD, QUAD_ROWS, buffer_rows, mixer_rows
+
+KIT = "sky130"
+TOP = "sine_shaper"
+MIXER = "sine_mixer"
+BUFFER = "delay_buffer"
+CELL_GAP = 400  # 2 um between the guard rings
+
+# Pin tracks shared by both cells, top to bottom. Nets that never leave
+# one cell for the other share a slot, one in each cell.
+PIN_SLOTS = (("vss",), ("vdd",), ("ibias",), ("clkdp",), ("clkdn",),
+             ("clkp", "bitp"), ("clkn", "bitn"), ("outp",), ("outn",))
+
+
+def subcircuit(path, name):
+    circuits = read_netlist(path)
+    if name not in circuits:
+        raise LayoutError(f"{path} has no subcircuit {name}")
+    return circuits[name]
+
+
+def check_sizes(sizes, buffer, stages):
+    """Refuse a netlist rendered from other sizes than the sizes file's."""
+    expected = len(sizes.get("buffer", {}).get("stage", [])) or stages
+    if expected != stages:
+        raise LayoutError(f"{buffer} has {stages} stages but the sizes file has {expected}; "
+                          "run 'make cells' first")
+
+
+def instance_nets(top, instance, ports):
+    if instance not in top.devices:
+        raise LayoutError(f"{top.name} has no instance {instance}")
+    nets = top.devices[instance].nodes
+    if len(nets) != len(ports):
+        raise LayoutError(f"{top.name}: {instance} has {len(nets)} nets for {len(ports)} ports")
+    return dict(zip(ports, nets))
+
+
+def cell_slots(nets):
+    """Slot index of each cell port, from the top-level net it is wired to."""
+    index = {net: position for position, names in enumerate(PIN_SLOTS) for net in names}
+    unknown = [net for net in nets.values() if net not in index]
+    if unknown:
+        raise LayoutError(f"no pin slot for the top-level net {', '.join(unknown)}")
+    return {port: index[net] for port, net in nets.items()}
+
+
+def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
+    """Buffer on the left, mixer on the right, tops aligned so the pin tracks line up."""
+    shaper = CellLayout(TOP, top.ports)
+    height = max(buffer.height, mixer.height)
+    mixer_x = buffer.width + CELL_GAP
+    shaper.width, shaper.height = mixer_x + mixer.width, height
+    placements = [("xbuf", BUFFER, 0, height - buffer.height),
+                  ("xmix", MIXER, mixer_x, height - mixer.height)]
+
+    # collect pins by top-level net
+    pins = {}
+    for cell, nets, x in ((buffer, buffer_nets, 0), (mixer, mixer_nets, mixer_x)):
+        for port, net in nets.items():
+            y = cell.pins[port] + height - cell.height
+            pins.setdefault(net, []).append((cell.name, x, cell.width, y))
+
+    # bridge the shared nets, label the rest at the outer edge
+    areas = {}
+    for net, places in pins.items():
+        y = places[0][3]
+        if len({place[3] for place in places}) != 1:
+            raise LayoutError(f"the pins of {net} do not line up")
+        if len(places) > 1:
+            area = (buffer.width - RING, y - TRACK // 2, mixer_x + RING, y + TRACK // 2)
+            shaper.box("metal2", *area)
+        elif places[0][0] == BUFFER:
+            area = (0, y - TRACK // 2, RING, y + TRACK // 2)
+        else:
+            area = (shaper.width - RING, y - TRACK // 2, shaper.width, y + TRACK // 2)
+        areas[net] = area
+        shaper.pins[net] = y
+
+    # label ports, then the delayed clock
+    for net in top.ports:
+        shaper.box("metal2", *areas[net])
+        shaper.labels.append((net, "metal2", areas[net], True))
+    for net in ("clkdp", "clkdn"):
+        shaper.labels.append((net, "metal2", areas[net], False))
+    return shaper, placements
+
+
+def clean(folder):
+    for pattern in ("*.mag", "*.gds", "*.lef", "*.tcl", "*.log", "footprints/*.mag"):
+        for path in folder.glob(pattern):
+            path.unlink()
+
+
+def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
+    started = time.monotonic()
+    if kit != KIT:
+        raise LayoutError(f"the layout writer serves {KIT}, not {kit}")
+    cells = Path(cells_dir) if cells_dir else ROOT / "cells" / kit
+    folder = Path(out_dir) if out_dir else ROOT / "build" / "layout" / kit
+    sizes = load_sizes(kit, sizes_path)
+
+    # read netlists
+    buffer = subcircuit(cells / f"{BUFFER}.spice", BUFFER)
+    mixer = subcircuit(cells / f"{MIXER}.spice", MIXER)
+    top = subcircuit(cells / f"{TOP}.spice", TOP)
+    stages = buffer_stages(buffer)
+    check_sizes(sizes, buffer.name, stages)
+    log(f"layout: read {len(buffer.devices)} devices of {BUFFER} ({stages} stages) "
+        f"and {len(mixer.devices)} of {MIXER}")
+    notes = check_devices(buffer, buffer_terminals(stages)) + check_devices(mixer, mixer_terminals())
+    for note in notes:
+        log(f"layout: note: {note}")
+
+    # arrange rows
+    rows = {BUFFER: buffer_rows(buffer, stages), MIXER: mixer_rows(mixer)}
+    variants = sorted({slot.variant for cell_rows in rows.values() for row in cell_rows
+                       for slot in row.slots}, key=lambda variant: variant.key)
+
+    # measure the generated devices
+    magic.find_magic()
+    magic.rcfile()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "footprints").mkdir(exist_ok=True)
+    clean(folder)
+    script = folder / "footprints.tcl"
+    script.write_text(calibration_script(variants, "footprints"))
+    log(f"layout: generating {len(variants)} device variants in Magic")
+    magic.run(script, folder, "footprints.log")
+    footprints = read_footprints(variants, folder / "footprints")
+
+    # plan cells
+    buffer_nets = instance_nets(top, "xbuf", buffer.ports)
+    mixer_nets = instance_nets(top, "xmix", mixer.ports)
+    plans = {
+        BUFFER: plan_cell(BUFFER, buffer.ports, rows[BUFFER], footprints, cell_slots(buffer_nets)),
+        MIXER: plan_cell(MIXER, mixer.ports, rows[MIXER], footprints, cell_slots(mixer_nets)),
+    }
+    shaper, placements = plan_top(top, plans[BUFFER], plans[MIXER], buffer_nets, mixer_nets)
+    centre, points = plans[MIXER].centroids(QUAD_ROWS)
+    worst = max(max(abs(x - centre[0]), abs(y - centre[1])) for device, (x, y) in points.items()
+                if device in QUAD)
+    log(f"layout: quad centroids within {worst * GRID_UM:.4f} um of the quad centre")
+
+    # write and run scripts
+    for name, plan in plans.items():
+        script = folder / f"{name}.tcl"
+        script.write_text(magic.cell_script(plan))
+        log(f"layout: drawing {name} ({len(plan.placed)} devices, "
+            f"{plan.width * GRID_UM:.2f} x {plan.height * GRID_UM:.2f} um)")
+        magic.run(script, folder, f"{name}.log")
+    script = folder / f"{TOP}.tcl"
+    script.write_text(magic.top_script(shaper, placements))
+    log(f"layout: drawing {TOP} and writing GDS and LEF")
+    magic.run(script, folder, f"{TOP}.log")
+
+    # check outputs
+    outputs = [folder / f"{name}.mag" for name in (MIXER, BUFFER, TOP)]
+    outputs += [folder / f"{TOP}.gds", folder / f"{TOP}.lef"]
+    missing = [str(path) for path in outputs if not path.is_file()]
+    if missing:
+        raise LayoutError(f"Magic did not write {', '.join(missing)}")
+    width, height = shaper.width * GRID_UM, shaper.height * GRID_UM
+    log(f"layout: {TOP} is {width:.2f} x {height:.2f} um ({width * height:.0f} um2), "
+        f"done in {time.monotonic() - started:.1f} s")
+    return {"plans": plans, "top": shaper, "folder": folder}

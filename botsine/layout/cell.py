@@ -1,0 +1,336 @@
+"""Placement and routing of one cell inside its guard ring."""
+
+from dataclasses import dataclass, field
+
+from . import LayoutError
+from .circuit import GROUND
+from .devices import units
+
+# Wiring, in grid units of 0.005 um. Metal2 runs horizontally in tracks,
+# metal1 vertically in stubs from the devices and in spines beside the rows.
+TRACK = units(0.30)
+PITCH = units(0.50)
+TRACK_END = units(0.25)
+VIA = units(0.26)
+VIA_PAD = units(0.38)
+STUB_MAX = units(0.30)
+SPINE = units(0.30)
+SPINE_END = units(0.25)
+RING = units(0.50)
+TAP_CONTACT = units(0.17)
+RING_LI = units(0.33)
+CORNER_CLEAR = units(0.20)
+MARGIN = units(0.40)
+SIDE_GAP = units(0.80)
+PIN_GAP = units(0.60)
+TAP_BAND = units(1.40)
+# Latch-up rule LU.2 of Magic's deck: n-diffusion within 15 um of a p-tap contact.
+TAP_REACH = units(14.0)
+TAP = units(0.41)
+TAP_SEGMENT = units(0.60)
+TAP_STEP = units(4.00)
+ROW_GAP = {"mos": units(0.35), "res": units(0.80)}
+
+# Nets that pair up are given neighbouring tracks and spines.
+NET_ORDER = ("vss", "vdd", "ibias", "nbias", "vb", "clkdp", "clkdn", "clkp", "clkn",
+             "bitp", "bitn", "outp", "outn", "n1", "n2", "srca", "srcb")
+
+
+def partner(net):
+    """The other net of a differential pair (outp and outn, srca and srcb, n1 and n2)."""
+    swaps = {"p": "n", "n": "p", "a": "b", "b": "a", "1": "2", "2": "1"}
+    return net[:-1] + swaps[net[-1]] if net and net[-1] in swaps else None
+
+
+def net_key(net):
+    return (NET_ORDER.index(net) if net in NET_ORDER else len(NET_ORDER), net)
+
+
+@dataclass
+class Placed:
+    """A slot of a row at its place in the cell."""
+
+    slot: object
+    row: str
+    x: int
+    y: int
+    bbox: tuple
+
+    @property
+    def centre(self):
+        return ((self.bbox[0] + self.bbox[2]) / 2, (self.bbox[1] + self.bbox[3]) / 2)
+
+
+@dataclass
+class CellLayout:
+    name: str
+    ports: tuple
+    width: int = 0
+    height: int = 0
+    placed: list = field(default_factory=list)
+    paint: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    spines: dict = field(default_factory=dict)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.paint.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def via(self, x, y, pad_width=VIA):
+        """Via1 with its metal1 pad; the metal2 comes from the track."""
+        half = max(pad_width, VIA) // 2
+        self.box("metal1", x - half, y - VIA_PAD // 2, x + half, y + VIA_PAD // 2)
+        self.box("via1", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+    def centroids(self, rows):
+        """Centre of the named rows' bounding box, and each device's centroid in them."""
+        placed = [item for item in self.placed if item.row in rows]
+        if not placed:
+            raise LayoutError(f"{self.name} has no rows {', '.join(rows)}")
+        centre = ((min(item.bbox[0] for item in placed) + max(item.bbox[2] for item in placed)) / 2,
+                  (min(item.bbox[1] for item in placed) + max(item.bbox[3] for item in placed)) / 2)
+        points = {}
+        for item in placed:
+            points.setdefault(item.slot.device, []).append(item.centre)
+        return centre, {device: (sum(x for x, _ in xy) / len(xy), sum(y for _, y in xy) / len(xy))
+                        for device, xy in points.items()}
+
+
+def row_pads(row, side, footprints):
+    """Nets reached from the row's pads on one side ("up" or "down")."""
+    nets = set()
+    for slot in row.slots:
+        for _, role in getattr(footprints[slot.variant], side):
+            nets.add(slot.nets[role])
+    return nets
+
+
+def pack(row, footprints):
+    """Left edges of the row's slots from 0, and the row's width and height."""
+    lefts, cursor, previous = [], 0, None
+    for slot in row.slots:
+        if previous is not None:
+            cursor += max(ROW_GAP[previous], ROW_GAP[slot.variant.kind])
+        lefts.append(cursor)
+        bbox = footprints[slot.variant].bbox
+        cursor += bbox[2] - bbox[0]
+        previous = slot.variant.kind
+    height = max(footprints[slot.variant].bbox[3] - footprints[slot.variant].bbox[1]
+                 for slot in row.slots)
+    return lefts, cursor, height
+
+
+def plan_cell(name, ports, rows, footprints, pin_slots):
+    """Rows stacked top to bottom, a channel of tracks above and below each row.
+
+    A channel holds the tracks reached from the row above (gates, lower
+    resistor ends) over the tracks reached from the row below (sources,
+    drains, upper resistor ends), so stubs from above and below never cross.
+    """
+    if not rows or any(not row.slots for row in rows):
+        raise LayoutError(f"{name}: a row has no devices")
+    cell = CellLayout(name, tuple(ports))
+    missing = [port for port in ports if port not in pin_slots]
+    slot_count = max(pin_slots.values()) + 1
+    if missing:
+        raise LayoutError(f"{name}: no pin slot for {', '.join(missing)}")
+
+    # pack rows
+    packed = [pack(row, footprints) for row in rows]
+    core_width = max(width for _, width, _ in packed)
+
+    # assign channel tracks
+    channels = []
+    for index in range(len(rows) + 1):
+        upper = row_pads(rows[index - 1], "down", footprints) if index > 0 else set()
+        lower = row_pads(rows[index], "up", footprints) if index < len(rows) else set()
+        channels.append((sorted(upper, key=net_key), sorted(lower, key=net_key)))
+    track_count = {}
+    for upper, lower in channels:
+        for net in upper + lower:
+            track_count[net] = track_count.get(net, 0) + 1
+    spine_nets = sorted((net for net in set(track_count) | set(ports)
+                         if net != GROUND and (track_count.get(net, 0) > 1 or net in ports)),
+                        key=net_key)
+    unreached = [port for port in ports if port != GROUND and port not in track_count]
+    if unreached:
+        raise LayoutError(f"{name}: port {', '.join(unreached)} reaches no device")
+
+    # choose spine sides
+    stub_x = {}
+    for (lefts, width, _), row in zip(packed, rows):
+        offset = (core_width - width) / 2
+        for left, slot in zip(lefts, row.slots):
+            footprint = footprints[slot.variant]
+            for box, role in footprint.up + footprint.down:
+                centre = offset + left + (box[0] + box[2]) / 2 - footprint.bbox[0]
+                stub_x.setdefault(slot.nets[role], []).append(centre)
+    sides = {"left": [], "right": []}
+    central = []
+    for net in spine_nets:
+        xs = stub_x.get(net, [core_width / 2])
+        offset = sum(xs) / len(xs) - core_width / 2
+        if abs(offset) < core_width / 10:
+            central.append(net)
+        else:
+            sides["left" if offset < 0 else "right"].append(net)
+    for net in central:
+        other = partner(net)
+        if other in sides["left"]:
+            side = "right"
+        elif other in sides["right"]:
+            side = "left"
+        else:
+            side = "left" if len(sides["left"]) <= len(sides["right"]) else "right"
+        sides[side].append(net)
+
+    # order spines from the ring inwards, pairs first so that they mirror
+    for side, opposite in (("left", "right"), ("right", "left")):
+        sides[side].sort(key=lambda net: (partner(net) not in sides[opposite], net_key(net)))
+
+    # lay out columns
+    for position, net in enumerate(sides["left"]):
+        cell.spines[net] = RING + SIDE_GAP + position * PITCH + SPINE // 2
+    core_left = RING + SIDE_GAP + len(sides["left"]) * PITCH + (SIDE_GAP if sides["left"] else 0)
+    right = core_left + core_width + SIDE_GAP + len(sides["right"]) * PITCH
+    for position, net in enumerate(sides["right"]):
+        cell.spines[net] = right - position * PITCH - SPINE // 2
+    cell.width = right + (SIDE_GAP if sides["right"] else 0) + RING
+    strips = (cell.width - RING) // 2 > TAP_REACH
+
+    # lay out depths from the top
+    depth = RING + PIN_GAP
+    pin_depth = {net: depth + index * PITCH + TRACK // 2 for net, index in pin_slots.items()}
+    depth += slot_count * PITCH + PIN_GAP - MARGIN
+    track_depth, row_centre, tap_depth = [], [], []
+    for index, (upper, lower) in enumerate(channels):
+        depth += MARGIN
+        tracks = {("down", net): depth + position * PITCH + TRACK // 2
+                  for position, net in enumerate(upper)}
+        depth += len(upper) * PITCH
+        if strips and 0 < index < len(rows):
+            tap_depth.append(depth + TAP_BAND // 2)
+            depth += TAP_BAND
+        tracks.update({("up", net): depth + position * PITCH + TRACK // 2
+                       for position, net in enumerate(lower)})
+        depth += len(lower) * PITCH + MARGIN
+        track_depth.append(tracks)
+        if index < len(rows):
+            height = packed[index][2]
+            row_centre.append(depth + height // 2)
+            depth += height
+    depth += SIDE_GAP + RING
+    cell.height = depth
+
+    def to_y(value):
+        return cell.height - value
+
+    cell.pins = {net: to_y(pin_depth[net]) for net in ports}
+
+    # place devices and draw their stubs
+    reach = {}
+    for index, ((lefts, width, _), row) in enumerate(zip(packed, rows)):
+        offset = core_left + (core_width - width) // 2
+        centre = to_y(row_centre[index])
+        for left, slot in zip(lefts, row.slots):
+            footprint = footprints[slot.variant]
+            bbox = footprint.bbox
+            origin_x = offset + left - bbox[0]
+            origin_y = centre - (bbox[1] + bbox[3]) // 2
+            placed_box = (origin_x + bbox[0], origin_y + bbox[1], origin_x + bbox[2], origin_y + bbox[3])
+            cell.placed.append(Placed(slot, row.name, origin_x, origin_y, placed_box))
+            for side, channel in (("up", index), ("down", index + 1)):
+                for box, role in getattr(footprint, side):
+                    net = slot.nets[role]
+                    track_y = to_y(track_depth[channel][(side, net)])
+                    x1, x2 = origin_x + box[0], origin_x + box[2]
+                    stub = min(x2 - x1, STUB_MAX)
+                    middle = (x1 + x2) // 2
+                    edge = origin_y + (box[3] if side == "up" else box[1])
+                    cell.box("metal1", middle - stub // 2, edge, middle + stub - stub // 2, track_y)
+                    cell.via(middle, track_y, stub)
+                    reach.setdefault((channel, side, net), []).append(middle)
+
+    # draw tracks to spines or to the ring
+    ring_x = (RING // 2, cell.width - RING // 2)
+    spine_ys = {net: [] for net in cell.spines}
+    for (channel, side, net), xs in sorted(reach.items()):
+        track_y = to_y(track_depth[channel][(side, net)])
+        ends = list(xs)
+        if net == GROUND:
+            middle = sum(xs) / len(xs)
+            nearer = ring_x[0] if middle - ring_x[0] <= ring_x[1] - middle else ring_x[1]
+            cell.via(nearer, track_y)
+            ends.append(nearer)
+        elif net in cell.spines:
+            cell.via(cell.spines[net], track_y)
+            spine_ys[net].append(track_y)
+            ends.append(cell.spines[net])
+        cell.box("metal2", min(ends) - TRACK_END, track_y - TRACK // 2,
+                 max(ends) + TRACK_END, track_y + TRACK // 2)
+
+    # draw pin tracks across the cell
+    for net in ports:
+        pin_y = cell.pins[net]
+        cell.box("metal2", 0, pin_y - TRACK // 2, cell.width, pin_y + TRACK // 2)
+        if net == GROUND:
+            for x_ring in ring_x:
+                cell.via(x_ring, pin_y)
+        else:
+            cell.via(cell.spines[net], pin_y)
+            spine_ys[net].append(pin_y)
+        cell.labels.append((net, "metal2", (0, pin_y - TRACK // 2, RING, pin_y + TRACK // 2), True))
+
+    # draw spines
+    for net, ys in spine_ys.items():
+        x_spine = cell.spines[net]
+        cell.box("metal1", x_spine - SPINE // 2, min(ys) - SPINE_END,
+                 x_spine + SPINE // 2, max(ys) + SPINE_END)
+
+    draw_ring(cell)
+    for depth in tap_depth:
+        draw_tap_strip(cell, to_y(depth))
+    return cell
+
+
+def draw_ring(cell):
+    """Continuous p-tap ring on vss, contacted along every side."""
+    width, height = cell.width, cell.height
+    sides = (
+        (0, 0, RING, height, "v"),
+        (width - RING, 0, width, height, "v"),
+        (0, 0, width, RING, "h"),
+        (0, height - RING, width, height, "h"),
+    )
+    for x1, y1, x2, y2, direction in sides:
+        cell.box("psd", x1, y1, x2, y2)
+        cell.box("metal1", x1, y1, x2, y2)
+        inset = RING + CORNER_CLEAR
+        if direction == "v":
+            middle = (x1 + x2) // 2
+            cell.box("locali", middle - RING_LI // 2, y1, middle + RING_LI // 2, y2)
+            strip = (middle - TAP_CONTACT // 2, y1 + inset, middle + TAP_CONTACT // 2, y2 - inset)
+        else:
+            middle = (y1 + y2) // 2
+            cell.box("locali", x1, middle - RING_LI // 2, x2, middle + RING_LI // 2)
+            strip = (x1 + inset, middle - TAP_CONTACT // 2, x2 - inset, middle + TAP_CONTACT // 2)
+        cell.box("psc", *strip)
+        cell.box("mcon", *strip)
+
+
+def draw_tap_strip(cell, y):
+    """P-tap strip across the cell between two rows, joined to the ring at both ends.
+
+    A cell wider than about 28 um leaves devices out of the ring's reach,
+    so then every channel between rows carries one.
+    """
+    cell.box("psd", 0, y - TAP // 2, cell.width, y + TAP // 2)
+    cell.box("locali", 0, y - RING_LI // 2, cell.width, y + RING_LI // 2)
+
+    # contact in short segments
+    # Continuous contacts here would add thousands of resistors to the vss
+    # net of the extracted netlist without helping the latch-up reach.
+    start = RING + CORNER_CLEAR
+    while start + TAP_SEGMENT <= cell.width - RING - CORNER_CLEAR:
+        cell.box("psc", start, y - TAP_CONTACT // 2, start + TAP_SEGMENT, y + TAP_CONTACT // 2)
+        start += TAP_STEP

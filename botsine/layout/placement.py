@@ -1,0 +1,186 @@
+"""Device rows of the two cells."""
+
+from dataclasses import dataclass, field, replace
+
+from . import LayoutError
+from .circuit import GROUND, buffer_terminals, mixer_terminals
+from .devices import STAGGER_BELOW_UM, mos_variant, resistor_variant
+
+DUMMY = "dummy"
+QUAD = ("XM3", "XM4", "XM5", "XM6")
+QUAD_ROWS = ("quad_a", "quad_b")
+
+
+@dataclass
+class Slot:
+    """One generated device in a row, with the net on each terminal role."""
+
+    name: str
+    device: str
+    variant: object
+    nets: dict
+
+
+@dataclass
+class Row:
+    name: str
+    slots: list = field(default_factory=list)
+
+
+def mos_nets(terminals):
+    drain, gate, source = terminals
+    return {"d": drain, "g": gate, "s": source}
+
+
+def dummy_slot(name, variant):
+    if variant.kind == "mos":
+        nets = {"d": GROUND, "g": GROUND, "s": GROUND}
+    else:
+        nets = {"a": GROUND, "b": GROUND}
+    return Slot(name, DUMMY, variant, nets)
+
+
+def device_slots(device, terminals):
+    """A device as one generated cell, or as single fingers where the kit staggers contacts."""
+    if device.kind == "res":
+        return [Slot(device.name, device.name, resistor_variant(device),
+                     {"a": terminals[0], "b": terminals[1]})]
+    if device.nf > 1 and device.l < STAGGER_BELOW_UM:
+        return split_fingers(device, device.nf, terminals)
+    return [Slot(device.name, device.name, mos_variant(device), mos_nets(terminals))]
+
+
+def split_fingers(device, pieces, terminals):
+    """Split a device into `pieces` equal single-finger devices."""
+    single = replace(mos_variant(device, pieces), nf=1)
+    if single.w < 0.42 - 1e-9:
+        raise LayoutError(f"{device.name}: a finger of {single.w:g} um is below the kit's 0.42 um")
+    return [Slot(f"{device.name}_{index}", device.name, single, mos_nets(terminals))
+            for index in range(pieces)]
+
+
+def halve(device, terminals):
+    """A multi-finger device as two cells of half the fingers, or whole if it cannot split."""
+    if device.nf < 2 or device.nf % 2 or device.l < STAGGER_BELOW_UM:
+        return device_slots(device, terminals)
+    half = replace(mos_variant(device), nf=device.nf // 2)
+    return [Slot(f"{device.name}_{index}", device.name, half, mos_nets(terminals))
+            for index in range(2)]
+
+
+def fold(first, second, count):
+    """`count` units of each of two names, alternated and folded about the middle."""
+    sequence = [first if index % 2 == 0 else second for index in range(2 * count)]
+    return sequence[:count], list(reversed(sequence[count:]))
+
+
+def quad_sequences(outer_units, inner_units, names=QUAD):
+    """Two rows of the switching quad, by device name, without dummies.
+
+    Row B is row A reversed, so every device's fingers are point-symmetric
+    about the quad centre and its centroid lies on that centre.
+    """
+    if outer_units % 2 or inner_units % 2:
+        raise LayoutError("the quad needs an even number of units of every device")
+    outer_left, outer_right = fold(names[0], names[1], outer_units // 2)
+    inner_left, inner_right = fold(names[2], names[3], inner_units // 2)
+    row_a = outer_left + inner_left + inner_right + outer_right
+    return row_a, list(reversed(row_a))
+
+
+def pair_sequence(units, names=("XM1", "XM2")):
+    """Interdigitated pair, ABBA repeated."""
+    sequence = []
+    for index in range(units):
+        sequence += list(names) if index % 2 == 0 else list(reversed(names))
+    return sequence
+
+
+def quad_units(first, second):
+    """Single-finger units per device of a pair, even so that the rows can split them."""
+    if first.nf != second.nf or abs(first.w - second.w) > 1e-9 or first.l != second.l:
+        raise LayoutError(f"{first.name} and {second.name} differ in size; the quad needs matched pairs")
+    return first.nf if first.nf % 2 == 0 else 2 * first.nf
+
+
+def require(subcircuit, names):
+    missing = [name for name in names if name not in subcircuit.devices]
+    if missing:
+        raise LayoutError(f"{subcircuit.name} lacks {', '.join(missing)}, which the layout places")
+
+
+def check_placed(subcircuit, rows):
+    placed = {slot.device for row in rows for slot in row.slots}
+    left = sorted(name for name in subcircuit.devices if name not in placed)
+    if left:
+        raise LayoutError(f"{subcircuit.name}: the layout does not know how to place {', '.join(left)}")
+
+
+def mixer_rows(subcircuit):
+    terminals = mixer_terminals()
+    devices = subcircuit.devices
+    require(subcircuit, ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XRS", "XRV", "XMTA", "XMTB"))
+    rows = []
+
+    # bias devices beside the resistor array
+    bias = [slot for name in ("XMB0", "XMV", "XMCV") if name in devices
+            for slot in device_slots(devices[name], terminals[name])]
+    slots = [slot for name in ("XRV", "XRS") for slot in device_slots(devices[name], terminals[name])]
+    rows.append(Row("resistors", bias + [dummy_slot("XRDUM_L", slots[0].variant), *slots,
+                                         dummy_slot("XRDUM_R", slots[-1].variant)]))
+
+    # switching quad
+    outer = quad_units(devices["XM3"], devices["XM4"])
+    inner = quad_units(devices["XM5"], devices["XM6"])
+    pieces = {name: iter(split_fingers(devices[name], outer if name in ("XM3", "XM4") else inner,
+                                       terminals[name]))
+              for name in ("XM3", "XM4", "XM5", "XM6")}
+    for label, sequence in zip(QUAD_ROWS, quad_sequences(outer, inner)):
+        slots = [next(pieces[name]) for name in sequence]
+        rows.append(Row(label, [dummy_slot(f"XQDUM_{label}_L", slots[0].variant), *slots,
+                                dummy_slot(f"XQDUM_{label}_R", slots[-1].variant)]))
+
+    # lower pair
+    if devices["XM1"].nf != devices["XM2"].nf:
+        raise LayoutError("XM1 and XM2 differ in finger count; the pair is interdigitated")
+    pieces = {name: iter(split_fingers(devices[name], devices[name].nf, terminals[name]))
+              for name in ("XM1", "XM2")}
+    slots = [next(pieces[name]) for name in pair_sequence(devices["XM1"].nf)]
+    rows.append(Row("pair", [dummy_slot("XPDUM_L", slots[0].variant), *slots,
+                             dummy_slot("XPDUM_R", slots[-1].variant)]))
+
+    # tails, each split over two rows and crossed
+    halves = {name: halve(devices[name], terminals[name]) for name in ("XMTA", "XMTB")}
+    rows.append(Row("tails_a", [halves["XMTA"][0], halves["XMTB"][0]]))
+    rows.append(Row("tails_b", halves["XMTB"][1:] + halves["XMTA"][1:]))
+    rows = [row for row in rows if row.slots]
+    check_placed(subcircuit, rows)
+    return rows
+
+
+def buffer_rows(subcircuit, stages):
+    terminals = buffer_terminals(stages)
+    devices = subcircuit.devices
+    rows = []
+
+    def slots_of(names):
+        return [slot for name in names if name in devices
+                for slot in device_slots(devices[name], terminals[name])]
+
+    # resistor array
+    slots = slots_of(name for stage in range(stages)
+                     for name in (f"XRL{stage}1", f"XRD{stage}", f"XRL{stage}2"))
+    rows.append(Row("resistors", [dummy_slot("XRDUM_L", slots[0].variant), *slots,
+                                  dummy_slot("XRDUM_R", slots[-1].variant)]))
+
+    # input pairs with their loading caps
+    rows.append(Row("pairs", slots_of(name for stage in range(stages)
+                                      for name in (f"XMC{stage}1", f"XMI{stage}1",
+                                                   f"XMI{stage}2", f"XMC{stage}2"))))
+
+    # tails, a row for each stage
+    for stage in range(stages):
+        rows.append(Row(f"tails_{stage}", slots_of((f"XMT{stage}a", f"XMT{stage}b"))))
+
+    check_placed(subcircuit, rows)
+    return rows

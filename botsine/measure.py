@@ -1,0 +1,415 @@
+"""Mixer bench measurements."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize_scalar
+
+from . import BotsineError
+
+POINTS_PER_PERIOD = 256
+DELAY_STEPS = 200
+SETTLE = 8
+# A fitted delay just under one period labels each received bit with the next edge, hence -1.
+LATENCIES = (-1, 0, 1, 2, 3)
+SPACING_TOLERANCE = 0.1
+
+BENCHES = {
+    "shape": (("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in"), 64),
+    "ripple": (("time", "i_outp", "i_outn", "v_clk"), 32),
+    "supply": (("time", "i_outp", "i_outn", "v_clk", "i_vdd"), 16),
+}
+
+
+# read wrdata files
+
+def read_waveforms(path, columns):
+    """Read the named columns of an ngspice wrdata file into float arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise BotsineError(f"{path} is missing")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BotsineError(f"{path} cannot be read: {error}") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise BotsineError(f"{path} is empty")
+    names = [name.lower() for name in numbered[0][1]]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise BotsineError(f"{path} has no column {', '.join(missing)} (it has {' '.join(names)})")
+    rows = numbered[1:]
+    if not rows:
+        raise BotsineError(f"{path} holds column names but no data")
+
+    # parse rows
+    data = np.empty((len(rows), len(names)))
+    for row, (number, fields) in enumerate(rows):
+        if len(fields) != len(names):
+            raise BotsineError(
+                f"{path} line {number} has {len(fields)} fields where the header names {len(names)}")
+        for column, field in enumerate(fields):
+            try:
+                data[row, column] = float(field)
+            except ValueError:
+                raise BotsineError(f"{path} line {number} field {column + 1} ({field!r}) is not a number") from None
+
+    # reject NaN and infinity
+    waveforms = {}
+    for name in columns:
+        values = data[:, names.index(name)]
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            raise BotsineError(f"{path} column {name} holds {values[bad[0]]} on line {rows[bad[0]][0]}")
+        waveforms[name] = values
+    steps = np.flatnonzero(np.diff(waveforms["time"]) <= 0)
+    if steps.size:
+        raise BotsineError(f"{path} time does not increase at line {rows[steps[0] + 1][0]}")
+    return waveforms
+
+
+# find the window
+
+def rising_crossings(time, signal):
+    """Rising zero crossings of a sampled signal, by linear interpolation."""
+    index = np.flatnonzero((signal[:-1] <= 0) & (signal[1:] > 0))
+    start, stop = time[index], time[index + 1]
+    low, high = signal[index], signal[index + 1]
+    return start - low * (stop - start) / (high - low)
+
+
+def zero_crossings(time, signal):
+    """Zero crossings in either direction, by linear interpolation."""
+    positive = signal >= 0
+    index = np.flatnonzero(positive[:-1] != positive[1:])
+    start, stop = time[index], time[index + 1]
+    low, high = signal[index], signal[index + 1]
+    return start - low * (stop - start) / (high - low)
+
+
+def bit_signs(values):
+    return np.where(np.asarray(values) >= 0, 1, -1)
+
+
+@dataclass
+class Window:
+    """Measured window on the sampling grid of the clock."""
+
+    fs: float
+    settle: int
+    periods: int
+    crossings: np.ndarray
+
+    @property
+    def period(self):
+        return 1.0 / self.fs
+
+    @property
+    def start(self):
+        return self.crossings[self.settle]
+
+    @property
+    def stop(self):
+        return self.start + self.periods * self.period
+
+    def grid(self, closed=False):
+        """Uniform grid over the window, POINTS_PER_PERIOD points a period."""
+        count = self.periods * POINTS_PER_PERIOD + (1 if closed else 0)
+        return self.start + np.arange(count) * (self.period / POINTS_PER_PERIOD)
+
+    def edge_times(self, index):
+        """Sampling edge times by crossing index, extended by whole periods past the measured crossings."""
+        index = np.asarray(index)
+        known = np.clip(index, 0, self.crossings.size - 1)
+        return self.crossings[known] + (index - known) * self.period
+
+
+def find_window(time, clock, fs, settle, periods):
+    if not (math.isfinite(fs) and fs > 0):
+        raise BotsineError(f"fs = {fs} Hz is not a positive frequency")
+    if settle < 0 or periods < 1:
+        raise BotsineError(f"settle must be 0 or more and periods 1 or more (got {settle} and {periods})")
+
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise BotsineError("time must hold two or more increasing samples")
+    crossings = rising_crossings(time, clock)
+    crossings = crossings[crossings >= 0]
+    needed = f"{settle} + {periods} periods of {1e9 / fs:.4g} ns"
+    if crossings.size <= settle:
+        raise BotsineError(f"file is shorter than {needed}: v_clk has {crossings.size} rising crossings")
+    window = Window(fs, settle, periods, crossings)
+    if time[-1] < window.stop - 1e-3 * window.period:
+        raise BotsineError(f"file is shorter than {needed}: it ends at {time[-1] * 1e9:.4g} ns, "
+                           f"the window ends at {window.stop * 1e9:.4g} ns")
+
+    # check the clock against fs
+    spacing = np.diff(crossings[crossings <= window.stop + 0.5 * window.period]) * fs
+    wrong = np.flatnonzero(np.abs(spacing - 1) > SPACING_TOLERANCE)
+    if wrong.size:
+        raise BotsineError(f"v_clk rising crossings {wrong[0]} and {wrong[0] + 1} are "
+                           f"{spacing[wrong[0]] / fs * 1e9:.4g} ns apart, fs = {fs:.6g} Hz "
+                           f"expects {1e9 / fs:.4g} ns")
+    return window
+
+
+def resample(window, time, values, closed=False):
+    return np.interp(window.grid(closed), time, values)
+
+
+def mean_current(window, time, i_outp, i_outn):
+    common = 0.5 * (resample(window, time, i_outp) + resample(window, time, i_outn))
+    idc = float(np.mean(common))
+    if not idc > 0:
+        raise BotsineError(f"the common-mode output current averages {idc * 1e6:.4g} uA, it must be positive")
+    return idc, common
+
+
+# fit the reference
+
+def reference_current(window, grid, time, v_bit, idc, delay):
+    """Ideal mixer current for one delay, with each bit read from v_bit in the middle of its shifted period."""
+    index = np.arange(window.settle - 2, window.settle + window.periods + 2)
+    starts = window.edge_times(index) + delay
+    bits = bit_signs(np.interp(starts + 0.5 * window.period, time, v_bit))
+    slot = np.clip(np.searchsorted(starts, grid, side="right") - 1, 0, index.size - 1)
+    envelope = idc * (1 + np.sin(2 * np.pi * window.fs * (grid - delay) - np.pi / 2))
+    return envelope * bits[slot]
+
+
+def fit_delay(window, grid, idiff, time, v_bit, idc):
+    """Least-squares delay of the reference in [0, Ts)."""
+    period = window.period
+
+    def cost(delay):
+        return float(np.mean((idiff - reference_current(window, grid, time, v_bit, idc, delay)) ** 2))
+
+    # scan one period
+    step = period / DELAY_STEPS
+    candidates = np.arange(DELAY_STEPS) * step
+    costs = np.array([cost(delay) for delay in candidates])
+    best = candidates[int(np.argmin(costs))]
+
+    # Refine next to the best step, including the far end of the range when the best step is zero, because
+    # the cost is periodic in the delay and its minimum can sit just under Ts.
+    bounds = [(max(0.0, best - step), min(period, best + step))]
+    if best - step < 0:
+        bounds.append((period - step, period))
+    delay, lowest = best, costs.min()
+    for low, high in bounds:
+        result = minimize_scalar(cost, bounds=(low, high), method="bounded", options={"xatol": 1e-6 * period})
+        if result.fun < lowest:
+            delay, lowest = result.x, result.fun
+    return float(min(max(delay, 0.0), np.nextafter(period, 0)))
+
+
+# measure the shape bench
+
+def decision_errors(received, applied):
+    """Fewest disagreements over the latencies, and that latency.
+
+    applied holds one bit per sampling edge, from max(LATENCIES) edges before the edge of received[0]
+    to -min(LATENCIES) edges after the edge of received[-1].
+    """
+    received = np.asarray(received)
+    applied = np.asarray(applied)
+    span = max(LATENCIES) - min(LATENCIES)
+    if applied.size != received.size + span:
+        raise BotsineError(f"{received.size} received bits need {received.size + span} applied bits, "
+                           f"got {applied.size}")
+    lead = max(LATENCIES)
+    counts = {latency: int(np.sum(received != applied[lead - latency:lead - latency + received.size]))
+              for latency in LATENCIES}
+    latency = min(LATENCIES, key=lambda value: (counts[value], abs(value), value < 0))
+    return counts[latency], latency
+
+
+@dataclass
+class ShapeResult:
+    idc: float
+    delay: float
+    phase: float
+    latency: int
+    steady_periods: int
+    figures: dict
+
+
+def analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, periods=BENCHES["shape"][1]):
+    """Fit the reference and the envelope to a shape bench and return its figures."""
+    if settle < max(LATENCIES):
+        raise BotsineError(f"shape needs a settle of at least {max(LATENCIES)} periods for the latency search")
+    window = find_window(time, v_clk, fs, settle, periods)
+    period = window.period
+    grid = window.grid()
+    idc, _ = mean_current(window, time, i_outp, i_outn)
+    idiff = resample(window, time, i_outp) - resample(window, time, i_outn)
+
+    # fit the reference delay
+    delay = fit_delay(window, grid, idiff, time, v_bit, idc)
+    error = idiff - reference_current(window, grid, time, v_bit, idc, delay)
+    rms_error = math.sqrt(float(np.mean(error ** 2))) / (2 * idc) * 100
+
+    # classify the shifted bit periods
+    index = np.arange(settle - 1, settle + periods + 1)
+    starts = window.edge_times(index) + delay
+    stops = window.edge_times(index + 1) + delay
+    received = bit_signs(np.interp(starts + 0.5 * period, time, v_bit))
+    margin = 1e-6 * period
+    inside = (starts >= window.start - margin) & (stops <= window.stop + margin)
+    steady = inside.copy()
+    steady[1:-1] &= (received[1:-1] == received[:-2]) & (received[1:-1] == received[2:])
+    if not steady.any():
+        raise BotsineError("no bit period in the window has the same bit as both neighbours, "
+                           "so the envelope phase cannot be fitted")
+
+    # fit the envelope phase on steady periods
+    slot = np.clip(np.searchsorted(starts, grid, side="right") - 1, 0, index.size - 1)
+    chosen = steady[slot]
+    angle = 2 * np.pi * fs * grid[chosen]
+    residual = np.abs(idiff[chosen]) - idc
+    phase = math.atan2(float(np.sum(residual * np.cos(angle))), float(np.sum(residual * np.sin(angle))))
+    first_minimum = ((-np.pi / 2 - phase) / (2 * np.pi * fs)) % period
+
+    # phase error of every transition
+    transitions = zero_crossings(time, v_bit)
+    transitions = transitions[(transitions >= window.start) & (transitions < window.stop)]
+    if not transitions.size:
+        raise BotsineError("v_bit has no transition in the window")
+    offsets = (transitions - first_minimum + 0.5 * period) % period - 0.5 * period
+    phase_error = float(np.max(np.abs(offsets))) * 360 * fs
+
+    # pulse areas between envelope minima
+    count = math.ceil((window.start - margin - first_minimum) / period)
+    minima = first_minimum + np.arange(count, count + periods + 2) * period
+    minima = minima[(minima >= window.start - margin) & (minima <= window.stop + margin)]
+    closed = window.grid(closed=True)
+    current = resample(window, time, i_outp, True) - resample(window, time, i_outn, True)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(closed))))
+    areas = np.diff(np.interp(minima, closed, charge))
+    pulse_bits = bit_signs(np.interp(0.5 * (minima[1:] + minima[:-1]), time, v_bit))
+    if not (pulse_bits > 0).any() or not (pulse_bits < 0).any():
+        raise BotsineError(f"the window holds {int(np.sum(pulse_bits > 0))} +1 pulses and "
+                           f"{int(np.sum(pulse_bits < 0))} -1 pulses, the area mismatch needs both")
+    positive = float(np.mean(areas[pulse_bits > 0]))
+    negative = float(np.mean(-areas[pulse_bits < 0]))
+    mismatch = (positive - negative) / (0.5 * (positive + negative)) * 100
+
+    # align received bits with applied bits
+    compared = index[inside]
+    edges = np.arange(compared[0] - max(LATENCIES), compared[-1] - min(LATENCIES) + 1)
+    applied = bit_signs(np.interp(window.edge_times(edges), time, v_in))
+    errors, latency = decision_errors(received[inside], applied)
+
+    figures = {
+        "rms_error_pct": rms_error,
+        "phase_error_deg": phase_error,
+        "area_mismatch_pct": mismatch,
+        "decision_errors": errors,
+    }
+    return ShapeResult(idc, delay, phase, latency, int(steady.sum()), figures)
+
+
+def shape_figures(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, periods=BENCHES["shape"][1]):
+    return analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle, periods).figures
+
+
+# measure ripple and supply
+
+def ripple_figures(time, i_outp, i_outn, v_clk, fs, settle=SETTLE, periods=BENCHES["ripple"][1]):
+    window = find_window(time, v_clk, fs, settle, periods)
+    idc, common = mean_current(window, time, i_outp, i_outn)
+    angle = 2 * np.pi * fs * window.grid()
+    amplitude = 2 / common.size * abs(complex(np.sum(common * np.exp(-1j * angle))))
+    return {"cm_ripple_pct": amplitude / idc * 100, "idc_ua": idc * 1e6}
+
+
+def supply_figures(time, i_outp, i_outn, v_clk, i_vdd, fs, settle=SETTLE, periods=BENCHES["supply"][1]):
+    window = find_window(time, v_clk, fs, settle, periods)
+    supply = -float(np.mean(resample(window, time, i_vdd)))
+    outputs = float(np.mean(resample(window, time, i_outp) + resample(window, time, i_outn)))
+
+    # The output holding sources hang from VDD, so a VDD current below the output current means they
+    # are wired to another node and idd_ma would leave out the largest load.
+    if supply < outputs:
+        raise BotsineError(f"the output current is not drawn through VDD: -mean(i_vdd) is {supply * 1e3:.4g} mA, "
+                           f"less than the {outputs * 1e3:.4g} mA that the outputs sink")
+    return {"idd_ma": supply * 1e3}
+
+
+# run from the command line
+
+def measure(bench, path, fs, settle=SETTLE, periods=None):
+    """Figures of one bench from its wrdata file, and a one-line note for the log."""
+    columns, default_periods = BENCHES[bench]
+    periods = default_periods if periods is None else periods
+    waves = read_waveforms(path, columns)
+    arrays = [waves[name] for name in columns]
+    if bench == "shape":
+        result = analyse_shape(*arrays, fs, settle, periods)
+        note = (f"shape: tau {result.delay * 1e12:.4g} ps, latency {result.latency} periods, "
+                f"{result.steady_periods} steady periods for the envelope fit")
+        return result.figures, note
+    if bench == "ripple":
+        return ripple_figures(*arrays, fs, settle, periods), f"ripple: {periods} periods after {settle} settling periods"
+    return supply_figures(*arrays, fs, settle, periods), f"supply: {periods} periods after {settle} settling periods"
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {int(value)}"
+    return f"{name} = {value:.6g}"
+
+
+class _Parser(argparse.ArgumentParser):
+    # Raise instead of printing the usage text, so a bad option also ends in one line on stderr.
+    def error(self, message):
+        raise BotsineError(message)
+
+
+def sampling_rate(option):
+    if option is not None:
+        return option
+    text = os.environ.get("SIGNOFF_FS", "").strip()
+    if not text:
+        raise BotsineError("no sampling rate: give --fs or set SIGNOFF_FS")
+    try:
+        return float(text)
+    except ValueError:
+        raise BotsineError(f"SIGNOFF_FS = {text!r} is not a frequency in Hz") from None
+
+
+def main(argv=None):
+    parser = _Parser(prog="python3 -m botsine.measure", description="Measure one mixer bench from its wrdata file.")
+    parser.add_argument("bench", choices=tuple(BENCHES))
+    parser.add_argument("--dir", help="folder holding BENCH.dat (default $SIGNOFF_DIR, else the current folder)")
+    parser.add_argument("--fs", type=float, help="sampling rate in Hz (default $SIGNOFF_FS)")
+    parser.add_argument("--settle", type=int, default=SETTLE, help="periods skipped before the window")
+    parser.add_argument("--periods", type=int, help="periods in the window (default depends on the bench)")
+    try:
+        args = parser.parse_args(argv)
+        fs = sampling_rate(args.fs)
+        folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
+        figures, note = measure(args.bench, folder / f"{args.bench}.dat", fs, args.settle, args.periods)
+    except BotsineError as error:
+        print(f"botsine.measure: {' '.join(str(error).split())}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        # Keep a crash to one line on stderr as well, so the signoff log still shows which bench broke.
+        print(f"botsine.measure: crashed with {type(error).__name__}: {' '.join(str(error).split())}",
+              file=sys.stderr)
+        return 1
+
+    print(note, file=sys.stderr)
+    for name, value in figures.items():
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

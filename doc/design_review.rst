@@ -1,0 +1,130 @@
+Design review
+=============
+
+When the plan for the sine-shaping mixer, its comparator latch and its delay
+buffer was reviewed, nine faults were found. Each one is listed below with the
+case that shows it, its severity, the fix, the test or run that covers the fix,
+and whether the fix is built or still open. While an open fix makes a signoff
+item fail, that item must stand in ``signoff/pending``, which ``make test``
+prints at the end.
+
+.. list-table:: Faults found in the plan
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The supply row missed the mixer's tail current. The bench held the
+       output nodes with sources to ground, so 2·Idc never passed through the
+       VDD source. At Idc = 0.8 mA, idd_ma read 1.52 mA against a real total
+       of 3.12 mA.
+     - High
+     - The output sources hang from the VDD node, with a value of
+       vdd − vout.
+     - At tt, idd_ma less the latch, buffer and bias currents equals 2·Idc
+       from the ripple bench within 1 %. A measure test whose waveform leaves
+       out the output term must fail.
+     - Built
+   * - R2
+     - The optimiser never saw mismatch, and M5/M6 mismatch enters the pulse
+       area one for one. The 3σ error is about 20 % for a 4/0.15 µm pair,
+       3 % for 10/0.5 µm and 1.5 to 2.4 % for 16/1 µm.
+     - High
+     - Pelgrom coefficients for each kit, an analytic mismatch constraint in
+       the optimiser, long and large M5/M6, and a 30-sample shape run when
+       the sizes are re-run.
+     - The sizing run, then 30 signoff samples at each corner.
+     - Open. The 30-sample signoff row runs now, and the Pelgrom tables and
+       the optimiser's constraint follow.
+   * - R3
+     - The latch offset (σ of 8 to 16 mV) exceeds the smallest overdrive of
+       10 mV. Monte Carlo misread about 4 of 64 bits and reported 25 %
+       mismatch for a perfect mixer.
+     - High
+     - Each pulse is classified by the received bit, and decision_errors is
+       reported separately.
+     - A measure test with one flipped bit reads 0 % mismatch and one
+       decision error.
+     - Built in botsine.measure
+   * - R4
+     - The old headroom rule placed CLKD near 0.1 to 0.36 V at the SKY130 ss
+       corner.
+     - High
+     - Two bounds from a DC operating point at ss. The CLKD crest must not
+       exceed V(bit high) − Vgs(M3) + Vth(M1), and the trough must not fall
+       below Vgs(M1) + Vdsat(tail).
+     - A DC operating-point test at ss holds M1, M2 and the tail in
+       saturation at crest and trough.
+     - Built
+   * - R5
+     - The gilbert_cell patch changed only the template, while SKY130
+       simulates the extracted layout.
+     - Medium
+     - A patch that changes the circuit also changes the layout writer, and
+       its build remakes both.
+     - The faults check of signoff on SKY130.
+     - Built. The gilbert_cell fault patches the template and the layout
+       writer.
+   * - R6
+     - Swapping the buffer load to a nearby resistor type moves the buffer
+       delay too little (+1.1 % and −1.5 % for res_xhigh_po).
+     - High
+     - The replacement is chosen by a buffer-only run at ss and ff over
+       every resistor type (res_generic_po or res_iso_pw on SKY130).
+     - A buffer-only test and the faults check of signoff.
+     - Open. The buffer_load_type fault is not built yet.
+   * - R7
+     - On SG13G2 the master-slave latch's delay spread from 10 to 200 mV of
+       overdrive was at least 41 ps at ss, against 17 ps for the whole 20°.
+     - High
+     - A preamplifier ahead of the master latch, and the 20° shared out as
+       10° for tracking, 6° for overdrive and 4° for mismatch and layout.
+     - The latch_delay bench at three corners.
+     - Built in part. The preamplifier is in the latch, and the latch_delay
+       bench is open.
+   * - R8
+     - The mismatch row ran at tt only, where 3σ was 2.14 % (2.56 % at ff).
+       A limit on the maximum alone also missed the low end, which fails by
+       its sign.
+     - Medium
+     - 30 samples at each of ss, tt and ff, with mean ± 3σ within ±2 %.
+     - CI's signoff run, and later ``make mc`` with 300 samples.
+     - Built. The row runs 30 samples at each of ss, tt and ff in CI's
+       signoff run.
+   * - R9
+     - The CI budget did not close on the old ceilings. Measured shape runs
+       take 6.3 s on the schematic and 7.9 to 8.9 s with parasitics.
+     - Medium
+     - A budget on measured times, with caps of 10 s (schematic) and 15 s
+       (extracted) on the short shape run, about 34 minutes on 2 cores.
+     - The per-step times in CI's log.
+     - Open. The budget is measured when the first layout runs.
+
+Cases from a later reading of the plan
+--------------------------------------
+
+.. list-table:: Cases found later
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Failing case
+     - Fix
+     - Status
+   * - A latch that ignores weak inputs, or inverts them, passes every row,
+       because the shape figures use the received bits and decision_errors
+       has no limit.
+     - A project row holds decision_errors at 0 in every run without
+       mismatch.
+     - Built
+   * - The wires from the latch to the mixer are in no extracted view and can
+       use up the phase margin. A 100 µm wire costs about 18 ps, or 6.5° at
+       1 GHz.
+     - The SKY130 benches load each bit net with 20 fF of wire capacitance.
+       An assembly cell with both cells placed and their bit and clock wires
+       drawn and extracted comes with the latch's layout.
+     - Open

@@ -1,0 +1,25 @@
+{#- Shared drive of the shape, ripple and supply benches -#}
+* supply, reference currents and held outputs
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Iref_shaper vdd ibias_shaper {iref}
+Iref_latch vdd ibias_latch {iref}
+Vop vdd outp {vdd - vout}
+Von vdd outn {vdd - vout}
+
+* sampling clock
+Vclkp clkp 0 sin({vclk_cm} {vclk_amp} {fs})
+Vclkn clkn 0 sin({vclk_cm} {-vclk_amp} {fs})
+
+* latch input, changed half a period before each sampling edge
+Vincm incm 0 {vin_cm}
+Vinp inp incm pwl({{ drive.positive }})
+Vinn inn incm pwl({{ drive.negative }})
+
+* devices under test
+xlatch clkp clkn inp inn bitp bitn ibias_latch vdd vss comparator_latch
+xdut clkp clkn bitp bitn outp outn ibias_shaper vdd vss sine_shaper
+
+* bit wires from the latch to the mixer
+Cwirep bitp 0 {{ bench.wire_cap }}
+Cwiren bitn 0 {{ bench.wire_cap }}

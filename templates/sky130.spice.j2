@@ -1,0 +1,97 @@
+{#- Cells of the sine-shaping DAC on SKY130 -#}
+{%- macro nmos(name, nodes, d) -%}
+{{ name }} {{ nodes }} {{ kit.devices.nmos }} W={{ d.w }} L={{ d.l }} nf={{ d.nf | default(1) }}
+{%- endmacro -%}
+{%- macro res(name, nodes, d) -%}
+{{ name }} {{ nodes }} {{ kit.devices.resistor }} W={{ d.w }} L={{ d.l }}
+{%- endmacro -%}
+{%- macro units(name, drain, gate, count, d) -%}
+{{ name }} {{ drain }} {{ gate }} vss vss {{ kit.devices.nmos }} W={{ (d.w * count) | round(3) }} L={{ d.l }} nf={{ count }}
+{%- endmacro -%}
+{%- set m = sizes.mixer -%}
+{%- set b = sizes.buffer -%}
+{%- set q = sizes.latch -%}
+* {{ generator }}
+
+.subckt sine_mixer clkdp clkdn bitp bitn outp outn ibias vdd vss
+* bias diode and VB
+XMB0 ibias ibias vss vss {{ kit.devices.nmos }} W={{ m.unit.w }} L={{ m.unit.l }} nf=1
+{{ units('XMV', 'vb', 'ibias', m.vb_units, m.unit) }}
+{{ res('XRV', 'vdd vb vss', m.vb_res) }}
+{{ nmos('XMCV', 'vss vb vss vss', m.vb_cap) }}
+* degenerated lower pair on CLKD, with a half tail on each side
+{{ units('XMTA', 'srca', 'ibias', m.half_units, m.unit) }}
+{{ units('XMTB', 'srcb', 'ibias', m.half_units, m.unit) }}
+{{ res('XRS', 'srca srcb vss', m.degeneration) }}
+{{ nmos('XM1', 'n1 clkdp srca vss', m.m12) }}
+{{ nmos('XM2', 'n2 clkdn srcb vss', m.m12) }}
+* switching pair on the bit-stream
+{{ nmos('XM3', 'outp bitp n1 vss', m.m34) }}
+{{ nmos('XM4', 'outn bitn n1 vss', m.m34) }}
+* DC pair on VB
+{{ nmos('XM5', 'outp vb n2 vss', m.m56) }}
+{{ nmos('XM6', 'outn vb n2 vss', m.m56) }}
+.ends sine_mixer
+
+.subckt delay_buffer clkp clkn outp outn nbias vdd vss
+{%- for stage in b.stage %}
+{%- set index = loop.index0 %}
+{%- set inp = 'clkp' if loop.first else 's%dp' % (index - 1) %}
+{%- set inn = 'clkn' if loop.first else 's%dn' % (index - 1) %}
+{%- set outp = 'outp' if loop.last else 's%dp' % index %}
+{%- set outn = 'outn' if loop.last else 's%dn' % index %}
+* stage {{ index + 1 }}
+{{ res('XRL%d1' % index, 'vdd %s vss' % outn, stage.load) }}
+{{ res('XRL%d2' % index, 'vdd %s vss' % outp, stage.load) }}
+{{ nmos('XMI%d1' % index, '%s %s src%da vss' % (outn, inp, index), stage.pair) }}
+{{ nmos('XMI%d2' % index, '%s %s src%db vss' % (outp, inn, index), stage.pair) }}
+{{ res('XRD%d' % index, 'src%da src%db vss' % (index, index), stage.degeneration) }}
+{{ units('XMT%da' % index, 'src%da' % index, 'nbias', stage.half_units, m.unit) }}
+{{ units('XMT%db' % index, 'src%db' % index, 'nbias', stage.half_units, m.unit) }}
+{%- if stage.cap is defined %}
+{{ nmos('XMC%d1' % index, 'vss %s vss vss' % outn, stage.cap) }}
+{{ nmos('XMC%d2' % index, 'vss %s vss vss' % outp, stage.cap) }}
+{%- endif %}
+{%- endfor %}
+.ends delay_buffer
+
+.subckt sine_shaper clkp clkn bitp bitn outp outn ibias vdd vss
+xbuf clkp clkn clkdp clkdn ibias vdd vss delay_buffer
+xmix clkdp clkdn bitp bitn outp outn ibias vdd vss sine_mixer
+.ends sine_shaper
+
+.subckt comparator_latch clkp clkn inp inn outp outn ibias vdd vss
+* bias diode
+XMB0 ibias ibias vss vss {{ kit.devices.nmos }} W={{ q.unit.w }} L={{ q.unit.l }} nf=1
+* preamplifier
+{%- for stage in range(q.pre_stages) %}
+{%- set inp = 'inp' if loop.first else 'pre%dp' % (stage - 1) %}
+{%- set inn = 'inn' if loop.first else 'pre%dn' % (stage - 1) %}
+{{ res('XRP%d1' % stage, 'vdd pre%dn vss' % stage, q.pre_load) }}
+{{ res('XRP%d2' % stage, 'vdd pre%dp vss' % stage, q.pre_load) }}
+{{ nmos('XMP%d1' % stage, 'pre%dn %s pret%d vss' % (stage, inp, stage), q.pre_pair) }}
+{{ nmos('XMP%d2' % stage, 'pre%dp %s pret%d vss' % (stage, inn, stage), q.pre_pair) }}
+{{ units('XMPT%d' % stage, 'pret%d' % stage, 'ibias', q.pre_units, q.unit) }}
+{%- endfor %}
+{%- set last = q.pre_stages - 1 %}
+* master latch, transparent while the clock is low
+{{ res('XRM1', 'vdd mn vss', q.master_load) }}
+{{ res('XRM2', 'vdd mp vss', q.master_load) }}
+{{ nmos('XMMK1', 'mtrack clkn mtail vss', q.clock_pair) }}
+{{ nmos('XMMK2', 'mhold clkp mtail vss', q.clock_pair) }}
+{{ nmos('XMM1', 'mn pre%dp mtrack vss' % last, q.master_pair) }}
+{{ nmos('XMM2', 'mp pre%dn mtrack vss' % last, q.master_pair) }}
+{{ nmos('XMM3', 'mn mp mhold vss', q.master_cross) }}
+{{ nmos('XMM4', 'mp mn mhold vss', q.master_cross) }}
+{{ units('XMMT', 'mtail', 'ibias', q.master_units, q.unit) }}
+* slave latch, transparent while the clock is high
+{{ res('XRS1', 'vdd outn vss', q.slave_load) }}
+{{ res('XRS2', 'vdd outp vss', q.slave_load) }}
+{{ nmos('XMSK1', 'strack clkp stail vss', q.slave_clock) }}
+{{ nmos('XMSK2', 'shold clkn stail vss', q.slave_clock) }}
+{{ nmos('XMS1', 'outn mp strack vss', q.slave_pair) }}
+{{ nmos('XMS2', 'outp mn strack vss', q.slave_pair) }}
+{{ nmos('XMS3', 'outn outp shold vss', q.slave_cross) }}
+{{ nmos('XMS4', 'outp outn shold vss', q.slave_cross) }}
+{{ units('XMST', 'stail', 'ibias', q.slave_units, q.unit) }}
+.ends comparator_latch

@@ -1,0 +1,170 @@
+"""Tests of the sine shaper layout writer."""
+
+import dataclasses
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from botsine import ROOT, BotsineError
+from botsine.layout import LayoutError, build_layout
+from botsine.layout.build import PIN_SLOTS, cell_slots
+from botsine.layout.cell import plan_cell
+from botsine.layout.circuit import read_netlist
+from botsine.layout.devices import GRID_UM, Footprint, units
+from botsine.layout.placement import QUAD, QUAD_ROWS, mixer_rows, pair_sequence, quad_sequences
+
+CELLS = ROOT / "cells" / "sky130"
+NETLISTS = ("sine_mixer.spice", "delay_buffer.spice", "sine_shaper.spice")
+HAVE_MAGIC = shutil.which("magic") is not None and Path(
+    os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic", "sky130A.magicrc").is_file()
+
+
+def stand_in_footprint(variant):
+    """A footprint shaped like the kit's, for placement without Magic."""
+    if variant.kind == "res":
+        half_width, half_length = units(variant.w) // 2, units(variant.l) // 2 + 430
+        return Footprint((-half_width, -half_length, half_width, half_length),
+                         [((-50, half_length - 80, 50, half_length), "a")],
+                         [((-50, -half_length, 50, -half_length + 80), "b")])
+    pitch = units(variant.l) + 90
+    half_height = units(variant.w) // 2
+    left = -variant.nf * pitch // 2
+    columns = [left + index * pitch for index in range(variant.nf + 1)]
+    up = [((x - 23, -half_height, x + 23, half_height), "d" if index % 2 == 0 else "s")
+          for index, x in enumerate(columns)]
+    down = [(((a + b) // 2 - 29, -half_height - 80, (a + b) // 2 + 29, -half_height - 34), "g")
+            for a, b in zip(columns, columns[1:])]
+    return Footprint((left - 40, -half_height - 90, columns[-1] + 40, half_height + 30), up, down)
+
+
+class StandIns(dict):
+    def __missing__(self, variant):
+        self[variant] = stand_in_footprint(variant)
+        return self[variant]
+
+
+def mixer():
+    return read_netlist(CELLS / "sine_mixer.spice")["sine_mixer"]
+
+
+def with_fingers(subcircuit, outer, inner):
+    """The mixer with its quad redrawn at other finger counts."""
+    devices = dict(subcircuit.devices)
+    for name, fingers in (("XM3", outer), ("XM4", outer), ("XM5", inner), ("XM6", inner)):
+        devices[name] = dataclasses.replace(devices[name], nf=fingers, w=2.0 * fingers)
+    return dataclasses.replace(subcircuit, devices=devices)
+
+
+def plan_mixer(subcircuit, footprints):
+    top = read_netlist(CELLS / "sine_shaper.spice")["sine_shaper"]
+    nets = dict(zip(subcircuit.ports, top.devices["xmix"].nodes))
+    return plan_cell("sine_mixer", subcircuit.ports, mixer_rows(subcircuit), footprints, cell_slots(nets))
+
+
+def assert_centred(plan):
+    centre, points = plan.centroids(QUAD_ROWS)
+    for device in QUAD:
+        x, y = points[device]
+        print(f"{device}: centroid off the quad centre by "
+              f"({(x - centre[0]) * GRID_UM:+.4f}, {(y - centre[1]) * GRID_UM:+.4f}) um")
+        assert abs(x - centre[0]) <= 1 and abs(y - centre[1]) <= 1, device
+
+
+def test_quad_centroids_of_current_netlist():
+    assert_centred(plan_mixer(mixer(), StandIns()))
+
+
+@pytest.mark.parametrize("outer, inner", [(6, 3), (2, 2), (4, 1), (10, 6)])
+def test_quad_centroids_of_other_finger_counts(outer, inner):
+    assert_centred(plan_mixer(with_fingers(mixer(), outer, inner), StandIns()))
+
+
+def test_quad_rows_hold_every_finger_with_end_dummies():
+    plan = plan_mixer(mixer(), StandIns())
+    devices = mixer().devices
+    for row in QUAD_ROWS:
+        placed = sorted((item for item in plan.placed if item.row == row), key=lambda item: item.x)
+        assert placed[0].slot.device == placed[-1].slot.device == "dummy"
+        assert set(placed[0].slot.nets.values()) == {"vss"}
+    for device in QUAD:
+        widths = [item.slot.variant.w for item in plan.placed if item.slot.device == device]
+        assert sum(widths) == pytest.approx(devices[device].w)
+
+
+def test_row_b_mirrors_row_a():
+    row_a, row_b = quad_sequences(8, 4)
+    assert row_a == ["XM3", "XM4", "XM3", "XM4", "XM5", "XM6", "XM6", "XM5",
+                     "XM4", "XM3", "XM4", "XM3"]
+    assert row_b == list(reversed(row_a))
+    assert pair_sequence(4) == ["XM1", "XM2", "XM2", "XM1", "XM1", "XM2", "XM2", "XM1"]
+
+
+def test_pin_slots_line_up_the_shared_nets():
+    slots = [net for names in PIN_SLOTS for net in names]
+    assert len(slots) == len(set(slots))
+    for net in ("vss", "vdd", "ibias", "clkdp", "clkdn"):
+        assert any(names == (net,) for names in PIN_SLOTS)
+
+
+def copy_netlists(folder):
+    for name in NETLISTS:
+        shutil.copy(CELLS / name, folder / name)
+
+
+def test_missing_netlist_fails_clearly(tmp_path):
+    copy_netlists(tmp_path)
+    (tmp_path / "sine_mixer.spice").unlink()
+    with pytest.raises(LayoutError, match=r"sine_mixer\.spice is missing"):
+        build_layout("sky130", out_dir=tmp_path / "out", cells_dir=tmp_path, log=print)
+
+
+def test_missing_netlist_exits_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "botsine.layout", "sky130", "--cells", str(tmp_path),
+                             "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "is missing" in result.stderr
+
+
+def test_missing_sizes_file_fails_clearly(tmp_path):
+    with pytest.raises(BotsineError, match="sizes file .* is missing"):
+        build_layout("sky130", out_dir=tmp_path / "out", sizes_path=tmp_path / "none.toml", log=print)
+
+
+def test_unknown_kit_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match="nokit"):
+        build_layout("nokit", out_dir=tmp_path, log=print)
+
+
+def test_unknown_device_fails_clearly(tmp_path):
+    copy_netlists(tmp_path)
+    path = tmp_path / "sine_mixer.spice"
+    text = path.read_text().replace(
+        ".ends sine_mixer", "XMEXTRA n1 vb vss vss sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1\n.ends sine_mixer")
+    path.write_text(text)
+    with pytest.raises(LayoutError, match="does not know how to place XMEXTRA"):
+        build_layout("sky130", out_dir=tmp_path / "out", cells_dir=tmp_path, log=print)
+
+
+def test_missing_magic_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LayoutError, match="magic is not on PATH"):
+        build_layout("sky130", out_dir=tmp_path / "out", log=print)
+
+
+@pytest.mark.skipif(not HAVE_MAGIC, reason="Magic or the sky130A PDK is not installed")
+def test_build_writes_every_output(tmp_path):
+    result = build_layout("sky130", out_dir=tmp_path, log=print)
+    for name in ("sine_mixer.mag", "delay_buffer.mag", "sine_shaper.mag", "sine_shaper.gds",
+                 "sine_shaper.lef"):
+        assert (tmp_path / name).stat().st_size > 0, name
+    assert_centred(result["plans"]["sine_mixer"])
+    top = result["top"]
+    assert top.width * top.height * GRID_UM ** 2 < 12000
+    text = (tmp_path / "sine_shaper.mag").read_text()
+    for net in ("clkp", "clkn", "bitp", "bitn", "outp", "outn", "ibias", "vdd", "vss", "clkdp", "clkdn"):
+        assert f" {net}\n" in text, net

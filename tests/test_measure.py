@@ -1,0 +1,336 @@
+"""Tests of the mixer bench measurements."""
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from botsine import ROOT
+from botsine import measure
+
+FS = 1e9
+TS = 1 / FS
+IDC = 150e-6
+TAU = 0.23 * TS
+V_BIT = 0.9
+EDGE = TS / 20
+AUX = 2.75e-3
+SETTLE = 8
+PERIODS = 32
+POINTS = 300
+
+
+def seconds(angle):
+    return angle / (360 * FS)
+
+
+def applied_bits(count, seed=7):
+    return np.random.default_rng(seed).choice([-1, 1], size=count)
+
+
+def bench(periods=PERIODS, bits=None, skew=0.0, skews=None, latency=0, flip=None, swap=False,
+          scale_plus=1.0, scale_minus=1.0, ripple=0.02, error=0.0, aux=AUX, with_outputs=True, tau=TAU):
+    """Waveforms of an ideal mixer with planted faults, on a jittered time step."""
+    count = SETTLE + periods + 4
+    bits = applied_bits(count) if bits is None else np.asarray(bits)
+
+    # jitter the time step
+    rng = np.random.default_rng(11)
+    size = count * POINTS
+    time = np.linspace(0, count * TS, size + 1)
+    time[1:-1] += rng.uniform(-0.3, 0.3, size - 1) * (TS / POINTS)
+
+    # hold each applied bit from half a period before its edge
+    slot = np.clip(np.floor(time * FS + 0.5).astype(int), 0, count - 1)
+    v_in = 0.1 * bits[slot]
+
+    # derive the received bits
+    received = np.concatenate((np.full(latency, bits[0]), bits[:count - latency]))
+    if flip is not None:
+        received[flip] = -received[flip]
+    if swap:
+        received = -received
+
+    # ramp v_bit across each transition
+    offsets = np.full(count, skew) if skews is None else np.asarray(skews)
+    v_bit = np.full(time.size, V_BIT * received[0], dtype=float)
+    for k in range(1, count):
+        if received[k] != received[k - 1]:
+            ramp = np.clip((time - (k * TS + tau + offsets[k])) / EDGE + 0.5, 0, 1)
+            v_bit += V_BIT * (received[k] - received[k - 1]) * ramp
+
+    # mix the envelope with v_bit
+    idiff = IDC * (1 - np.cos(2 * np.pi * FS * (time - tau))) * v_bit / V_BIT
+    idiff *= np.where(v_bit > 0, scale_plus, scale_minus)
+    idiff += error * np.sin(2 * np.pi * 2.5 * FS * time)
+    icm = IDC * (1 + ripple * np.sin(2 * np.pi * FS * time + 0.4) + 0.03 * np.sin(4 * np.pi * FS * time))
+    i_outp = icm + idiff / 2
+    i_outn = icm - idiff / 2
+    outputs = i_outp + i_outn if with_outputs else 0
+    return {
+        "time": time,
+        "i_outp": i_outp,
+        "i_outn": i_outn,
+        "v_bit": v_bit,
+        "v_clk": 0.5 * np.sin(2 * np.pi * FS * time),
+        "v_in": v_in,
+        "i_vdd": -(outputs + aux * (1 + 0.1 * np.sin(2 * np.pi * FS * time))),
+        "bits": bits,
+    }
+
+
+def shape(waves, periods=PERIODS):
+    names = measure.BENCHES["shape"][0]
+    return measure.analyse_shape(*(waves[name] for name in names), FS, SETTLE, periods)
+
+
+def write_dat(path, waves, columns=("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in", "i_vdd")):
+    table = np.column_stack([waves[name] for name in columns])
+    header = " " + " ".join(f"{name:<16}" for name in columns)
+    np.savetxt(path, table, fmt="%.10e", header=header, comments="")
+
+
+def run(tmp_path, bench_name, waves, capsys):
+    write_dat(tmp_path / f"{bench_name}.dat", waves)
+    code = measure.main([bench_name, "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, err
+
+
+# check the ideal waveform
+
+def test_ideal_shape():
+    result = shape(bench())
+    figures = result.figures
+    assert result.idc == pytest.approx(IDC, rel=1e-4)
+    assert result.delay == pytest.approx(TAU, abs=1e-3 * TS)
+    assert result.latency == 0
+    assert figures["rms_error_pct"] < 0.2
+    assert figures["phase_error_deg"] < 0.5
+    assert abs(figures["area_mismatch_pct"]) < 0.02
+    assert figures["decision_errors"] == 0
+
+
+def test_ideal_ripple_and_supply():
+    waves = bench(ripple=0.02)
+    ripple = measure.ripple_figures(waves["time"], waves["i_outp"], waves["i_outn"], waves["v_clk"], FS, SETTLE, PERIODS)
+
+    # 2 % of Idc at fs, the 3 % at 2 fs must not count
+    assert ripple["cm_ripple_pct"] == pytest.approx(2.0, abs=0.01)
+    assert ripple["idc_ua"] == pytest.approx(150.0, abs=0.05)
+
+    # 2 x 150 uA from the outputs + 2.75 mA of bias = 3.05 mA
+    supply = measure.supply_figures(waves["time"], waves["i_outp"], waves["i_outn"], waves["v_clk"],
+                                    waves["i_vdd"], FS, SETTLE, PERIODS)
+    assert supply["idd_ma"] == pytest.approx(3.05, abs=0.002)
+
+
+def test_command_line_prints_figures_only(tmp_path, capsys, monkeypatch):
+    waves = bench()
+    waves["v_extra"] = np.zeros_like(waves["time"])
+    write_dat(tmp_path / "shape.dat", waves, ("v_in", "v_extra", "i_outn", "time", "v_clk", "v_bit", "i_outp"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FS", "1e9")
+    assert measure.main(["shape", "--periods", str(PERIODS)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [
+        "rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors"]
+    assert lines[-1] == "decision_errors = 0"
+
+
+# measure the phase error
+
+@pytest.mark.parametrize("skew, expected", [
+    # 360 x 1 GHz x 33.3 ps = 12 degrees, late or early
+    (seconds(12.0), 12.0),
+    (-seconds(12.0), 12.0),
+    # 360 x 1 GHz x 450 ps = 162 degrees, near the envelope maximum
+    (seconds(162.0), 162.0),
+])
+def test_phase_offset(skew, expected):
+    assert shape(bench(skew=skew)).figures["phase_error_deg"] == pytest.approx(expected, abs=0.2)
+
+
+@pytest.mark.parametrize("order", ["larger first", "larger last"])
+def test_worst_transition_wins(order):
+    waves = bench()
+    bits = waves["bits"]
+    transitions = [k for k in range(SETTLE + 2, SETTLE + PERIODS - 2) if bits[k] != bits[k - 1]]
+    first, last = transitions[2], transitions[-3]
+    skews = np.zeros(bits.size)
+    skews[first], skews[last] = (seconds(14.0), seconds(6.0)) if order == "larger first" else (seconds(6.0), seconds(14.0))
+    assert shape(bench(skews=skews)).figures["phase_error_deg"] == pytest.approx(14.0, abs=0.2)
+
+
+# compare the pulse areas
+
+@pytest.mark.parametrize("scale_plus, scale_minus, expected", [
+    # (1.02 - 1) / ((1.02 + 1) / 2) x 100 = 1.9802
+    (1.02, 1.0, 1.9802),
+    (1.0, 1.02, -1.9802),
+])
+def test_area_mismatch_sign(scale_plus, scale_minus, expected):
+    figures = shape(bench(scale_plus=scale_plus, scale_minus=scale_minus)).figures
+    assert figures["area_mismatch_pct"] == pytest.approx(expected, abs=0.01)
+
+
+# read the printed figures against the limits
+
+def rms_error(percent):
+    # RMS of a sine is its amplitude / sqrt 2, taken relative to 2 Idc
+    return percent / 100 * 2 * IDC * math.sqrt(2)
+
+
+LIMIT_CASES = [
+    ("shape", dict(error=rms_error(3.1)), "rms_error_pct", 3.1, 3.0, ">"),
+    ("shape", dict(error=rms_error(2.9)), "rms_error_pct", 2.9, 3.0, "<"),
+    ("shape", dict(skew=seconds(20.5)), "phase_error_deg", 20.5, 20.0, ">"),
+    ("shape", dict(skew=-seconds(19.5)), "phase_error_deg", 19.5, 20.0, "<"),
+    # 0.0205 / 1.01025 x 100 = 2.0292 and 0.0195 / 1.00975 x 100 = 1.9312
+    ("shape", dict(scale_plus=1.0205), "area_mismatch_pct", 2.0292, 2.0, ">"),
+    ("shape", dict(scale_plus=1.0195), "area_mismatch_pct", 1.9312, 2.0, "<"),
+    ("shape", dict(scale_minus=1.0205), "area_mismatch_pct", -2.0292, -2.0, "<"),
+    ("shape", dict(scale_minus=1.0195), "area_mismatch_pct", -1.9312, -2.0, ">"),
+    ("ripple", dict(ripple=0.051), "cm_ripple_pct", 5.1, 5.0, ">"),
+    ("ripple", dict(ripple=0.049), "cm_ripple_pct", 4.9, 5.0, "<"),
+    # 0.3 mA from the outputs + 2.75 mA or 2.65 mA of bias
+    ("supply", dict(aux=2.75e-3), "idd_ma", 3.05, 3.0, ">"),
+    ("supply", dict(aux=2.65e-3), "idd_ma", 2.95, 3.0, "<"),
+]
+
+
+@pytest.mark.parametrize("bench_name, faults, name, expected, limit, side", LIMIT_CASES,
+                         ids=[f"{case[2]}={case[3]}" for case in LIMIT_CASES])
+def test_figure_against_limit(tmp_path, capsys, bench_name, faults, name, expected, limit, side):
+    code, figures, err = run(tmp_path, bench_name, bench(**faults), capsys)
+    assert code == 0, err
+    value = figures[name]
+    assert value == pytest.approx(expected, abs=0.02)
+    assert value > limit if side == ">" else value < limit
+
+
+# count the decision errors
+
+def test_flipped_bit():
+    figures = shape(bench(flip=SETTLE + PERIODS // 2)).figures
+    assert abs(figures["area_mismatch_pct"]) < 0.02
+    assert figures["decision_errors"] == 1
+
+
+def test_latency_of_one_period():
+    result = shape(bench(latency=1))
+    assert result.latency == 1
+    assert result.figures["decision_errors"] == 0
+
+
+def test_swapped_outputs():
+    waves = bench(swap=True)
+    bits = waves["bits"]
+
+    # every compared period is received inverted, so latency L errs where b[k] == b[k - L]
+    compared = range(SETTLE, SETTLE + PERIODS - 1)
+    expected = min(sum(bits[k] == bits[k - latency] for k in compared) for latency in range(-1, 4))
+    errors = shape(waves).figures["decision_errors"]
+    assert errors == expected
+    assert errors >= len(compared) // 4
+
+
+def test_inverted_decisions_wrong_at_every_latency():
+    # a constant sequence received inverted errs on all 20 periods at every latency
+    assert measure.decision_errors(-np.ones(20), np.ones(24)) == (20, 0)
+    assert measure.decision_errors(np.ones(20), np.ones(24)) == (0, 0)
+
+
+def test_envelope_minimum_just_before_the_edge():
+    # transitions 4 ps after each edge and minima 2 ps before it fit a delay just under one period
+    waves = bench(tau=-0.002 * TS, skew=0.006 * TS)
+    result = shape(waves)
+    assert result.delay > 0.99 * TS
+    assert result.latency == -1
+    assert result.figures["decision_errors"] == 0
+
+
+# reject unusable input
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_column(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+
+
+def plant_nan(path):
+    lines = path.read_text().splitlines()
+    fields = lines[100].split()
+    fields[1] = "nan"
+    lines[100] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def shorten(path):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
+
+
+FAILURES = {
+    "missing file": (lambda path: path.unlink(), "missing"),
+    "empty file": (lambda path: path.write_text(""), "empty"),
+    "missing column": (drop_column, "no column i_vdd"),
+    "garbled line": (garble, "not a number"),
+    "nan": (plant_nan, "nan"),
+    "short file": (shorten, "shorter"),
+}
+
+
+@pytest.mark.parametrize("case", FAILURES)
+def test_unusable_file_fails(tmp_path, capsys, case):
+    write_dat(tmp_path / "supply.dat", bench(periods=PERIODS))
+    change, message = FAILURES[case]
+    change(tmp_path / "supply.dat")
+    code = measure.main(["supply", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    assert code != 0
+    assert out == ""
+    assert err.startswith("botsine.measure: ") and message in err.lower()
+    assert len(err.splitlines()) == 1
+
+
+def test_constant_bit_fails(tmp_path, capsys):
+    code, figures, err = run(tmp_path, "shape", bench(bits=np.ones(SETTLE + PERIODS + 4, dtype=int)), capsys)
+    assert code != 0 and not figures
+    assert "no transition" in err
+
+
+def test_no_sampling_rate_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FS", raising=False)
+    write_dat(tmp_path / "ripple.dat", bench())
+    assert measure.main(["ripple", "--dir", str(tmp_path)]) != 0
+    out, err = capsys.readouterr()
+    assert out == "" and "--fs" in err
+
+
+def test_module_entry_fails_on_missing_file(tmp_path):
+    process = subprocess.run([sys.executable, "-m", "botsine.measure", "shape", "--dir", str(tmp_path), "--fs", "1e9"],
+                             cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert process.returncode != 0
+    assert process.stdout == ""
+    assert process.stderr.startswith("botsine.measure: ") and "missing" in process.stderr
+
+
+# check the supply wiring
+
+def test_vdd_without_output_current_fails(tmp_path, capsys):
+    # 0.1 mA of bias is less than the 0.3 mA that the outputs sink
+    code, figures, err = run(tmp_path, "supply", bench(aux=0.1e-3, with_outputs=False), capsys)
+    assert code != 0 and not figures
+    assert "not drawn through VDD" in err
