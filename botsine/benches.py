@@ -19,7 +19,7 @@ SETTLE = 8
 SEED = 1
 OVERDRIVE_MV = (10.0, 200.0)
 WIRE_CAP = "20f"
-STEP = "1p"
+STEP = "5p"
 EDGE = 20e-12
 
 

@@ -43,6 +43,10 @@ XMB0 ibias ibias vss vss {{ kit.devices.nmos }} W={{ m.unit.w }} L={{ m.unit.l }
 * stage {{ index + 1 }}
 {{ res('XRL%d1' % index, 'vdd %s vss' % outn, stage.load) }}
 {{ res('XRL%d2' % index, 'vdd %s vss' % outp, stage.load) }}
+{%- if stage.pulldown is defined %}
+{{ res('XRP%d1' % index, '%s vss vss' % outn, stage.pulldown) }}
+{{ res('XRP%d2' % index, '%s vss vss' % outp, stage.pulldown) }}
+{%- endif %}
 {{ nmos('XMI%d1' % index, '%s %s src%da vss' % (outn, inp, index), stage.pair) }}
 {{ nmos('XMI%d2' % index, '%s %s src%db vss' % (outp, inn, index), stage.pair) }}
 {{ res('XRD%d' % index, 'src%da src%db vss' % (index, index), stage.degeneration) }}
