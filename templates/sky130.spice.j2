@@ -73,8 +73,9 @@ XMB0 ibias ibias vss vss {{ kit.devices.nmos }} W={{ q.unit.w }} L={{ q.unit.l }
 {%- set inn = 'inn' if loop.first else 'pre%dn' % (stage - 1) %}
 {{ res('XRP%d1' % stage, 'vdd pre%dn vss' % stage, q.pre_load) }}
 {{ res('XRP%d2' % stage, 'vdd pre%dp vss' % stage, q.pre_load) }}
-{{ nmos('XMP%d1' % stage, 'pre%dn %s pret%d vss' % (stage, inp, stage), q.pre_pair) }}
-{{ nmos('XMP%d2' % stage, 'pre%dp %s pret%d vss' % (stage, inn, stage), q.pre_pair) }}
+{%- set pair = q.pre_input if loop.first else q.pre_pair %}
+{{ nmos('XMP%d1' % stage, 'pre%dn %s pret%d vss' % (stage, inp, stage), pair) }}
+{{ nmos('XMP%d2' % stage, 'pre%dp %s pret%d vss' % (stage, inn, stage), pair) }}
 {{ units('XMPT%d' % stage, 'pret%d' % stage, 'ibias', q.pre_units, q.unit) }}
 {%- endfor %}
 {%- set last = q.pre_stages - 1 %}
