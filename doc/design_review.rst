@@ -60,7 +60,8 @@ prints at the end.
        below Vgs(M1) + Vdsat(tail).
      - A DC operating-point test at ss holds M1, M2 and the tail in
        saturation at crest and trough.
-     - Built
+     - Built. The test is a listed miss on the present sizes: at ss M1 and
+       M2 leave saturation at the crest by 20 to 26 mV.
    * - R5
      - The gilbert_cell patch changed only the template, while SKY130
        simulates the extracted layout.
@@ -119,12 +120,43 @@ Cases from a later reading of the plan
        because the shape figures use the received bits and decision_errors
        has no limit.
      - A project row holds decision_errors at 0 in every run without
-       mismatch.
+       mismatch. With the latch's outputs swapped, the shape bench at tt gave
+       the same rms error (5.93 %) and phase error (4.96°) as the correct
+       wiring, and 27 decision errors.
      - Built
    * - The wires from the latch to the mixer are in no extracted view and can
        use up the phase margin. A 100 µm wire costs about 18 ps, or 6.5° at
        1 GHz.
-     - The SKY130 benches load each bit net with 20 fF of wire capacitance.
-       An assembly cell with both cells placed and their bit and clock wires
-       drawn and extracted comes with the latch's layout.
+     - The SKY130 benches load each bit net with 20 fF of wire capacitance,
+       which moved the phase error at tt from 1.29° to 4.96° in the shape
+       bench. An assembly cell with both cells placed and their bit and
+       clock wires drawn and extracted comes with the latch's layout.
+     - Open (``botsine:layout:assembly``)
+
+Found while sizing the first cut
+--------------------------------
+
+.. list-table:: Faults found in simulation
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Failing case
+     - Fix
+     - Status
+   * - The plan makes M5/M6 long so that their split matches, at the cost
+       of drain capacitance only. Their gate capacitance also loads the node
+       that carries I2, and the common-mode ripple at fs follows the
+       difference between the I1 and I2 path delays. Beside a short M3/M4,
+       M5/M6 at L = 0.5 µm gave 8 % to 14 % ripple and at L = 1 µm 19 % to
+       30 %, while a 3σ split of 2 % needs L = 1 µm in these models.
+     - M3/M4 take the same length as M5/M6 and twice their width, so that
+       the two nodes have equal time constants. The first cut uses
+       L = 0.5 µm. A quad that meets both the mismatch and the ripple rows
+       is left to the optimiser.
      - Open
+   * - A fitted envelope delay just under one period labels each received
+       bit with the next sampling edge, and the latency search from 0 to 3
+       periods then counted 29 decision errors for a correct latch.
+     - The latency search includes -1, with a test of a minimum 2 ps before
+       the edge.
+     - Built

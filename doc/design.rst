@@ -1,0 +1,208 @@
+Design of the SKY130 cells
+==========================
+
+The DAC pulse is shaped by the modified double-balanced Gilbert cell of
+"Sine-Shaping Mixer for Continuous-Time Sigma-Delta ADCs" (Ashry and
+Aboushady), Section III.B. A degenerated lower pair M1/M2 splits the tail
+current into I1 = Idc(1 + s(t)) and I2 = Idc(1 - s(t)), where s(t) is the
+delayed clock CLKD. The switching pair M3/M4 steers I1 to one output by the
+bit b(t), and M5/M6, whose gates sit on the DC bias VB, split I2 evenly
+between both outputs. The differential output is then I1·b(t), a raised
+cosine per bit, and the common-mode output is Idc. The comparator latch
+makes b(t) and the delay buffer makes CLKD, both from the same sampling
+clock, so that the bit transitions fall on the envelope minima (Section
+III.A of the same paper).
+
+The sizes are in ``sizes/sky130.toml``, and ``make cells`` renders them
+through ``templates/sky130.spice.j2`` into ``cells/sky130/``. Every cell takes
+its bias from the 20 uA reference on ``ibias``, mirrored by unit devices.
+Resistor values below are the kit's model equation at tt and 27 °C (body
+325 Ω/sq over l + 0.247 um, one head of 345.8 Ω·um over w + 0.156 um).
+
+This cut is the first one. Its structure and starting values come from the
+hand calculation below. The values were then moved by simulation sweeps of
+the three benches at ss, tt and ff on the schematic, and the sizes file holds
+the sweep's best point. The sweeps ran from scratch scripts that are not part
+of the project. The optimiser that replaces them is an open item.
+
+Comparator latch
+----------------
+
+A two-stage resistively loaded preamplifier drives a master-slave CML latch.
+The master tracks while the clock is low and regenerates while it is high,
+when the slave is transparent, so the bit changes a fixed delay after the
+rising clock crossing. The latch's delay grows as its input overdrive falls,
+and the preamplifier is there to make the master see a large input at every
+overdrive from 10 mV to 200 mV (design-review fault R7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices (W/L um)
+     - tail
+     - load
+     - role
+   * - preamplifier 1
+     - 16/0.5, 4 fingers
+     - 200 uA
+     - 3.04 kΩ (1.41 x 12)
+     - the large input pair sets the offset
+   * - preamplifier 2
+     - 8/0.15
+     - 200 uA
+     - 3.04 kΩ
+     - gain, about 12 for both stages
+   * - master
+     - 8/0.15 pair, 4/0.15 cross pair
+     - 300 uA
+     - 1.20 kΩ (1.41 x 4)
+     - 0.36 V swing
+   * - slave
+     - 8/0.15 pair and cross pair
+     - 500 uA
+     - 854 Ω (1.41 x 2.5)
+     - 0.43 V swing into the mixer and 20 fF of wire per bit net
+
+Each preamplifier stage gains gm·R at most, where R·I is its load drop of
+0.3 V, so a stage gives gm/ID·0.3 V, about 4.5 at best. One stage left the
+master 80 mV short of full swing at 10 mV of overdrive, and the latch's delay
+then spread by 72 ps at tt. Two stages close that gap. The first stage's
+pair is long, because its threshold mismatch is the latch's input offset, and
+10 mV is the smallest overdrive that the benches apply.
+
+Delay buffer
+------------
+
+The latch changes b(t) at t_cq after the rising clock crossing, and the
+envelope minimum of the mixer lies a quarter period after a zero crossing of
+CLKD. With the wiring that the top cell uses, the two meet when
+
+    t_buf = t_cq + Ts/4  (mod Ts/2)
+
+so the buffer must delay the clock by about t_cq + 250 ps, near 110° at
+1 GHz. One RC pole gives less than 90°, so the buffer has two stages. Both
+are NMOS pairs with ``res_high_po`` loads, like the latch, and each stage's
+load and the gate and MOS capacitance on its output set a pole below fs.
+Because the latch's delay is also an RC delay of the same resistor type, both
+move the same way over the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - pair (W/L um)
+     - tail
+     - load
+     - degeneration
+     - load capacitor
+   * - 1
+     - 4/0.15
+     - 2 x 100 uA
+     - 4.29 kΩ (0.69 x 8)
+     - 8.06 kΩ (0.69 x 16)
+     - NMOS 5/1
+   * - 2
+     - 4/0.15
+     - 2 x 100 uA
+     - 5.47 kΩ (0.69 x 10.5)
+     - 808 Ω (0.69 x 0.6)
+     - NMOS 4/1
+
+The first stage is degenerated so that it stays linear for the clock's
+0.6 V differential amplitude (100 uA x 8.06 kΩ = 0.81 V), which keeps CLKD
+free of harmonics. The second stage runs close to full steering. Its swing is
+then set by its tail current and load, 100 uA x 5.47 kΩ, which follows the
+mixer's own Idc·R over the corners, while its output pole rounds the wave.
+CLKD sits at VDD less that load drop, 1.25 V at tt.
+
+Mixer
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W/L um
+     - current
+     - note
+   * - half tails XMTA, XMTB
+     - 15 units of 8/1
+     - 300 uA each
+     - Idc = 300 uA
+   * - degeneration XRS
+     - 1.41 x 1.5
+     - 
+     - 624 Ω
+   * - M1, M2
+     - 32/0.15, 8 fingers
+     - 0 to 600 uA
+     - low Vgs for headroom
+   * - M3, M4
+     - 16/0.5, 4 fingers
+     - 0 to 600 uA
+     - twice M5/M6, see below
+   * - M5, M6
+     - 8/0.5, 2 fingers
+     - 0 to 300 uA each
+     - 
+   * - VB
+     - 1 unit into 1.43 kΩ
+     - 20 uA
+     - VB = VDD - 29 mV, the latch's settled high level
+
+The degenerated pair steers the whole tail to one side at a differential
+input of about Idc·R + (Vgs(2·Idc) - Vth) = 0.19 V + 0.15 V, so CLKD needs
+about 0.17 V on each side for a modulation depth of one.
+
+Headroom (design-review fault R4). Two bounds hold the lower pair and its
+tails in saturation over a CLKD cycle:
+
+* CLKD crest ≤ V(bit, high) - Vgs(M3 at 2·Idc) + Vth(M1),
+* CLKD trough ≥ Vgs(M1) + Vdsat(tail).
+
+At ss (1.62 V, 85 °C) the second bound holds with 9 mV to spare. The first is
+broken by 41 mV (crest 1.254 V against 1.214 V), and M1 and M2 leave
+saturation by 20 mV to 26 mV when they carry the whole tail. The test
+``test_mixer_saturates_at_crest_and_trough`` computes both bounds from DC
+operating points at ss and is listed as a known miss. CLKD's common mode
+follows VDD through the buffer's load drop, while the trough bound does not
+follow VDD, so the window at ss is narrower than CLKD's swing.
+
+M5/M6 and the common-mode ripple. A constant mismatch ε in the M5/M6 split
+adds ε·Idc/2 to I1·b(t), which shows one for one in the pulse-area mismatch
+(design-review fault R2). A 30-sample DC Monte Carlo of the split at tt, one
+run per size with ngspice seeds 1 to 30 and 100 uA in each device, gave the
+σ(ΔI/I) below. In these models it falls with L and hardly with W.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W/L um
+     - σ(ΔI/I)
+   * - 8/0.15, 16/0.15, 64/0.15
+     - 4.1 %, 2.9 %, 2.0 %
+   * - 16/0.35
+     - 1.6 %
+   * - 8/0.5, 16/0.5, 32/0.5
+     - 1.1 %, 1.0 %, 0.9 %
+   * - 4/1, 8/1, 16/1
+     - 0.49 %, 0.49 %, 0.57 %
+
+A 3σ of 2 % therefore needs L = 1 um. The gate capacitance of M5/M6 loads the
+node that carries I2, though, and the common-mode ripple at fs is the
+difference between the delays of the I1 and I2 paths. In the sweeps, M5/M6 at
+L = 0.5 um beside a short M3/M4 gave 8 % to 14 % ripple and at L = 1 um 19 % to
+30 %, against the specification's 5 %. M3/M4 are therefore drawn at the same
+length and twice the width of M5/M6, so that both nodes have the same time
+constant. The same balance at L = 1 um lost its headroom at 600 uA. This cut
+uses L = 0.5 um, which meets the ripple row on the schematic and leaves the
+mismatch row open. The conflict is recorded as an open finding in
+:doc:`design_review`.
+
+Results
+-------
+
+The figures of the current design are those of the sign-off run of CI, which
+prints them with each row, and ``make signoff`` repeats it. The rows that are
+not met stand in ``signoff/pending`` with their reasons.
