@@ -20,6 +20,7 @@ RING = units(0.50)
 TAP_CONTACT = units(0.17)
 RING_LI = units(0.33)
 CORNER_CLEAR = units(0.20)
+SPINE_CLEAR = units(0.30)
 MARGIN = units(0.40)
 SIDE_GAP = units(0.80)
 PIN_GAP = units(0.60)
@@ -303,19 +304,8 @@ def draw_ring(cell):
         (0, height - RING, width, height, "h"),
     )
     for x1, y1, x2, y2, direction in sides:
-        cell.box("psd", x1, y1, x2, y2)
-        cell.box("metal1", x1, y1, x2, y2)
-        inset = RING + CORNER_CLEAR
-        if direction == "v":
-            middle = (x1 + x2) // 2
-            cell.box("locali", middle - RING_LI // 2, y1, middle + RING_LI // 2, y2)
-            strip = (middle - TAP_CONTACT // 2, y1 + inset, middle + TAP_CONTACT // 2, y2 - inset)
-        else:
-            middle = (y1 + y2) // 2
-            cell.box("locali", x1, middle - RING_LI // 2, x2, middle + RING_LI // 2)
-            strip = (x1 + inset, middle - TAP_CONTACT // 2, x2 - inset, middle + TAP_CONTACT // 2)
-        cell.box("psc", *strip)
-        cell.box("mcon", *strip)
+        for layer in ("psd", "psc", "locali", "mcon", "metal1"):
+            cell.box(layer, x1, y1, x2, y2)
 
 
 def draw_tap_strip(cell, y):
@@ -324,13 +314,12 @@ def draw_tap_strip(cell, y):
     A cell wider than about 28 um leaves devices out of the ring's reach,
     so then every channel between rows carries one.
     """
-    cell.box("psd", 0, y - TAP // 2, cell.width, y + TAP // 2)
-    cell.box("locali", 0, y - RING_LI // 2, cell.width, y + RING_LI // 2)
-
-    # contact in short segments
-    # Continuous contacts here would add thousands of resistors to the vss
-    # net of the extracted netlist without helping the latch-up reach.
-    start = RING + CORNER_CLEAR
-    while start + TAP_SEGMENT <= cell.width - RING - CORNER_CLEAR:
-        cell.box("psc", start, y - TAP_CONTACT // 2, start + TAP_SEGMENT, y + TAP_CONTACT // 2)
-        start += TAP_STEP
+    for layer in ("psd", "psc", "locali"):
+        cell.box(layer, 0, y - TAP // 2, cell.width, y + TAP // 2)
+    blocked = sorted((x - SPINE // 2 - SPINE_CLEAR, x + SPINE // 2 + SPINE_CLEAR) for x in cell.spines.values())
+    start = RING
+    for low, high in blocked + [(cell.width - RING, cell.width)]:
+        if low - start > SPINE_CLEAR:
+            for layer in ("mcon", "metal1"):
+                cell.box(layer, start, y - TAP // 2, low, y + TAP // 2)
+        start = max(start, high)

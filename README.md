@@ -54,6 +54,8 @@ make signoff
 
 botsine needs the `signoff` tool, which judges the design but builds nothing. It runs DRC and LVS on the layout, extracts it, simulates the specification's rows over the corners and with mismatch, and checks that the planted faults are caught. Only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list `signoff/pending`, which `make test` prints at the end. `SIGNOFF FAIL` and `SIGNOFF ERROR` make `make signoff` fail.
 
+The project's own open items stand in the same file under `botsine:` keys. A test that fails on the present design stays in the suite and is listed there as `botsine:miss:TEST`, with the test's function name. pytest then runs it as an expected failure, and fails once it passes, so that its row is removed. The design and its open findings are described in `doc/design.rst` and `doc/design_review.rst`.
+
 ## Repository
 
 | Folder | Contains |
