@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
-tran {{ bench.step }} {{ bench.stop }}
+tran {{ bench.step }} {{ bench.stop }} 0 {{ bench.max_step }}
 linearize
 let i_outp = i(Vop)
 let i_outn = i(Von)

@@ -12,7 +12,7 @@ import pytest
 from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
 from botsine.layout.build import PIN_SLOTS, cell_slots
-from botsine.layout.cell import plan_cell
+from botsine.layout.cell import RING, TAP_CONTACT, TAP_STEP, plan_cell
 from botsine.layout.circuit import read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
 from botsine.layout.placement import QUAD, QUAD_ROWS, mixer_rows, pair_sequence, quad_sequences
@@ -101,6 +101,39 @@ def test_row_b_mirrors_row_a():
                      "XM4", "XM3", "XM4", "XM3"]
     assert row_b == list(reversed(row_a))
     assert pair_sequence(4) == ["XM1", "XM2", "XM2", "XM1", "XM1", "XM2", "XM2", "XM1"]
+
+
+def test_taps_are_single_cuts_within_reach():
+    plan = plan_mixer(mixer(), StandIns())
+    cuts = [area for layer, area in plan.paint if layer == "psc"]
+    print(f"{len(cuts)} tap contacts in {plan.name}")
+    assert cuts
+    assert all(x2 - x1 == TAP_CONTACT and y2 - y1 == TAP_CONTACT for x1, y1, x2, y2 in cuts)
+
+    # check the spacing along each ring side
+    centres = [((x1 + x2) // 2, (y1 + y2) // 2) for x1, y1, x2, y2 in cuts]
+    sides = {"left": sorted(y for x, y in centres if x == RING // 2),
+             "right": sorted(y for x, y in centres if x == plan.width - RING // 2),
+             "bottom": sorted(x for x, y in centres if y == RING // 2),
+             "top": sorted(x for x, y in centres if y == plan.height - RING // 2)}
+    for side, points in sides.items():
+        gaps = [second - first for first, second in zip(points, points[1:])]
+        print(f"{side} side: {len(points)} cuts, widest gap {max(gaps) * GRID_UM:.2f} um")
+        assert len(points) >= 2 and max(gaps) <= TAP_STEP, side
+
+
+def test_tap_strips_join_the_ring_at_one_end():
+    plan = plan_mixer(mixer(), StandIns())
+    strips = [area for layer, area in plan.paint
+              if layer == "psd" and area[0] == 0 and area[2] == plan.width and RING < area[1] < plan.height - RING]
+    print(f"{len(strips)} tap strips in {plan.name}")
+    assert strips
+    for _, y1, _, y2 in strips:
+        middle = (y1 + y2) // 2
+        li = [area for layer, area in plan.paint if layer == "locali" and area[1] < middle < area[3]]
+        mcon = [area for layer, area in plan.paint if layer == "mcon" and area[1] < middle < area[3]]
+        assert any(area[0] == 0 for area in li) and max(area[2] for area in li) < plan.width - RING
+        assert len(mcon) == 1 and mcon[0][2] <= RING
 
 
 def test_pin_slots_line_up_the_shared_nets():

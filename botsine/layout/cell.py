@@ -20,7 +20,6 @@ RING = units(0.50)
 TAP_CONTACT = units(0.17)
 RING_LI = units(0.33)
 CORNER_CLEAR = units(0.20)
-SPINE_CLEAR = units(0.30)
 MARGIN = units(0.40)
 SIDE_GAP = units(0.80)
 PIN_GAP = units(0.60)
@@ -28,8 +27,8 @@ TAP_BAND = units(1.40)
 # Latch-up rule LU.2 of Magic's deck: n-diffusion within 15 um of a p-tap contact.
 TAP_REACH = units(14.0)
 TAP = units(0.41)
-TAP_SEGMENT = units(0.60)
-TAP_STEP = units(4.00)
+TAP_STEP = units(20.0)
+TAP_INSET = units(1.00)
 ROW_GAP = {"mos": units(0.35), "res": units(0.80)}
 
 # Nets that pair up are given neighbouring tracks and spines.
@@ -288,38 +287,65 @@ def plan_cell(name, ports, rows, footprints, pin_slots):
         cell.box("metal1", x_spine - SPINE // 2, min(ys) - SPINE_END,
                  x_spine + SPINE // 2, max(ys) + SPINE_END)
 
-    draw_ring(cell)
-    for depth in tap_depth:
-        draw_tap_strip(cell, to_y(depth))
+    strip_ys = [to_y(depth) for depth in tap_depth]
+    draw_ring(cell, strip_ys)
+    for y in strip_ys:
+        draw_tap_strip(cell, y)
     return cell
 
 
-def draw_ring(cell):
-    """Continuous p-tap ring on vss, contacted along every side."""
+def spread(low, high, step):
+    """Centres of the fewest equal pieces of low to high that are at most `step` long."""
+    count = max(1, -(-(high - low) // step))
+    return [low + (high - low) * (2 * index + 1) // (2 * count) for index in range(count)]
+
+
+def tap_contact(cell, x, y):
+    """One licon and mcon cut on its own li1 pad."""
+    half = TAP_CONTACT // 2
+    pad = RING_LI // 2
+    cell.box("psc", x - half, y - half, x + half, y + half)
+    cell.box("mcon", x - half, y - half, x + half, y + half)
+    cell.box("locali", x - pad, y - pad, x + pad, y + pad)
+
+
+def draw_ring(cell, strip_ys=()):
+    """Continuous p-tap ring on vss under a metal1 ring, joined by single cuts.
+
+    The cuts are at most TAP_STEP apart and li1 is drawn only around them.
+    Magic's resistance extraction makes a node of every cut and joins the
+    cuts of a contact row through the li1 and diffusion beside it, which gave
+    thousands of vss resistors in the extracted netlist.
+    """
     width, height = cell.width, cell.height
-    sides = (
-        (0, 0, RING, height, "v"),
-        (width - RING, 0, width, height, "v"),
-        (0, 0, width, RING, "h"),
-        (0, height - RING, width, height, "h"),
-    )
-    for x1, y1, x2, y2, direction in sides:
-        for layer in ("psd", "psc", "locali", "mcon", "metal1"):
-            cell.box(layer, x1, y1, x2, y2)
+    middle = RING // 2
+    for area in ((0, 0, RING, height), (width - RING, 0, width, height),
+                 (0, 0, width, RING), (0, height - RING, width, height)):
+        cell.box("psd", *area)
+        cell.box("metal1", *area)
+
+    # contact the sides, the left one also where each strip ends
+    along = spread(TAP_INSET, height - TAP_INSET, TAP_STEP)
+    left = [y for y in along if all(abs(y - strip) > TAP_INSET for strip in strip_ys)]
+    points = [(middle, y) for y in sorted(left + list(strip_ys))]
+    points += [(width - middle, y) for y in along]
+    for x in spread(TAP_INSET, width - TAP_INSET, TAP_STEP):
+        points += [(x, middle), (x, height - middle)]
+    for x, y in points:
+        tap_contact(cell, x, y)
 
 
 def draw_tap_strip(cell, y):
-    """P-tap strip across the cell between two rows, joined to the ring at both ends.
+    """P-tap strip across the cell between two rows, tied to the ring at its left end.
 
     A cell wider than about 28 um leaves devices out of the ring's reach,
-    so then every channel between rows carries one.
+    so then every channel between rows carries one. The li1 stops short of
+    the right side to avoid a second path to the ring.
     """
-    for layer in ("psd", "psc", "locali"):
-        cell.box(layer, 0, y - TAP // 2, cell.width, y + TAP // 2)
-    blocked = sorted((x - SPINE // 2 - SPINE_CLEAR, x + SPINE // 2 + SPINE_CLEAR) for x in cell.spines.values())
-    start = RING
-    for low, high in blocked + [(cell.width - RING, cell.width)]:
-        if low - start > SPINE_CLEAR:
-            for layer in ("mcon", "metal1"):
-                cell.box(layer, start, y - TAP // 2, low, y + TAP // 2)
-        start = max(start, high)
+    cell.box("psd", 0, y - TAP // 2, cell.width, y + TAP // 2)
+    cell.box("locali", 0, y - RING_LI // 2, cell.width - RING - CORNER_CLEAR, y + RING_LI // 2)
+
+    # contact at single cuts
+    half = TAP_CONTACT // 2
+    for x in spread(RING + TAP_INSET, cell.width - RING - TAP_INSET, TAP_STEP):
+        cell.box("psc", x - half, y - half, x + half, y + half)
