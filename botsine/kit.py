@@ -14,7 +14,10 @@ def load_kit(name):
     if not path.is_file():
         raise BotsineError(f"kit file {path} is missing")
     with open(path, "rb") as handle:
-        kit = tomllib.load(handle)
+        try:
+            kit = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise BotsineError(f"kit file {path} cannot be read: {error}") from None
     kit["models"]["library"] = os.path.expandvars(kit["models"]["library"])
     return kit
 

@@ -39,6 +39,19 @@ def render_library(kit_name, sizes_path=None, template=None):
     return text
 
 
+def check_resistors(kit, text):
+    """Refuse resistor sizes that the kit's generator cannot draw."""
+    limits = kit.get("drawing", {})
+    shortest = limits.get("resistor_min_length_um")
+    widths = limits.get("resistor_widths_um")
+    for match in re.finditer(rf"(?m)^(\S+) .*\b{re.escape(kit['devices']['resistor'])} W=(\S+) L=(\S+)", text):
+        name, width, length = match.group(1), float(match.group(2)), float(match.group(3))
+        if shortest is not None and length < shortest:
+            raise BotsineError(f"{name} is {length} um long, shorter than the kit's {shortest} um")
+        if widths is not None and not any(abs(width - allowed) < 1e-6 for allowed in widths):
+            raise BotsineError(f"{name} is {width} um wide; the kit draws {', '.join(map(str, widths))} um")
+
+
 def split_subcircuits(text):
     blocks = {}
     for match in re.finditer(r"(?ms)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n", text):
@@ -48,6 +61,7 @@ def split_subcircuits(text):
 
 def write_cells(kit_name, out_dir=None, sizes_path=None):
     text = render_library(kit_name, sizes_path)
+    check_resistors(load_kit(kit_name), text)
     header = text.splitlines()[0]
     blocks = split_subcircuits(text)
     missing = [cell for cell in CELLS if cell not in blocks]

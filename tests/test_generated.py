@@ -45,3 +45,16 @@ def test_garbled_sizes_fail(tmp_path):
 def test_unknown_bench_fails():
     with pytest.raises(BotsineError, match="unknown bench"):
         render_bench("sky130", "nobench")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("degeneration = { w = 1.41, l = 0.5 }", "degeneration = { w = 1.41, l = 0.49 }", "shorter than"),
+    ("degeneration = { w = 1.41, l = 0.5 }", "degeneration = { w = 1.4, l = 0.5 }", "wide"),
+])
+def test_resistor_the_kit_cannot_draw_fails(tmp_path, old, new, message):
+    text = (ROOT / "sizes" / "sky130.toml").read_text()
+    assert old in text
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(text.replace(old, new, 1))
+    with pytest.raises(BotsineError, match=message):
+        write_cells("sky130", tmp_path / "cells", sizes)

@@ -11,11 +11,11 @@ import pytest
 
 from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
-from botsine.layout.build import PIN_SLOTS, cell_slots
-from botsine.layout.cell import RING, TAP_CONTACT, TAP_STEP, plan_cell
+from botsine.layout.build import PIN_SLOTS, cell_slots, tail_rows
+from botsine.layout.cell import RING, STRAP, TAP_CONTACT, TAP_STEP, plan_cell
 from botsine.layout.circuit import read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
-from botsine.layout.placement import QUAD, QUAD_ROWS, mixer_rows, pair_sequence, quad_sequences
+from botsine.layout.placement import MIRROR, QUAD, QUAD_ROWS, mixer_rows, pair_sequence, quad_sequences
 
 CELLS = ROOT / "cells" / "sky130"
 NETLISTS = ("sine_mixer.spice", "delay_buffer.spice", "sine_shaper.spice")
@@ -62,7 +62,9 @@ def with_fingers(subcircuit, outer, inner):
 def plan_mixer(subcircuit, footprints):
     top = read_netlist(CELLS / "sine_shaper.spice")["sine_shaper"]
     nets = dict(zip(subcircuit.ports, top.devices["xmix"].nodes))
-    return plan_cell("sine_mixer", subcircuit.ports, mixer_rows(subcircuit), footprints, cell_slots(nets))
+    rows = mixer_rows(subcircuit)
+    return plan_cell("sine_mixer", subcircuit.ports, rows, footprints, cell_slots(nets),
+                     straps=tail_rows(rows), strap_side="left")
 
 
 def assert_centred(plan):
@@ -134,6 +136,42 @@ def test_tap_strips_join_the_ring_at_one_end():
         mcon = [area for layer, area in plan.paint if layer == "mcon" and area[1] < middle < area[3]]
         assert any(area[0] == 0 for area in li) and max(area[2] for area in li) < plan.width - RING
         assert len(mcon) == 1 and mcon[0][2] <= RING
+
+
+def source_ends(plan, footprints, devices):
+    """Upper end of the metal1 stub on each source column of the named devices."""
+    ends = []
+    for item in plan.placed:
+        if item.slot.device not in devices:
+            continue
+        for box, role in footprints[item.slot.variant].up:
+            if role != "s":
+                continue
+            middle = item.x + (box[0] + box[2]) // 2
+            stubs = [area for layer, area in plan.paint if layer == "metal1"
+                     and area[0] < middle < area[2] and area[1] == item.y + box[3]]
+            assert len(stubs) == 1, item.slot.name
+            ends.append((item.slot.device, middle, stubs[0][3]))
+    return ends
+
+
+def test_mirror_sources_share_one_strap():
+    footprints = StandIns()
+    plan = plan_mixer(mixer(), footprints)
+    devices = set(MIRROR) | {"XMTA", "XMTB"}
+    assert len(plan.straps) == 1
+    y1, y2 = plan.straps[0]
+    assert y2 - y1 == STRAP
+    strap = [area for layer, area in plan.paint if layer == "metal1" and (area[1], area[3]) == (y1, y2)]
+    assert len(strap) == 1
+    ends = source_ends(plan, footprints, devices)
+    print(f"{len(ends)} source columns of {', '.join(sorted(devices))} on a "
+          f"{(strap[0][2] - strap[0][0]) * GRID_UM:.2f} um strap")
+    assert {device for device, _, _ in ends} == devices
+    for device, x, top in ends:
+        assert strap[0][0] < x < strap[0][2] and y1 < top <= y2, device
+    vias = [area for layer, area in plan.paint if layer == "via1" and area[1] > y1 and area[3] < y2]
+    assert any(area[0] <= RING // 2 <= area[2] for area in vias), "the strap does not reach the ring"
 
 
 def test_pin_slots_line_up_the_shared_nets():

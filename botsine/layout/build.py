@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import ROOT
 from ..kit import load_sizes
 from . import LayoutError, magic
-from .cell import RING, TRACK, CellLayout, plan_cell
+from .cell import RING, STRAP_INSET, TRACK, CellLayout, plan_cell
 from .circuit import buffer_stages, buffer_terminals, check_devices, mixer_terminals, read_netlist
 from .devices import GRID_UM, calibration_script, read_footprints
 from .placement import QUAD, QUAD_ROWS, buffer_rows, mixer_rows
@@ -65,6 +65,21 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
     placements = [("xbuf", BUFFER, 0, height - buffer.height),
                   ("xmix", MIXER, mixer_x, height - mixer.height)]
 
+    # join the tail straps across the gap
+    # The metal1 spans only the straps' heights. Run along the whole rings,
+    # it joined every vss track into one sheet and doubled the vss resistors.
+    straps = [(y1 + height - cell.height, y2 + height - cell.height)
+              for cell in (buffer, mixer) for y1, y2 in cell.straps]
+    if straps:
+        shaper.box("metal1", buffer.width - RING, min(y1 for y1, _ in straps),
+                   mixer_x + RING, max(y2 for _, y2 in straps))
+
+    # carry each strap's metal2 over the gap, with via1 down to the metal1
+    for y1, y2 in straps:
+        shaper.box("metal2", buffer.width, y1, mixer_x, y2)
+        shaper.box("via1", buffer.width + STRAP_INSET, y1 + STRAP_INSET,
+                   mixer_x - STRAP_INSET, y2 - STRAP_INSET)
+
     # collect pins by top-level net
     pins = {}
     for cell, nets, x in ((buffer, buffer_nets, 0), (mixer, mixer_nets, mixer_x)):
@@ -95,6 +110,10 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
     for net in ("clkdp", "clkdn"):
         shaper.labels.append((net, "metal2", areas[net], False))
     return shaper, placements
+
+
+def tail_rows(rows):
+    return {row.name for row in rows if row.name.startswith("tails")}
 
 
 def clean(folder):
@@ -144,8 +163,10 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     buffer_nets = instance_nets(top, "xbuf", buffer.ports)
     mixer_nets = instance_nets(top, "xmix", mixer.ports)
     plans = {
-        BUFFER: plan_cell(BUFFER, buffer.ports, rows[BUFFER], footprints, cell_slots(buffer_nets)),
-        MIXER: plan_cell(MIXER, mixer.ports, rows[MIXER], footprints, cell_slots(mixer_nets)),
+        BUFFER: plan_cell(BUFFER, buffer.ports, rows[BUFFER], footprints, cell_slots(buffer_nets),
+                          straps=tail_rows(rows[BUFFER]), strap_side="right"),
+        MIXER: plan_cell(MIXER, mixer.ports, rows[MIXER], footprints, cell_slots(mixer_nets),
+                         straps=tail_rows(rows[MIXER]), strap_side="left"),
     }
     shaper, placements = plan_top(top, plans[BUFFER], plans[MIXER], buffer_nets, mixer_nets)
     centre, points = plans[MIXER].centroids(QUAD_ROWS)

@@ -30,6 +30,9 @@ TAP = units(0.41)
 TAP_STEP = units(20.0)
 TAP_INSET = units(1.00)
 ROW_GAP = {"mos": units(0.35), "res": units(0.80)}
+# Source strap of a tail row, metal1 under metal2, in place of its vss track.
+STRAP = units(1.50)
+STRAP_INSET = units(0.06)
 
 # Nets that pair up are given neighbouring tracks and spines.
 NET_ORDER = ("vss", "vdd", "ibias", "nbias", "vb", "clkdp", "clkdn", "clkp", "clkn",
@@ -72,6 +75,7 @@ class CellLayout:
     labels: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     spines: dict = field(default_factory=dict)
+    straps: list = field(default_factory=list)
 
     def box(self, layer, x1, y1, x2, y2):
         self.paint.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
@@ -120,16 +124,21 @@ def pack(row, footprints):
     return lefts, cursor, height
 
 
-def plan_cell(name, ports, rows, footprints, pin_slots):
+def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="left"):
     """Rows stacked top to bottom, a channel of tracks above and below each row.
 
     A channel holds the tracks reached from the row above (gates, lower
     resistor ends) over the tracks reached from the row below (sources,
     drains, upper resistor ends), so stubs from above and below never cross.
+    The rows named in `straps` take their vss sources on a wide strap that
+    runs to the ring on `strap_side`.
     """
     if not rows or any(not row.slots for row in rows):
         raise LayoutError(f"{name}: a row has no devices")
     cell = CellLayout(name, tuple(ports))
+    strapped = {index for index, row in enumerate(rows) if row.name in straps}
+    if strap_side not in ("left", "right"):
+        raise LayoutError(f"{name}: strap side {strap_side!r} is neither left nor right")
     missing = [port for port in ports if port not in pin_slots]
     slot_count = max(pin_slots.values()) + 1
     if missing:
@@ -211,9 +220,11 @@ def plan_cell(name, ports, rows, footprints, pin_slots):
         if strips and 0 < index < len(rows):
             tap_depth.append(depth + TAP_BAND // 2)
             depth += TAP_BAND
-        tracks.update({("up", net): depth + position * PITCH + TRACK // 2
-                       for position, net in enumerate(lower)})
-        depth += len(lower) * PITCH + MARGIN
+        for net in lower:
+            size = STRAP if net == GROUND and index in strapped else TRACK
+            tracks[("up", net)] = depth + size // 2
+            depth += size + PITCH - TRACK
+        depth += MARGIN
         track_depth.append(tracks)
         if index < len(rows):
             height = packed[index][2]
@@ -248,7 +259,8 @@ def plan_cell(name, ports, rows, footprints, pin_slots):
                     middle = (x1 + x2) // 2
                     edge = origin_y + (box[3] if side == "up" else box[1])
                     cell.box("metal1", middle - stub // 2, edge, middle + stub - stub // 2, track_y)
-                    cell.via(middle, track_y, stub)
+                    if not (side == "up" and net == GROUND and index in strapped):
+                        cell.via(middle, track_y, stub)
                     reach.setdefault((channel, side, net), []).append(middle)
 
     # draw tracks to spines or to the ring
@@ -257,6 +269,9 @@ def plan_cell(name, ports, rows, footprints, pin_slots):
     for (channel, side, net), xs in sorted(reach.items()):
         track_y = to_y(track_depth[channel][(side, net)])
         ends = list(xs)
+        if side == "up" and net == GROUND and channel in strapped:
+            draw_strap(cell, track_y, xs, strap_side)
+            continue
         if net == GROUND:
             middle = sum(xs) / len(xs)
             nearer = ring_x[0] if middle - ring_x[0] <= ring_x[1] - middle else ring_x[1]
@@ -292,6 +307,26 @@ def plan_cell(name, ports, rows, footprints, pin_slots):
     for y in strip_ys:
         draw_tap_strip(cell, y)
     return cell
+
+
+def draw_strap(cell, y, xs, side):
+    """Metal1 strap over the source stubs, doubled in metal2 out to one side of the ring.
+
+    The via1 runs the strap's whole length so that metal1 and metal2
+    carry the tail current in parallel.
+    """
+    half = STRAP // 2
+    cell.straps.append((y - half, y + half))
+    left, right = min(xs) - STUB_MAX // 2, max(xs) + STUB_MAX // 2
+    cell.box("metal1", left, y - half, right, y + half)
+    cell.box("via1", left + STRAP_INSET, y - half + STRAP_INSET,
+             right - STRAP_INSET, y + half - STRAP_INSET)
+
+    # run metal2 onto the ring
+    ring = 0 if side == "left" else cell.width - RING
+    cell.box("metal2", min(left, ring), y - half, max(right, ring + RING), y + half)
+    cell.box("via1", ring + (RING - VIA) // 2, y - half + STRAP_INSET,
+             ring + (RING + VIA) // 2, y + half - STRAP_INSET)
 
 
 def spread(low, high, step):

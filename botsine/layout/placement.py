@@ -9,6 +9,7 @@ from .devices import STAGGER_BELOW_UM, mos_variant, resistor_variant
 DUMMY = "dummy"
 QUAD = ("XM3", "XM4", "XM5", "XM6")
 QUAD_ROWS = ("quad_a", "quad_b")
+MIRROR = ("XMB0", "XMV")
 
 
 @dataclass
@@ -122,8 +123,8 @@ def mixer_rows(subcircuit):
     require(subcircuit, ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XRS", "XRV", "XMTA", "XMTB"))
     rows = []
 
-    # bias devices beside the resistor array
-    bias = [slot for name in ("XMB0", "XMV", "XMCV") if name in devices
+    # VB decoupling beside the resistor array
+    bias = [slot for name in ("XMCV",) if name in devices
             for slot in device_slots(devices[name], terminals[name])]
     slots = [slot for name in ("XRV", "XRS") for slot in device_slots(devices[name], terminals[name])]
     rows.append(Row("resistors", bias + [dummy_slot("XRDUM_L", slots[0].variant), *slots,
@@ -150,8 +151,12 @@ def mixer_rows(subcircuit):
                              dummy_slot("XPDUM_R", slots[-1].variant)]))
 
     # tails, each split over two rows and crossed
+    # Place the bias diode and XMV between the halves, on the tails' source
+    # strap. Apart, the vss wiring between them degenerated the mirror.
     halves = {name: halve(devices[name], terminals[name]) for name in ("XMTA", "XMTB")}
-    rows.append(Row("tails_a", [halves["XMTA"][0], halves["XMTB"][0]]))
+    mirror = [slot for name in MIRROR if name in devices
+              for slot in device_slots(devices[name], terminals[name])]
+    rows.append(Row("tails_a", [halves["XMTA"][0], *mirror, halves["XMTB"][0]]))
     rows.append(Row("tails_b", halves["XMTB"][1:] + halves["XMTA"][1:]))
     rows = [row for row in rows if row.slots]
     check_placed(subcircuit, rows)
