@@ -48,8 +48,8 @@ def test_unknown_bench_fails():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("degeneration = { w = 1.41, l = 0.5 }", "degeneration = { w = 1.41, l = 0.49 }", "shorter than"),
-    ("degeneration = { w = 1.41, l = 0.5 }", "degeneration = { w = 1.4, l = 0.5 }", "wide"),
+    ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 1.41, l = 0.59 }", "shorter than"),
+    ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 1.4, l = 0.6 }", "wide"),
 ])
 def test_resistor_the_kit_cannot_draw_fails(tmp_path, old, new, message):
     text = (ROOT / "sizes" / "sky130.toml").read_text()
