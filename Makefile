@@ -34,7 +34,7 @@ build: cells benches layout
 signoff: build
 	mkdir -p build
 	$(WITH_VENV) signoff run signoff/botsine_$(KIT).toml | tee build/signoff_$(KIT).txt
-	@tail -n 1 build/signoff_$(KIT).txt | grep -Eqx 'SIGNOFF (PASS|OPEN|PARTIAL)' \
+	@tail -n 1 build/signoff_$(KIT).txt | grep -Eq '^SIGNOFF (PASS|OPEN|PARTIAL)( |$$)' \
 		|| { echo "signoff ended without a passing verdict" >&2; exit 1; }
 
 pytest:

@@ -384,6 +384,24 @@ def sampling_rate(option):
         raise BotsineError(f"SIGNOFF_FS = {text!r} is not a frequency in Hz") from None
 
 
+def decision_mode(option):
+    """Exact in a run without mismatch, where any decision error is a latch fault; counted otherwise."""
+    if option is not None:
+        return option
+    seed = os.environ.get("SIGNOFF_SEED")
+    return "exact" if seed is not None and not seed.strip() else "count"
+
+
+def gate_decisions(figures, mode):
+    """Keep only decision_errors when an exact run decided a bit wrong, so that every shape row fails."""
+    errors = figures.get("decision_errors", 0)
+    if mode != "exact" or not errors:
+        return figures, None
+    return ({"decision_errors": errors},
+            f"botsine.measure: {errors} decision errors in a run without mismatch; the latch holds, drops or "
+            f"inverts decisions, so the shape figures are withheld")
+
+
 def main(argv=None):
     parser = _Parser(prog="python3 -m botsine.measure", description="Measure one mixer bench from its wrdata file.")
     parser.add_argument("bench", choices=tuple(BENCHES))
@@ -391,11 +409,15 @@ def main(argv=None):
     parser.add_argument("--fs", type=float, help="sampling rate in Hz (default $SIGNOFF_FS)")
     parser.add_argument("--settle", type=int, default=SETTLE, help="periods skipped before the window")
     parser.add_argument("--periods", type=int, help="periods in the window (default depends on the bench)")
+    parser.add_argument("--decisions", choices=("exact", "count"),
+                        help="exact withholds the shape figures on any decision error (default: exact where "
+                             "$SIGNOFF_SEED is set and empty, a run without mismatch)")
     try:
         args = parser.parse_args(argv)
         fs = sampling_rate(args.fs)
         folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
         figures, note = measure(args.bench, folder / f"{args.bench}.dat", fs, args.settle, args.periods)
+        figures, withheld = gate_decisions(figures, decision_mode(args.decisions))
     except BotsineError as error:
         print(f"botsine.measure: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
@@ -406,6 +428,8 @@ def main(argv=None):
         return 1
 
     print(note, file=sys.stderr)
+    if withheld:
+        print(withheld, file=sys.stderr)
     for name, value in figures.items():
         print(format_figure(name, value))
     return 0

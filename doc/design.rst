@@ -21,9 +21,10 @@ Resistor values below are the kit's model equation at tt and 27 °C (body
 
 This cut is the first one. Its structure and starting values come from the
 hand calculation below. The values were then moved by simulation sweeps of
-the three benches at ss, tt and ff on the schematic, and the sizes file holds
-the sweep's best point. The sweeps ran from scratch scripts that are not part
-of the project. The optimiser that replaces them is an open item.
+the shape bench at ss, tt and ff, first on the schematic and last on the
+netlist that signoff extracts from the layout, and the sizes file holds the
+sweep's best point. The sweeps ran from scratch scripts that are not part of
+the project. The optimiser that replaces them is an open item.
 
 Comparator latch
 ----------------
@@ -101,20 +102,22 @@ move the same way over the corners.
      - 2 x 100 uA
      - 4.29 kΩ (0.69 x 8)
      - 8.06 kΩ (0.69 x 16)
-     - NMOS 5/1
+     - NMOS 3/1
    * - 2
      - 4/0.15
      - 2 x 100 uA
-     - 5.47 kΩ (0.69 x 10.5)
+     - 5.82 kΩ (0.69 x 11.25)
      - 808 Ω (0.69 x 0.6)
-     - NMOS 4/1
+     - NMOS 1/1
 
 The first stage is degenerated so that it stays linear for the clock's
 0.6 V differential amplitude (100 uA x 8.06 kΩ = 0.81 V), which keeps CLKD
 free of harmonics. The second stage runs close to full steering. Its swing is
 then set by its tail current and load, 100 uA x 5.47 kΩ, which follows the
 mixer's own Idc·R over the corners, while its output pole rounds the wave.
-CLKD sits at VDD less that load drop, 1.25 V at tt.
+CLKD sits at VDD less that load drop, 1.22 V at tt. The load capacitors are
+small because the extracted wiring adds about 10 fF to 15 fF on each buffer
+node, which at these loads moves each pole by a quarter.
 
 Mixer
 -----
@@ -131,9 +134,9 @@ Mixer
      - 300 uA each
      - Idc = 300 uA
    * - degeneration XRS
-     - 1.41 x 1.5
+     - 1.41 x 0.6
      - 
-     - 624 Ω
+     - 416 Ω
    * - M1, M2
      - 32/0.15, 8 fingers
      - 0 to 600 uA
@@ -152,8 +155,15 @@ Mixer
      - VB = VDD - 29 mV, the latch's settled high level
 
 The degenerated pair steers the whole tail to one side at a differential
-input of about Idc·R + (Vgs(2·Idc) - Vth) = 0.19 V + 0.15 V, so CLKD needs
-about 0.17 V on each side for a modulation depth of one.
+input of about Idc·R + (Vgs(2·Idc) - Vth) = 0.12 V + 0.15 V, so CLKD needs
+about 0.14 V on each side for a modulation depth of one. The resistor is the
+shortest that the kit's generator draws clean (0.6 um), which the renderer
+enforces from ``kits/sky130.toml``.
+
+The mirror devices (the bias diode, the VB unit and every tail) take their
+sources from one wide vss strap. With the tails' sources on the guard ring
+instead, the extracted Idc fell from 293 uA to 243 uA at tt, because 300 uA
+per half tail through a thin track degenerates the mirror.
 
 Headroom (design-review fault R4). Two bounds hold the lower pair and its
 tails in saturation over a CLKD cycle:
@@ -161,13 +171,17 @@ tails in saturation over a CLKD cycle:
 * CLKD crest ≤ V(bit, high) - Vgs(M3 at 2·Idc) + Vth(M1),
 * CLKD trough ≥ Vgs(M1) + Vdsat(tail).
 
-At ss (1.62 V, 85 °C) the second bound holds with 9 mV to spare. The first is
-broken by 41 mV (crest 1.254 V against 1.214 V), and M1 and M2 leave
-saturation by 20 mV to 26 mV when they carry the whole tail. The test
+At ss (1.62 V, 85 °C) on the schematic the second bound holds (trough
+0.614 V against at least 0.538 V). The first is broken by 116 mV (crest
+1.340 V against 1.224 V), and M1 and M2 run in triode (Vds 0.08 V against
+Vdsat 0.17 V) when they carry the whole tail. The test
 ``test_mixer_saturates_at_crest_and_trough`` computes both bounds from DC
-operating points at ss and is listed as a known miss. CLKD's common mode
-follows VDD through the buffer's load drop, while the trough bound does not
-follow VDD, so the window at ss is narrower than CLKD's swing.
+operating points at ss on the schematic and is listed as a known miss. CLKD's
+common mode follows VDD through the buffer's load drop, while the trough
+bound does not follow VDD, so the window at ss is narrower than CLKD's swing.
+The last sizing step was tuned on the extracted netlist, whose wiring
+capacitance shrinks CLKD's swing, so the schematic swings wider than the
+signed-off layout.
 
 M5/M6 and the common-mode ripple. A constant mismatch ε in the M5/M6 split
 adds ε·Idc/2 to I1·b(t), which shows one for one in the pulse-area mismatch

@@ -60,8 +60,9 @@ prints at the end.
        below Vgs(M1) + Vdsat(tail).
      - A DC operating-point test at ss holds M1, M2 and the tail in
        saturation at crest and trough.
-     - Built. The test is a listed miss on the present sizes: at ss M1 and
-       M2 leave saturation at the crest by 20 to 26 mV.
+     - Built. The test is a listed miss on the present sizes: at ss on the
+       schematic M1 and M2 run in triode at the CLKD crest (Vds 0.08 V
+       against Vdsat 0.17 V), while the tails stay saturated.
    * - R5
      - The gilbert_cell patch changed only the template, while SKY130
        simulates the extracted layout.
@@ -104,7 +105,11 @@ prints at the end.
      - A budget on measured times, with caps of 10 s (schematic) and 15 s
        (extracted) on the short shape run, about 34 minutes on 2 cores.
      - The per-step times in CI's log.
-     - Open. The budget is measured when the first layout runs.
+     - Open. The short shape run takes 2.6 s on the schematic and about
+       25 s on the extracted layout at tt, over the 15 s cap, with the
+       solver step held to 20 ps. The extracted netlist keeps each finger as
+       a transistor, and its vss network was the main cost before the
+       layout merged it (6 minutes a run).
 
 Cases from a later reading of the plan
 --------------------------------------
@@ -119,10 +124,15 @@ Cases from a later reading of the plan
    * - A latch that ignores weak inputs, or inverts them, passes every row,
        because the shape figures use the received bits and decision_errors
        has no limit.
-     - A project row holds decision_errors at 0 in every run without
-       mismatch. With the latch's outputs swapped, the shape bench at tt gave
+     - In every run without mismatch, the shape bench's post script
+       withholds its figures on any decision error, so every shape row
+       fails. With the latch's outputs swapped, the shape bench at tt gave
        the same rms error (5.93 %) and phase error (4.96°) as the correct
-       wiring, and 27 decision errors.
+       wiring, and 27 decision errors. The fault ``latch_outputs_swapped``
+       plants that wiring and must fail the envelope phase row. A separate
+       row on decision_errors can't stand in the configuration yet, because
+       signoff fails every row of a bench whose cells lack a layout, and the
+       locked list of open items has no row for it.
      - Built
    * - The wires from the latch to the mixer are in no extracted view and can
        use up the phase margin. A 100 µm wire costs about 18 ps, or 6.5° at

@@ -334,3 +334,41 @@ def test_vdd_without_output_current_fails(tmp_path, capsys):
     code, figures, err = run(tmp_path, "supply", bench(aux=0.1e-3, with_outputs=False), capsys)
     assert code != 0 and not figures
     assert "not drawn through VDD" in err
+
+
+# gate decisions in runs without mismatch
+
+def run_with_seed(tmp_path, waves, capsys, monkeypatch, seed, option=None):
+    write_dat(tmp_path / "shape.dat", waves)
+    if seed is None:
+        monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_SEED", seed)
+    argv = ["shape", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)]
+    code = measure.main(argv + (["--decisions", option] if option else []))
+    out, err = capsys.readouterr()
+    return code, [line.split(" = ")[0] for line in out.splitlines()], err
+
+
+def test_decision_error_without_mismatch_withholds_the_figures(tmp_path, capsys, monkeypatch):
+    code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + PERIODS // 2), capsys, monkeypatch, "")
+    assert code == 0
+    assert names == ["decision_errors"]
+    assert "1 decision errors in a run without mismatch" in err
+
+
+def test_decision_error_in_a_mismatch_sample_is_counted(tmp_path, capsys, monkeypatch):
+    code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + PERIODS // 2), capsys, monkeypatch, "7")
+    assert code == 0
+    assert names == ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors"]
+
+
+def test_clean_run_without_mismatch_prints_every_figure(tmp_path, capsys, monkeypatch):
+    code, names, err = run_with_seed(tmp_path, bench(), capsys, monkeypatch, "")
+    assert code == 0 and len(names) == 4
+
+
+@pytest.mark.parametrize("seed, option, count", [(None, "exact", 1), ("", "count", 4), (None, None, 4)])
+def test_decision_mode_option_wins(tmp_path, capsys, monkeypatch, seed, option, count):
+    code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + 3), capsys, monkeypatch, seed, option)
+    assert code == 0 and len(names) == count
