@@ -66,9 +66,9 @@ overdrive from 10 mV to 200 mV (design-review fault R7).
      - 0.43 V swing into the mixer and 20 fF of wire per bit net
 
 Each preamplifier stage gains gm·R at most, where R·I is its load drop of
-0.3 V, so a stage gives gm/ID·0.3 V, about 4.5 at best. One stage left the
-master 80 mV short of full swing at 10 mV of overdrive, and the latch's delay
-then spread by 72 ps at tt. Two stages close that gap. The first stage's
+0.3 V, so a stage gives gm/ID·0.3 V, about 4.5 at best. In a scratch run of the latch alone
+with one stage, the master reached 80 mV at 10 mV of overdrive, and the
+latch's delay spread by 72 ps at tt between 10 mV and 200 mV. Two stages close that gap. The first stage's
 pair is long, because its threshold mismatch is the latch's input offset, and
 10 mV is the smallest overdrive that the benches apply.
 
@@ -162,7 +162,8 @@ enforces from ``kits/sky130.toml``.
 
 The mirror devices (the bias diode, the VB unit and every tail) take their
 sources from one wide vss strap. With the tails' sources on the guard ring
-instead, the extracted Idc fell from 293 uA to 243 uA at tt, because 300 uA
+instead, ``signoff sim`` of the extracted layout gave Idc of 243 uA at tt
+against 293 uA on the schematic, because 300 uA
 per half tail through a thin track degenerates the mirror.
 
 Headroom (design-review fault R4). Two bounds hold the lower pair and its
@@ -186,8 +187,8 @@ signed-off layout.
 M5/M6 and the common-mode ripple. A constant mismatch ε in the M5/M6 split
 adds ε·Idc/2 to I1·b(t), which shows one for one in the pulse-area mismatch
 (design-review fault R2). A 30-sample DC Monte Carlo of the split at tt, one
-run per size with ngspice seeds 1 to 30 and 100 uA in each device, gave the
-σ(ΔI/I) below. In these models it falls with L and hardly with W.
+run per size with ngspice seeds 1 to 30 and 100 uA in each device, run from a
+scratch script that is not part of the project, gave the σ(ΔI/I) below. In these models it falls with L and hardly with W.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +218,52 @@ mismatch row open. The conflict is recorded as an open finding in
 Results
 -------
 
-The figures of the current design are those of the sign-off run of CI, which
-prints them with each row, and ``make signoff`` repeats it. The rows that are
-not met stand in ``signoff/pending`` with their reasons.
+The table gives the figures of the design at commit f983430, from two runs on
+2026-12-21. "Signed off" is ``make signoff`` (``signoff run
+signoff/botsine_sky130.toml``), which simulates ``sine_shaper`` from its RC
+extraction and the latch from its schematic, and reports these as the rows'
+schematic items because the latch has no layout yet. "Schematic" is ``signoff
+sim signoff/botsine_sky130.toml BENCH --corner C --schematic``, with 30
+mismatch samples for the shape bench. The mismatch row gives mean ± 3σ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - signed off tt / ss / ff
+     - schematic tt / ss / ff
+   * - shape_error (% of peak)
+     - ≤ 3
+     - 7.17 / 6.22 / 5.74
+     - 12.05 / 14.67 / 13.22
+   * - envelope_phase (°)
+     - ≤ 20
+     - 1.85 / 7.14 / 2.77
+     - 23.4 / 29.9 / 26.7
+   * - cm_ripple (% of Idc)
+     - ≤ 5
+     - 2.41 / 4.64 / 2.05
+     - 2.80 / 4.46 / 2.21
+   * - pulse_area_mismatch (%)
+     - -2 to 2
+     - -5.47..6.58 / -3.44..7.49 / -6.86..7.32
+     - -5.37..5.31 / -5.04..4.65 / -6.40..6.60
+   * - pulse_area_offset (%)
+     - -2 to 2
+     - 1.06 / 2.54 / 0.78
+     - -0.48 / -0.58 / -0.47
+   * - supply_current (mA)
+     - ≤ 3
+     - 2.19 / 2.07 / 2.21
+     - 2.19 / 2.11 / 2.20
+   * - area (um²)
+     - ≤ 12,000
+     - 5763
+     -
+
+The last sizing step was made on the extracted netlist, so the schematic now
+swings CLKD wider and earlier than the layout does, and misses the phase row
+that the layout meets. The rows that are not met stand in
+``signoff/pending`` with their reasons, and CI's signoff run prints them
+again with each row.

@@ -105,8 +105,9 @@ prints at the end.
      - A budget on measured times, with caps of 10 s (schematic) and 15 s
        (extracted) on the short shape run, about 34 minutes on 2 cores.
      - The per-step times in CI's log.
-     - Open. The short shape run takes 2.6 s on the schematic and about
-       25 s on the extracted layout at tt, over the 15 s cap, with the
+     - Open. Single-threaded ngspice runs of the short shape deck at tt,
+       timed on one machine, took 2.6 s on the schematic and 24.6 s on the
+       extracted layout, over the 15 s cap, with the
        solver step held to 20 ps. The extracted netlist keeps each finger as
        a transistor, and its vss network was the main cost before the
        layout merged it (6 minutes a run).
@@ -126,7 +127,8 @@ Cases from a later reading of the plan
        has no limit.
      - In every run without mismatch, the shape bench's post script
        withholds its figures on any decision error, so every shape row
-       fails. With the latch's outputs swapped, the shape bench at tt gave
+       fails. With the latch's outputs swapped, a run of the shape bench at tt on
+       the schematic (``python3 -m botsine.simulate``) gave
        the same rms error (5.93 %) and phase error (4.96°) as the correct
        wiring, and 27 decision errors. The fault ``latch_outputs_swapped``
        plants that wiring and must fail the envelope phase row. A separate
@@ -138,8 +140,8 @@ Cases from a later reading of the plan
        use up the phase margin. A 100 µm wire costs about 18 ps, or 6.5° at
        1 GHz.
      - The SKY130 benches load each bit net with 20 fF of wire capacitance,
-       which moved the phase error at tt from 1.29° to 4.96° in the shape
-       bench. An assembly cell with both cells placed and their bit and
+       which moved the phase error at tt from 1.29° to 4.96° in a run of the
+       shape bench on the schematic. An assembly cell with both cells placed and their bit and
        clock wires drawn and extracted comes with the latch's layout.
      - Open (``botsine:layout:assembly``)
 
