@@ -58,3 +58,13 @@ def test_resistor_the_kit_cannot_draw_fails(tmp_path, old, new, message):
     sizes.write_text(text.replace(old, new, 1))
     with pytest.raises(BotsineError, match=message):
         write_cells("sky130", tmp_path / "cells", sizes)
+
+
+def test_kit_without_drawing_limits_fails():
+    from botsine.kit import load_kit
+    from botsine.netlist import check_resistors, render_library
+    kit = load_kit("sky130")
+    text = render_library("sky130")
+    del kit["drawing"]
+    with pytest.raises(BotsineError, match="cannot be checked"):
+        check_resistors(kit, text)

@@ -3,12 +3,14 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..kit import load_kit
 from . import LayoutError
 
 NMOS = "sky130_fd_pr__nfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
-# Each width of the kit's high-resistance poly has its own generator.
-RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+# Each width of the kit's high-resistance poly has its own generator, named by the width (0.69 is 0p69).
+RESISTOR_WIDTHS = {width: f"{width:.2f}".replace(".", "p")
+                   for width in load_kit("sky130")["drawing"]["resistor_widths_um"]}
 GROUND = "vss"
 
 
