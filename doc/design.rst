@@ -113,11 +113,13 @@ move the same way over the corners.
 The first stage is degenerated so that it stays linear for the clock's
 0.6 V differential amplitude (100 uA x 8.06 kΩ = 0.81 V), which keeps CLKD
 free of harmonics. The second stage runs close to full steering. Its swing is
-then set by its tail current and load, 100 uA x 5.47 kΩ, which follows the
+then set by its tail current and load, 100 uA x 5.82 kΩ, which follows the
 mixer's own Idc·R over the corners, while its output pole rounds the wave.
 CLKD sits at VDD less that load drop, 1.22 V at tt. The load capacitors are
-small because the extracted wiring adds about 10 fF to 15 fF on each buffer
-node, which at these loads moves each pole by a quarter.
+small because the netlist that signoff extracts from the layout adds 13.3 fF and
+14.3 fF of wiring on the first stage's outputs (``signoff run --only pex`` at
+commit 95e1736),
+comparable to the gate capacitance that those nodes already carry.
 
 Mixer
 -----
