@@ -13,7 +13,7 @@ step = echo "== $(1) started"; start=$$SECONDS; \
 	if $(MAKE) --no-print-directory $(1); then echo "== $(1) done in $$((SECONDS - start)) s"; \
 	else echo "== $(1) failed after $$((SECONDS - start)) s"; exit 1; fi
 
-.PHONY: setup cells benches layout build signoff pytest pending test clean
+.PHONY: setup cells benches layout build signoff pytest pending test clean tables first-cut
 
 setup:
 	test -x .venv/bin/python || python3 -m venv .venv
@@ -29,6 +29,13 @@ layout:
 	$(PYTHON) -m botsine.layout $(KIT)
 
 build: cells benches layout
+
+# gm/ID, mismatch and resistor tables, committed under data/
+tables:
+	$(WITH_VENV) $(PYTHON) -m botsine.gmid $(KIT)
+
+first-cut:
+	$(WITH_VENV) $(PYTHON) -m botsine.cli size --first-cut --kit $(KIT)
 
 # The benches' post script calls python3, which must be the venv's.
 signoff: build

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KITS = ("sky130",)
+KITS = ("sky130", "sg13g2")
 
 
 class BotsineError(Exception):

@@ -19,6 +19,7 @@ def load_kit(name):
         except tomllib.TOMLDecodeError as error:
             raise BotsineError(f"kit file {path} cannot be read: {error}") from None
     kit["models"]["library"] = os.path.expandvars(kit["models"]["library"])
+    kit["spice"]["init"] = [os.path.expandvars(line) for line in kit["spice"]["init"]]
     return kit
 
 

@@ -11,22 +11,36 @@ from .kit import corner_table, load_kit
 
 RUNS = ROOT / "build" / "runs"
 CELL_FILES = ("sine_shaper", "comparator_latch")
-MODEL_FILES = ("models_global", "models_fet", "models_resistors", "models_capacitors", "models_diodes")
 
 
-def model_header(kit, corner, mismatch=False):
-    """Model lines for a corner, with its own resistor and capacitor skew."""
-    library = Path(kit["models"]["library"]).parent / "continuous"
-    lines = [f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {library}/parameters_fet_{corner['process']}.spice",
-             f".include {library}/parameters_res_{corner.get('res', 'nom')}.spice",
-             f".include {library}/parameters_cap_{corner.get('cap', 'nom')}.spice"]
-    lines += [f".include {library}/{name}.spice" for name in MODEL_FILES]
+def model_lines(kit, corner, mismatch=False):
+    """Model lines of a corner as signoff writes them, with the corner's own resistor and capacitor skew."""
+    spice = kit["spice"]
+    library = kit["models"]["library"]
+    if "$" in library or not Path(library).is_dir():
+        raise BotsineError(f"the models of kit {kit['name']} are not at {library}; is PDK_ROOT set?")
+    res = corner.get("res", spice["nominal"]["res"])
+    cap = corner.get("cap", spice["nominal"]["cap"])
+    names = spice["file_names"]
+    for skew in (res, cap):
+        if skew not in names:
+            raise BotsineError(f"kit {kit['name']} has no resistor or capacitor corner {skew!r}; "
+                               f"there are {', '.join(names)}")
+    fields = {"library": library, "process": corner["process"], "res": res, "cap": cap,
+              "res_file": names[res], "cap_file": names[cap], "mismatch": spice["mismatch_values"][int(mismatch)]}
+    return [line.format(**fields) for line in spice["corner_lines"]]
+
+
+def init_lines(kit):
+    """The .spiceinit of every run, the same as signoff's apart from its source path."""
+    lines = kit["spice"]["init"]
+    unexpanded = [line for line in lines if "$" in line]
+    if unexpanded:
+        raise BotsineError(f"kit {kit['name']} init line {unexpanded[0]!r} names an unset variable")
     return lines
 
 
-def deck_header(kit_name, corner_name, cells_dir=None, mismatch=False, seed=None):
+def deck_header(kit_name, corner_name, cells_dir=None, mismatch=False, seed=None, cells=CELL_FILES):
     kit = load_kit(kit_name)
     corners = corner_table(kit)
     if corner_name not in corners:
@@ -35,21 +49,22 @@ def deck_header(kit_name, corner_name, cells_dir=None, mismatch=False, seed=None
     cells_dir = Path(cells_dir or ROOT / "cells" / kit_name)
     parameters = {"vdd": corner["vdd"], **corner["params"]}
     lines = [f"* {kit_name} {corner_name}"]
-    lines += model_header(kit, corner, mismatch)
+    lines += model_lines(kit, corner, mismatch)
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f".temp {corner['temp']}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
-    lines += [f".include {cells_dir / name}.spice" for name in CELL_FILES]
-    if seed is not None:
-        lines.insert(0, f".option seed={seed}")
+    lines += [f".include {cells_dir / name}.spice" for name in cells]
     return "\n".join(lines) + "\n"
 
 
-def prepare(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=False, seed=None):
-    """Write a runnable deck: the title line, the corner's header, the bench."""
+def prepare(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=False, seed=None, cells=CELL_FILES):
+    """Write a runnable deck (the title line, the corner's header, the bench) and its .spiceinit."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     title, _, body = deck_text.partition("\n")
-    text = f"{title}\n{deck_header(kit_name, corner_name, cells_dir, mismatch, seed)}{body}"
+    text = f"{title}\n{deck_header(kit_name, corner_name, cells_dir, mismatch, seed, cells)}{body}"
+    (run_dir / ".spiceinit").write_text("\n".join(init_lines(load_kit(kit_name))) + "\n")
     path = run_dir / "deck.spice"
     path.write_text(text)
     return path
@@ -58,13 +73,17 @@ def prepare(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=
 def run_deck(path, limit_lines=None):
     """Run one deck in its own folder. A run that ngspice ends with an error raises."""
     path = Path(path)
+    if not (path.parent / ".spiceinit").is_file():
+        raise BotsineError(f"{path.parent} has no .spiceinit, so ngspice would run without the kit's settings")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
                             env=environment)
     (path.parent / "ngspice.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or "Error" in result.stderr or "simulation(s) aborted" in result.stdout
+    output = result.stdout + result.stderr
+    failed = (result.returncode != 0 or "Error" in result.stderr or "simulation(s) aborted" in result.stdout
+              or "Simulation interrupted" in output)
     if failed:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-(limit_lines or 8):])
+        tail = "\n".join(output.splitlines()[-(limit_lines or 8):])
         raise BotsineError(f"ngspice failed in {path.parent}:\n{tail}")
     return path.parent
 

@@ -12,9 +12,9 @@ import spice
 
 CORNERS = ("tt", "ss", "ff")
 SUPPLIES = ("vdd", "vss")
-# nfet_01v8 with 2 um fingers at L = 1 um fails the BSIM4 parameter checks at tt
+# nfet_01v8 has no bin below 0.36 um of width
 BAD_CORNER = "tt"
-BAD_SIZE = "W=4 L=1 nf=2"
+BAD_SIZE = "W=0.3 L=0.15 nf=1"
 
 
 def model_deck(blocks, corner_name):
@@ -74,7 +74,7 @@ def test_cells_load_at_every_corner(tmp_path):
 def test_bad_bin_is_caught(tmp_path):
     cells = spice.render_cells(tmp_path / "cells")
 
-    # redraw M5 at a size whose bin fails
+    # redraw M5 at a size that no bin covers
     path = cells / "sine_shaper.spice"
     text, count = re.subn(r"(?m)^(XM5(?: \S+){5}) .*$", rf"\1 {BAD_SIZE}", path.read_text())
     assert count == 1, f"{path} has no single XM5 line to resize"
@@ -85,7 +85,7 @@ def test_bad_bin_is_caught(tmp_path):
     found = spice.problems(log)
     for line in found[:6]:
         print(f"  {line}")
-    assert any("Fatal" in line for line in found), "a failing bin went through the model check"
+    assert found, "a size without a model went through the model check"
     assert any("xm5" in line.lower() for line in found), "the model error does not name XM5"
 
 

@@ -13,7 +13,8 @@ PARTS = {
     "model:cm_agreement": lambda: (ROOT / "tests" / "test_model_agreement.py").is_file(),
     "gmid:sky130": lambda: (ROOT / "data" / "gmid" / "sky130.csv").is_file(),
     "gmid:sg13g2": lambda: (ROOT / "data" / "gmid" / "sg13g2.csv").is_file(),
-    "kit:sg13g2": lambda: (ROOT / "kits" / "sg13g2.toml").is_file(),
+    "kit:sg13g2": lambda: all((ROOT / path).is_file() for path in (
+        "kits/sg13g2.toml", "templates/sg13g2.spice.j2", "sizes/sg13g2.toml", "signoff/botsine_sg13g2.toml")),
     "bench:latch_delay": lambda: (ROOT / "templates" / "bench_latch_delay.spice.j2").is_file(),
     "layout:comparator_latch": lambda: bool(cell_layout("comparator_latch")),
     "layout:assembly": lambda: (ROOT / "botsine" / "layout" / "assembly.py").is_file(),

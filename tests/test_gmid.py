@@ -1,0 +1,207 @@
+"""gm/ID and mismatch tables against fresh simulations."""
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.stats import chi2
+
+from botsine import KITS, ROOT, BotsineError, gmid, model
+from botsine.kit import corner_table, load_kit
+
+import spice
+
+# a table point in moderate to strong inversion
+CHECK_LENGTH = 0.5
+CHECK_VGS = {"sky130": 0.9, "sg13g2": 0.6}
+STEP = 1e-3
+# a size that is not in the table, at a bias between the table's two
+FRESH = {"width": 8.0, "fingers": 8, "samples": 30, "seed": 2, "gm_id": 10.0}
+CONFIDENCE = 0.99
+
+
+def gm_deck(kit, device, length, vgs):
+    """Two copies of the table device, 1 mV apart on the gate, and their drain currents."""
+    lines = [f"* gm of {device} from two operating points", "Vdrain drain 0 {vdd / 2}"]
+    for index, gate in enumerate((vgs - STEP / 2, vgs + STEP / 2)):
+        lines.append(f"Vg{index} g{index} 0 {gate:.6g}")
+        lines.append(f"Vd{index} drain d{index} 0")
+        lines.append(gmid.mos_line(kit, f"XM{index}", (f"d{index}", f"g{index}", "0", "0"), device, length))
+    lines += [".control", "op", "print i(vd0) i(vd1)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_table_gm_matches_two_operating_points(kit_name, tmp_path):
+    spice.require_ngspice()
+    kit = load_kit(kit_name)
+    tables = gmid.Tables(kit_name)
+    vgs = CHECK_VGS[kit_name]
+    row = next(row for row in tables.curve("nmos", "tt", CHECK_LENGTH) if abs(row["vgs"] - vgs) < 1e-9)
+    table_gm = row["gm_id"] * row["id_a"]
+
+    # difference the drain current over 1 mV of gate voltage
+    log = gmid.run_job(kit_name, "tt", tmp_path / "gm", gm_deck(kit, "nmos", CHECK_LENGTH, vgs))
+    currents = gmid.printed_values(log, ["i(vd0)", "i(vd1)"], "gm deck")
+    simulated = abs(currents["i(vd1)"] - currents["i(vd0)"]) / STEP
+    print(f"{kit_name} nmos L = {CHECK_LENGTH} um at vgs {vgs} V: table gm {table_gm * 1e3:.5f} mS, "
+          f"two operating points {simulated * 1e3:.5f} mS ({(table_gm / simulated - 1) * 100:+.3f} %)")
+    assert table_gm == pytest.approx(simulated, rel=0.01)
+
+    # the table's current at the same point
+    mean = abs(currents["i(vd0)"] + currents["i(vd1)"]) / 2
+    assert row["id_a"] == pytest.approx(mean, rel=0.01)
+
+
+def fresh_pairs(kit_name, tables, folder):
+    """A fresh draw of pairs at a size and bias that the table does not hold, and their current differences."""
+    kit = load_kit(kit_name)
+    vgs = tables.at("nmos", "tt", CHECK_LENGTH, "gm_id", FRESH["gm_id"], "vgs")
+    deck, names = gmid.mismatch_deck(kit, "nmos", CHECK_LENGTH, FRESH["width"], FRESH["fingers"],
+                                     FRESH["samples"], [vgs])
+    log = gmid.run_job(kit_name, gmid.MISMATCH_CORNER, folder, deck, mismatch=True, seed=FRESH["seed"])
+    values = gmid.printed_values(log, [name for pair in names.values() for name in pair], "pairs")
+    ratios, gm_ids = [], []
+    for sample in range(FRESH["samples"]):
+        currents = [values[names[0, sample, side][0]] for side in "ab"]
+        gms = [values[names[0, sample, side][1]] for side in "ab"]
+        mean = sum(currents) / 2
+        ratios.append((currents[0] - currents[1]) / mean)
+        gm_ids.append(sum(gms) / 2 / mean)
+    return np.array(ratios), float(np.mean(gm_ids))
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pelgrom_fit_predicts_a_fresh_draw(kit_name, tmp_path):
+    spice.require_ngspice()
+    tables = gmid.Tables(kit_name)
+    avt, abeta = tables.pelgrom("nmos", CHECK_LENGTH)
+    ratios, gm_id = fresh_pairs(kit_name, tables, tmp_path / "pairs")
+    area = FRESH["width"] * CHECK_LENGTH
+    predicted = model.pair_sigma(avt, abeta, gm_id, area)
+    measured = float(np.std(ratios, ddof=1))
+
+    # the sample sigma of n draws lies within the chi-square interval of the true one
+    degrees = FRESH["samples"] - 1
+    low = math.sqrt(chi2.ppf((1 - CONFIDENCE) / 2, degrees) / degrees)
+    high = math.sqrt(chi2.ppf((1 + CONFIDENCE) / 2, degrees) / degrees)
+    print(f"{kit_name}: {FRESH['samples']} pairs at {FRESH['width']}/{CHECK_LENGTH} um, gm/ID {gm_id:.2f}: "
+          f"sigma dI/I {measured * 100:.3f} %, predicted {predicted * 100:.3f} % "
+          f"(ratio {measured / predicted:.3f}, {CONFIDENCE:.0%} interval {low:.3f} to {high:.3f})")
+    assert low <= measured / predicted <= high
+
+
+def test_committed_tables_cover_the_kit():
+    for kit_name in KITS:
+        kit = load_kit(kit_name)
+        tables = gmid.Tables(kit_name)
+        corners = corner_table(kit)
+        for device in gmid.DEVICES:
+            assert tables.lengths(device) == kit["sweep"]["lengths_um"], f"{kit_name} {device} lengths"
+            for corner in gmid.TABLE_CORNERS:
+                for length in kit["sweep"]["lengths_um"]:
+                    curve = tables.curve(device, corner, length)
+                    assert curve[-1]["vgs"] == pytest.approx(corners[corner]["vdd"], abs=1e-6)
+        assert sorted(row["l_um"] for row in tables.pairs) == kit["sweep"]["lengths_um"]
+        print(f"{kit_name}: {len(tables.rows)} sweep rows, {len(tables.pairs)} pair rows")
+
+
+# lookups and the pair split
+
+def test_lookup_inverts_along_the_sweep():
+    tables = gmid.Tables("sky130")
+    vgs = tables.at("nmos", "tt", CHECK_LENGTH, "gm_id", 10.0, "vgs")
+    back = tables.at("nmos", "tt", CHECK_LENGTH, "vgs", vgs, "gm_id")
+    print(f"gm/ID 10 at vgs {vgs:.4f} V, read back {back:.4f}")
+    assert back == pytest.approx(10.0, rel=0.02)
+
+    # a higher current density needs a higher gate voltage
+    low = tables.at("nmos", "tt", CHECK_LENGTH, "id_w", 1e-6, "vgs")
+    high = tables.at("nmos", "tt", CHECK_LENGTH, "id_w", 10e-6, "vgs")
+    assert low < high
+
+
+def test_lookup_outside_the_sweep_fails():
+    tables = gmid.Tables("sky130")
+    with pytest.raises(BotsineError, match="outside"):
+        tables.at("nmos", "tt", CHECK_LENGTH, "vgs", 5.0, "gm_id")
+    with pytest.raises(BotsineError, match="L = 0.3"):
+        tables.curve("nmos", "tt", 0.3)
+    with pytest.raises(BotsineError, match="no nmos pair"):
+        tables.pelgrom("nmos", 0.3)
+
+
+def test_pair_split_recovers_known_differences():
+    dvth = np.array([2e-3, -1e-3])
+    dbeta = np.array([-0.004, 0.01])
+    gm_id = np.array([[16.0, 15.0], [6.0, 5.5]])
+    ratio = -gm_id * dvth + dbeta
+    found_vth, found_beta = gmid.pair_split(ratio, gm_id)
+    print(f"dVth {found_vth}, dbeta {found_beta}")
+    assert found_vth == pytest.approx(dvth, rel=1e-9)
+    assert found_beta == pytest.approx(dbeta, rel=1e-9)
+
+    # swap the biases: the split must not change
+    swapped_vth, swapped_beta = gmid.pair_split(ratio[::-1], gm_id[::-1])
+    assert swapped_vth == pytest.approx(dvth, rel=1e-9)
+    assert swapped_beta == pytest.approx(dbeta, rel=1e-9)
+
+
+def test_pair_split_refuses_one_bias():
+    gm_id = np.array([[8.0], [8.5]])
+    with pytest.raises(BotsineError, match="same gm/ID"):
+        gmid.pair_split(np.array([[0.01], [0.01]]), gm_id)
+
+
+# bad tables
+
+def table_text(path):
+    return path.read_text().splitlines()
+
+
+@pytest.mark.parametrize("case", ["missing", "no generator", "no column", "not a number", "empty cell", "no rows"])
+def test_garbled_table_fails(case, tmp_path):
+    lines = table_text(gmid.table_path("mismatch", "sky130"))
+    path = tmp_path / "mismatch.csv"
+    if case == "no generator":
+        lines = lines[1:]
+    elif case == "no column":
+        lines[1] = lines[1].replace("avt_mv_um", "avt")
+    elif case == "not a number":
+        lines[2] = lines[2].replace(",200,", ",two hundred,")
+    elif case == "empty cell":
+        lines[2] = lines[2].replace(",200,", ",,")
+    elif case == "no rows":
+        lines = lines[:2]
+    if case != "missing":
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BotsineError) as error:
+        gmid.read_table(path, gmid.MISMATCH_COLUMNS)
+    print(f"{case}: {error.value}")
+
+
+def test_unknown_kit_fails_on_the_command_line():
+    result = subprocess.run([sys.executable, "-m", "botsine.gmid", "nokit"], capture_output=True, text=True,
+                            cwd=ROOT)
+    print(result.stderr.strip())
+    assert result.returncode == 2
+    assert "unknown kit 'nokit'" in result.stderr and "sg13g2" in result.stderr
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_resistor_fit_matches_a_fresh_length(kit_name, tmp_path):
+    spice.require_ngspice()
+    kit = load_kit(kit_name)
+    tables = gmid.Tables(kit_name)
+    width = tables.resistor_widths()[1]
+    length = 6.0
+    deck, names = gmid.resistor_deck(kit, [width], [length])
+    for corner in gmid.TABLE_CORNERS:
+        log = gmid.run_job(kit_name, corner, tmp_path / corner, deck)
+        simulated = gmid.printed_values(log, list(names.values()), "resistor")[names[width, length]]
+        fitted = tables.resistance(corner, width, length)
+        print(f"{kit_name} {corner}: {kit['devices']['resistor']} {width} x {length} um, fit {fitted:.1f} ohm, "
+              f"simulated {simulated:.1f} ohm")
+        assert fitted == pytest.approx(simulated, rel=0.005)
