@@ -17,7 +17,6 @@ UNIT_GM_ID = 10.0
 # the CLKD window at ss must exceed the swing by this fraction
 WINDOW_MARGIN = 0.1
 PULSE_AREA_3SIGMA = 0.01
-FINGER_UM = 4.0
 BUFFER_HALF_UNITS = 5
 BUFFER_PAIR_GM_ID = 10.0
 BUFFER_FIRST_DROP = 0.4
@@ -57,7 +56,8 @@ class Choice:
     degeneration: float
 
 
-# most linear first: a degenerated, strongly inverted lower pair, then less headroom spent
+# Most linear first: a degenerated, strongly inverted lower pair, then less headroom spent. A choice
+# whose Vgs - Vth is not positive in the tables cannot be drawn and is passed over.
 CHOICES = tuple(Choice(unit, lower_pair, switch, degeneration)
                 for degeneration in (1.0, 0.5, 0.25)
                 for lower_pair in (8.0, 11.0, 14.0)
@@ -151,31 +151,27 @@ class Designer:
         cgg = row["gm_id"] * row["id_a"] / (2 * math.pi * row["ft_hz"])
         return cgg / (row["w_um"] * row["l_um"])
 
-    def device(self, width, length):
-        """Width snapped to whole fingers of at most FINGER_UM, at least the table's finger."""
-        least = self.kit["sweep"]["finger_um"]
-        fingers = max(1, math.ceil(width / FINGER_UM - 1e-9))
-        finger = max(least, self.snap(width / fingers))
+    def device(self, width, length, at_least=False):
+        """Whole fingers of the tables' own finger width, so that every lookup holds for the drawn device."""
+        finger = self.kit["sweep"]["finger_um"]
+        fingers = max(1, math.ceil(width / finger - 1e-9) if at_least else round(width / finger))
         return {"w": self.snap(finger * fingers), "l": length, "nf": fingers}
 
     def resistance(self, size, corner="tt"):
         return self.tables.resistance(corner, size["w"], size["l"])
 
     def resistor(self, ohms, corner="tt"):
-        """Width and length of the load resistor type for a resistance, with a body near four squares."""
+        """Width and length of the load resistor type for a resistance, as narrow as its shortest body allows."""
+        # The number of squares follows from the resistance, so the width only trades area against
+        # matching. The narrowest width matches worst and has the largest head resistance, so it is left out.
         shortest = self.kit["drawing"]["resistor_min_length_um"]
-        choices = []
-        # The narrowest width matches worst and has the largest head resistance, so it is left out.
         for width in self.tables.resistor_widths()[1:]:
-            row = next(row for row in self.tables.resistors if row["corner"] == corner and row["w_um"] == width)
-            length = (ohms - row["ohm_end"]) / row["ohm_per_um"]
+            length = (ohms - self.tables.resistance(corner, width, 0.0)) / (
+                self.tables.resistance(corner, width, 1.0) - self.tables.resistance(corner, width, 0.0))
             if length >= shortest:
-                choices.append((abs(math.log(length / width / 4)), width, self.snap(length)))
-        if not choices:
-            raise BotsineError(f"{ohms:.0f} ohm is below the shortest {self.kit['devices']['resistor']} "
-                               f"of kit {self.kit_name}")
-        _, width, length = min(choices)
-        return {"w": width, "l": length}
+                return {"w": width, "l": self.snap(length)}
+        raise BotsineError(f"{ohms:.0f} ohm is below the shortest {self.kit['devices']['resistor']} "
+                           f"of kit {self.kit_name}")
 
 
 def first_cut(kit_name, tables=None):
@@ -191,9 +187,17 @@ def first_cut(kit_name, tables=None):
     # lower quad and tail: the most linear choice that fits the CLKD window at ss
     core = None
     for choice in CHOICES:
-        core = mixer_core(design, choice)
-        if core.margin >= WINDOW_MARGIN * core.amplitude:
+        try:
+            candidate = mixer_core(design, choice)
+        except BotsineError:
+            continue
+        if core is None or candidate.margin > core.margin:
+            core = candidate
+        if candidate.margin >= WINDOW_MARGIN * candidate.amplitude:
+            core = candidate
             break
+    if core is None:
+        raise BotsineError(f"no choice of the lower quad of kit {kit_name} can be drawn from its tables")
     unit, half_units, m12, m34 = core.unit, core.half_units, core.m12, core.m34
     degeneration, amplitude, switch_steering = core.degeneration, core.amplitude, core.switch_steering
     common_ss, vgs3_ss = core.common_ss, core.vgs3_ss
@@ -208,7 +212,8 @@ def first_cut(kit_name, tables=None):
     cut.note(f"ss window: crest at most {core.crest_limit:.3f} V, trough at least {core.trough_limit:.3f} V, "
              f"{core.crest_limit - core.trough_limit:.3f} V for a {amplitude:.3f} V swing (margin "
              f"{core.margin:+.3f} V); CLKD common mode {common_ss:.3f} V")
-    cut.check(core.margin >= 0, "no choice fits both headroom bounds at ss; the most linear one is kept")
+    cut.check(core.margin >= WINDOW_MARGIN * amplitude, "no choice fits both headroom bounds at ss with "
+              f"{WINDOW_MARGIN:.0%} to spare; the one with the widest margin is kept")
 
     # right pair for the pulse-area spread
     m56, area_sigma, m56_gm_id = right_pair(design, cut)
@@ -217,6 +222,7 @@ def first_cut(kit_name, tables=None):
     # bias VB so that n2 sits where n1 does at Idc
     bit_high = tt["vdd"] - LATCH_HIGH_DROP
     vb = bit_high - design.vgs(IDC, m34["w"], shortest) + design.vgs(IDC / 2, m56["w"], m56["l"])
+    cut.check(vb <= tt["vdd"] - 0.01, f"VB would sit at {vb:.3f} V, above VDD less 10 mV; it is held there")
     vb = min(vb, tt["vdd"] - 0.01)
     vb_res = design.resistor((tt["vdd"] - vb) / iref)
     cut.note(f"VB {vb:.3f} V at tt from one unit into {design.resistance(vb_res):.0f} ohm")
@@ -231,16 +237,24 @@ def first_cut(kit_name, tables=None):
     cut.note(f"t_cq {t_cq * 1e12:.1f} ps, t_buf {t_buf * 1e12:.1f} ps: envelope phase {phase:+.1f} deg")
 
     # time constants of n1 and n2, whose difference is the common-mode ripple
-    tau1 = (design.cgg(IDC, m34["w"], shortest) + DRAIN_FRACTION * design.cgg(IDC, m12["w"], shortest)) / (
-        design.gm_id(IDC, m34["w"], shortest) * IDC)
-    tau2 = (2 * design.cgg(IDC / 2, m56["w"], m56["l"]) + DRAIN_FRACTION * design.cgg(IDC, m12["w"], shortest)) / (
-        m56_gm_id * IDC)
-    ripple = 50 * 2 * math.pi * fs * abs(tau2 - tau1)
+    tau1 = node_tau(design, m12, m34, None)
+    tau2 = node_tau(design, m12, None, m56)
+    ripple = ripple_pct(fs, tau1, tau2)
     cut.figures["predicted_ripple_pct"] = ripple
     cut.check(ripple <= 5, f"the predicted common-mode ripple of {ripple:.0f} % of Idc exceeds the "
               f"specification's 5 %, because M5/M6 are sized for the pulse-area target alone")
     cut.note(f"n1 time constant {tau1 * 1e12:.1f} ps, n2 {tau2 * 1e12:.1f} ps: common-mode ripple about "
              f"{ripple:.1f} % of Idc")
+
+    # the largest M5/M6 that the ripple row allows, for the record of the conflict
+    limited = ripple_limited_pair(design, m12, m34, tau1)
+    if limited:
+        device, sigma = limited
+        cut.figures["ripple_limited_3sigma_pct"] = 300 * sigma
+        cut.note(f"with the ripple held to 5 % instead, M5/M6 could be at most {device['w']}/{device['l']} um, "
+                 f"for a predicted pulse-area 3 sigma of {300 * sigma:.2f} %")
+    else:
+        cut.note("no M5/M6 in the tables' range keeps the ripple within 5 % beside these M3/M4")
 
     # supply current
     supply = (2 * IDC + iref + 2 * sum(stage["half_units"] for stage in buffer) * iref
@@ -291,14 +305,15 @@ def mixer_core(design, choice):
     # switching pair
     m34 = design.device(design.width_for(2 * IDC, shortest, choice.switch), shortest)
     vgs3_ss = design.vgs(2 * IDC, m34["w"], shortest, "ss")
-    switch_overdrive = design.vgs(2 * IDC, m34["w"], shortest) - design.vth(2 * IDC, m34["w"], shortest)
+    switch_steering = model.steering_voltage(IDC, 0.0, design.vgs(2 * IDC, m34["w"], shortest),
+                                             design.vth(2 * IDC, m34["w"], shortest))
 
     # both headroom bounds at ss
     vth1_ss = design.vth(2 * IDC, m12["w"], shortest, "ss")
     crest_limit = ss["vdd"] - LATCH_HIGH_DROP - vgs3_ss + vth1_ss
     trough_limit = vth1_ss + tail_vdsat_ss
     return Core(choice, unit, round(IDC / iref), m12, m34, degeneration, overdrive, rs, steering, amplitude,
-                math.sqrt(2) * switch_overdrive, vgs3_ss, tail_vdsat_ss, crest_limit, trough_limit,
+                switch_steering, vgs3_ss, tail_vdsat_ss, crest_limit, trough_limit,
                 (crest_limit + trough_limit) / 2, crest_limit - trough_limit - amplitude)
 
 
@@ -309,15 +324,17 @@ def right_pair(design, cut):
     for length in design.kit["sweep"]["lengths_um"]:
         avt, abeta = design.tables.pelgrom("nmos", length)
         width = design.width_for(IDC / 2, length, UNIT_GM_ID)
+        # the peak current of M5 must stay within the table's sweep
+        narrowest = IDC / (0.9 * design.tables.curve("nmos", "tt", length)[-1]["id_w"])
 
         # iterate: the area sets the current density, which sets gm/ID
         for _ in range(50):
             gm_id = cycle_gm_id(design, width, length)
-            needed = model.area_for_sigma(target, avt, abeta, gm_id) / length
+            needed = max(model.area_for_sigma(target, avt, abeta, gm_id) / length, narrowest)
             if abs(needed - width) < 1e-3 * width:
                 break
             width = needed
-        device = design.device(width, length)
+        device = design.device(width, length, at_least=True)
         gm_id = cycle_gm_id(design, device["w"], length)
         sigma = model.pulse_area_sigma(avt, abeta, gm_id, device["w"] * length)
         area = device["w"] * length
@@ -331,6 +348,44 @@ def right_pair(design, cut):
     _, device, sigma, gm_id = best
     cut.note(f"M5/M6 {device['w']}/{device['l']} um, predicted pulse-area 3 sigma {300 * sigma:.2f} %")
     return device, sigma, gm_id
+
+
+def node_tau(design, m12, m34, m56):
+    """Time constant of n1 (M3 on, M4 off) or n2 (M5 and M6) at their mean currents, with M1's drain on the node."""
+    shortest = design.shortest
+    drain = DRAIN_FRACTION * design.cgg(IDC, m12["w"], m12["l"])
+    if m34 is not None:
+        return (design.cgg(IDC, m34["w"], shortest) + drain) / (design.gm_id(IDC, m34["w"], shortest) * IDC)
+    return (2 * design.cgg(IDC / 2, m56["w"], m56["l"]) + drain) / (
+        design.gm_id(IDC / 2, m56["w"], m56["l"]) * IDC)
+
+
+def ripple_pct(fs, tau1, tau2):
+    """fs component of the common mode in % of Idc when I1 and I2 reach the outputs through one pole each."""
+    omega = 2 * math.pi * fs
+    return 50 * abs(1 / complex(1, omega * tau1) - 1 / complex(1, omega * tau2))
+
+
+def ripple_limited_pair(design, m12, m34, tau1, limit=5.0):
+    """M5/M6 of the least pulse-area spread whose n2 keeps the ripple within the limit, over the swept lengths."""
+    fs = design.corners["tt"]["params"]["fs"]
+    best = None
+    for length in design.kit["sweep"]["lengths_um"]:
+        avt, abeta = design.tables.pelgrom("nmos", length)
+        # Widths whose peak current density lies past the table's sweep are passed over.
+        narrowest = IDC / (0.9 * design.tables.curve("nmos", "tt", length)[-1]["id_w"])
+        for width in np.geomspace(narrowest, 500, 60):
+            device = design.device(width, length)
+            if device["w"] < narrowest:
+                continue
+            tau2 = node_tau(design, m12, None, device)
+            if ripple_pct(fs, tau1, tau2) > limit:
+                continue
+            sigma = model.pulse_area_sigma(avt, abeta, cycle_gm_id(design, device["w"], length),
+                                           device["w"] * length)
+            if best is None or sigma < best[1]:
+                best = (device, sigma)
+    return best
 
 
 def cycle_gm_id(design, width, length, points=64):

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import sys
 import time
@@ -354,6 +355,7 @@ class Tables:
         self.rows = read_table(gmid_path or table_path("gmid", kit_name), GMID_COLUMNS)
         self.pairs = read_table(mismatch_path or table_path("mismatch", kit_name), MISMATCH_COLUMNS)
         self.resistors = read_table(resistor_path or table_path("resistor", kit_name), RESISTOR_COLUMNS)
+        self.curves = {}
 
     def resistance(self, corner, width, length):
         """Ohms of the load resistor type at a fitted width."""
@@ -369,12 +371,16 @@ class Tables:
         return sorted({row["l_um"] for row in self.rows if row["device"] == device})
 
     def curve(self, device, corner, length):
-        rows = [row for row in self.rows
-                if row["device"] == device and row["corner"] == corner and abs(row["l_um"] - length) < 1e-9]
+        key = (device, corner, round(length, 6))
+        if key not in self.curves:
+            self.curves[key] = sorted((row for row in self.rows if (row["device"], row["corner"],
+                                                                    round(row["l_um"], 6)) == key),
+                                      key=lambda row: row["vgs"])
+        rows = self.curves[key]
         if not rows:
             raise BotsineError(f"the {self.kit} gm/ID table has no {device} at {corner} and L = {length} um; "
                                f"it holds L = {', '.join(map(str, self.lengths(device)))} um")
-        return sorted(rows, key=lambda row: row["vgs"])
+        return rows
 
     def at(self, device, corner, length, given, value, wanted):
         """Interpolate column wanted where column given equals value, along the Vgs sweep."""
@@ -408,8 +414,9 @@ class Tables:
 # command line
 
 def make_tables(kit_name, workers=None, folder=None):
-    """Run every sweep and pair deck of a kit and write both tables."""
+    """Run every sweep, resistor and pair deck of a kit and write the three tables."""
     kit = load_kit(kit_name)
+    workers = workers or os.cpu_count() or 1
     corners = corner_table(kit)
     folder = Path(folder or RUNS / kit_name)
     lengths = kit["sweep"]["lengths_um"]

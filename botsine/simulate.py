@@ -50,8 +50,8 @@ def deck_header(kit_name, corner_name, cells_dir=None, mismatch=False, seed=None
     parameters = {"vdd": corner["vdd"], **corner["params"]}
     lines = [f"* {kit_name} {corner_name}"]
     lines += model_lines(kit, corner, mismatch)
-    if seed is not None:
-        lines.append(f".option seed={seed}")
+    # Seed every run as signoff does, so that a run with mismatch draws the same sample each time.
+    lines.append(f".option seed={1 if seed is None else seed}")
     lines += [f".temp {corner['temp']}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     lines += [f".include {cells_dir / name}.spice" for name in cells]

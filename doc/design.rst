@@ -175,9 +175,10 @@ tails in saturation over a CLKD cycle:
 * CLKD trough ≥ Vgs(M1) + Vdsat(tail).
 
 At ss (1.62 V, 85 °C) on the schematic the second bound holds (trough
-0.614 V against at least 0.538 V). The first is broken by 116 mV (crest
-1.340 V against 1.224 V), and M1 and M2 run in triode (Vds 0.08 V against
-Vdsat 0.17 V) when they carry the whole tail. The test
+0.613 V against at least 0.543 V). The first is broken by 129 mV (crest
+1.342 V against 1.213 V), and M1 and M2 run in triode (Vds 0.089 V against
+Vdsat 0.171 V) when they carry the whole tail. These are the figures of the
+test at commit 4dd9b67, whose runs use signoff's model lines. The test
 ``test_mixer_saturates_at_crest_and_trough`` computes both bounds from DC
 operating points at ss on the schematic and is listed as a known miss. CLKD's
 common mode follows VDD through the buffer's load drop, while the trough
@@ -269,3 +270,207 @@ swings CLKD wider and earlier than the layout does, and misses the phase row
 that the layout meets. The rows that are not met stand in
 ``signoff/pending`` with their reasons, and CI's signoff run prints them
 again with each row.
+
+Tables, model and first cut
+---------------------------
+
+``make tables KIT=sky130`` (``python3 -m botsine.gmid``) characterises a kit
+with its own models and writes three tables under ``data/``, each with a first
+line that names its generator. Every run of the project carries the ngspice
+settings and the model lines that signoff writes for its own runs, taken from
+the kit file, so the tables and signoff see the same models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - contents
+   * - ``data/gmid/KIT.csv``
+     - nmos and pmos of four 1 um fingers at every swept length, at ss, tt and
+       ff, with Vgs from 0 to VDD in 25 mV steps and Vds at VDD/2: drain
+       current, gm/ID, ID/W, fT, gds/ID, Vth and Vdsat. gm and Cgg come from
+       a 10 MHz AC analysis of each point, the rest from the operating point.
+   * - ``data/mismatch/KIT.csv``
+     - 200 nmos pairs of the same size at each swept length, at tt with the
+       kit's mismatch models and seed 1. Each pair is read at two gate
+       voltages, near gm/ID = 16 and 6, which separates ΔVth from Δβ/β, and
+       the table holds their σ and Pelgrom coefficients.
+   * - ``data/resistor/KIT.csv``
+     - the load resistor type at each drawn width and corner, as ohms per um
+       of length and the end term of a straight-line fit over 1 to 16 um.
+
+The Pelgrom coefficients, A_vt in mV·um and A_β in %·um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - L (um)
+     - SKY130 A_vt
+     - SKY130 A_β
+     - L (um)
+     - SG13G2 A_vt
+     - SG13G2 A_β
+   * - 0.15
+     - 8.15
+     - 0.05
+     - 0.13
+     - 5.99
+     - 0.83
+   * - 0.25
+     - 6.88
+     - 0.02
+     - 0.25
+     - 5.57
+     - 0.88
+   * - 0.5
+     - 5.96
+     - 0.004
+     - 0.5
+     - 5.50
+     - 0.91
+   * - 1
+     - 5.55
+     - 0.06
+     - 1
+     - 5.49
+     - 0.86
+   * - 2
+     - 5.34
+     - 0.08
+     - 2
+     - 5.50
+     - 0.84
+
+SKY130's mismatch models vary the threshold alone, so A_β is the fit's
+residue. Two tests hold the tables against fresh simulations at commit
+4dd9b67 (``tests/test_gmid.py``):
+
+* gm of the table at L = 0.5 um equals the current difference of two DC
+  operating points 1 mV apart: 0.46151 mS against 0.46151 mS on SKY130 at
+  Vgs = 0.9 V, and 0.73597 mS against 0.73599 mS on SG13G2 at Vgs = 0.6 V.
+* 30 fresh pairs of a size that the table does not hold (8/0.5 um, eight
+  fingers, seed 2, gm/ID = 10) give σ(ΔI/I) of 2.46 % on SKY130 against
+  3.00 % predicted, and 2.16 % on SG13G2 against 2.78 %. Both ratios lie
+  within the 99 % interval of the sample σ of 30 draws (0.67 to 1.34).
+
+The model
+~~~~~~~~~
+
+``botsine.model`` holds equations (1) to (3) of the paper in sympy, with the
+modulation depth m of the lower pair, I1 = Idc(1 + m·s) and I2 = Idc(1 − m·s).
+It also holds the steering voltage of the degenerated lower pair,
+Vgs(2·Idc) − Vth + Idc·Rs, the envelope phase 360°·fs·(t_cq − t_buf) less the
+quarter period to the envelope minimum, and its move x·(t_cq − t_buf)·360°·fs
+when both delays grow by a fraction x. The pulse-area figure of an M5/M6
+split δ is derived as δ itself by integrating I_diff over a period, so its σ
+is the pair's σ(ΔI/I). ``botsine.firstcut.predict`` reads a sizes file and
+the tables and returns Idc with the mirror's output conductance, the
+common-mode output current, the CLKD common mode and the envelope phase.
+
+At tt on SKY130 the model gives a common-mode current of 291.41 uA for the
+sizes in use, and the ripple bench gives 292.97 uA (−0.53 %), in
+``test_model_common_mode_matches_the_ripple_bench`` at commit 4dd9b67.
+
+The pulse-area prediction weighs each instant's gm/ID by the current of M5,
+which swings from 0 to Idc over a period. For the sizes in use (M5/M6 8/0.5
+um) this gives gm/ID = 5.59 and a predicted 3σ of 5.00 % at tt. ``signoff sim
+signoff/botsine_sky130.toml shape --corner tt --schematic`` at commit 4dd9b67
+gives a mean of −0.03 % and a 3σ of 5.34 % over 30 samples, which also holds
+the offsets of M3/M4 and the latch.
+
+The first cut
+~~~~~~~~~~~~~
+
+``botsine size --first-cut --kit KIT`` (or ``make first-cut``) sizes every
+cell of a kit from the tables and the model, writes
+``sizes/first_cut/KIT.toml`` and prints each step. It proceeds as follows:
+
+* Tail units at gm/ID = 10 and L = 1 um, Idc = 300 uA.
+* The lower pair, M3/M4, the unit and the degeneration are taken from a list
+  ordered from the most linear lower pair (gm/ID = 8 at 2·Idc, Idc·Rs equal
+  to its Vgs − Vth) to the least. The first entry is kept whose CLKD swing
+  for m = 1 fits both headroom bounds of design-review fault R4 at ss, with
+  10 % to spare, and the CLKD common mode is placed in the middle of that
+  window.
+* M5/M6 take the least gate area, over the swept lengths, for a predicted
+  pulse-area 3σ of 1 %.
+* The latch's slave load is held to an output time constant of 5 % of the
+  period. The master's regeneration time constant sets the preamplifier gain
+  that keeps the delay spread from 10 mV to 200 mV of overdrive within 5°
+  (design-review fault R7), and the number of stages follows.
+* The buffer has two linear degenerated stages. Their gain sets CLKD's
+  amplitude for m = 1, and one pole per stage delays CLKD so that the
+  envelope minimum meets the bit edge.
+
+The first cut also checks its own result and prints each violation. It
+predicts on SKY130 a headroom margin of 0.19 V at ss, a 3σ of 1.00 %, a
+supply of 2.46 mA and an envelope phase of 0°, and flags a bit swing 12 %
+short of 2.5 times the steering voltage of M3/M4 and a common-mode ripple of
+about 400 %. The I2 node carries 526 um² of gate per device, so its time
+constant is 1.3 ns against 10 ps for the I1 node. With the ripple held to
+5 % beside the same M3/M4, the least 3σ that M5/M6 reach is 8 %. On SG13G2
+it fits the headroom with 41 mV to spare but flags a bit swing of 0.055 V
+against 0.215 V, a buffer node that already carries more capacitance than its
+pole allows, a phase of −22°, and the same ripple conflict.
+
+.. list-table:: The sizes in use against the first cuts (W/L in um, fingers in parentheses)
+   :header-rows: 1
+
+   * - device
+     - SKY130 in use
+     - SKY130 first cut
+     - SG13G2 first cut
+   * - tail unit
+     - 8/1
+     - 4.955/1
+     - 3.84/1
+   * - M1/M2
+     - 32/0.15 (8)
+     - 17.3/0.15 (5)
+     - 39.05/0.13 (10)
+   * - degeneration Rs
+     - 1.41 x 0.6
+     - 1.41 x 0.77
+     - 1 x 1.37
+   * - M3/M4
+     - 16/0.5 (4)
+     - 17.3/0.15 (5)
+     - 87.78/0.13 (22)
+   * - M5/M6
+     - 8/0.5 (2)
+     - 263.01/2 (66)
+     - 518.7/2 (130)
+   * - VB resistor
+     - 1.41 x 5
+     - 0.69 x 20.29
+     - 1 x 46.885
+   * - buffer pairs
+     - 4/0.15
+     - 4.7/0.15 (2)
+     - 4.83/0.13 (2)
+   * - buffer loads
+     - 0.69 x 8, 0.69 x 11.25
+     - 0.69 x 7.375, 0.69 x 7.05
+     - 1 x 15.295, 1 x 7.82
+   * - buffer degeneration
+     - 0.69 x 16, 0.69 x 0.6
+     - 0.69 x 12.4, 0.69 x 8.095
+     - 1 x 11.385, 1 x 7.99
+   * - buffer capacitors
+     - 3/1, 1/1
+     - 6.135/1, 4.13/1
+     - 1/1, none
+   * - preamplifier
+     - 2 stages, input 16/0.5 (4), load 1.41 x 12
+     - 3 stages, input 19.575/0.5 (5), load 0.69 x 5.255
+     - 4 stages, input 16.825/0.5 (5), load 1 x 11.405
+   * - master pair, cross pair, load
+     - 8/0.15 (2), 4/0.15 (2), 1.41 x 4
+     - 4.32/0.15 (2), 2.16/0.15, 0.69 x 1.36
+     - 3.885/0.13, 1.94/0.13, 1 x 4.27
+   * - slave pair, load
+     - 8/0.15 (2), 1.41 x 2.5
+     - 7.21/0.15 (2), 0.69 x 0.675
+     - 6.47/0.13 (2), 2 x 0.585
+
+FIRST_CUT_SIGNOFF

@@ -39,8 +39,9 @@ prints at the end.
        the optimiser, long and large M5/M6, and a 30-sample shape run when
        the sizes are re-run.
      - The sizing run, then 30 signoff samples at each corner.
-     - Open. The 30-sample signoff row runs now, and the Pelgrom tables and
-       the optimiser's constraint follow.
+     - Open. The 30-sample signoff row runs now, and the Pelgrom tables are
+       built (``data/mismatch/``). The first cut uses them, and the
+       optimiser's constraint follows.
    * - R3
      - The latch offset (σ of 8 to 16 mV) exceeds the smallest overdrive of
        10 mV. Monte Carlo misread about 4 of 64 bits and reported 25 %
@@ -61,8 +62,8 @@ prints at the end.
      - A DC operating-point test at ss holds M1, M2 and the tail in
        saturation at crest and trough.
      - Built. The test is a listed miss on the present sizes: at ss on the
-       schematic M1 and M2 run in triode at the CLKD crest (Vds 0.08 V
-       against Vdsat 0.17 V), while the tails stay saturated.
+       schematic M1 and M2 run in triode at the CLKD crest (Vds 0.089 V
+       against Vdsat 0.171 V), while the tails stay saturated.
    * - R5
      - The gilbert_cell patch changed only the template, while SKY130
        simulates the extracted layout.
@@ -172,3 +173,39 @@ Found while sizing the first cut
      - The latency search includes -1, with a test of a minimum 2 ps before
        the edge.
      - Built
+
+Found while building the model and the tables
+---------------------------------------------
+
+.. list-table:: Faults found in simulation
+   :header-rows: 1
+   :widths: 40 45 15
+
+   * - Failing case
+     - Fix
+     - Status
+   * - The project's runner wrote only the kit's parameter and model files,
+       without the per-corner files of ``corners/`` and ``rescap/`` and without
+       the ngspice settings that signoff uses. Under that model set an
+       nfet_01v8 of 2 µm fingers at L = 1 µm failed the BSIM4 parameter
+       checks (Dsub negative), so the first block avoided those sizes and
+       ``test_bad_bin_is_caught`` planted one. With signoff's model lines the
+       same device loads at ss, tt and ff, as does one of 3 µm fingers at
+       L = 0.15 µm at ff.
+     - The runner writes the init lines and the corner's model lines from the
+       kit file, as signoff writes them. ``test_project_run_reproduces_signoff``
+       holds one run of the shape deck at tt within 0.01 of ``signoff sim``
+       (12.0536 % against 12.054 %). ``test_bad_bin_is_caught`` now plants a
+       width below the kit's smallest bin.
+     - Built
+   * - A pulse-area 3σ of 1 % from M5/M6 alone needs a gate area of about
+       500 µm² per device on SKY130 and 1,000 µm² on SG13G2, because a larger
+       device runs at a lower current density and a higher gm/ID. Its gate
+       capacitance puts the I2 node's time constant near 1.3 ns against
+       10 ps for the I1 node, far past the 5 % ripple row. With the ripple
+       held to 5 % beside the first cut's M3/M4, the predicted 3σ is 8 %.
+     - Recorded by the first cut (``botsine size --first-cut``), which prints
+       both figures. The conflict stays with the optimiser, which sizes
+       M3/M4, M5/M6 and their nodes together.
+     - Open
+

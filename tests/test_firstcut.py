@@ -66,3 +66,21 @@ def test_missing_tables_fail(tmp_path):
     with pytest.raises(BotsineError, match="missing"):
         from botsine.gmid import Tables
         Tables("sky130", gmid_path=tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("favoured", [0.5, 2.0])
+def test_right_pair_takes_the_least_area(favoured, monkeypatch):
+    from botsine.firstcut import Cut, Designer, right_pair
+
+    design = Designer("sky130")
+    real = design.tables.pelgrom
+
+    # make one length match three times better than the table says, so that it needs the least area
+    def pelgrom(device, length):
+        avt, abeta = real(device, length)
+        return (avt / 3, abeta / 3) if length == favoured else (avt, abeta)
+
+    monkeypatch.setattr(design.tables, "pelgrom", pelgrom)
+    device, sigma, _ = right_pair(design, Cut("sky130"))
+    print(f"favoured L = {favoured} um: chose {device['w']}/{device['l']} um, 3 sigma {300 * sigma:.2f} %")
+    assert device["l"] == favoured

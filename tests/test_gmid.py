@@ -18,8 +18,9 @@ CHECK_LENGTH = 0.5
 CHECK_VGS = {"sky130": 0.9, "sg13g2": 0.6}
 STEP = 1e-3
 # a size that is not in the table, at a bias between the table's two
-FRESH = {"width": 8.0, "fingers": 8, "samples": 30, "seed": 2, "gm_id": 10.0}
-CONFIDENCE = 0.99
+FRESH = {"width": 12.0, "fingers": 6, "samples": 30, "seed": 2, "gm_id": 10.0}
+# Narrow enough to refuse the pair-against-device slip of sqrt(2) either way.
+CONFIDENCE = 0.95
 
 
 def gm_deck(kit, device, length, vgs):
@@ -90,6 +91,7 @@ def test_pelgrom_fit_predicts_a_fresh_draw(kit_name, tmp_path):
     print(f"{kit_name}: {FRESH['samples']} pairs at {FRESH['width']}/{CHECK_LENGTH} um, gm/ID {gm_id:.2f}: "
           f"sigma dI/I {measured * 100:.3f} %, predicted {predicted * 100:.3f} % "
           f"(ratio {measured / predicted:.3f}, {CONFIDENCE:.0%} interval {low:.3f} to {high:.3f})")
+    assert high < math.sqrt(2) and low > 1 / math.sqrt(2)
     assert low <= measured / predicted <= high
 
 
@@ -205,3 +207,37 @@ def test_resistor_fit_matches_a_fresh_length(kit_name, tmp_path):
         print(f"{kit_name} {corner}: {kit['devices']['resistor']} {width} x {length} um, fit {fitted:.1f} ohm, "
               f"simulated {simulated:.1f} ohm")
         assert fitted == pytest.approx(simulated, rel=0.005)
+
+
+def cgg_deck(kit, device, length, vgs, corner):
+    """The table device with its gate ramped by 1 mV over a nanosecond, and the mean gate current."""
+    vdd = corner["vdd"]
+    if device == "nmos":
+        start, stop, source = vgs - 0.5e-3, vgs + 0.5e-3, "0"
+    else:
+        start, stop, source = vdd - vgs + 0.5e-3, vdd - vgs - 0.5e-3, "vdd"
+    lines = [f"* Cgg of {device} from a gate ramp", "Vdd vdd 0 {vdd}", "Vdrain drain 0 {vdd / 2}",
+             f"Vg g 0 pwl(0 {start:.6g} 1n {stop:.6g})", "Vd drain d 0",
+             gmid.mos_line(kit, "XM0", ("d", "g", source, source), device, length),
+             ".control", "tran 10p 1n", "meas tran ig avg i(vg) from=0.4n to=0.6n", "print ig", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_table_cgg_matches_a_gate_ramp(kit_name, device, tmp_path):
+    spice.require_ngspice()
+    kit = load_kit(kit_name)
+    corner = corner_table(kit)["tt"]
+    tables = gmid.Tables(kit_name)
+    vgs = CHECK_VGS[kit_name]
+    row = next(row for row in tables.curve(device, "tt", CHECK_LENGTH) if abs(row["vgs"] - vgs) < 1e-9)
+    table_cgg = row["gm_id"] * row["id_a"] / (2 * math.pi * row["ft_hz"])
+
+    # i = Cgg dV/dt with 1 mV over 1 ns
+    log = gmid.run_job(kit_name, "tt", tmp_path / "ramp", cgg_deck(kit, device, CHECK_LENGTH, vgs, corner))
+    current = gmid.printed_values(log, ["ig"], "ramp")["ig"]
+    ramped = abs(current) / 1e6
+    print(f"{kit_name} {device} L = {CHECK_LENGTH} um at |vgs| {vgs} V: table Cgg {table_cgg * 1e15:.3f} fF, "
+          f"gate ramp {ramped * 1e15:.3f} fF")
+    assert table_cgg == pytest.approx(ramped, rel=0.02)

@@ -30,3 +30,9 @@ def test_model_common_mode_matches_the_ripple_bench(tmp_path):
           f"{predicted['clkd_common_v']:.3f} V, tail vds {predicted['tail_vds_v']:.3f} V), ripple bench "
           f"{simulated:.2f} uA ({(predicted['cm_ua'] / simulated - 1) * 100:+.2f} %)")
     assert predicted["cm_ua"] == pytest.approx(simulated, rel=TOLERANCE)
+
+    # the mirror's output-conductance term must move the prediction toward the bench, not away
+    sizes = load_sizes(KIT)
+    nominal = sizes["mixer"]["half_units"] * corner_table(load_kit(KIT))[CORNER]["params"]["iref"] * 1e6
+    print(f"mirror ratio alone {nominal:.2f} uA")
+    assert abs(predicted["cm_ua"] - simulated) < abs(nominal - simulated)

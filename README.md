@@ -9,7 +9,7 @@ The mixer is a modified double-balanced Gilbert cell whose lower pair is driven 
 | Kit | Clock | Supply | Flow |
 | --- | --- | --- | --- |
 | sky130 | 1 GHz | 1.8 V | schematic, layout, extraction and signoff |
-| sg13g2 | 3.26 GHz | | to come |
+| sg13g2 | 3.26 GHz | 1.2 V | kit file, tables and a first cut; cells to come |
 
 The kit is chosen with `KIT` (default `sky130`), for example `make signoff KIT=sky130`.
 
@@ -48,6 +48,8 @@ make signoff
 | `pytest` | the tests under `tests/` |
 | `test` | `pytest`, `signoff` and `pending`, with the time of each step |
 | `pending` | prints `signoff/pending` |
+| `tables` | runs the gm/ID, mismatch and resistor sweeps of `KIT` into `data/` |
+| `first-cut` | sizes every cell of `KIT` from those tables into `sizes/first_cut/KIT.toml` |
 | `clean` | removes `build/` |
 
 ## Signoff
@@ -63,7 +65,8 @@ The project's own open items stand in the same file under `botsine:` keys. A tes
 | `botsine/` | the Python package: netlists, testbenches, layout writer and measurements |
 | `kits/` | one description for each process kit |
 | `templates/` | the netlist templates of the cells |
-| `sizes/` | the device sizes for each kit |
+| `sizes/` | the device sizes for each kit, and the first cut from the tables in `sizes/first_cut/` |
+| `data/` | the gm/ID, mismatch and resistor tables made by `make tables` |
 | `cells/KIT/` | the cell netlists made by `make cells` |
 | `benches/KIT/` | the testbenches made by `make benches` |
 | `signoff/` | the signoff configuration, the copy of the limits and `pending` |
