@@ -19,12 +19,15 @@ its bias from the 20 uA reference on ``ibias``, mirrored by unit devices.
 Resistor values below are the kit's model equation at tt and 27 °C (body
 325 Ω/sq over l + 0.247 um, one head of 345.8 Ω·um over w + 0.156 um).
 
-This cut is the first one. Its structure and starting values come from the
-hand calculation below. The values were then moved by simulation sweeps of
-the shape bench at ss, tt and ff, first on the schematic and last on the
-netlist that signoff extracts from the layout, and the sizes file holds the
-sweep's best point. The sweeps ran from scratch scripts that are not part of
-the project. The optimiser that replaces them is an open item.
+The sizes in use are the hand cut. Its structure and starting values come
+from the hand calculation below. The values were then moved by simulation
+sweeps of the shape bench at ss, tt and ff, first on the schematic and last
+on the netlist that signoff extracts from the layout, and the sizes file holds
+the sweep's best point. The sweeps ran from scratch scripts that are not part
+of the project. The optimiser that replaces them is an open item. A second
+cut, sized by ``botsine size --first-cut`` from the gm/ID, mismatch and
+resistor tables and the model, is in ``sizes/first_cut/``. It is not in use,
+because it is worse at every corner, as the last section shows.
 
 Comparator latch
 ----------------
@@ -286,7 +289,7 @@ the kit file, so the tables and signoff see the same models.
    * - table
      - contents
    * - ``data/gmid/KIT.csv``
-     - nmos and pmos of four 1 um fingers at every swept length, at ss, tt and
+     - nmos and pmos of four 2 um fingers at every swept length, at ss, tt and
        ff, with Vgs from 0 to VDD in 25 mV steps and Vds at VDD/2: drain
        current, gm/ID, ID/W, fT, gds/ID, Vth and Vdsat. gm and Cgg come from
        a 10 MHz AC analysis of each point, the rest from the operating point.
@@ -299,59 +302,64 @@ the kit file, so the tables and signoff see the same models.
      - the load resistor type at each drawn width and corner, as ohms per um
        of length and the end term of a straight-line fit over 1 to 16 um.
 
-The Pelgrom coefficients, A_vt in mV·um and A_β in %·um:
+The Pelgrom coefficients of 8 um wide pairs, A_vt in mV·um and A_β in %·um:
 
 .. list-table::
    :header-rows: 1
 
-   * - L (um)
-     - SKY130 A_vt
-     - SKY130 A_β
-     - L (um)
-     - SG13G2 A_vt
-     - SG13G2 A_β
+   * - SKY130 L (um)
+     - A_vt
+     - A_β
+     - SG13G2 L (um)
+     - A_vt
+     - A_β
    * - 0.15
-     - 8.15
+     - 7.57
      - 0.05
      - 0.13
-     - 5.99
-     - 0.83
+     - 6.49
+     - 1.11
    * - 0.25
-     - 6.88
-     - 0.02
+     - 6.42
+     - 0.04
      - 0.25
-     - 5.57
-     - 0.88
+     - 5.67
+     - 1.09
    * - 0.5
-     - 5.96
-     - 0.004
+     - 5.70
+     - 0.02
      - 0.5
-     - 5.50
-     - 0.91
+     - 5.51
+     - 1.10
    * - 1
-     - 5.55
-     - 0.06
+     - 5.33
+     - 0.07
      - 1
      - 5.49
-     - 0.86
+     - 0.97
    * - 2
-     - 5.34
-     - 0.08
+     - 5.18
+     - 0.09
      - 2
      - 5.50
-     - 0.84
+     - 0.87
 
-SKY130's mismatch models vary the threshold alone, so A_β is the fit's
-residue. Two tests hold the tables against fresh simulations at commit
-4dd9b67 (``tests/test_gmid.py``):
+SKY130's mismatch models vary the threshold alone, so its A_β is the fit's
+residue. Three tests in ``tests/test_gmid.py`` hold the tables against second
+simulations, here with their figures at commit 718f3cb:
 
-* gm of the table at L = 0.5 um equals the current difference of two DC
-  operating points 1 mV apart: 0.46151 mS against 0.46151 mS on SKY130 at
-  Vgs = 0.9 V, and 0.73597 mS against 0.73599 mS on SG13G2 at Vgs = 0.6 V.
-* 30 fresh pairs of a size that the table does not hold (8/0.5 um, eight
-  fingers, seed 2, gm/ID = 10) give σ(ΔI/I) of 2.46 % on SKY130 against
-  3.00 % predicted, and 2.16 % on SG13G2 against 2.78 %. Both ratios lie
-  within the 99 % interval of the sample σ of 30 draws (0.67 to 1.34).
+* gm at L = 0.5 um equals the current difference of two DC operating points
+  1 mV apart: 0.97548 mS against 0.97548 mS on SKY130 at Vgs = 0.9 V, and
+  1.52557 mS against 1.52559 mS on SG13G2 at Vgs = 0.6 V.
+* Cgg, read from the table as gm/(2π·fT), equals the gate current of a
+  transient ramp of 1 mV per ns: 26.416 fF against 26.416 fF (SKY130 nmos),
+  16.590 fF against 16.590 fF (SKY130 pmos), 35.086 fF against 35.108 fF
+  (SG13G2 nmos) and 35.340 fF against 35.351 fF (SG13G2 pmos).
+* 30 fresh pairs of a size that the table does not hold (12/0.5 um, six
+  fingers, seed 2, gm/ID = 10) give σ(ΔI/I) of 1.99 % on SKY130 against
+  2.35 % predicted (ratio 0.85), and 1.77 % on SG13G2 against 2.29 %
+  (0.77). Both ratios lie inside the 95 % interval of the sample σ of 30
+  draws (0.74 to 1.26), which refuses a slip of √2 either way.
 
 The model
 ~~~~~~~~~
@@ -367,23 +375,27 @@ is the pair's σ(ΔI/I). ``botsine.firstcut.predict`` reads a sizes file and
 the tables and returns Idc with the mirror's output conductance, the
 common-mode output current, the CLKD common mode and the envelope phase.
 
-At tt on SKY130 the model gives a common-mode current of 291.41 uA for the
-sizes in use, and the ripple bench gives 292.97 uA (−0.53 %), in
-``test_model_common_mode_matches_the_ripple_bench`` at commit 4dd9b67.
+At tt on SKY130 the model gives a common-mode current of 293.27 uA for the
+sizes in use, and the ripple bench gives 292.97 uA (+0.10 %), in
+``test_model_common_mode_matches_the_ripple_bench`` at commit 718f3cb. The
+mirror ratio alone would give 300 uA.
 
 The pulse-area prediction weighs each instant's gm/ID by the current of M5,
 which swings from 0 to Idc over a period. For the sizes in use (M5/M6 8/0.5
-um) this gives gm/ID = 5.59 and a predicted 3σ of 5.00 % at tt. ``signoff sim
-signoff/botsine_sky130.toml shape --corner tt --schematic`` at commit 4dd9b67
-gives a mean of −0.03 % and a 3σ of 5.34 % over 30 samples, which also holds
-the offsets of M3/M4 and the latch.
+um) this gives gm/ID = 5.71 and a predicted 3σ of 4.89 % at tt. ``signoff
+sim signoff/botsine_sky130.toml shape --corner tt --schematic`` at commit
+4dd9b67, whose cells are those in use, gives a mean of −0.03 % and a 3σ of
+5.34 % over 30 samples, which also holds the offsets of M3/M4 and of the
+latch.
 
 The first cut
 ~~~~~~~~~~~~~
 
 ``botsine size --first-cut --kit KIT`` (or ``make first-cut``) sizes every
 cell of a kit from the tables and the model, writes
-``sizes/first_cut/KIT.toml`` and prints each step. It proceeds as follows:
+``sizes/first_cut/KIT.toml`` and prints each step. Every device is drawn in
+whole fingers of the tables' own 2 um, so that each lookup holds for the
+drawn device. It proceeds as follows:
 
 * Tail units at gm/ID = 10 and L = 1 um, Idc = 300 uA.
 * The lower pair, M3/M4, the unit and the degeneration are taken from a list
@@ -394,24 +406,25 @@ cell of a kit from the tables and the model, writes
   window.
 * M5/M6 take the least gate area, over the swept lengths, for a predicted
   pulse-area 3σ of 1 %.
-* The latch's slave load is held to an output time constant of 5 % of the
-  period. The master's regeneration time constant sets the preamplifier gain
-  that keeps the delay spread from 10 mV to 200 mV of overdrive within 5°
-  (design-review fault R7), and the number of stages follows.
+* The latch's slave load gives a bit swing of 2.5 times the steering voltage
+  of M3/M4, held to an output time constant of 5 % of the period. The
+  master's regeneration time constant sets the preamplifier gain that keeps
+  the delay spread from 10 mV to 200 mV of overdrive within 5° (design-review
+  fault R7), and the number of stages follows.
 * The buffer has two linear degenerated stages. Their gain sets CLKD's
   amplitude for m = 1, and one pole per stage delays CLKD so that the
   envelope minimum meets the bit edge.
 
-The first cut also checks its own result and prints each violation. It
-predicts on SKY130 a headroom margin of 0.19 V at ss, a 3σ of 1.00 %, a
-supply of 2.46 mA and an envelope phase of 0°, and flags a bit swing 12 %
-short of 2.5 times the steering voltage of M3/M4 and a common-mode ripple of
-about 400 %. The I2 node carries 526 um² of gate per device, so its time
-constant is 1.3 ns against 10 ps for the I1 node. With the ripple held to
-5 % beside the same M3/M4, the least 3σ that M5/M6 reach is 8 %. On SG13G2
-it fits the headroom with 41 mV to spare but flags a bit swing of 0.055 V
-against 0.215 V, a buffer node that already carries more capacitance than its
-pole allows, a phase of −22°, and the same ripple conflict.
+The first cut then checks its own result and prints each violation. On
+SKY130 it predicts a headroom margin of 0.19 V at ss, a 3σ of 1.00 %, a
+supply of 2.46 mA and an envelope phase of 0°, and flags one violation: a
+common-mode ripple of 49 % of Idc. M5/M6 carry 564 um² of gate each, so the
+I2 node's time constant is 1.2 ns against 9 ps for the I1 node. With the
+ripple held to 5 % beside the same M3/M4, the least 3σ that M5/M6 reach is
+9 %. On SG13G2 it fits the headroom with 31 mV to spare and flags four
+violations: a bit swing of 0.092 V against the 0.306 V wanted, a last buffer
+node that already carries 49 fF where its pole wants 24 fF, a predicted phase
+of −34°, and the same ripple conflict (47 %).
 
 .. list-table:: The sizes in use against the first cuts (W/L in um, fingers in parentheses)
    :header-rows: 1
@@ -422,55 +435,112 @@ pole allows, a phase of −22°, and the same ripple conflict.
      - SG13G2 first cut
    * - tail unit
      - 8/1
-     - 4.955/1
-     - 3.84/1
+     - 4.54/1
+     - 7.52/1
    * - M1/M2
      - 32/0.15 (8)
-     - 17.3/0.15 (5)
-     - 39.05/0.13 (10)
+     - 16/0.15 (8)
+     - 38/0.13 (19)
    * - degeneration Rs
      - 1.41 x 0.6
-     - 1.41 x 0.77
-     - 1 x 1.37
+     - 1.41 x 0.945
+     - 1 x 1.315
    * - M3/M4
      - 16/0.5 (4)
-     - 17.3/0.15 (5)
-     - 87.78/0.13 (22)
+     - 16/0.15 (8)
+     - 38/0.13 (19)
    * - M5/M6
      - 8/0.5 (2)
-     - 263.01/2 (66)
-     - 518.7/2 (130)
+     - 282/2 (141)
+     - 526/2 (263)
    * - VB resistor
      - 1.41 x 5
-     - 0.69 x 20.29
-     - 1 x 46.885
+     - 0.69 x 19.485
+     - 1 x 56.365
    * - buffer pairs
      - 4/0.15
-     - 4.7/0.15 (2)
-     - 4.83/0.13 (2)
+     - 4/0.15 (2)
+     - 4/0.13 (2)
    * - buffer loads
      - 0.69 x 8, 0.69 x 11.25
-     - 0.69 x 7.375, 0.69 x 7.05
-     - 1 x 15.295, 1 x 7.82
+     - 0.69 x 7.375, 0.69 x 7.405
+     - 1 x 15.295, 1 x 9.75
    * - buffer degeneration
      - 0.69 x 16, 0.69 x 0.6
-     - 0.69 x 12.4, 0.69 x 8.095
-     - 1 x 11.385, 1 x 7.99
+     - 0.69 x 11.885, 0.69 x 8.6
+     - 1 x 10.76, 1 x 13.195
    * - buffer capacitors
      - 3/1, 1/1
-     - 6.135/1, 4.13/1
-     - 1/1, none
+     - 6.015/1, 3.79/1
+     - 2/1, none
    * - preamplifier
      - 2 stages, input 16/0.5 (4), load 1.41 x 12
-     - 3 stages, input 19.575/0.5 (5), load 0.69 x 5.255
-     - 4 stages, input 16.825/0.5 (5), load 1 x 11.405
+     - 3 stages, input 18/0.5 (9), load 0.69 x 5.255
+     - 4 stages, input 16/0.5 (8), load 1 x 11.405
    * - master pair, cross pair, load
      - 8/0.15 (2), 4/0.15 (2), 1.41 x 4
-     - 4.32/0.15 (2), 2.16/0.15, 0.69 x 1.36
-     - 3.885/0.13, 1.94/0.13, 1 x 4.27
+     - 4/0.15 (2), 2/0.15, 0.69 x 1.36
+     - 4/0.13 (2), 2/0.13, 1 x 4.27
    * - slave pair, load
      - 8/0.15 (2), 1.41 x 2.5
-     - 7.21/0.15 (2), 0.69 x 0.675
-     - 6.47/0.13 (2), 2 x 0.585
+     - 6/0.15 (3), 1.41 x 2.015
+     - 6/0.13 (3), 2 x 1.16
 
-FIRST_CUT_SIGNOFF
+Which cut is in use
+~~~~~~~~~~~~~~~~~~~
+
+``sizes/sky130.toml`` keeps the hand cut, because the first cut is worse at
+every corner. The first cut of commit 718f3cb was rendered, laid out and
+checked in a copy of the project (its sizes file copied over
+``sizes/sky130.toml``, then ``make build``):
+
+* ``signoff run signoff/botsine_sky130.toml --only drc,lvs,pex`` gives an
+  area of 65,182 um² against the specification's 12,000 um², because M5/M6
+  are drawn as 141 fingers each. DRC fails on three LU.2 errors (N-diffusion
+  more than 15 um from a P-tap) in that long row, and LVS passes.
+* ``signoff sim signoff/botsine_sky130.toml BENCH --schematic`` for the
+  shape, ripple and supply benches gives the figures below, beside the sizes
+  in use on their schematic (commit f983430, same cells).
+
+.. list-table:: First cut against the sizes in use, on the schematic, tt / ss / ff
+   :header-rows: 1
+
+   * - row
+     - limit
+     - in use
+     - first cut
+   * - shape_error (% of peak)
+     - ≤ 3
+     - 12.05 / 14.67 / 13.22
+     - 28.15 / 28.69 / 29.13
+   * - envelope_phase (°)
+     - ≤ 20
+     - 23.4 / 29.9 / 26.7
+     - 39.7 / 34.1 / 35.3
+   * - cm_ripple (% of Idc)
+     - ≤ 5
+     - 2.80 / 4.46 / 2.21
+     - 39.6 / 37.7 / 51.2
+   * - pulse_area_offset (%)
+     - -2 to 2
+     - -0.48 / -0.58 / -0.47
+     - -3.12 / -3.18 / -2.43
+   * - supply_current (mA)
+     - ≤ 3
+     - 2.19 / 2.11 / 2.20
+     - 2.38 / 2.28 / 2.38
+
+The first cut's ripple at ff, 51 %, is close to its own prediction of 49 %.
+Its mismatch row gave no figure: in 10 of the 90 samples the latch sent
+bits of one sign only, so the area mismatch could not be formed. The offset
+of the three-stage preamplifier, whose second and third pairs are single
+2 um devices, is the likely cause, and it was not analysed further. Nor were
+the shape and phase rows. The buffer poles were placed for the latch
+estimate's t_cq of 28 ps, which was not compared with the simulated latch.
+A whole signoff run of the first cut was started and
+stopped, because each extracted shape run took more than 2 minutes with
+282 fingers of M5/M6; the layout checks and the schematic rows above
+already decide.
+
+The SG13G2 first cut is written, and has no cells yet, because SG13G2 has no
+cell template yet.
