@@ -37,8 +37,8 @@ MISMATCH_COLUMNS = ("device", "corner", "l_um", "w_um", "samples", "seed", "vgs_
                     "gm_id_high", "sigma_dvth_mv", "sigma_dbeta_pct", "avt_mv_um", "abeta_pct_um", "correlation")
 
 
-def table_path(kind, kit_name):
-    return DATA / kind / f"{kit_name}.csv"
+def table_path(kind, kit_name, data=None):
+    return Path(data or DATA) / kind / f"{kit_name}.csv"
 
 
 def device_width(kit):
@@ -71,13 +71,19 @@ def printed_values(log, names, source):
         text = found.get(name.lower())
         if text is None:
             raise BotsineError(f"{source}: ngspice printed no value for {name}")
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise BotsineError(f"{source}: ngspice printed {name} = {text}, which is not a number") from None
-        if not math.isfinite(values[name]):
-            raise BotsineError(f"{source}: ngspice printed {name} = {text}")
+        values[name] = number(text, f"{source}: ngspice printed {name}")
     return values
+
+
+def number(text, where):
+    """A finite float, or an error that says where the text came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BotsineError(f"{where} = {text!r}, which is not a number") from None
+    if not math.isfinite(value):
+        raise BotsineError(f"{where} = {text}, which is not finite")
+    return value
 
 
 def run_job(kit_name, corner, folder, deck, mismatch=False, seed=None):
@@ -326,21 +332,16 @@ def read_table(path, columns):
     if missing:
         raise BotsineError(f"{path} has no column {', '.join(missing)}")
     rows = []
-    for number, record in enumerate(reader, 3):
+    for line, record in enumerate(reader, 3):
         row = {}
         for name in columns:
             text = record.get(name)
             if text is None or text == "":
-                raise BotsineError(f"{path} line {number} has no {name}")
+                raise BotsineError(f"{path} line {line} has no {name}")
             if name == "device" or name == "corner":
                 row[name] = text
                 continue
-            try:
-                row[name] = float(text)
-            except ValueError:
-                raise BotsineError(f"{path} line {number} {name} = {text!r} is not a number") from None
-            if not math.isfinite(row[name]):
-                raise BotsineError(f"{path} line {number} {name} = {text}")
+            row[name] = number(text, f"{path} line {line} {name}")
         rows.append(row)
     if not rows:
         raise BotsineError(f"{path} holds no rows")
@@ -413,7 +414,7 @@ class Tables:
 
 # command line
 
-def make_tables(kit_name, workers=None, folder=None):
+def make_tables(kit_name, workers=None, folder=None, data=None):
     """Run every sweep, resistor and pair deck of a kit and write the three tables."""
     kit = load_kit(kit_name)
     workers = workers or os.cpu_count() or 1
@@ -474,10 +475,12 @@ def make_tables(kit_name, workers=None, folder=None):
     pairs.sort(key=lambda row: row["l_um"])
 
     command = f"python3 -m botsine.gmid {kit_name}"
-    write_table(table_path("gmid", kit_name), GMID_COLUMNS, rows, command)
-    write_table(table_path("mismatch", kit_name), MISMATCH_COLUMNS, pairs, command)
-    write_table(table_path("resistor", kit_name), RESISTOR_COLUMNS, resistors, command)
-    return table_path("gmid", kit_name), table_path("mismatch", kit_name), table_path("resistor", kit_name)
+    written = []
+    for kind, columns, content in (("gmid", GMID_COLUMNS, rows), ("mismatch", MISMATCH_COLUMNS, pairs),
+                                   ("resistor", RESISTOR_COLUMNS, resistors)):
+        written.append(table_path(kind, kit_name, data))
+        write_table(written[-1], columns, content, command)
+    return written
 
 
 def main(argv=None):

@@ -241,3 +241,13 @@ def test_table_cgg_matches_a_gate_ramp(kit_name, device, tmp_path):
     print(f"{kit_name} {device} L = {CHECK_LENGTH} um at |vgs| {vgs} V: table Cgg {table_cgg * 1e15:.3f} fF, "
           f"gate ramp {ramped * 1e15:.3f} fF")
     assert table_cgg == pytest.approx(ramped, rel=0.02)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_tables_are_current(kit_name, tmp_path):
+    spice.require_ngspice()
+    written = gmid.make_tables(kit_name, workers=2, folder=tmp_path / "runs", data=tmp_path / "data")
+    for path in written:
+        committed = gmid.table_path(path.parent.name, kit_name)
+        print(f"{committed} against a fresh run")
+        assert path.read_text() == committed.read_text(), f"{committed} differs from python3 -m botsine.gmid {kit_name}"
