@@ -380,6 +380,16 @@ sizes in use, and the ripple bench gives 292.97 uA (+0.10 %), in
 ``test_model_common_mode_matches_the_ripple_bench`` at commit 718f3cb. The
 mirror ratio alone would give 300 uA.
 
+The model's delays are held against a transient of the supply bench's drive
+at tt (``tests/test_model_agreement.py`` at commit fcfa12e, with 15 % allowed).
+The latch's t_cq, estimated as ln 2 times the slave's load and its output
+capacitance, is 55.0 ps against 55.5 ps simulated. The buffer's t_buf,
+estimated as one pole a stage on its load and its estimated node capacitance,
+is 268.2 ps against 203.9 ps simulated, 32 % too long, so the predicted
+envelope phase of the sizes in use (13°) is off by about 23°. That test is a
+listed miss (``botsine:miss:test_model_buffer_delay_matches_simulation``), and
+the first cut's buffer carries the same error.
+
 The pulse-area prediction weighs each instant's gm/ID by the current of M5,
 which swings from 0 to Idc over a period. For the sizes in use (M5/M6 8/0.5
 um) this gives gm/ID = 5.71 and a predicted 3σ of 4.89 % at tt. ``signoff
