@@ -1,4 +1,4 @@
-"""gm/ID and mismatch tables."""
+"""gm/ID, mismatch and resistor tables."""
 
 import argparse
 import csv
@@ -120,7 +120,7 @@ def sweep_deck(kit, device, corner, length):
         lines.append(f"Vd{index} drain d{index} 0")
         lines.append(mos_line(kit, f"XM{index}", nodes, device, length))
 
-    # print operating point and gate current
+    # print the operating point, then gm and Cgg of the AC run
     probes = {}
     lines += [".control", "op"]
     for index in range(len(points)):
