@@ -166,8 +166,8 @@ class Designer:
         # matching. The narrowest width matches worst and has the largest head resistance, so it is left out.
         shortest = self.kit["drawing"]["resistor_min_length_um"]
         for width in self.tables.resistor_widths()[1:]:
-            length = (ohms - self.tables.resistance(corner, width, 0.0)) / (
-                self.tables.resistance(corner, width, 1.0) - self.tables.resistance(corner, width, 0.0))
+            slope, end = self.tables.resistor_fit(corner, width)
+            length = (ohms - end) / slope
             if length >= shortest:
                 return {"w": width, "l": self.snap(length)}
         raise BotsineError(f"{ohms:.0f} ohm is below the shortest {self.kit['devices']['resistor']} "
@@ -178,7 +178,7 @@ def first_cut(kit_name, tables=None):
     """Sizes of every cell of a kit from the gm/ID, mismatch and resistor tables."""
     design = Designer(kit_name, tables)
     cut = Cut(kit_name)
-    tt, ss = design.corners["tt"], design.corners["ss"]
+    tt = design.corners["tt"]
     params = tt["params"]
     fs, iref = params["fs"], params["iref"]
     shortest = design.shortest

@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -15,7 +14,7 @@ import numpy as np
 
 from . import ROOT, BotsineError
 from .kit import corner_table, load_kit
-from .simulate import prepare, run_deck
+from .simulate import number, printed_values, run_log
 
 DATA = ROOT / "data"
 RUNS = ROOT / "build" / "runs" / "gmid"
@@ -27,7 +26,6 @@ MISMATCH_CORNER = "tt"
 MISMATCH_SEED = 1
 # Two biases per pair separate the threshold term, which scales with gm/ID, from the current-factor term.
 MISMATCH_GM_ID = (16.0, 6.0)
-PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 
 GMID_COLUMNS = ("device", "corner", "l_um", "w_um", "vgs", "vds", "id_a", "gm_id", "id_w", "ft_hz", "gds_id",
                 "vth_v", "vdsat_v")
@@ -57,40 +55,6 @@ def mos_line(kit, name, nodes, device, length, width=None, fingers=None):
 def probe(kit, path, device, quantity):
     return kit["devices"]["probe"].format(path=path.lower(), model=kit["devices"][device],
                                           quantity=kit["devices"]["quantities"][quantity])
-
-
-def printed_values(log, names, source):
-    """Numbers that ngspice printed as 'name = value', for every name asked."""
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            found[match.group(1).lower()] = match.group(2)
-    values = {}
-    for name in names:
-        text = found.get(name.lower())
-        if text is None:
-            raise BotsineError(f"{source}: ngspice printed no value for {name}")
-        values[name] = number(text, f"{source}: ngspice printed {name}")
-    return values
-
-
-def number(text, where):
-    """A finite float, or an error that says where the text came from."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise BotsineError(f"{where} = {text!r}, which is not a number") from None
-    if not math.isfinite(value):
-        raise BotsineError(f"{where} = {text}, which is not finite")
-    return value
-
-
-def run_job(kit_name, corner, folder, deck, mismatch=False, seed=None):
-    """Run one deck with no cell files and return its log."""
-    path = prepare(deck, kit_name, corner, folder, mismatch=mismatch, seed=seed, cells=())
-    run_deck(path)
-    return (path.parent / "ngspice.log").read_text()
 
 
 # gm/ID sweep
@@ -283,7 +247,7 @@ def run_pairs(kit_name, pair, vgs_values, folder):
     """Draw the pairs of one size, return dVth and dbeta/beta per pair."""
     kit = load_kit(kit_name)
     deck, names = mismatch_deck(kit, pair.device, pair.length, pair.width, pair.fingers, pair.samples, vgs_values)
-    log = run_job(kit_name, MISMATCH_CORNER, folder, deck, mismatch=True, seed=pair.seed)
+    log = run_log(deck, kit_name, MISMATCH_CORNER, folder, mismatch=True, seed=pair.seed, cells=())
     return pair_parameters(log, names, pair.samples, str(folder))
 
 
@@ -358,12 +322,17 @@ class Tables:
         self.resistors = read_table(resistor_path or table_path("resistor", kit_name), RESISTOR_COLUMNS)
         self.curves = {}
 
-    def resistance(self, corner, width, length):
-        """Ohms of the load resistor type at a fitted width."""
+    def resistor_fit(self, corner, width):
+        """(ohms per um of length, end ohms) of the load resistor type at a fitted width."""
         for row in self.resistors:
             if row["corner"] == corner and abs(row["w_um"] - width) < 1e-9:
-                return row["ohm_per_um"] * length + row["ohm_end"]
+                return row["ohm_per_um"], row["ohm_end"]
         raise BotsineError(f"the {self.kit} resistor table has no width {width} um at {corner}")
+
+    def resistance(self, corner, width, length):
+        """Ohms of the load resistor type at a fitted width."""
+        slope, end = self.resistor_fit(corner, width)
+        return slope * length + end
 
     def resistor_widths(self):
         return sorted({row["w_um"] for row in self.resistors})
@@ -431,7 +400,7 @@ def make_tables(kit_name, workers=None, folder=None, data=None):
         for device, corner, length in jobs:
             deck, points, probes = sweep_deck(kit, device, corners[corner], length)
             run_folder = folder / f"{device}_{corner}_{length}"
-            future = pool.submit(run_job, kit_name, corner, run_folder, deck)
+            future = pool.submit(run_log, deck, kit_name, corner, run_folder, cells=())
             futures[future] = (device, corner, length, points, probes, run_folder)
         for count, future in enumerate(as_completed(futures), 1):
             device, corner, length, points, probes, run_folder = futures[future]
@@ -446,7 +415,8 @@ def make_tables(kit_name, workers=None, folder=None, data=None):
     for corner in TABLE_CORNERS:
         deck, names = resistor_deck(kit, widths, resistor_lengths)
         run_folder = folder / f"resistor_{corner}"
-        resistors += resistor_rows(kit, corner, run_job(kit_name, corner, run_folder, deck), names, str(run_folder))
+        resistors += resistor_rows(kit, corner, run_log(deck, kit_name, corner, run_folder, cells=()), names,
+                                   str(run_folder))
     print(f"gmid {kit_name}: {kit['devices']['resistor']} fitted at {len(widths)} widths", flush=True)
 
     order = {name: index for index, name in enumerate(DEVICES + TABLE_CORNERS)}

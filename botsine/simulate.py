@@ -1,6 +1,8 @@
 """Run ngspice decks at the kit's corners, one process and one thread each."""
 
+import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -11,6 +13,7 @@ from .kit import corner_table, load_kit
 
 RUNS = ROOT / "build" / "runs"
 CELL_FILES = ("sine_shaper", "comparator_latch")
+PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 
 
 def model_lines(kit, corner, mismatch=False):
@@ -86,6 +89,40 @@ def run_deck(path, limit_lines=None):
         tail = "\n".join(output.splitlines()[-(limit_lines or 8):])
         raise BotsineError(f"ngspice failed in {path.parent}:\n{tail}")
     return path.parent
+
+
+def run_log(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=False, seed=None, cells=CELL_FILES):
+    """Prepare and run one deck, and return the ngspice log."""
+    path = prepare(deck_text, kit_name, corner_name, run_dir, cells_dir, mismatch, seed, cells)
+    run_deck(path)
+    return (path.parent / "ngspice.log").read_text()
+
+
+def number(text, where):
+    """A finite float, or an error that says where the text came from."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BotsineError(f"{where} = {text!r}, which is not a number") from None
+    if not math.isfinite(value):
+        raise BotsineError(f"{where} = {text}, which is not finite")
+    return value
+
+
+def printed_values(log, names, source):
+    """Numbers that ngspice printed as 'name = value', for every name asked."""
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        text = found.get(name.lower())
+        if text is None:
+            raise BotsineError(f"{source}: ngspice printed no value for {name}")
+        values[name] = number(text, f"{source}: ngspice printed {name}")
+    return values
 
 
 def run_many(jobs, workers=None):

@@ -5,10 +5,10 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from botsine import BotsineError
+from botsine import ROOT, BotsineError, measure
 from botsine.kit import corner_table, load_kit
 from botsine.netlist import CELLS, split_subcircuits, write_cells
-from botsine.simulate import CELL_FILES, prepare, run_deck
+from botsine.simulate import CELL_FILES, prepare, printed_values, run_deck
 
 KIT = "sky130"
 WORKERS = 2
@@ -18,7 +18,6 @@ PROBES = {
     "sky130_fd_pr__nfet_01v8": ("m", "msky130_fd_pr__nfet_01v8", "id"),
     "sky130_fd_pr__res_high_po": ("r", "rbody", "r"),
 }
-PRINTED = re.compile(r"^\s*(\S+)\s+=\s+(\S+)\s*$")
 
 
 def require_ngspice():
@@ -136,16 +135,22 @@ def problems(log):
 
 def printed(log, names):
     """Values of the named vectors from the print lines of a log."""
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            found[match.group(1).lower()] = match.group(2)
-    missing = [name for name in names if name.lower() not in found]
-    assert not missing, f"ngspice printed no value for {', '.join(missing)}"
-    values = {}
-    for name in names:
-        text = found[name.lower()]
-        assert re.fullmatch(r"[-+0-9.eE]+", text), f"ngspice printed {name} = {text}, which is not a number"
-        values[name] = float(text)
-    return values
+    return printed_values(log, names, "ngspice log")
+
+
+def with_control(deck, control):
+    """A bench deck with its control block replaced."""
+    text, count = re.subn(r"(?s)\.control.*?\.endc", lambda _: control, deck)
+    assert count == 1, "the bench has no single control block"
+    return text
+
+
+def measure_bench(bench, corner_name, folder, kit_name=KIT):
+    """Figures of a committed bench deck at a corner, run on the committed cells."""
+    require_ngspice()
+    deck = (ROOT / "benches" / kit_name / f"{bench}.spice").read_text()
+    path = prepare(deck, kit_name, corner_name, folder)
+    run_deck(path)
+    fs = corner_table(load_kit(kit_name))[corner_name]["params"]["fs"]
+    figures, _ = measure.measure(bench, path.parent / f"{bench}.dat", fs, measure.SETTLE, None)
+    return figures

@@ -10,6 +10,7 @@ from scipy.stats import chi2
 
 from botsine import KITS, ROOT, BotsineError, gmid, model
 from botsine.kit import corner_table, load_kit
+from botsine.simulate import printed_values, run_log
 
 import spice
 
@@ -44,8 +45,8 @@ def test_table_gm_matches_two_operating_points(kit_name, tmp_path):
     table_gm = row["gm_id"] * row["id_a"]
 
     # difference the drain current over 1 mV of gate voltage
-    log = gmid.run_job(kit_name, "tt", tmp_path / "gm", gm_deck(kit, "nmos", CHECK_LENGTH, vgs))
-    currents = gmid.printed_values(log, ["i(vd0)", "i(vd1)"], "gm deck")
+    log = run_log(gm_deck(kit, "nmos", CHECK_LENGTH, vgs), kit_name, "tt", tmp_path / "gm", cells=())
+    currents = printed_values(log, ["i(vd0)", "i(vd1)"], "gm deck")
     simulated = abs(currents["i(vd1)"] - currents["i(vd0)"]) / STEP
     print(f"{kit_name} nmos L = {CHECK_LENGTH} um at vgs {vgs} V: table gm {table_gm * 1e3:.5f} mS, "
           f"two operating points {simulated * 1e3:.5f} mS ({(table_gm / simulated - 1) * 100:+.3f} %)")
@@ -62,8 +63,8 @@ def fresh_pairs(kit_name, tables, folder):
     vgs = tables.at("nmos", "tt", CHECK_LENGTH, "gm_id", FRESH["gm_id"], "vgs")
     deck, names = gmid.mismatch_deck(kit, "nmos", CHECK_LENGTH, FRESH["width"], FRESH["fingers"],
                                      FRESH["samples"], [vgs])
-    log = gmid.run_job(kit_name, gmid.MISMATCH_CORNER, folder, deck, mismatch=True, seed=FRESH["seed"])
-    values = gmid.printed_values(log, [name for pair in names.values() for name in pair], "pairs")
+    log = run_log(deck, kit_name, gmid.MISMATCH_CORNER, folder, mismatch=True, seed=FRESH["seed"], cells=())
+    values = printed_values(log, [name for pair in names.values() for name in pair], "pairs")
     ratios, gm_ids = [], []
     for sample in range(FRESH["samples"]):
         currents = [values[names[0, sample, side][0]] for side in "ab"]
@@ -201,8 +202,8 @@ def test_resistor_fit_matches_a_fresh_length(kit_name, tmp_path):
     length = 6.0
     deck, names = gmid.resistor_deck(kit, [width], [length])
     for corner in gmid.TABLE_CORNERS:
-        log = gmid.run_job(kit_name, corner, tmp_path / corner, deck)
-        simulated = gmid.printed_values(log, list(names.values()), "resistor")[names[width, length]]
+        log = run_log(deck, kit_name, corner, tmp_path / corner, cells=())
+        simulated = printed_values(log, list(names.values()), "resistor")[names[width, length]]
         fitted = tables.resistance(corner, width, length)
         print(f"{kit_name} {corner}: {kit['devices']['resistor']} {width} x {length} um, fit {fitted:.1f} ohm, "
               f"simulated {simulated:.1f} ohm")
@@ -235,8 +236,8 @@ def test_table_cgg_matches_a_gate_ramp(kit_name, device, tmp_path):
     table_cgg = row["gm_id"] * row["id_a"] / (2 * math.pi * row["ft_hz"])
 
     # i = Cgg dV/dt with 1 mV over 1 ns
-    log = gmid.run_job(kit_name, "tt", tmp_path / "ramp", cgg_deck(kit, device, CHECK_LENGTH, vgs, corner))
-    current = gmid.printed_values(log, ["ig"], "ramp")["ig"]
+    log = run_log(cgg_deck(kit, device, CHECK_LENGTH, vgs, corner), kit_name, "tt", tmp_path / "ramp", cells=())
+    current = printed_values(log, ["ig"], "ramp")["ig"]
     ramped = abs(current) / 1e6
     print(f"{kit_name} {device} L = {CHECK_LENGTH} um at |vgs| {vgs} V: table Cgg {table_cgg * 1e15:.3f} fF, "
           f"gate ramp {ramped * 1e15:.3f} fF")

@@ -1,7 +1,5 @@
 """Headroom of the SKY130 mixer at the ss corner."""
 
-import re
-
 import numpy as np
 
 from botsine import measure
@@ -33,8 +31,7 @@ wrdata levels.dat clkd_p clkd_n bit_p
 
 def drive_levels(tmp_path, cells):
     """CLKD crest and trough and the bit levels over the second half of a transient of the bench drive."""
-    deck, count = re.subn(r"(?s)\.control.*?\.endc", lambda _: LEVELS_CONTROL, render_bench(spice.KIT, "supply"))
-    assert count == 1, "the supply bench has no single control block"
+    deck = spice.with_control(render_bench(spice.KIT, "supply"), LEVELS_CONTROL)
     folder = tmp_path / "levels"
     spice.run(deck, CORNER, folder, cells)
     waves = measure.read_waveforms(folder / "levels.dat", ("time", "clkd_p", "clkd_n", "bit_p"))

@@ -1,11 +1,9 @@
 """The model's common-mode current against the ripple bench."""
 
-import re
-
 import numpy as np
 import pytest
 
-from botsine import ROOT, measure
+from botsine import measure
 from botsine.benches import render_bench
 from botsine.firstcut import predict
 from botsine.kit import corner_table, load_kit, load_sizes
@@ -22,14 +20,7 @@ def test_model_common_mode_matches_the_ripple_bench(tmp_path):
     spice.require_ngspice()
     predicted = predict(KIT, load_sizes(KIT), CORNER)
 
-    # run the committed ripple deck on the committed cells
-    deck = (ROOT / "benches" / KIT / "ripple.spice").read_text()
-    path = prepare(deck, KIT, CORNER, tmp_path / "ripple")
-    run_deck(path)
-    fs = corner_table(load_kit(KIT))[CORNER]["params"]["fs"]
-    figures, _ = measure.measure("ripple", path.parent / "ripple.dat", fs, measure.SETTLE, None)
-
-    simulated = figures["idc_ua"]
+    simulated = spice.measure_bench("ripple", CORNER, tmp_path / "ripple")["idc_ua"]
     print(f"{KIT} {CORNER}: model {predicted['cm_ua']:.2f} uA (Idc {predicted['idc_ua']:.2f} uA, CLKD common mode "
           f"{predicted['clkd_common_v']:.3f} V, tail vds {predicted['tail_vds_v']:.3f} V), ripple bench "
           f"{simulated:.2f} uA ({(predicted['cm_ua'] / simulated - 1) * 100:+.2f} %)")
@@ -60,8 +51,7 @@ DELAY_TOLERANCE = 0.15
 
 def simulated_delays(folder):
     """Median delays from the clock's rising crossings to CLKD's rising crossings and to the bit edges."""
-    deck, count = re.subn(r"(?s)\.control.*?\.endc", lambda _: DELAYS_CONTROL, render_bench(KIT, "supply"))
-    assert count == 1, "the supply bench has no single control block"
+    deck = spice.with_control(render_bench(KIT, "supply"), DELAYS_CONTROL)
     path = prepare(deck, KIT, CORNER, folder)
     run_deck(path)
     waves = measure.read_waveforms(path.parent / "delays.dat", ("time", "v_clk", "v_clkd", "v_bit"))

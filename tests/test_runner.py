@@ -9,9 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from botsine import ROOT, measure
-from botsine.kit import corner_table, load_kit
-from botsine.simulate import prepare, run_deck
+from botsine import ROOT
 
 import spice
 
@@ -40,16 +38,10 @@ def signoff_figures(kit_name):
 
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_project_run_reproduces_signoff(kit_name, tmp_path):
-    spice.require_ngspice()
-    kit = load_kit(kit_name)
     expected = signoff_figures(kit_name)
 
     # run the committed deck and cells through the project's runner
-    deck = (ROOT / "benches" / kit_name / f"{BENCH}.spice").read_text()
-    path = prepare(deck, kit_name, CORNER, tmp_path / BENCH)
-    run_deck(path)
-    fs = corner_table(kit)[CORNER]["params"]["fs"]
-    figures, _ = measure.measure(BENCH, path.parent / f"{BENCH}.dat", fs, measure.SETTLE, None)
+    figures = spice.measure_bench(BENCH, CORNER, tmp_path / BENCH, kit_name)
 
     for name, value in expected.items():
         print(f"{name}: signoff {value:.6g}, project {figures[name]:.6g}")
