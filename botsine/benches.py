@@ -68,6 +68,9 @@ def render_bench(kit_name, bench, periods=None):
 
 
 def write_benches(kit_name, out_dir=None):
+    load_kit(kit_name)
+    if not (ROOT / "templates" / f"{kit_name}.spice.j2").is_file():
+        raise BotsineError(f"kit {kit_name} has no cell template yet, so its testbenches are not built yet")
     out_dir = Path(out_dir or ROOT / "benches" / kit_name)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []

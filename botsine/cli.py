@@ -11,6 +11,8 @@ def size(args):
     if not args.first_cut:
         raise BotsineError("only --first-cut is built yet; the optimiser is an open item")
     from .firstcut import first_cut, to_toml
+    from .kit import load_kit
+    from .netlist import check_sizes
 
     cut = first_cut(args.kit)
     for line in cut.report:
@@ -22,6 +24,7 @@ def size(args):
               "W is the total over nf fingers. A units count is the number of unit devices, each",
               "mirroring the 20 uA reference on ibias.", ""]
     header += ["violations of the first cut's own checks:"] + [f"  {text}" for text in cut.violations or ["none"]]
+    check_sizes(load_kit(args.kit), cut.sizes, out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(to_toml(cut.sizes, header))
     for name, value in cut.figures.items():

@@ -1,6 +1,6 @@
 {#- Cells of the sine-shaping DAC on SKY130 -#}
 {%- macro nmos(name, nodes, d) -%}
-{{ name }} {{ nodes }} {{ kit.devices.nmos }} W={{ d.w }} L={{ d.l }} nf={{ d.nf | default(1) }}
+{{ name }} {{ nodes }} {{ kit.devices.nmos }} W={{ d.w }} L={{ d.l }} nf={{ d.nf }}
 {%- endmacro -%}
 {%- macro res(name, nodes, d) -%}
 {{ name }} {{ nodes }} {{ kit.devices.resistor }} W={{ d.w }} L={{ d.l }}

@@ -31,7 +31,7 @@ def test_generated_files_name_their_generator():
 def test_sizes_without_a_value_fail(tmp_path):
     sizes = tmp_path / "sizes.toml"
     sizes.write_text((ROOT / "sizes" / "sky130.toml").read_text().replace("half_units = ", "# half_units = ", 1))
-    with pytest.raises(BotsineError, match="lacks a value"):
+    with pytest.raises(BotsineError, match=r"\[mixer\] half_units is missing"):
         write_cells("sky130", tmp_path / "cells", sizes)
 
 
@@ -45,26 +45,3 @@ def test_garbled_sizes_fail(tmp_path):
 def test_unknown_bench_fails():
     with pytest.raises(BotsineError, match="unknown bench"):
         render_bench("sky130", "nobench")
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 1.41, l = 0.59 }", "shorter than"),
-    ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 1.4, l = 0.6 }", "wide"),
-])
-def test_resistor_the_kit_cannot_draw_fails(tmp_path, old, new, message):
-    text = (ROOT / "sizes" / "sky130.toml").read_text()
-    assert old in text
-    sizes = tmp_path / "sizes.toml"
-    sizes.write_text(text.replace(old, new, 1))
-    with pytest.raises(BotsineError, match=message):
-        write_cells("sky130", tmp_path / "cells", sizes)
-
-
-def test_kit_without_drawing_limits_fails():
-    from botsine.kit import load_kit
-    from botsine.netlist import check_resistors, render_library
-    kit = load_kit("sky130")
-    text = render_library("sky130")
-    del kit["drawing"]
-    with pytest.raises(BotsineError, match="cannot be checked"):
-        check_resistors(kit, text)

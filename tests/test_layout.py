@@ -6,12 +6,13 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
-from botsine.layout.build import PIN_SLOTS, cell_slots, tail_rows
+from botsine.layout.build import cell_slots, tail_rows
 from botsine.layout.cell import RING, STRAP, TAP_CONTACT, TAP_STEP, plan_cell
 from botsine.layout.circuit import read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
@@ -19,8 +20,17 @@ from botsine.layout.placement import MIRROR, QUAD, QUAD_ROWS, mixer_rows, pair_s
 
 CELLS = ROOT / "cells" / "sky130"
 NETLISTS = ("sine_mixer.spice", "delay_buffer.spice", "sine_shaper.spice")
-HAVE_MAGIC = shutil.which("magic") is not None and Path(
-    os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic", "sky130A.magicrc").is_file()
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """The sine shaper drawn once by Magic from the committed netlists."""
+    assert shutil.which("magic"), "magic is not on PATH, so the layout cannot be drawn"
+    rc = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    assert rc.is_file(), f"{rc} is missing (PDK_ROOT is {os.environ.get('PDK_ROOT', 'unset')}), so the layout " \
+                         f"cannot be drawn"
+    folder = tmp_path_factory.mktemp("layout")
+    return SimpleNamespace(folder=folder, result=build_layout("sky130", out_dir=folder, log=print))
 
 
 def stand_in_footprint(variant):
@@ -174,11 +184,47 @@ def test_mirror_sources_share_one_strap():
     assert any(area[0] <= RING // 2 <= area[2] for area in vias), "the strap does not reach the ring"
 
 
-def test_pin_slots_line_up_the_shared_nets():
-    slots = [net for names in PIN_SLOTS for net in names]
-    assert len(slots) == len(set(slots))
-    for net in ("vss", "vdd", "ibias", "clkdp", "clkdn"):
-        assert any(names == (net,) for names in PIN_SLOTS)
+def magic_cell(path):
+    """Labels of a .mag file in um by net, and its child uses with their offsets in um."""
+    scale, labels, uses, use = 0.01, {}, {}, None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["magscale"]:
+            scale = 0.01 * int(fields[1]) / int(fields[2])
+        elif fields[:1] == ["use"]:
+            use = fields[2]
+            uses[use] = (fields[1], 0.0, 0.0)
+        elif fields[:1] == ["transform"] and use:
+            uses[use] = (uses[use][0], int(fields[3]) * scale, int(fields[6]) * scale)
+        elif fields[:1] == ["rlabel"]:
+            x1, y1, x2, y2 = (int(value) * scale for value in fields[2:6])
+            labels[fields[7]] = (x1, y1, x2, y2)
+    return labels, uses
+
+
+def test_pin_slots_line_up_the_shared_nets(drawn):
+    top_labels, uses = magic_cell(drawn.folder / "sine_shaper.mag")
+    top = read_netlist(CELLS / "sine_shaper.spice")["sine_shaper"]
+    cells = read_netlist(CELLS / "sine_shaper.spice")
+
+    # place each child's pins at their height in the top cell
+    heights = {}
+    for instance, (cell, _, dy) in uses.items():
+        labels, _ = magic_cell(drawn.folder / f"{cell}.mag")
+        for port, net in zip(cells[cell].ports, top.devices[instance].nodes):
+            assert port in labels, f"{cell}.mag has no pin {port}"
+            _, y1, _, y2 = labels[port]
+            heights.setdefault(net, {})[instance] = (y1 + y2) / 2 + dy
+
+    # check every shared net at one height in both cells and in the top label
+    shared = sorted(net for net, places in heights.items() if len(places) == 2)
+    print(f"nets shared by {' and '.join(uses)}: {', '.join(shared)}")
+    assert set(shared) == {"vss", "vdd", "ibias", "clkdp", "clkdn"}
+    for net in shared:
+        _, y1, _, y2 = top_labels[net]
+        places = dict(heights[net], top=(y1 + y2) / 2)
+        print(f"{net}: " + ", ".join(f"{place} {y:.3f} um" for place, y in places.items()))
+        assert max(places.values()) - min(places.values()) < 0.005, f"the {net} pins are not at one height"
 
 
 def copy_netlists(folder):
@@ -227,15 +273,13 @@ def test_missing_magic_fails_clearly(tmp_path, monkeypatch):
         build_layout("sky130", out_dir=tmp_path / "out", log=print)
 
 
-@pytest.mark.skipif(not HAVE_MAGIC, reason="Magic or the sky130A PDK is not installed")
-def test_build_writes_every_output(tmp_path):
-    result = build_layout("sky130", out_dir=tmp_path, log=print)
+def test_build_writes_every_output(drawn):
     for name in ("sine_mixer.mag", "delay_buffer.mag", "sine_shaper.mag", "sine_shaper.gds",
                  "sine_shaper.lef"):
-        assert (tmp_path / name).stat().st_size > 0, name
-    assert_centred(result["plans"]["sine_mixer"])
-    top = result["top"]
+        assert (drawn.folder / name).stat().st_size > 0, name
+    assert_centred(drawn.result["plans"]["sine_mixer"])
+    top = drawn.result["top"]
     assert top.width * top.height * GRID_UM ** 2 < 12000
-    text = (tmp_path / "sine_shaper.mag").read_text()
+    text = (drawn.folder / "sine_shaper.mag").read_text()
     for net in ("clkp", "clkn", "bitp", "bitn", "outp", "outn", "ibias", "vdd", "vss", "clkdp", "clkdn"):
         assert f" {net}\n" in text, net

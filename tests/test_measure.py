@@ -9,87 +9,12 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-
-FS = 1e9
-TS = 1 / FS
-IDC = 150e-6
-TAU = 0.23 * TS
-V_BIT = 0.9
-EDGE = TS / 20
-AUX = 2.75e-3
-SETTLE = 8
-PERIODS = 32
-POINTS = 300
-
-
-def seconds(angle):
-    return angle / (360 * FS)
-
-
-def applied_bits(count, seed=7):
-    return np.random.default_rng(seed).choice([-1, 1], size=count)
-
-
-def bench(periods=PERIODS, bits=None, skew=0.0, skews=None, latency=0, flip=None, swap=False,
-          scale_plus=1.0, scale_minus=1.0, ripple=0.02, error=0.0, aux=AUX, with_outputs=True, tau=TAU):
-    """Waveforms of an ideal mixer with planted faults, on a jittered time step."""
-    count = SETTLE + periods + 4
-    bits = applied_bits(count) if bits is None else np.asarray(bits)
-
-    # jitter the time step
-    rng = np.random.default_rng(11)
-    size = count * POINTS
-    time = np.linspace(0, count * TS, size + 1)
-    time[1:-1] += rng.uniform(-0.3, 0.3, size - 1) * (TS / POINTS)
-
-    # hold each applied bit from half a period before its edge
-    slot = np.clip(np.floor(time * FS + 0.5).astype(int), 0, count - 1)
-    v_in = 0.1 * bits[slot]
-
-    # derive the received bits
-    received = np.concatenate((np.full(latency, bits[0]), bits[:count - latency]))
-    if flip is not None:
-        received[flip] = -received[flip]
-    if swap:
-        received = -received
-
-    # ramp v_bit across each transition
-    offsets = np.full(count, skew) if skews is None else np.asarray(skews)
-    v_bit = np.full(time.size, V_BIT * received[0], dtype=float)
-    for k in range(1, count):
-        if received[k] != received[k - 1]:
-            ramp = np.clip((time - (k * TS + tau + offsets[k])) / EDGE + 0.5, 0, 1)
-            v_bit += V_BIT * (received[k] - received[k - 1]) * ramp
-
-    # mix the envelope with v_bit
-    idiff = IDC * (1 - np.cos(2 * np.pi * FS * (time - tau))) * v_bit / V_BIT
-    idiff *= np.where(v_bit > 0, scale_plus, scale_minus)
-    idiff += error * np.sin(2 * np.pi * 2.5 * FS * time)
-    icm = IDC * (1 + ripple * np.sin(2 * np.pi * FS * time + 0.4) + 0.03 * np.sin(4 * np.pi * FS * time))
-    i_outp = icm + idiff / 2
-    i_outn = icm - idiff / 2
-    outputs = i_outp + i_outn if with_outputs else 0
-    return {
-        "time": time,
-        "i_outp": i_outp,
-        "i_outn": i_outn,
-        "v_bit": v_bit,
-        "v_clk": 0.5 * np.sin(2 * np.pi * FS * time),
-        "v_in": v_in,
-        "i_vdd": -(outputs + aux * (1 + 0.1 * np.sin(2 * np.pi * FS * time))),
-        "bits": bits,
-    }
+from cases.synthetic import FS, IDC, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
 
 
 def shape(waves, periods=PERIODS):
     names = measure.BENCHES["shape"][0]
     return measure.analyse_shape(*(waves[name] for name in names), FS, SETTLE, periods)
-
-
-def write_dat(path, waves, columns=("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in", "i_vdd")):
-    table = np.column_stack([waves[name] for name in columns])
-    header = " " + " ".join(f"{name:<16}" for name in columns)
-    np.savetxt(path, table, fmt="%.10e", header=header, comments="")
 
 
 def run(tmp_path, bench_name, waves, capsys):

@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from botsine import ROOT
+from botsine import KITS, ROOT, budget
 
 # each project row, and what exists once its part is built
 PARTS = {
@@ -16,40 +16,48 @@ PARTS = {
     "kit:sg13g2": lambda: all((ROOT / path).is_file() for path in (
         "kits/sg13g2.toml", "templates/sg13g2.spice.j2", "sizes/sg13g2.toml", "signoff/botsine_sg13g2.toml")),
     "bench:latch_delay": lambda: (ROOT / "templates" / "bench_latch_delay.spice.j2").is_file(),
-    "layout:comparator_latch": lambda: bool(cell_layout("comparator_latch")),
+    "layout:comparator_latch": lambda: bool(cell_layout("sky130", "comparator_latch")),
     "layout:assembly": lambda: (ROOT / "botsine" / "layout" / "assembly.py").is_file(),
     "layout:guard_ring_rule": lambda: (ROOT / "botsine" / "rules" / "guard_ring.py").is_file(),
-    "fault:buffer_load_type": lambda: "buffer_load_type" in fault_names(),
-    "optimiser:tpe": lambda: (ROOT / "botsine" / "optimise.py").is_file(),
-    "optimiser:nsga2": lambda: (ROOT / "botsine" / "optimise.py").is_file(),
+    "fault:buffer_load_type": lambda: "buffer_load_type" in fault_names("sky130"),
+    "optimiser:tpe": lambda: "TPESampler" in source("botsine/optimise.py"),
+    "optimiser:nsga2": lambda: "NSGA2" in source("botsine/optimise.py"),
     "optimiser:rerun": lambda: (ROOT / "botsine" / "rerun.py").is_file(),
     "optimiser:reach_sky130": lambda: (ROOT / "runs" / "reach_sky130.json").is_file(),
     "optimiser:reach_sg13g2": lambda: (ROOT / "runs" / "reach_sg13g2.json").is_file(),
-    "mc:sky130": lambda: make_target("mc"),
-    "mc:sg13g2": lambda: make_target("mc") and (ROOT / "kits" / "sg13g2.toml").is_file(),
+    "mc:sky130": lambda: (ROOT / "runs" / "mc_sky130.json").is_file(),
+    "mc:sg13g2": lambda: (ROOT / "runs" / "mc_sg13g2.json").is_file(),
     "views:symbol": lambda: (ROOT / "symbols" / "sine_shaper.sym").is_file(),
     "views:verilog_a": lambda: (ROOT / "models" / "sine_dac.va").is_file(),
     "views:datasheet": lambda: (ROOT / "doc" / "datasheet_sky130.rst").is_file(),
     "study:crossings": lambda: make_target("crossings"),
     "stretch:loop": lambda: (ROOT / "botsine" / "loop.py").is_file(),
     "doc:design_review": lambda: (ROOT / "doc" / "design_review.rst").is_file(),
-    "release:sg13g2_layout": lambda: False,
-    "release:feedback_dac": lambda: False,
-    "budget:extracted_shape_run": lambda: False,
+    "release:sg13g2_layout": lambda: bool(cell_layout("sg13g2", "sine_shaper")),
+    "release:feedback_dac": lambda: any(cell_layout(kit, "feedback_dac") for kit in KITS),
+    "budget:extracted_shape_run": lambda: budget.within_cap(budget.read_record(budget.record_path("sky130"))),
 }
 
 
-def config():
-    with open(ROOT / "signoff" / "botsine_sky130.toml", "rb") as handle:
+def config(kit):
+    path = ROOT / "signoff" / f"botsine_{kit}.toml"
+    if not path.is_file():
+        return {}
+    with open(path, "rb") as handle:
         return tomllib.load(handle)
 
 
-def cell_layout(name):
-    return next((cell.get("layout") for cell in config().get("cell", []) if cell["name"] == name), "")
+def cell_layout(kit, name):
+    return next((cell.get("layout") for cell in config(kit).get("cell", []) if cell["name"] == name), "")
 
 
-def fault_names():
-    return {fault.get("name") for fault in config().get("fault", [])}
+def fault_names(kit):
+    return {fault.get("name") for fault in config(kit).get("fault", [])}
+
+
+def source(path):
+    path = ROOT / path
+    return path.read_text() if path.is_file() else ""
 
 
 def make_target(name):

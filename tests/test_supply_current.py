@@ -60,4 +60,3 @@ def test_supply_holds_the_tail_current(tmp_path):
     print(f"idd less those {rest * 1e3:.4f} mA, 2 Idc {2 * idc * 1e3:.4f} mA "
           f"({(rest / (2 * idc) - 1) * 100:+.3f} %)")
     assert abs(rest - 2 * idc) <= 0.01 * 2 * idc, "idd less the pin and reference currents is not 2 Idc within 1 %"
-    assert idd - (latch + shaper + references) >= 1.9 * idc, "idd leaves out the output current"

@@ -1,0 +1,166 @@
+"""Sizes that the kit cannot draw are refused before anything is written."""
+
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from botsine import ROOT, BotsineError
+from botsine.kit import load_kit, load_sizes
+from botsine.netlist import CELLS, check_sizes, write_cells
+
+SIZES = ROOT / "sizes" / "sky130.toml"
+COMMITTED = ROOT / "cells" / "sky130"
+
+# committed line, its edit, and the words of the refusal
+REFUSED = {
+    "m12 width negative": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = -32.0, l = 0.15, nf = 8 }",
+                           r"\[mixer\] m12\.w = -32 is not positive"),
+    "m34 width zero": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", "m34 = { w = 0, l = 0.5, nf = 4 }",
+                       r"\[mixer\] m34\.w = 0 is not positive"),
+    "latch width negative": ("clock_pair = { w = 4.0, l = 0.15, nf = 2 }", "clock_pair = { w = -4.0, l = 0.15, nf = 2 }",
+                             r"\[latch\] clock_pair\.w = -4 is not positive"),
+    "m12 length 0.1": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.1, nf = 8 }",
+                       r"\[mixer\] m12\.l = 0\.1 um is shorter than the kit's least NMOS length of 0\.15 um"),
+    "m12 without nf": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.15 }",
+                       r"\[mixer\] m12\.nf is missing; every size must be given"),
+    "length just short": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.145, nf = 8 }",
+                          r"m12\.l = 0\.145 um is shorter than the kit's least NMOS length of 0\.15 um"),
+    "length off grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.152, nf = 8 }",
+                        r"m12\.l = 0\.152 um is off the kit's 0\.005 um manufacturing grid"),
+    "finger just narrow": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 3.32, l = 0.15, nf = 8 }",
+                           r"m12 has fingers 0\.415 um wide, narrower than the kit's 0\.42 um"),
+    "finger just wide": ("m56 = { w = 8.0, l = 0.5, nf = 2 }", "m56 = { w = 40.01, l = 0.5, nf = 2 }",
+                         r"m56 has fingers 20\.005 um wide, wider than the largest of 20 um"),
+    "finger off grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.01, l = 0.15, nf = 8 }",
+                        r"m12\.w / m12\.nf = 4\.00125 um is off the kit's 0\.005 um manufacturing grid"),
+    "fingers zero": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.15, nf = 0 }",
+                     r"m12\.nf = 0 is less than 1"),
+    "fingers fractional": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.15, nf = 8.0 }",
+                           r"m12\.nf = 8\.0 is not a whole number"),
+    "resistor just short": ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 1.41, l = 0.595 }",
+                            r"\[mixer\] degeneration\.l = 0\.595 um is shorter than the kit's least resistor length "
+                            r"of 0\.6 um"),
+    "resistor width not drawn": ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 1.4, l = 0.6 }",
+                                 r"degeneration\.w = 1\.4 um is not one of the widths that the kit draws"),
+    "buffer load width": ("load = { w = 0.69, l = 8.0 }", "load = { w = 0.7, l = 8.0 }",
+                          r"\[buffer\.stage 1\] load\.w = 0\.7 um is not one of the widths"),
+    "units zero": ("half_units = 15", "half_units = 0", r"\[mixer\] half_units = 0 is less than 1"),
+    "unit device width": ("unit = { w = 2.0, l = 0.5 }", "unit = { w = 0.415, l = 0.5 }",
+                         r"\[latch\] unit has fingers 0\.415 um wide, narrower than the kit's 0\.42 um"),
+    "current zero": ("idc_ua = 300", "idc_ua = 0", r"\[mixer\] idc_ua = 0 is not positive"),
+    "unknown size": ("vb_units = 1", "vb_units = 1\nm7 = { w = 1.0, l = 0.15, nf = 1 }",
+                     r"\[mixer\] m7 is not a size of this section"),
+    "unknown field": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", "m34 = { w = 16.0, l = 0.5, nf = 4, m = 2 }",
+                      r"\[mixer\] m34\.m is not a field of a nmos size"),
+    "missing latch size": ("slave_load = { w = 1.41, l = 2.5 }", "",
+                           r"\[latch\] slave_load is missing; every size must be given, none has a default"),
+    "width as text": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", 'm34 = { w = "16", l = 0.5, nf = 4 }',
+                      r"\[mixer\] m34\.w = '16' is not a number"),
+}
+
+# committed line and an edit that is just inside each limit
+ACCEPTED = {
+    "length at the least": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", "m34 = { w = 16.0, l = 0.15, nf = 4 }"),
+    "length on grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.155, nf = 8 }"),
+    "finger at the least": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 3.36, l = 0.15, nf = 8 }"),
+    "finger at the largest": ("m56 = { w = 8.0, l = 0.5, nf = 2 }", "m56 = { w = 40.0, l = 0.5, nf = 2 }"),
+    "finger on grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.04, l = 0.15, nf = 8 }"),
+    "one finger": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 4.0, l = 0.15, nf = 1 }"),
+    "resistor at the least": ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 0.69, l = 0.6 }"),
+    "one unit": ("half_units = 15", "half_units = 1"),
+    "buffer stage without capacitor": ("cap = { w = 1.0, l = 1.0, nf = 1 }", ""),
+}
+
+
+def edited(tmp_path, old, new):
+    text = SIZES.read_text()
+    assert old in text, f"sizes/sky130.toml no longer holds {old!r}"
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def snapshot(folder):
+    return {cell: (folder / f"{cell}.spice").read_bytes() for cell in CELLS}
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_size_past_a_limit_is_refused(tmp_path, case):
+    old, new, message = REFUSED[case]
+    path = edited(tmp_path, old, new)
+    with pytest.raises(BotsineError, match=message) as refusal:
+        write_cells("sky130", tmp_path / "cells", path)
+    print(f"{case}: {refusal.value}")
+    assert str(path) in str(refusal.value), "the refusal does not name the sizes file"
+    assert not (tmp_path / "cells").exists(), "a refused sizes file wrote netlists"
+
+
+@pytest.mark.parametrize("case", ACCEPTED)
+def test_size_just_inside_a_limit_is_drawn(tmp_path, case):
+    path = edited(tmp_path, *ACCEPTED[case])
+    written = write_cells("sky130", tmp_path / "cells", path)
+    print(f"{case}: wrote {len(written)} netlists")
+    assert len(written) == len(CELLS)
+
+
+def test_refused_sizes_leave_the_committed_netlists_untouched(tmp_path):
+    before = snapshot(COMMITTED)
+    path = edited(tmp_path, *REFUSED["m12 width negative"][:2])
+    try:
+        result = subprocess.run([sys.executable, "-m", "botsine.netlist", "sky130", "--sizes", str(path)],
+                                cwd=ROOT, capture_output=True, text=True)
+        print(result.stderr)
+        assert result.returncode != 0
+        assert "m12.w = -32 is not positive" in result.stderr
+        assert snapshot(COMMITTED) == before, "a refused sizes file rewrote cells/sky130"
+    finally:
+        for cell, text in before.items():
+            if (COMMITTED / f"{cell}.spice").read_bytes() != text:
+                (COMMITTED / f"{cell}.spice").write_bytes(text)
+
+
+def test_layout_writer_refuses_before_drawing(tmp_path):
+    path = edited(tmp_path, *REFUSED["m12 length 0.1"][:2])
+    result = subprocess.run([sys.executable, "-m", "botsine.layout", "sky130", "--sizes", str(path),
+                             "--out", str(tmp_path / "layout")], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "m12.l = 0.1 um is shorter than the kit's least NMOS length" in result.stderr
+    assert not (tmp_path / "layout").exists(), "the layout writer wrote before refusing"
+
+
+@pytest.mark.parametrize("kit, path", [("sky130", "sizes/sky130.toml"), ("sky130", "sizes/first_cut/sky130.toml"),
+                                       ("sg13g2", "sizes/first_cut/sg13g2.toml")])
+def test_committed_sizes_can_be_drawn(kit, path):
+    print(f"checking {path} against kits/{kit}.toml")
+    check_sizes(load_kit(kit), load_sizes(kit, ROOT / path), path)
+
+
+@pytest.mark.parametrize("width, refused", [(0.495, True), (0.5, False)])
+def test_sg13g2_resistor_width(width, refused):
+    sizes = load_sizes("sg13g2", ROOT / "sizes" / "first_cut" / "sg13g2.toml")
+    sizes["mixer"]["degeneration"] = {"w": width, "l": 1.0}
+    print(f"rppd {width} um wide")
+    if refused:
+        with pytest.raises(BotsineError, match=r"degeneration\.w = 0\.495 um is narrower than the kit's 0\.5 um"):
+            check_sizes(load_kit("sg13g2"), sizes, "first cut")
+    else:
+        check_sizes(load_kit("sg13g2"), sizes, "first cut")
+
+
+def test_sizes_without_a_buffer_stage_fail():
+    with open(SIZES, "rb") as handle:
+        sizes = tomllib.load(handle)
+    sizes["buffer"] = {}
+    with pytest.raises(BotsineError, match=r"\[buffer\] has no \[\[buffer.stage\]\]"):
+        check_sizes(load_kit("sky130"), sizes, "sizes.toml")
+
+
+def test_kit_without_drawing_limits_fails():
+    kit = load_kit("sky130")
+    del kit["drawing"]["nmos_min_finger_um"]
+    with pytest.raises(BotsineError, match="gives no \\[drawing\\] nmos_min_finger_um, so the sizes .* cannot be "
+                                           "checked"):
+        check_sizes(kit, load_sizes("sky130"), "sizes/sky130.toml")
