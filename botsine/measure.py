@@ -18,6 +18,9 @@ SETTLE = 8
 # A fitted delay just under one period labels each received bit with the next edge, hence -1.
 LATENCIES = (-1, 0, 1, 2, 3)
 SPACING_TOLERANCE = 0.1
+HARMONICS = 3
+CROSSING_LEVEL = 0.25
+STEER_LEVEL = 0.8
 
 BENCHES = {
     "shape": (("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in"), 64),
@@ -163,6 +166,26 @@ def resample(window, time, values, closed=False):
     return np.interp(window.grid(closed), time, values)
 
 
+def wrap(offset, period):
+    """Offsets folded into [-period/2, period/2)."""
+    return (np.asarray(offset) + 0.5 * period) % period - 0.5 * period
+
+
+def clock_phase(window, times):
+    """Time of each instant after the last rising crossing of v_clk, in [0, Ts)."""
+    times = np.asarray(times, dtype=float)
+    index = np.searchsorted(window.crossings, times, side="right") - 1
+    return np.clip((times - window.edge_times(index)) % window.period, 0.0, np.nextafter(window.period, 0))
+
+
+def mean_phase(phases, period):
+    """Mean of phases modulo one period, taken about the first so that a spread across Ts does not split it."""
+    phases = np.asarray(phases, dtype=float)
+    reference = phases[0]
+    mean = (reference + float(np.mean(wrap(phases - reference, period)))) % period
+    return float(min(mean, np.nextafter(period, 0)))
+
+
 def mean_current(window, time, i_outp, i_outn):
     common = 0.5 * (resample(window, time, i_outp) + resample(window, time, i_outn))
     idc = float(np.mean(common))
@@ -211,6 +234,84 @@ def fit_delay(window, grid, idiff, time, v_bit, idc):
 
 # measure the shape bench
 
+def envelope_fit(fs, time, magnitude):
+    """Least-squares constant and harmonics 1 to HARMONICS of an envelope, as (sin, cos) amplitude pairs."""
+    angle = 2 * np.pi * fs * time
+    columns = [np.ones_like(angle)]
+    for order in range(1, HARMONICS + 1):
+        columns += [np.sin(order * angle), np.cos(order * angle)]
+    matrix = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, magnitude, rcond=None)
+    if rank < matrix.shape[1] or not np.all(np.isfinite(solution)):
+        raise BotsineError(f"the envelope fit over {time.size} steady samples is singular, "
+                           f"so the depth and harmonics cannot be fitted")
+    return [(solution[2 * order - 1], solution[2 * order]) for order in range(1, HARMONICS + 1)]
+
+
+def pulse_minimum(time, current, start, period, bit):
+    """Envelope minimum after one steady pulse, midway between its 25 % crossings.
+
+    The rising crossing is moved on by one period, so the midpoint falls between this pulse and the next.
+    """
+    signed = bit * current
+    inside = np.flatnonzero((time >= start) & (time < start + period))
+    where = f"the {bit:+d} pulse from {start * 1e9:.4g} ns"
+    if not inside.size:
+        raise BotsineError(f"{where} holds no sample")
+    peak = inside[int(np.argmax(signed[inside]))]
+    if not signed[peak] > 0:
+        raise BotsineError(f"{where} never takes the sign of its bit, so its minimum cannot be located")
+
+    # find the crossings within a period of the peak
+    low, high = np.searchsorted(time, [time[peak] - period, time[peak] + period])
+    span = time[low:high + 1]
+    excess = signed[low:high + 1] - CROSSING_LEVEL * signed[peak]
+    rising = rising_crossings(span, excess)
+    falling = rising_crossings(span, -excess)
+    rising = rising[rising < time[peak]]
+    falling = falling[falling > time[peak]]
+    if not rising.size or not falling.size:
+        side = "before" if not rising.size else "after"
+        raise BotsineError(f"{where} does not cross 25 % of its peak {side} the peak, "
+                           f"so its minimum cannot be located")
+    return 0.5 * (falling[0] + rising[-1] + period)
+
+
+def steer_time(window, time, v_bit):
+    """Longest interval during which |v_bit| stays below STEER_LEVEL of its settled swing."""
+    # Take the median of |v_bit| over the window as the settled swing, because the transitions fill only a
+    # small part of each period and a few overshoots cannot move it.
+    swing = float(np.median(np.abs(resample(window, time, v_bit))))
+    if not swing > 0:
+        raise BotsineError("v_bit has no swing in the window, so steer_deg cannot be measured")
+
+    # find the entries and exits within a period of the window
+    low, high = np.searchsorted(time, [window.start - window.period, window.stop + window.period])
+    span = time[low:high + 1]
+    excess = np.abs(v_bit[low:high + 1]) - STEER_LEVEL * swing
+    below = excess < 0
+    index = np.flatnonzero(below[1:] != below[:-1])
+    crossings = span[index] - excess[index] * (span[index + 1] - span[index]) / (excess[index + 1] - excess[index])
+    entries = crossings[below[index + 1]]
+    exits = crossings[below[index]]
+
+    # drop intervals cut by the span outside the window
+    if below[0]:
+        if not (exits.size and exits[0] <= window.start):
+            raise BotsineError("v_bit is below 80 % of its swing from before the window, "
+                               "so steer_deg cannot be decided")
+        exits = exits[1:]
+    if below[-1]:
+        if not (entries.size and entries[-1] >= window.stop):
+            raise BotsineError("v_bit is below 80 % of its swing past the window, so steer_deg cannot be decided")
+        entries = entries[:-1]
+
+    overlap = (exits > window.start) & (entries < window.stop)
+    if not overlap.any():
+        raise BotsineError("v_bit never falls below 80 % of its swing in the window")
+    return float(np.max(exits[overlap] - entries[overlap]))
+
+
 def decision_errors(received, applied):
     """Fewest disagreements over the latencies, and that latency.
 
@@ -238,10 +339,15 @@ class ShapeResult:
     latency: int
     steady_periods: int
     figures: dict
+    # degrees after the rising clock crossing: fitted, located, located_plus and located_minus
+    minima: dict
 
 
 def analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, periods=BENCHES["shape"][1]):
     """Fit the reference and the envelope to a shape bench and return its figures."""
+    for name, values in zip(BENCHES["shape"][0], (time, i_outp, i_outn, v_bit, v_clk, v_in)):
+        if not np.all(np.isfinite(values)):
+            raise BotsineError(f"{name} holds NaN or infinity")
     if settle < max(LATENCIES):
         raise BotsineError(f"shape needs a settle of at least {max(LATENCIES)} periods for the latency search")
     window = find_window(time, v_clk, fs, settle, periods)
@@ -268,26 +374,49 @@ def analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, p
         raise BotsineError("no bit period in the window has the same bit as both neighbours, "
                            "so the envelope phase cannot be fitted")
 
-    # fit the envelope phase on steady periods
+    # fit the envelope on steady periods
     slot = np.clip(np.searchsorted(starts, grid, side="right") - 1, 0, index.size - 1)
     chosen = steady[slot]
-    angle = 2 * np.pi * fs * grid[chosen]
-    residual = np.abs(idiff[chosen]) - idc
-    phase = math.atan2(float(np.sum(residual * np.cos(angle))), float(np.sum(residual * np.sin(angle))))
+    harmonics = envelope_fit(fs, grid[chosen], np.abs(idiff[chosen]))
+    amplitudes = [math.hypot(sine, cosine) for sine, cosine in harmonics]
+    if not amplitudes[0] > 1e-6 * idc:
+        raise BotsineError("|I_diff| has no component at fs over the steady periods, "
+                           "so the depth, harmonics and envelope phase cannot be fitted")
+    phase = math.atan2(harmonics[0][1], harmonics[0][0])
     first_minimum = ((-np.pi / 2 - phase) / (2 * np.pi * fs)) % period
+    count = math.ceil((window.start - margin - first_minimum) / period)
+    minima = first_minimum + np.arange(count, count + periods + 2) * period
+    minima = minima[(minima >= window.start - margin) & (minima <= window.stop + margin)]
+    fitted = mean_phase(clock_phase(window, minima), period)
 
-    # phase error of every transition
+    # find the transitions
     transitions = zero_crossings(time, v_bit)
     transitions = transitions[(transitions >= window.start) & (transitions < window.stop)]
     if not transitions.size:
         raise BotsineError("v_bit has no transition in the window")
-    offsets = (transitions - first_minimum + 0.5 * period) % period - 0.5 * period
-    phase_error = float(np.max(np.abs(offsets))) * 360 * fs
+
+    # locate the minima of each polarity
+    difference = i_outp - i_outn
+    located_by_bit = {}
+    for bit in (1, -1):
+        chosen_periods = steady & (received == bit)
+        if not chosen_periods.any():
+            raise BotsineError(f"no steady {bit:+d} period in the window, so the envelope minimum "
+                               f"cannot be located over both polarities")
+        times = [pulse_minimum(time, difference, start, period, bit) for start in starts[chosen_periods]]
+        located_by_bit[bit] = mean_phase(clock_phase(window, times), period)
+
+    # Average the two polarities, because a split error in the right pair moves their minima in opposite
+    # directions.
+    located = mean_phase([located_by_bit[1], located_by_bit[-1]], period)
+
+    # phase error of every transition
+    transition_phases = clock_phase(window, transitions)
+    gaps = np.maximum(np.abs(wrap(transition_phases - fitted, period)),
+                      np.abs(wrap(transition_phases - located, period)))
+    phase_error = float(np.max(gaps)) * 360 * fs
 
     # pulse areas between envelope minima
-    count = math.ceil((window.start - margin - first_minimum) / period)
-    minima = first_minimum + np.arange(count, count + periods + 2) * period
-    minima = minima[(minima >= window.start - margin) & (minima <= window.stop + margin)]
     closed = window.grid(closed=True)
     current = resample(window, time, i_outp, True) - resample(window, time, i_outn, True)
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(closed))))
@@ -311,8 +440,16 @@ def analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, p
         "phase_error_deg": phase_error,
         "area_mismatch_pct": mismatch,
         "decision_errors": errors,
+        "depth": amplitudes[0] / idc,
+        "envelope_h2_pct": amplitudes[1] / amplitudes[0] * 100,
+        "envelope_h3_pct": amplitudes[2] / amplitudes[0] * 100,
+        "located_minimum_deg": located * 360 * fs % 360,
+        "steer_deg": steer_time(window, time, v_bit) * 360 * fs,
     }
-    return ShapeResult(idc, delay, phase, latency, int(steady.sum()), figures)
+    minima_deg = {"fitted": fitted, "located": located,
+                  "located_plus": located_by_bit[1], "located_minus": located_by_bit[-1]}
+    minima_deg = {name: value * 360 * fs % 360 for name, value in minima_deg.items()}
+    return ShapeResult(idc, delay, phase, latency, int(steady.sum()), figures, minima_deg)
 
 
 def shape_figures(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, periods=BENCHES["shape"][1]):
@@ -353,7 +490,8 @@ def measure(bench, path, fs, settle=SETTLE, periods=None):
     if bench == "shape":
         result = analyse_shape(*arrays, fs, settle, periods)
         note = (f"shape: tau {result.delay * 1e12:.4g} ps, latency {result.latency} periods, "
-                f"{result.steady_periods} steady periods for the envelope fit")
+                f"{result.steady_periods} steady periods for the envelope fit, envelope minimum "
+                f"{result.minima['fitted']:.4g} deg fitted and {result.minima['located']:.4g} deg located")
         return result.figures, note
     if bench == "ripple":
         return ripple_figures(*arrays, fs, settle, periods), f"ripple: {periods} periods after {settle} settling periods"

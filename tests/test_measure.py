@@ -9,7 +9,13 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-from cases.synthetic import FS, IDC, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
+from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
+
+SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
+               "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg"]
+
+# envelope minimum of the ideal waveform after each rising clock crossing, 0.23 x 360
+TAU_DEG = 82.8
 
 
 def shape(waves, periods=PERIODS):
@@ -64,9 +70,9 @@ def test_command_line_prints_figures_only(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_FS", "1e9")
     assert measure.main(["shape", "--periods", str(PERIODS)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == [
-        "rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors"]
-    assert lines[-1] == "decision_errors = 0"
+    print("\n".join(lines))
+    assert [line.split(" = ")[0] for line in lines] == SHAPE_NAMES
+    assert lines[3] == "decision_errors = 0"
 
 
 # measure the phase error
@@ -103,6 +109,130 @@ def test_worst_transition_wins(order):
 def test_area_mismatch_sign(scale_plus, scale_minus, expected):
     figures = shape(bench(scale_plus=scale_plus, scale_minus=scale_minus)).figures
     assert figures["area_mismatch_pct"] == pytest.approx(expected, abs=0.01)
+
+
+# fit the envelope depth and harmonics
+
+def folded_depth(depth):
+    """Fundamental of |1 - m cos| for m > 1, whose dip below zero |I_diff| folds back up."""
+    edge = math.acos(1 / depth)
+    return depth + (4 * math.sin(edge) - 2 * depth * (edge + math.sin(edge) * math.cos(edge))) / math.pi
+
+
+@pytest.mark.parametrize("depth, expected", [
+    (1.0, 1.0),
+    (0.8, 0.8),
+    # 1.2 + (4 sin a - 2.4 (a + sin a cos a)) / pi with cos a = 1 / 1.2
+    (1.2, 1.1045),
+])
+def test_depth(depth, expected):
+    value = shape(bench(depth=depth)).figures["depth"]
+    print(f"planted depth {depth}: depth = {value:.4f}, expected {expected}")
+    assert expected == pytest.approx(folded_depth(depth) if depth > 1 else depth, abs=1e-4)
+    assert value == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("h2, h3", [(0.04, 0.06), (0.06, 0.04)])
+def test_envelope_harmonics(h2, h3):
+    figures = shape(bench(depth=0.8, h2=h2, h2_phase=0.7, h3=h3, h3_phase=-1.1)).figures
+    print(f"planted {h2:.0%} at 2 fs and {h3:.0%} at 3 fs: envelope_h2_pct = {figures['envelope_h2_pct']:.3f}, "
+          f"envelope_h3_pct = {figures['envelope_h3_pct']:.3f}, depth = {figures['depth']:.4f}")
+    assert figures["envelope_h2_pct"] == pytest.approx(h2 * 100, abs=0.3)
+    assert figures["envelope_h3_pct"] == pytest.approx(h3 * 100, abs=0.3)
+    assert figures["depth"] == pytest.approx(0.8, abs=0.01)
+
+
+# locate the envelope minimum
+
+@pytest.mark.parametrize("lean, located, fitted", [
+    # Bending the phase so that the peak comes g early puts the 25 % crossings (180 - g) / 3 after and
+    # (180 + g) / 3 before the minimum, so their midpoint lies g / 3 early. The fundamental moves g / 2.
+    (0.0, TAU_DEG, TAU_DEG),
+    (30.0, TAU_DEG - 10.0, TAU_DEG - 15.0),
+    (-30.0, TAU_DEG + 10.0, TAU_DEG + 15.0),
+])
+def test_located_minimum_of_a_leaning_pulse(lean, located, fitted):
+    result = shape(bench(lean=seconds(lean)))
+    print(f"lean {lean} deg: located_minimum_deg = {result.figures['located_minimum_deg']:.3f} "
+          f"(expected {located}), fitted {result.minima['fitted']:.3f} (expected {fitted})")
+    assert result.figures["located_minimum_deg"] == pytest.approx(located, abs=0.1)
+    assert result.minima["fitted"] == pytest.approx(fitted, abs=0.1)
+
+
+def test_located_minimum_just_before_the_edge():
+    # minima 2 ps before each edge lie at 360 - 0.72 degrees, not at -0.72
+    result = shape(bench(tau=-0.002 * TS, skew=0.006 * TS))
+    print(f"located_minimum_deg = {result.figures['located_minimum_deg']:.3f}, expected 359.28")
+    assert result.figures["located_minimum_deg"] == pytest.approx(359.28, abs=0.05)
+
+
+def angle_gap(value, expected):
+    return (value - expected + 180) % 360 - 180
+
+
+@pytest.mark.parametrize("split, lag, tau, moved", [
+    # split x I2 lagging by 90 degrees moves the +1 midpoint by -split rad and the -1 one by +split rad
+    (0.001, TS / 4, TAU_DEG, math.degrees(0.001)),
+    (0.02, TS / 4, TAU_DEG, math.degrees(0.02)),
+    (0.02, -TS / 4, TAU_DEG, -math.degrees(0.02)),
+    # the +1 minimum falls before the clock edge and the -1 one after it
+    (0.02, TS / 4, 0.5, math.degrees(0.02)),
+    # without a lag the offset is even about the minimum and moves neither
+    (0.05, 0.0, TAU_DEG, 0.0),
+])
+def test_split_error_cancels_over_both_polarities(split, lag, tau, moved):
+    result = shape(bench(tau=seconds(tau), split=split, split_lag=lag))
+    minima = result.minima
+    located = result.figures["located_minimum_deg"]
+    print(f"split {split:.1%}, lag {lag * 1e12:.0f} ps, minimum at {tau} deg: +1 at {minima['located_plus']:.4f}, "
+          f"-1 at {minima['located_minus']:.4f}, located_minimum_deg = {located:.4f}")
+    assert angle_gap(minima["located_plus"], tau - moved) == pytest.approx(0, abs=0.1 * abs(moved) + 0.002)
+    assert angle_gap(minima["located_minus"], tau + moved) == pytest.approx(0, abs=0.1 * abs(moved) + 0.002)
+    assert 0 <= located < 360
+    assert located == pytest.approx(tau, abs=0.005)
+
+
+@pytest.mark.parametrize("lean, skew, expected, further", [
+    # fitted 15 degrees from the transitions, located 10
+    (30.0, 0.0, 15.0, "fitted"),
+    (-30.0, 0.0, 15.0, "fitted"),
+    # transitions 30 degrees from the true minimum on the located side: fitted 15, located 20
+    (30.0, -30.0, 20.0, "located"),
+    (-30.0, 30.0, 20.0, "located"),
+])
+def test_phase_error_takes_the_further_minimum(lean, skew, expected, further):
+    result = shape(bench(lean=seconds(lean), skew=seconds(skew)))
+    print(f"lean {lean}, skew {skew}: phase_error_deg = {result.figures['phase_error_deg']:.3f}, "
+          f"expected {expected} from the {further} minimum")
+    assert result.figures["phase_error_deg"] == pytest.approx(expected, abs=0.2)
+
+
+# measure the steering time
+
+@pytest.mark.parametrize("edge, expected", [
+    # 0.8 of the ramp lies below 80 % of the swing: 0.8 x 18 and 0.8 x 45 degrees
+    (EDGE, 14.4),
+    (TS / 8, 36.0),
+])
+def test_steer_of_a_ramp(edge, expected):
+    value = shape(bench(edge=edge)).figures["steer_deg"]
+    print(f"ramp of {edge * 1e12:.1f} ps: steer_deg = {value:.3f}, expected {expected}")
+    assert value == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("order", ["longer first", "longer last"])
+def test_longest_steer_wins(order):
+    waves = bench()
+    bits = waves["bits"]
+    transitions = [k for k in range(SETTLE + 2, SETTLE + PERIODS - 2) if bits[k] != bits[k - 1]]
+    first, last = transitions[2], transitions[-3]
+    edges = np.full(bits.size, EDGE)
+
+    # 0.8 x 60 = 48 degrees against 0.8 x 36 = 28.8
+    edges[first], edges[last] = (TS / 6, TS / 10) if order == "longer first" else (TS / 10, TS / 6)
+    value = shape(bench(edges=edges)).figures["steer_deg"]
+    print(f"{order}: steer_deg = {value:.3f}, expected 48")
+    assert value == pytest.approx(48.0, abs=0.1)
 
 
 # read the printed figures against the limits
@@ -236,6 +366,39 @@ def test_constant_bit_fails(tmp_path, capsys):
     assert "no transition" in err
 
 
+@pytest.mark.parametrize("lone", [1, -1])
+def test_steady_periods_of_one_polarity_fail(lone):
+    # every lone bit has neighbours of the other sign, so only the other sign has steady periods
+    pattern = np.array([-lone, -lone, -lone, lone])
+    bits = np.resize(pattern, SETTLE + PERIODS + 4)
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(bench(bits=bits))
+    print(failure.value)
+    assert f"no steady {lone:+d} period" in str(failure.value)
+
+
+def test_shallow_pulse_has_no_quarter_crossing():
+    # at depth 0.5 the minimum is 0.5 Idc, above 25 % of the 1.5 Idc peak
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(bench(depth=0.5))
+    print(failure.value)
+    assert "does not cross 25 %" in str(failure.value)
+
+
+def test_nan_in_v_bit_fails(tmp_path, capsys):
+    waves = bench()
+    waves["v_bit"][5000] = np.nan
+    code, figures, err = run(tmp_path, "shape", waves, capsys)
+    print(err.strip())
+    assert code != 0 and not figures
+    assert "column v_bit holds nan" in err
+
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(waves)
+    print(failure.value)
+    assert "v_bit holds NaN" in str(failure.value)
+
+
 def test_no_sampling_rate_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_FS", raising=False)
     write_dat(tmp_path / "ripple.dat", bench())
@@ -277,6 +440,7 @@ def run_with_seed(tmp_path, waves, capsys, monkeypatch, seed, option=None):
 
 def test_decision_error_without_mismatch_withholds_the_figures(tmp_path, capsys, monkeypatch):
     code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + PERIODS // 2), capsys, monkeypatch, "")
+    print(f"printed {names}")
     assert code == 0
     assert names == ["decision_errors"]
     assert "1 decision errors in a run without mismatch" in err
@@ -285,15 +449,15 @@ def test_decision_error_without_mismatch_withholds_the_figures(tmp_path, capsys,
 def test_decision_error_in_a_mismatch_sample_is_counted(tmp_path, capsys, monkeypatch):
     code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + PERIODS // 2), capsys, monkeypatch, "7")
     assert code == 0
-    assert names == ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors"]
+    assert names == SHAPE_NAMES
 
 
 def test_clean_run_without_mismatch_prints_every_figure(tmp_path, capsys, monkeypatch):
     code, names, err = run_with_seed(tmp_path, bench(), capsys, monkeypatch, "")
-    assert code == 0 and len(names) == 4
+    assert code == 0 and names == SHAPE_NAMES
 
 
-@pytest.mark.parametrize("seed, option, count", [(None, "exact", 1), ("", "count", 4), (None, None, 4)])
+@pytest.mark.parametrize("seed, option, count", [(None, "exact", 1), ("", "count", 9), (None, None, 9)])
 def test_decision_mode_option_wins(tmp_path, capsys, monkeypatch, seed, option, count):
     code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + 3), capsys, monkeypatch, seed, option)
     assert code == 0 and len(names) == count

@@ -24,9 +24,24 @@ def applied_bits(count, seed=7):
     return np.random.default_rng(seed).choice([-1, 1], size=count)
 
 
+def lean_phase(angle, lean):
+    """Envelope phase bent so that the peak comes lean radians early and the minimum stays put."""
+    angle = angle % (2 * np.pi)
+    rise = np.pi - lean
+    return np.where(angle < rise, angle * np.pi / rise, np.pi + (angle - rise) * np.pi / (np.pi + lean))
+
+
 def bench(periods=PERIODS, bits=None, skew=0.0, skews=None, latency=0, flip=None, swap=False,
-          scale_plus=1.0, scale_minus=1.0, ripple=0.02, error=0.0, aux=AUX, with_outputs=True, tau=TAU):
-    """Waveforms of an ideal mixer with planted faults, on a jittered time step."""
+          scale_plus=1.0, scale_minus=1.0, ripple=0.02, error=0.0, aux=AUX, with_outputs=True, tau=TAU,
+          depth=1.0, h2=0.0, h2_phase=0.0, h3=0.0, h3_phase=0.0, lean=0.0, split=0.0, split_lag=0.0,
+          edge=EDGE, edges=None):
+    """Waveforms of an ideal mixer with planted faults, on a jittered time step.
+
+    depth is the modulation depth of I1, and h2 and h3 are harmonics of I1 relative to its fundamental.
+    lean (s) brings the pulse peak forward while the minimum stays at tau. split adds split x I2 to the
+    output difference, with I2 lagging the complement of I1 by split_lag (s). edge is the v_bit ramp
+    width, and edges sets it per transition.
+    """
     count = SETTLE + periods + 4
     bits = applied_bits(count) if bits is None else np.asarray(bits)
 
@@ -49,16 +64,24 @@ def bench(periods=PERIODS, bits=None, skew=0.0, skews=None, latency=0, flip=None
 
     # ramp v_bit across each transition
     offsets = np.full(count, skew) if skews is None else np.asarray(skews)
+    widths = np.full(count, edge) if edges is None else np.asarray(edges)
     v_bit = np.full(time.size, V_BIT * received[0], dtype=float)
     for k in range(1, count):
         if received[k] != received[k - 1]:
-            ramp = np.clip((time - (k * TS + tau + offsets[k])) / EDGE + 0.5, 0, 1)
+            ramp = np.clip((time - (k * TS + tau + offsets[k])) / widths[k] + 0.5, 0, 1)
             v_bit += V_BIT * (received[k] - received[k - 1]) * ramp
 
+    # shape I1
+    angle = 2 * np.pi * FS * (time - tau)
+    bent = lean_phase(angle, 2 * np.pi * FS * lean) if lean else angle
+    envelope = 1 - depth * np.cos(bent)
+    envelope += depth * (h2 * np.cos(2 * angle + h2_phase) + h3 * np.cos(3 * angle + h3_phase))
+
     # mix the envelope with v_bit
-    idiff = IDC * (1 - np.cos(2 * np.pi * FS * (time - tau))) * v_bit / V_BIT
+    idiff = IDC * envelope * v_bit / V_BIT
     idiff *= np.where(v_bit > 0, scale_plus, scale_minus)
     idiff += error * np.sin(2 * np.pi * 2.5 * FS * time)
+    idiff += split * IDC * (1 + depth * np.cos(angle - 2 * np.pi * FS * split_lag))
     icm = IDC * (1 + ripple * np.sin(2 * np.pi * FS * time + 0.4) + 0.03 * np.sin(4 * np.pi * FS * time))
     i_outp = icm + idiff / 2
     i_outn = icm - idiff / 2

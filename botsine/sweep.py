@@ -1,0 +1,155 @@
+"""Grid sweeps of sizes over the benches and corners."""
+
+import argparse
+import copy
+import csv
+import itertools
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ROOT, BotsineError
+from .firstcut import to_toml
+from .kit import corner_table, load_kit, load_sizes
+from .measure import SETTLE, measure
+from .netlist import check_sizes, write_cells
+from .simulate import RUNS, prepare, run_deck
+
+
+def parse_setting(text):
+    """A 'path=value,value' option as the dotted path and its values."""
+    path, separator, values = text.partition("=")
+    if not separator or not path or not values:
+        raise BotsineError(f"--set {text!r} is not PATH=VALUE[,VALUE...]")
+    parsed = []
+    for value in values.split(","):
+        try:
+            parsed.append(int(value) if value.lstrip("-").isdigit() else float(value))
+        except ValueError:
+            raise BotsineError(f"--set {path}: {value!r} is not a number") from None
+    return path, parsed
+
+
+def apply(sizes, path, value):
+    """Set one size by its dotted path; buffer stages are counted from 1 (buffer.stage.2.load.l)."""
+    keys = path.split(".")
+    node = sizes
+    for index, key in enumerate(keys[:-1]):
+        if isinstance(node, list):
+            if not key.isdigit() or not 1 <= int(key) <= len(node):
+                raise BotsineError(f"{path}: there is no stage {key} (1 to {len(node)})")
+            node = node[int(key) - 1]
+        elif key in node:
+            node = node[key]
+        else:
+            raise BotsineError(f"{path}: the sizes file has no {'.'.join(keys[:index + 1])}")
+    if not isinstance(node, dict) or keys[-1] not in node:
+        raise BotsineError(f"{path}: the sizes file has no {path}")
+    node[keys[-1]] = value
+
+
+def points(settings):
+    paths = [path for path, _ in settings]
+    for values in itertools.product(*(values for _, values in settings)):
+        yield dict(zip(paths, values))
+
+
+def prepare_point(kit, base, point, folder, benches, corners):
+    """Render one point's cells and decks, and return its decks by (bench, corner)."""
+    sizes = copy.deepcopy(base)
+    for path, value in point.items():
+        apply(sizes, path, value)
+    folder.mkdir(parents=True, exist_ok=True)
+    sizes_path = folder / "sizes.toml"
+    check_sizes(load_kit(kit), sizes, sizes_path)
+    sizes_path.write_text(to_toml(sizes, ["Sizes of one sweep point, written by botsine.sweep"]))
+    cells = folder / "cells"
+    write_cells(kit, cells, sizes_path)
+    decks = {}
+    for bench in benches:
+        deck = (ROOT / "benches" / kit / f"{bench}.spice").read_text()
+        for corner in corners:
+            decks[bench, corner] = prepare(deck, kit, corner, folder / f"{bench}_{corner}", cells)
+    return decks
+
+
+def run_point(kit, decks, workers):
+    """Figures of every bench and corner of one point; a failed run gives the reason instead."""
+    results = {}
+
+    def attempt(path):
+        try:
+            run_deck(path)
+            return None
+        except BotsineError as error:
+            return str(error).splitlines()[0]
+
+    keys = list(decks)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        failures = list(pool.map(attempt, [decks[key] for key in keys]))
+    table = corner_table(load_kit(kit))
+    for (bench, corner), failure in zip(keys, failures):
+        if failure:
+            results[bench, corner] = {"failed": failure}
+            continue
+        fs = table[corner]["params"]["fs"]
+        try:
+            figures, _ = measure(bench, decks[bench, corner].parent / f"{bench}.dat", fs, SETTLE, None)
+            results[bench, corner] = figures
+        except BotsineError as error:
+            results[bench, corner] = {"failed": str(error)}
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m botsine.sweep", description=__doc__)
+    parser.add_argument("kit")
+    parser.add_argument("--sizes", help="base sizes file (default sizes/KIT.toml)")
+    parser.add_argument("--set", action="append", default=[], metavar="PATH=V1,V2",
+                        help="a size and its values, for example mixer.degeneration.l=0.6,1.2")
+    parser.add_argument("--benches", default="shape")
+    parser.add_argument("--corners", default="ss,tt,ff")
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--name", default="sweep", help="folder under build/runs and name of the table")
+    parser.add_argument("--out", help="CSV table of the figures (default build/runs/NAME/figures.csv)")
+    args = parser.parse_args(argv)
+    try:
+        settings = [parse_setting(text) for text in args.set]
+        base = load_sizes(args.kit, args.sizes)
+        benches = args.benches.split(",")
+        corners = args.corners.split(",")
+        grid = list(points(settings))
+        folder = RUNS / args.name
+        out = Path(args.out) if args.out else folder / "figures.csv"
+        rows = []
+        for number, point in enumerate(grid, start=1):
+            label = ", ".join(f"{path}={value}" for path, value in point.items()) or "base sizes"
+            print(f"point {number} of {len(grid)}: {label}", flush=True)
+            decks = prepare_point(args.kit, base, point, folder / f"point{number:03d}", benches, corners)
+            results = run_point(args.kit, decks, args.workers)
+            for (bench, corner), figures in results.items():
+                row = {"point": number, **point, "bench": bench, "corner": corner}
+                row.update(figures)
+                rows.append(row)
+                shown = ", ".join(f"{name} {value:.4g}" if isinstance(value, (int, float)) else f"{name}: {value}"
+                                  for name, value in figures.items())
+                print(f"  {bench} {corner}: {shown}", flush=True)
+
+        # write the table
+        names = []
+        for row in rows:
+            names += [name for name in row if name not in names]
+        out.parent.mkdir(parents=True, exist_ok=True)
+        with open(out, "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=names)
+            writer.writeheader()
+            writer.writerows(rows)
+        print(f"wrote {out}")
+    except BotsineError as error:
+        print(f"botsine.sweep: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
