@@ -31,6 +31,9 @@ XMB0 ibias ibias vss vss {{ kit.devices.nmos }} W={{ m.unit.w }} L={{ m.unit.l }
 * DC pair on VB
 {{ nmos('XM5', 'outp vb n2 vss', m.m56) }}
 {{ nmos('XM6', 'outn vb n2 vss', m.m56) }}
+* neutralising pair, cross-coupled from the bit-stream
+{{ nmos('XM7', 'outp bitn outp vss', m.m34) }}
+{{ nmos('XM8', 'outn bitp outn vss', m.m34) }}
 .ends sine_mixer
 
 .subckt delay_buffer clkp clkn outp outn nbias vdd vss

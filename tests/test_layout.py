@@ -16,7 +16,8 @@ from botsine.layout.build import cell_slots, tail_rows
 from botsine.layout.cell import RING, STRAP, TAP_CONTACT, TAP_STEP, plan_cell
 from botsine.layout.circuit import read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
-from botsine.layout.placement import MIRROR, QUAD, QUAD_ROWS, mixer_rows, pair_sequence, quad_sequences
+from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, mixer_rows, pair_sequence,
+                                      quad_sequences)
 
 CELLS = ROOT / "cells" / "sky130"
 NETLISTS = ("sine_mixer.spice", "delay_buffer.spice", "sine_shaper.spice")
@@ -64,7 +65,8 @@ def mixer():
 def with_fingers(subcircuit, outer, inner):
     """The mixer with its quad redrawn at other finger counts."""
     devices = dict(subcircuit.devices)
-    for name, fingers in (("XM3", outer), ("XM4", outer), ("XM5", inner), ("XM6", inner)):
+    for name, fingers in (("XM3", outer), ("XM4", outer), ("XM5", inner), ("XM6", inner),
+                          ("XM7", outer), ("XM8", outer)):
         devices[name] = dataclasses.replace(devices[name], nf=fingers, w=2.0 * fingers)
     return dataclasses.replace(subcircuit, devices=devices)
 
@@ -79,7 +81,7 @@ def plan_mixer(subcircuit, footprints):
 
 def assert_centred(plan):
     centre, points = plan.centroids(QUAD_ROWS)
-    for device in QUAD:
+    for device in QUAD + NEUTRAL:
         x, y = points[device]
         print(f"{device}: centroid off the quad centre by "
               f"({(x - centre[0]) * GRID_UM:+.4f}, {(y - centre[1]) * GRID_UM:+.4f}) um")
@@ -102,17 +104,34 @@ def test_quad_rows_hold_every_finger_with_end_dummies():
         placed = sorted((item for item in plan.placed if item.row == row), key=lambda item: item.x)
         assert placed[0].slot.device == placed[-1].slot.device == "dummy"
         assert set(placed[0].slot.nets.values()) == {"vss"}
-    for device in QUAD:
+    for device in QUAD + NEUTRAL:
         widths = [item.slot.variant.w for item in plan.placed if item.slot.device == device]
         assert sum(widths) == pytest.approx(devices[device].w)
 
 
 def test_row_b_mirrors_row_a():
-    row_a, row_b = quad_sequences(8, 4)
-    assert row_a == ["XM3", "XM4", "XM3", "XM4", "XM5", "XM6", "XM6", "XM5",
-                     "XM4", "XM3", "XM4", "XM3"]
+    row_a, row_b = quad_sequences(8, 4, 4)
+    assert row_a == ["XM7", "XM8", "XM3", "XM4", "XM3", "XM4", "XM5", "XM6", "XM6", "XM5",
+                     "XM4", "XM3", "XM4", "XM3", "XM8", "XM7"]
     assert row_b == list(reversed(row_a))
     assert pair_sequence(4) == ["XM1", "XM2", "XM2", "XM1", "XM1", "XM2", "XM2", "XM1"]
+
+
+@pytest.mark.parametrize("outer", [4, 6])
+def test_neutralising_pair_mirrors_about_the_quad_axis(outer):
+    plan = plan_mixer(with_fingers(mixer(), outer, 2), StandIns())
+    assert_centred(plan)
+    centre, _ = plan.centroids(QUAD_ROWS)
+
+    # check every neutralising finger against its mirror image in the same row
+    for row in QUAD_ROWS:
+        placed = [item for item in plan.placed if item.row == row]
+        names = [item.slot.device for item in placed]
+        assert names.count("XM7") == names.count("XM8") == outer // 2, row
+        neutral = [item.centre[0] for item in placed if item.slot.device in NEUTRAL]
+        for x in neutral:
+            assert any(abs(2 * centre[0] - x - other) <= 1 for other in neutral), \
+                f"{row}: no neutralising finger at the mirror image of x = {x * GRID_UM:.3f} um"
 
 
 def test_taps_are_single_cuts_within_reach():

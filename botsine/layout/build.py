@@ -10,7 +10,7 @@ from . import LayoutError, magic
 from .cell import RING, STRAP_INSET, TRACK, CellLayout, plan_cell
 from .circuit import buffer_stages, buffer_terminals, check_devices, mixer_terminals, read_netlist
 from .devices import GRID_UM, calibration_script, read_footprints
-from .placement import QUAD, QUAD_ROWS, buffer_rows, mixer_rows
+from .placement import NEUTRAL, QUAD, QUAD_ROWS, buffer_rows, mixer_rows
 
 KIT = "sky130"
 TOP = "sine_shaper"
@@ -175,7 +175,7 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     shaper, placements = plan_top(top, plans[BUFFER], plans[MIXER], buffer_nets, mixer_nets)
     centre, points = plans[MIXER].centroids(QUAD_ROWS)
     worst = max(max(abs(x - centre[0]), abs(y - centre[1])) for device, (x, y) in points.items()
-                if device in QUAD)
+                if device in QUAD + NEUTRAL)
     log(f"layout: quad centroids within {worst * GRID_UM:.4f} um of the quad centre")
 
     # write and run scripts

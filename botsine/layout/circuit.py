@@ -131,6 +131,8 @@ def mixer_terminals():
         "XM4": ("outn", "bitn", "n1"),
         "XM5": ("outp", "vb", "n2"),
         "XM6": ("outn", "vb", "n2"),
+        "XM7": ("outp", "bitn", "outp"),
+        "XM8": ("outn", "bitp", "outn"),
     }
 
 

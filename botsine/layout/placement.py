@@ -8,6 +8,7 @@ from .devices import STAGGER_BELOW_UM, mos_variant, resistor_variant
 
 DUMMY = "dummy"
 QUAD = ("XM3", "XM4", "XM5", "XM6")
+NEUTRAL = ("XM7", "XM8")
 QUAD_ROWS = ("quad_a", "quad_b")
 MIRROR = ("XMB0", "XMV")
 
@@ -75,17 +76,19 @@ def fold(first, second, count):
     return sequence[:count], list(reversed(sequence[count:]))
 
 
-def quad_sequences(outer_units, inner_units, names=QUAD):
-    """Two rows of the switching quad, by device name, without dummies.
+def quad_sequences(outer_units, inner_units, neutral_units, names=QUAD + NEUTRAL):
+    """Two rows of the switching quad and its neutralising pair, by device name, without dummies.
 
-    Row B is row A reversed, so every device's fingers are point-symmetric
-    about the quad centre and its centroid lies on that centre.
+    The neutralising pair takes both ends of each row. Row B is row A
+    reversed, so every device's fingers are point-symmetric about the quad
+    centre and its centroid lies on that centre.
     """
-    if outer_units % 2 or inner_units % 2:
+    if outer_units % 2 or inner_units % 2 or neutral_units % 2:
         raise LayoutError("the quad needs an even number of units of every device")
     outer_left, outer_right = fold(names[0], names[1], outer_units // 2)
     inner_left, inner_right = fold(names[2], names[3], inner_units // 2)
-    row_a = outer_left + inner_left + inner_right + outer_right
+    neutral_left, neutral_right = fold(names[4], names[5], neutral_units // 2)
+    row_a = neutral_left + outer_left + inner_left + inner_right + outer_right + neutral_right
     return row_a, list(reversed(row_a))
 
 
@@ -120,7 +123,7 @@ def check_placed(subcircuit, rows):
 def mixer_rows(subcircuit):
     terminals = mixer_terminals()
     devices = subcircuit.devices
-    require(subcircuit, ("XM1", "XM2", "XM3", "XM4", "XM5", "XM6", "XRS", "XRV", "XMTA", "XMTB"))
+    require(subcircuit, ("XM1", "XM2", *QUAD, *NEUTRAL, "XRS", "XRV", "XMTA", "XMTB"))
     rows = []
 
     # VB decoupling beside the resistor array
@@ -130,13 +133,14 @@ def mixer_rows(subcircuit):
     rows.append(Row("resistors", bias + [dummy_slot("XRDUM_L", slots[0].variant), *slots,
                                          dummy_slot("XRDUM_R", slots[-1].variant)]))
 
-    # switching quad
-    outer = quad_units(devices["XM3"], devices["XM4"])
-    inner = quad_units(devices["XM5"], devices["XM6"])
-    pieces = {name: iter(split_fingers(devices[name], outer if name in ("XM3", "XM4") else inner,
-                                       terminals[name]))
-              for name in ("XM3", "XM4", "XM5", "XM6")}
-    for label, sequence in zip(QUAD_ROWS, quad_sequences(outer, inner)):
+    # switching quad with the neutralising pair at its ends
+    counts = {}
+    for first, second in (("XM3", "XM4"), ("XM5", "XM6"), NEUTRAL):
+        counts[first] = counts[second] = quad_units(devices[first], devices[second])
+    pieces = {name: iter(split_fingers(devices[name], count, terminals[name]))
+              for name, count in counts.items()}
+    sequences = quad_sequences(counts["XM3"], counts["XM5"], counts["XM7"])
+    for label, sequence in zip(QUAD_ROWS, sequences):
         slots = [next(pieces[name]) for name in sequence]
         rows.append(Row(label, [dummy_slot(f"XQDUM_{label}_L", slots[0].variant), *slots,
                                 dummy_slot(f"XQDUM_{label}_R", slots[-1].variant)]))
