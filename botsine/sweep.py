@@ -4,6 +4,10 @@ import argparse
 import copy
 import csv
 import itertools
+import os
+import re
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +18,9 @@ from .kit import corner_table, load_kit, load_sizes
 from .measure import SETTLE, measure
 from .netlist import check_sizes, write_cells
 from .simulate import RUNS, prepare, run_deck
+
+# what a copy of the project needs for its own build and signoff sim
+COPIED = ("botsine", "templates", "kits", "sizes", "signoff", "benches", "lef", "Makefile", "pyproject.toml")
 
 
 def parse_setting(text):
@@ -73,6 +80,46 @@ def prepare_point(kit, base, point, folder, benches, corners):
     return decks
 
 
+def extracted_figures(kit, sizes_path, folder, benches, corners):
+    """Figures of one point on its extracted layout, from signoff sim in a copy of the project."""
+    tree = folder / "tree"
+    shutil.rmtree(tree, ignore_errors=True)
+    tree.mkdir(parents=True)
+    for name in COPIED:
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, tree / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            shutil.copy(source, tree / name)
+    shutil.copy(sizes_path, tree / "sizes" / f"{kit}.toml")
+    (tree / ".venv").symlink_to(Path(sys.prefix))
+    environment = dict(os.environ, PATH=f"{tree / '.venv' / 'bin'}{os.pathsep}{os.environ['PATH']}")
+
+    # build the cells and the layout
+    build = subprocess.run(["make", "--no-print-directory", "cells", "benches", "layout"], cwd=tree,
+                           capture_output=True, text=True, env=environment)
+    if build.returncode:
+        return {(bench, corner): {"failed": f"build failed: {build.stderr.strip().splitlines()[-1:]}"}
+                for bench in benches for corner in corners}
+
+    # A missed row makes signoff sim exit non-zero, so its printed figures are what shows a run.
+    results = {}
+    for bench in benches:
+        for corner in corners:
+            command = ["signoff", "sim", f"signoff/botsine_{kit}.toml", bench, "--corner", corner, "--samples", "0"]
+            run = subprocess.run(command, cwd=tree, capture_output=True, text=True, env=environment)
+            match = re.search(rf"(?m)^{bench} {corner}: (.*)$", run.stdout)
+            if not match:
+                results[bench, corner] = {"failed": f"signoff sim printed no figures: {run.stdout[-300:]}"}
+                continue
+            try:
+                results[bench, corner] = {name.strip(): float(value) for name, _, value in
+                                          (item.partition("=") for item in match.group(1).split(", "))}
+            except ValueError:
+                results[bench, corner] = {"failed": match.group(1)}
+    return results
+
+
 def run_point(kit, decks, workers):
     """Figures of every bench and corner of one point; a failed run gives the reason instead."""
     results = {}
@@ -101,6 +148,17 @@ def run_point(kit, decks, workers):
     return results
 
 
+def table_rows(number, point, results):
+    """One table row for each bench and corner of a point, printed as it is added."""
+    rows = []
+    for (bench, corner), figures in results.items():
+        rows.append({"point": number, **point, "bench": bench, "corner": corner, **figures})
+        shown = ", ".join(f"{name} {value:.4g}" if isinstance(value, (int, float)) else f"{name}: {value}"
+                          for name, value in figures.items())
+        print(f"  {bench} {corner}: {shown}", flush=True)
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m botsine.sweep", description=__doc__)
     parser.add_argument("kit")
@@ -110,6 +168,8 @@ def main(argv=None):
     parser.add_argument("--benches", default="shape")
     parser.add_argument("--corners", default="ss,tt,ff")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--extracted", action="store_true",
+                        help="judge each point on its extracted layout through signoff sim, one point a worker")
     parser.add_argument("--name", default="sweep", help="folder under build/runs and name of the table")
     parser.add_argument("--out", help="CSV table of the figures (default build/runs/NAME/figures.csv)")
     args = parser.parse_args(argv)
@@ -122,18 +182,22 @@ def main(argv=None):
         folder = RUNS / args.name
         out = Path(args.out) if args.out else folder / "figures.csv"
         rows = []
-        for number, point in enumerate(grid, start=1):
-            label = ", ".join(f"{path}={value}" for path, value in point.items()) or "base sizes"
-            print(f"point {number} of {len(grid)}: {label}", flush=True)
+
+        def evaluate(number, point):
             decks = prepare_point(args.kit, base, point, folder / f"point{number:03d}", benches, corners)
-            results = run_point(args.kit, decks, args.workers)
-            for (bench, corner), figures in results.items():
-                row = {"point": number, **point, "bench": bench, "corner": corner}
-                row.update(figures)
-                rows.append(row)
-                shown = ", ".join(f"{name} {value:.4g}" if isinstance(value, (int, float)) else f"{name}: {value}"
-                                  for name, value in figures.items())
-                print(f"  {bench} {corner}: {shown}", flush=True)
+            if args.extracted:
+                return extracted_figures(args.kit, folder / f"point{number:03d}" / "sizes.toml",
+                                         folder / f"point{number:03d}", benches, corners)
+            return run_point(args.kit, decks, args.workers)
+
+        # Run several points at once when each point is one signoff sim, and one point at a time otherwise.
+        numbered = list(enumerate(grid, start=1))
+        with ThreadPoolExecutor(max_workers=args.workers if args.extracted else 1) as pool:
+            outcomes = pool.map(lambda item: evaluate(*item), numbered)
+            for (number, point), results in zip(numbered, outcomes):
+                label = ", ".join(f"{path}={value}" for path, value in point.items()) or "base sizes"
+                print(f"point {number} of {len(grid)}: {label}", flush=True)
+                rows += table_rows(number, point, results)
 
         # write the table
         names = []

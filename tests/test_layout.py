@@ -12,8 +12,8 @@ import pytest
 
 from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
-from botsine.layout.build import cell_slots, tail_rows
-from botsine.layout.cell import RING, STRAP, TAP_CONTACT, TAP_STEP, plan_cell
+from botsine.layout.build import plan_child
+from botsine.layout.cell import PITCH, RING, SPINE, STRAP, TAP_CONTACT, TAP_STEP
 from botsine.layout.circuit import read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
 from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, mixer_rows, pair_sequence,
@@ -74,9 +74,7 @@ def with_fingers(subcircuit, outer, inner):
 def plan_mixer(subcircuit, footprints):
     top = read_netlist(CELLS / "sine_shaper.spice")["sine_shaper"]
     nets = dict(zip(subcircuit.ports, top.devices["xmix"].nodes))
-    rows = mixer_rows(subcircuit)
-    return plan_cell("sine_mixer", subcircuit.ports, rows, footprints, cell_slots(nets),
-                     straps=tail_rows(rows), strap_side="left")
+    return plan_child(subcircuit, mixer_rows(subcircuit), footprints, nets, strap_side="left")
 
 
 def assert_centred(plan):
@@ -161,7 +159,10 @@ def test_tap_strips_join_the_ring_at_one_end():
     assert strips
     for _, y1, _, y2 in strips:
         middle = (y1 + y2) // 2
-        li = [area for layer, area in plan.paint if layer == "locali" and area[1] < middle < area[3]]
+        # A contact of the ring's right side can fall on a strip's row, so
+        # its li1 pad, which lies inside the ring, is left out.
+        li = [area for layer, area in plan.paint if layer == "locali" and area[1] < middle < area[3]
+              and area[0] < plan.width - RING]
         mcon = [area for layer, area in plan.paint if layer == "mcon" and area[1] < middle < area[3]]
         assert any(area[0] == 0 for area in li) and max(area[2] for area in li) < plan.width - RING
         assert len(mcon) == 1 and mcon[0][2] <= RING
@@ -201,6 +202,48 @@ def test_mirror_sources_share_one_strap():
         assert strap[0][0] < x < strap[0][2] and y1 < top <= y2, device
     vias = [area for layer, area in plan.paint if layer == "via1" and area[1] > y1 and area[3] < y2]
     assert any(area[0] <= RING // 2 <= area[2] for area in vias), "the strap does not reach the ring"
+
+
+def neighbours(tracks, net):
+    """Nets on the tracks just before and after `net` in a list of (position, net) tracks."""
+    ordered = [name for _, name in sorted(tracks)]
+    index = ordered.index(net)
+    return {ordered[other] for other in (index - 1, index + 1) if 0 <= other < len(ordered)}
+
+
+def test_bit_tracks_are_shielded_from_clock_and_outputs():
+    plan = plan_mixer(mixer(), StandIns())
+    bits, quiet = ("bitp", "bitn"), {"clkdp", "clkdn", "outp", "outn"}
+    middle = plan.width / 2
+    pins = [(y, net) for net, y in plan.pins.items()] + [(y, "vss") for y in plan.shield_pins]
+    spines = [(x, net) for net, x in plan.spines.items()] + [(x, "vss") for x in plan.shield_spines]
+    groups = {"pin tracks": pins,
+              "left spines": [item for item in spines if item[0] < middle],
+              "right spines": [item for item in spines if item[0] > middle]}
+
+    # check the planned neighbours of each bit track
+    for group, tracks in groups.items():
+        for bit in bits:
+            if bit not in {net for _, net in tracks}:
+                continue
+            near = neighbours(tracks, bit)
+            print(f"{group}: {bit} lies beside {', '.join(sorted(near))}")
+            assert not near & quiet, f"{group}: {bit} lies beside {', '.join(sorted(near & quiet))}"
+
+    # check that the shield spines cover the bit spines
+    metal1 = [area for layer, area in plan.paint if layer == "metal1"]
+    for bit in bits:
+        x = plan.spines[bit]
+        spine = max((area for area in metal1 if area[0] == x - SPINE // 2 and area[2] == x + SPINE // 2),
+                    key=lambda area: area[3] - area[1])
+        shields = [area for area in metal1 for x_shield in plan.shield_spines
+                   if abs(x_shield - x) <= PITCH and area[0] == x_shield - SPINE // 2
+                   and area[2] == x_shield + SPINE // 2]
+        print(f"{bit}: spine {spine[1] * GRID_UM:.2f} to {spine[3] * GRID_UM:.2f} um beside "
+              f"{len(shields)} shield spines")
+        assert len(shields) == 2, bit
+        for area in shields:
+            assert area[1] <= spine[1] and area[3] >= spine[3], bit
 
 
 def magic_cell(path):
@@ -244,6 +287,13 @@ def test_pin_slots_line_up_the_shared_nets(drawn):
         places = dict(heights[net], top=(y1 + y2) / 2)
         print(f"{net}: " + ", ".join(f"{place} {y:.3f} um" for place, y in places.items()))
         assert max(places.values()) - min(places.values()) < 0.005, f"the {net} pins are not at one height"
+
+    # check the buffer's shield tracks against the mixer's
+    shaper, plans = drawn.result["top"], drawn.result["plans"]
+    shields = {name: {y + shaper.height - plan.height for y in plan.shield_pins} for name, plan in plans.items()}
+    for name, ys in shields.items():
+        print(f"{name}: shield tracks at " + ", ".join(f"{y * GRID_UM:.3f} um" for y in sorted(ys)))
+    assert shields["sine_mixer"] and shields["delay_buffer"] <= shields["sine_mixer"]
 
 
 def copy_netlists(folder):

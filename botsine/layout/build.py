@@ -19,9 +19,15 @@ BUFFER = "delay_buffer"
 CELL_GAP = 400  # 2 um between the guard rings
 
 # Pin tracks shared by both cells, top to bottom. Nets that never leave
-# one cell for the other share a slot, one in each cell.
-PIN_SLOTS = (("vss",), ("vdd",), ("ibias",), ("clkdp",), ("clkdn",),
-             ("clkp", "bitp"), ("clkn", "bitn"), ("outp",), ("outn",))
+# one cell for the other share a slot, one in each cell. An empty slot is a
+# vss shield, drawn in each cell that has pins below it.
+SHIELD = ()
+PIN_SLOTS = (("vss",), ("vdd",), ("ibias",), ("clkdp",), ("clkdn",), SHIELD,
+             ("clkp", "bitp"), ("clkn", "bitn"), SHIELD, ("outp",), ("outn",))
+# Bit-stream nets, fenced by vss tracks and spines. A bit net beside one net
+# of the delayed clock or output pair couples its edges into that side only,
+# which offset the pulse areas by about 1.5 % after extraction.
+SHIELDED = ("bitp", "bitn")
 
 
 def subcircuit(path, name):
@@ -55,6 +61,21 @@ def cell_slots(nets):
     if unknown:
         raise LayoutError(f"no pin slot for the top-level net {', '.join(unknown)}")
     return {port: index[net] for port, net in nets.items()}
+
+
+def cell_shields(slots):
+    """Shield slots above the cell's lowest pin."""
+    last = max(slots.values())
+    return [position for position, names in enumerate(PIN_SLOTS) if names == SHIELD and position < last]
+
+
+def plan_child(subcircuit, rows, footprints, nets, strap_side):
+    """Plan one child cell on the shared pin slots, its tail rows strapped to `strap_side`."""
+    slots = cell_slots(nets)
+    shielded = [port for port, net in nets.items() if net in SHIELDED]
+    return plan_cell(subcircuit.name, subcircuit.ports, rows, footprints, slots,
+                     straps=tail_rows(rows), strap_side=strap_side,
+                     shields=cell_shields(slots), shielded=shielded)
 
 
 def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
@@ -167,10 +188,8 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     buffer_nets = instance_nets(top, "xbuf", buffer.ports)
     mixer_nets = instance_nets(top, "xmix", mixer.ports)
     plans = {
-        BUFFER: plan_cell(BUFFER, buffer.ports, rows[BUFFER], footprints, cell_slots(buffer_nets),
-                          straps=tail_rows(rows[BUFFER]), strap_side="right"),
-        MIXER: plan_cell(MIXER, mixer.ports, rows[MIXER], footprints, cell_slots(mixer_nets),
-                         straps=tail_rows(rows[MIXER]), strap_side="left"),
+        BUFFER: plan_child(buffer, rows[BUFFER], footprints, buffer_nets, strap_side="right"),
+        MIXER: plan_child(mixer, rows[MIXER], footprints, mixer_nets, strap_side="left"),
     }
     shaper, placements = plan_top(top, plans[BUFFER], plans[MIXER], buffer_nets, mixer_nets)
     centre, points = plans[MIXER].centroids(QUAD_ROWS)

@@ -76,6 +76,8 @@ class CellLayout:
     pins: dict = field(default_factory=dict)
     spines: dict = field(default_factory=dict)
     straps: list = field(default_factory=list)
+    shield_pins: list = field(default_factory=list)
+    shield_spines: list = field(default_factory=list)
 
     def box(self, layer, x1, y1, x2, y2):
         self.paint.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
@@ -124,14 +126,17 @@ def pack(row, footprints):
     return lefts, cursor, height
 
 
-def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="left"):
+def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="left",
+              shields=(), shielded=()):
     """Rows stacked top to bottom, a channel of tracks above and below each row.
 
     A channel holds the tracks reached from the row above (gates, lower
     resistor ends) over the tracks reached from the row below (sources,
     drains, upper resistor ends), so stubs from above and below never cross.
     The rows named in `straps` take their vss sources on a wide strap that
-    runs to the ring on `strap_side`.
+    runs to the ring on `strap_side`. The pin slots in `shields` carry vss
+    tracks, and every spine of a net in `shielded` has a vss spine on each
+    side that does not face the ring.
     """
     if not rows or any(not row.slots for row in rows):
         raise LayoutError(f"{name}: a row has no devices")
@@ -140,9 +145,12 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     if strap_side not in ("left", "right"):
         raise LayoutError(f"{name}: strap side {strap_side!r} is neither left nor right")
     missing = [port for port in ports if port not in pin_slots]
-    slot_count = max(pin_slots.values()) + 1
+    slot_count = max([*pin_slots.values(), *shields]) + 1
     if missing:
         raise LayoutError(f"{name}: no pin slot for {', '.join(missing)}")
+    taken = sorted(set(shields) & set(pin_slots.values()))
+    if taken:
+        raise LayoutError(f"{name}: pin slot {', '.join(map(str, taken))} holds both a pin and a shield")
 
     # pack rows
     packed = [pack(row, footprints) for row in rows]
@@ -197,19 +205,32 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     for side, opposite in (("left", "right"), ("right", "left")):
         sides[side].sort(key=lambda net: (partner(net) not in sides[opposite], net_key(net)))
 
+    # fence shielded spines with vss columns
+    columns = {side: shield_columns(nets, shielded) for side, nets in sides.items()}
+
     # lay out columns
-    for position, net in enumerate(sides["left"]):
-        cell.spines[net] = RING + SIDE_GAP + position * PITCH + SPINE // 2
-    core_left = RING + SIDE_GAP + len(sides["left"]) * PITCH + (SIDE_GAP if sides["left"] else 0)
-    right = core_left + core_width + SIDE_GAP + len(sides["right"]) * PITCH
-    for position, net in enumerate(sides["right"]):
-        cell.spines[net] = right - position * PITCH - SPINE // 2
-    cell.width = right + (SIDE_GAP if sides["right"] else 0) + RING
+    shield_x = {}
+    for position, net in enumerate(columns["left"]):
+        x = RING + SIDE_GAP + position * PITCH + SPINE // 2
+        if net is None:
+            shield_x[x] = fenced(columns["left"], position)
+        else:
+            cell.spines[net] = x
+    core_left = RING + SIDE_GAP + len(columns["left"]) * PITCH + (SIDE_GAP if columns["left"] else 0)
+    right = core_left + core_width + SIDE_GAP + len(columns["right"]) * PITCH
+    for position, net in enumerate(columns["right"]):
+        x = right - position * PITCH - SPINE // 2
+        if net is None:
+            shield_x[x] = fenced(columns["right"], position)
+        else:
+            cell.spines[net] = x
+    cell.width = right + (SIDE_GAP if columns["right"] else 0) + RING
     strips = (cell.width - RING) // 2 > TAP_REACH
 
     # lay out depths from the top
     depth = RING + PIN_GAP
     pin_depth = {net: depth + index * PITCH + TRACK // 2 for net, index in pin_slots.items()}
+    shield_depth = [depth + index * PITCH + TRACK // 2 for index in sorted(shields)]
     depth += slot_count * PITCH + PIN_GAP - MARGIN
     track_depth, row_centre, tap_depth = [], [], []
     for index, (upper, lower) in enumerate(channels):
@@ -237,6 +258,7 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
         return cell.height - value
 
     cell.pins = {net: to_y(pin_depth[net]) for net in ports}
+    cell.shield_pins = [to_y(value) for value in shield_depth]
 
     # place devices and draw their stubs
     reach = {}
@@ -296,17 +318,52 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
             spine_ys[net].append(pin_y)
         cell.labels.append((net, "metal2", (0, pin_y - TRACK // 2, RING, pin_y + TRACK // 2), True))
 
+    # draw shield tracks between pin slots
+    for pin_y in cell.shield_pins:
+        cell.box("metal2", 0, pin_y - TRACK // 2, cell.width, pin_y + TRACK // 2)
+        for x_ring in ring_x:
+            cell.via(x_ring, pin_y)
+
     # draw spines
     for net, ys in spine_ys.items():
         x_spine = cell.spines[net]
         cell.box("metal1", x_spine - SPINE // 2, min(ys) - SPINE_END,
                  x_spine + SPINE // 2, max(ys) + SPINE_END)
 
+    # draw shield spines
+    # They take vss from the ring's top side rather than from a via, and
+    # each reaches as low as the longer of its two neighbours.
+    for x_shield, nets in sorted(shield_x.items()):
+        bottom = min(min(spine_ys[net]) for net in nets) - SPINE_END
+        cell.box("metal1", x_shield - SPINE // 2, bottom, x_shield + SPINE // 2, cell.height - RING // 2)
+        cell.shield_spines.append(x_shield)
+
     strip_ys = [to_y(depth) for depth in tap_depth]
     draw_ring(cell, strip_ys)
     for y in strip_ys:
         draw_tap_strip(cell, y)
     return cell
+
+
+def shield_columns(nets, shielded):
+    """Spine nets from the ring inwards, with None for a vss spine beside each shielded net.
+
+    The outermost spine faces the ring, which is on vss already.
+    """
+    columns = []
+    for net in nets:
+        if columns and (net in shielded or columns[-1] in shielded):
+            columns.append(None)
+        columns.append(net)
+    if columns and columns[-1] in shielded:
+        columns.append(None)
+    return columns
+
+
+def fenced(columns, position):
+    """Nets of the spines on either side of the shield column at `position`."""
+    return [columns[index] for index in (position - 1, position + 1)
+            if 0 <= index < len(columns) and columns[index] is not None]
 
 
 def draw_strap(cell, y, xs, side):
