@@ -209,3 +209,113 @@ Found while building the model and the tables
        M3/M4, M5/M6 and their nodes together.
      - Open
 
+
+Second round: the revised circuit plan
+--------------------------------------
+
+After the first SKY130 cut missed the shape row, the plan's sections on depth,
+headroom, matching, the located minimum and the runner were revised and read
+once more. Five faults came out of that reading. Their numbers came from
+simplified models, and the status column says which have had their ngspice
+run in this project.
+
+.. list-table:: Faults of the revised plan
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R10
+     - A last buffer stage that steers its tail fully, rounded by poles,
+       does not make the depth track. With two poles at ωRC = 1 the
+       fundamental goes as I·R/(1 + (ωRC)²), so R cancels and m follows
+       1/R, about 0.88 at ss and 1.14 at ff. Poles far above fs leave a 3rd
+       harmonic of 10 % or more.
+     - High
+     - A replica of the lower pair at full steering sets the CLKD amplitude,
+       through a peak detector and a loop or a DC replica of the last stage,
+       with the depth given its own ±5 % share of the shape budget.
+     - ``depth`` printed by the shape bench at ss, tt and ff after
+       extraction, within 0.95 to 1.05.
+     - Open. The shape bench prints ``depth``. The open-loop buffer gives
+       0.99, 0.89 and 0.98 at ss, tt and ff after extraction (see
+       :doc:`design`), and no replica is built yet.
+   * - R11
+     - A capacitance on n1 to match n2's time constant lifts the output floor
+       near the envelope minimum from 0.04·Idc to 0.16 to 0.19·Idc, 4 to
+       5 % of peak, because M3 carries little current there.
+     - High
+     - No capacitance on n1. M3/M4, M5/M6 and their nodes are sized
+       together, and a conflict is listed with the best figures.
+     - The shape, ripple and 30-sample pulse-area rows at three corners.
+     - Open. No capacitance is placed on n1. The conflict stands: M5/M6 at
+       L = 1 or 2 µm, which the pulse-area row needs, gave 19 % to 80 %
+       ripple in a sweep of the quad (see :doc:`design`).
+   * - R12
+     - Charging every transition the further of the fitted and the located
+       minimum costs 6° to 13° for a skewed pulse, and a split error of
+       M5/M6 gives one polarity two zeros, so a parabola on |I_diff| picks
+       either.
+     - High
+     - The located minimum is the midpoint of the 25 %-of-peak crossings of
+       b·I_diff, averaged over both polarities, and the phase shares are 8°,
+       5°, 3° and 4°.
+     - Measure tests of a skewed pulse with a known gap and of a split error
+       that must not move the located minimum.
+     - Built
+   * - R13
+     - Bit feedthrough through the gate-drain overlap of a wide M3/M4 was not
+       in the shape budget, and M5/M6 on VB cannot cancel it as a Gilbert
+       cell's second quad does.
+     - Medium
+     - Cross-coupled neutralising devices of M3's size, bitn to outp and bitp
+       to outn.
+     - A shape run with and without them at tt.
+     - Built. After extraction at tt, rms_error_pct fell from 7.17 % to
+       6.43 % with XM7/XM8 (``signoff sim ... shape --corner tt`` at commits
+       e45554c and 3d43c9e).
+   * - R14
+     - spicelib adds ``-D ngbehavior=kiltpsa`` to every ngspice call, under
+       which SG13G2's corner library fails to load, and a plain ``ngspice -b``
+       of signoff's deck read 12.38 % where signoff read 12.05 %.
+     - Medium
+     - The runner writes each kit's init lines as signoff's runs have them.
+     - ``test_project_run_reproduces_signoff`` on each kit.
+     - Built on SKY130. The runner does not use spicelib yet, and the
+       SG13G2 test waits for that kit's cells.
+
+The first SKY130 cut was taken apart at tt on the schematic, each impairment
+added alone to an ideal waveform:
+
+.. list-table:: Parts of the shape error at commit 6e26379
+   :header-rows: 1
+
+   * - Part
+     - Measured
+     - RMS error alone, % of peak
+     - Status
+   * - depth
+     - m = 1.23, CLKD 0.57 V against about 0.27 V to steer fully
+     - 8.2
+     - Open (R10)
+   * - clipping of the lower pair
+     - I1's 2nd and 3rd harmonics 13.5 % and 13.3 %
+     - 6.9
+     - Open
+   * - CLKD's own distortion
+     - h2 0.7 %, h3 2.1 %
+     - 0.8
+     - Open
+   * - steering
+     - the bit within 80 % of zero for about 110° of each period
+     - 4.7
+     - Open. ``steer_deg`` reads 62° to 107° after extraction in the
+       sweeps of :doc:`design`.
+   * - phase
+     - I1's minimum 34° before the bit edges
+     - 0.5 to 1.9
+     - Built. The phase row is met at every corner after extraction.

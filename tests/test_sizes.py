@@ -17,7 +17,7 @@ COMMITTED = ROOT / "cells" / "sky130"
 REFUSED = {
     "m12 width negative": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = -32.0, l = 0.15, nf = 8 }",
                            r"\[mixer\] m12\.w = -32 is not positive"),
-    "m34 width zero": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", "m34 = { w = 0, l = 0.5, nf = 4 }",
+    "m34 width zero": ("m34 = { w = 16.0, l = 0.35, nf = 4 }", "m34 = { w = 0, l = 0.35, nf = 4 }",
                        r"\[mixer\] m34\.w = 0 is not positive"),
     "latch width negative": ("clock_pair = { w = 4.0, l = 0.15, nf = 2 }", "clock_pair = { w = -4.0, l = 0.15, nf = 2 }",
                              r"\[latch\] clock_pair\.w = -4 is not positive"),
@@ -31,7 +31,7 @@ REFUSED = {
                         r"m12\.l = 0\.152 um is off the kit's 0\.005 um manufacturing grid"),
     "finger just narrow": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 3.32, l = 0.15, nf = 8 }",
                            r"m12 has fingers 0\.415 um wide, narrower than the kit's 0\.42 um"),
-    "finger just wide": ("m56 = { w = 8.0, l = 0.5, nf = 2 }", "m56 = { w = 40.01, l = 0.5, nf = 2 }",
+    "finger just wide": ("m56 = { w = 16.0, l = 0.5, nf = 4 }", "m56 = { w = 40.01, l = 0.5, nf = 2 }",
                          r"m56 has fingers 20\.005 um wide, wider than the largest of 20 um"),
     "finger off grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.01, l = 0.15, nf = 8 }",
                         r"m12\.w / m12\.nf = 4\.00125 um is off the kit's 0\.005 um manufacturing grid"),
@@ -52,20 +52,20 @@ REFUSED = {
     "current zero": ("idc_ua = 300", "idc_ua = 0", r"\[mixer\] idc_ua = 0 is not positive"),
     "unknown size": ("vb_units = 1", "vb_units = 1\nm7 = { w = 1.0, l = 0.15, nf = 1 }",
                      r"\[mixer\] m7 is not a size of this section"),
-    "unknown field": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", "m34 = { w = 16.0, l = 0.5, nf = 4, m = 2 }",
+    "unknown field": ("m34 = { w = 16.0, l = 0.35, nf = 4 }", "m34 = { w = 16.0, l = 0.35, nf = 4, m = 2 }",
                       r"\[mixer\] m34\.m is not a field of a nmos size"),
-    "missing latch size": ("slave_load = { w = 1.41, l = 2.5 }", "",
+    "missing latch size": ("slave_load = { w = 1.41, l = 1.8 }", "",
                            r"\[latch\] slave_load is missing; every size must be given, none has a default"),
-    "width as text": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", 'm34 = { w = "16", l = 0.5, nf = 4 }',
+    "width as text": ("m34 = { w = 16.0, l = 0.35, nf = 4 }", 'm34 = { w = "16", l = 0.35, nf = 4 }',
                       r"\[mixer\] m34\.w = '16' is not a number"),
 }
 
 # committed line and an edit that is just inside each limit
 ACCEPTED = {
-    "length at the least": ("m34 = { w = 16.0, l = 0.5, nf = 4 }", "m34 = { w = 16.0, l = 0.15, nf = 4 }"),
+    "length at the least": ("m34 = { w = 16.0, l = 0.35, nf = 4 }", "m34 = { w = 16.0, l = 0.15, nf = 4 }"),
     "length on grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.155, nf = 8 }"),
     "finger at the least": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 3.36, l = 0.15, nf = 8 }"),
-    "finger at the largest": ("m56 = { w = 8.0, l = 0.5, nf = 2 }", "m56 = { w = 40.0, l = 0.5, nf = 2 }"),
+    "finger at the largest": ("m56 = { w = 16.0, l = 0.5, nf = 4 }", "m56 = { w = 40.0, l = 0.5, nf = 2 }"),
     "finger on grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.04, l = 0.15, nf = 8 }"),
     "one finger": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 4.0, l = 0.15, nf = 1 }"),
     "resistor at the least": ("degeneration = { w = 1.41, l = 0.6 }", "degeneration = { w = 0.69, l = 0.6 }"),
