@@ -22,12 +22,15 @@ Resistor values below are the kit's model equation at tt and 27 °C (body
 The sizes in use are the hand cut. Its structure and starting values come
 from the hand calculation below. The values were then moved by simulation
 sweeps of the shape bench at ss, tt and ff, first on the schematic and last
-on the netlist that signoff extracts from the layout, and the sizes file holds
-the sweep's best point. The sweeps ran from scratch scripts that are not part
-of the project. The optimiser that replaces them is an open item. A second
-cut, sized by ``botsine size --first-cut`` from the gm/ID, mismatch and
-resistor tables and the model, is in ``sizes/first_cut/``. It is not in use,
-because it is worse at every corner, as the last section shows.
+on the netlist that signoff extracts from the layout. The early sweeps ran
+from scratch scripts that are not part of the project. The last step, which
+set M3/M4, M5/M6, the latch's output stage and the last buffer load, came
+from ``python3 -m botsine.sweep`` on the extracted layout, and its tables are
+kept in ``runs/sweeps/`` with their command lines (see Shape fidelity). The
+optimiser that replaces the sweeps is an open item. A second cut, sized by
+``botsine size --first-cut`` from the gm/ID, mismatch and resistor tables and
+the model, is in ``sizes/first_cut/``. It is not in use, because it is worse
+at every corner, as the last section shows.
 
 Comparator latch
 ----------------
@@ -64,9 +67,9 @@ overdrive from 10 mV to 200 mV (design-review fault R7).
      - 0.36 V swing
    * - slave
      - 8/0.15 pair and cross pair
-     - 500 uA
-     - 854 Ω (1.41 x 2.5)
-     - 0.43 V swing into the mixer and 20 fF of wire per bit net
+     - 900 uA
+     - 693 Ω (1.41 x 1.8)
+     - 0.62 V swing into the mixer and 20 fF of wire per bit net
 
 Each preamplifier stage gains gm·R at most, where R·I is its load drop of
 0.3 V, so a stage gives gm/ID·0.3 V, about 4.5 at best. In a scratch run of the latch alone
@@ -109,14 +112,14 @@ move the same way over the corners.
    * - 2
      - 4/0.15
      - 2 x 100 uA
-     - 5.82 kΩ (0.69 x 11.25)
+     - 5.38 kΩ (0.69 x 10.3)
      - 808 Ω (0.69 x 0.6)
      - NMOS 1/1
 
 The first stage is degenerated so that it stays linear for the clock's
 0.6 V differential amplitude (100 uA x 8.06 kΩ = 0.81 V), which keeps CLKD
 free of harmonics. The second stage runs close to full steering. Its swing is
-then set by its tail current and load, 100 uA x 5.82 kΩ, which follows the
+then set by its tail current and load, 100 uA x 5.38 kΩ, which follows the
 mixer's own Idc·R over the corners, while its output pole rounds the wave.
 CLKD sits at VDD less that load drop, 1.22 V at tt. The load capacitors are
 small because the netlist that signoff extracts from the layout adds 13.3 fF and
@@ -147,11 +150,11 @@ Mixer
      - 0 to 600 uA
      - low Vgs for headroom
    * - M3, M4
-     - 16/0.5, 4 fingers
+     - 16/0.35, 4 fingers
      - 0 to 600 uA
-     - twice M5/M6, see below
+     - see Shape fidelity
    * - M5, M6
-     - 8/0.5, 2 fingers
+     - 16/0.5, 4 fingers
      - 0 to 300 uA each
      - 
    * - VB
@@ -214,65 +217,317 @@ A 3σ of 2 % therefore needs L = 1 um. The gate capacitance of M5/M6 loads the
 node that carries I2, though, and the common-mode ripple at fs is the
 difference between the delays of the I1 and I2 paths. In the sweeps, M5/M6 at
 L = 0.5 um beside a short M3/M4 gave 8 % to 14 % ripple and at L = 1 um 19 % to
-30 %, against the specification's 5 %. M3/M4 are therefore drawn at the same
-length and twice the width of M5/M6, so that both nodes have the same time
-constant. The same balance at L = 1 um lost its headroom at 600 uA. This cut
-uses L = 0.5 um, which meets the ripple row on the schematic and leaves the
-mismatch row open. The conflict is recorded as an open finding in
-:doc:`design_review`.
+30 %, against the specification's 5 %. A first balance drew M3/M4 at the
+same length and twice the width of M5/M6, so that both nodes had the same
+time constant, and at L = 1 um it lost its headroom at 600 uA. The sizes in
+use (M3/M4 16/0.35 um, M5/M6 16/0.5 um) come from the extracted sweeps of
+Shape fidelity, which meet the ripple row and leave the mismatch row open.
+The conflict is recorded as an open finding in :doc:`design_review`.
 
 Results
 -------
 
-The table gives the figures of the design at commit f983430, from two runs on
-2026-12-21. "Signed off" is ``make signoff`` (``signoff run
-signoff/botsine_sky130.toml``), which simulates ``sine_shaper`` from its RC
-extraction and the latch from its schematic, and reports these as the rows'
-schematic items because the latch has no layout yet. "Schematic" is ``signoff
-sim signoff/botsine_sky130.toml BENCH --corner C --schematic``, with 30
-mismatch samples for the shape bench. The mismatch row gives mean ± 3σ.
+The table gives the figures of the design at commit e16adea. "Signed off" is
+``signoff run signoff/botsine_sky130.toml``, which simulates ``sine_shaper``
+from its RC extraction and the latch from its schematic, and reports these as
+the rows' schematic items because the latch has no layout yet. "Schematic" is
+``signoff sim signoff/botsine_sky130.toml BENCH --schematic --samples 0`` at
+the same commit. The mismatch row gives mean ± 3σ of 30 samples.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - signed off tt / ss / ff
-     - schematic tt / ss / ff
+     - signed off ss / tt / ff
+     - schematic ss / tt / ff
    * - shape_error (% of peak)
      - ≤ 3
-     - 7.17 / 6.22 / 5.74
-     - 12.05 / 14.67 / 13.22
+     - 4.35 / 4.76 / 4.62
+     - 16.7 / 13.5 / 14.5
    * - envelope_phase (°)
      - ≤ 20
-     - 1.85 / 7.14 / 2.77
-     - 23.4 / 29.9 / 26.7
+     - 4.66 / 3.78 / 3.88
+     - 33.4 / 26.1 / 27.6
    * - cm_ripple (% of Idc)
      - ≤ 5
-     - 2.41 / 4.64 / 2.05
-     - 2.80 / 4.46 / 2.21
+     - 4.00 / 3.69 / 2.29
+     - 3.80 / 3.50 / 2.61
    * - pulse_area_mismatch (%)
      - -2 to 2
-     - -5.47..6.58 / -3.44..7.49 / -6.86..7.32
-     - -5.37..5.31 / -5.04..4.65 / -6.40..6.60
+     - -4.17..4.97 / -4.62..5.52 / -5.35..6.49
+     - not run
    * - pulse_area_offset (%)
      - -2 to 2
-     - 1.06 / 2.54 / 0.78
-     - -0.48 / -0.58 / -0.47
+     - 0.030 / 0.037 / 0.056
+     - 0.064 / 0.030 / 0.017
    * - supply_current (mA)
      - ≤ 3
-     - 2.19 / 2.07 / 2.21
-     - 2.19 / 2.11 / 2.20
+     - 2.38 / 2.56 / 2.58
+     - 2.40 / 2.56 / 2.57
    * - area (um²)
      - ≤ 12,000
-     - 5763
+     - 5948
      -
 
-The last sizing step was made on the extracted netlist, so the schematic now
-swings CLKD wider and earlier than the layout does, and misses the phase row
-that the layout meets. The rows that are not met stand in
+The last sizing steps were made on the extracted netlist, whose wiring adds
+about 50 fF to each CLKD net. The schematic therefore drives the lower pair
+past full steering (depth 1.22 to 1.29) and misses the shape and phase rows
+that the layout comes closer to or meets. The rows that are not met stand in
 ``signoff/pending`` with their reasons, and CI's signoff run prints them
 again with each row.
+
+Shape fidelity
+--------------
+
+The shape bench also prints, without a row, the figures that say why a shape
+error arises: ``depth`` (m fitted to ``|I_diff|`` over the periods whose bit
+equals both neighbours'), ``envelope_h2_pct`` and ``envelope_h3_pct`` (the
+envelope's harmonics against its fundamental), ``located_minimum_deg`` (the
+midpoint of the 25 %-of-peak crossings of b·I_diff, averaged over both
+polarities, after the rising clock crossing) and ``steer_deg`` (the longest
+time in a period with ``|v_bit|`` below 80 % of its settled swing).
+``phase_error_deg`` takes, at every transition, the further of the fitted
+and the located minimum. Note that ``depth`` reads low once m passes 1,
+because ``|I_diff|`` folds the part below zero back up (a planted m = 1.2 reads
+1.10).
+
+At commit e16adea, after extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - tt
+     - ff
+   * - depth
+     - 0.950
+     - 0.901
+     - 0.985
+   * - envelope_h2_pct
+     - 12.5
+     - 13.6
+     - 12.7
+   * - envelope_h3_pct
+     - 3.68
+     - 2.60
+     - 5.65
+   * - steer_deg
+     - 94.7
+     - 86.6
+     - 71.3
+
+On the schematic at the same commit, depth reads 1.29, 1.22 and 1.22,
+envelope_h3_pct 15.1, 16.9 and 21.7, and steer_deg 73.0, 60.1 and 48.7.
+
+Neutralising devices
+~~~~~~~~~~~~~~~~~~~~
+
+Each bit edge couples into the held outputs through the gate-drain overlap
+of M3/M4, and M5/M6 on VB cannot cancel it as a Gilbert cell's second quad
+does. XM7 (gate on bitn, drain and source on outp) and XM8 (gate on bitp,
+drain and source on outn), each of M3's size, carry the opposite charge.
+They are drawn at both ends of the quad rows, so that every quad device's
+centroid stays on the quad centre. The shape bench at tt gave (``signoff sim
+signoff/botsine_sky130.toml shape --corner tt --samples 0``, commit e45554c
+without them and 3d43c9e with them, both measured by the post script of
+3d43c9e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - XM7/XM8
+     - rms_error_pct
+     - phase_error_deg
+     - area_mismatch_pct
+   * - extracted
+     - without
+     - 7.17
+     - 8.12
+     - 1.06
+   * - extracted
+     - with
+     - 6.43
+     - 3.68
+     - 0.96
+   * - schematic
+     - without
+     - 12.05
+     - 23.4
+     - -0.48
+   * - schematic
+     - with
+     - 11.56
+     - 27.7
+     - -0.19
+
+The ripple at tt fell from 2.41 % to 2.19 % with them.
+
+The offset that extraction added
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Extraction moved the pulse-area offset by about +1.5 % (2.5 % at ss, over
+the specification's 2 %). ``python3 -m botsine.parasitics sky130`` runs the
+extracted shape deck that ``signoff sim`` leaves, with groups of parasitic
+elements removed. At commit b447937 and tt it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - area_mismatch_pct
+   * - extracted
+     - 1.065
+   * - no capacitors
+     - -0.349
+   * - no coupling capacitors
+     - -0.340
+   * - wire resistors shorted
+     - 0.729
+   * - no capacitors on the bit nets
+     - 0.139
+   * - no capacitors on clkdp/clkdn
+     - -0.334
+   * - no capacitors on outp/outn
+     - 1.091
+
+The coupling capacitances of the extraction were one-sided: bitn to outp
+5.47 fF against bitp to outn 0.05 fF, and bitp to clkdn 5.48 fF against bitn
+to clkdp 0.01 fF. The shared metal2 pin tracks ran clkdn, bitp, bitn, outp,
+so each bit edge kicked one CLKD net and one output. The layout now puts a
+grounded vss track between the bit pair and the CLKD pair and another between
+the bit pair and the outputs, in the shared tracks and beside the vertical
+bit routes inside the mixer. After that change (commit 2717197) the bit to
+CLKD couplings are below 0.05 fF, and the offset after extraction fell from
+2.32, 0.96 and 0.77 % to -0.24, -0.19 and -0.12 % at ss, tt and ff. The area
+grew from 5763 to 5948 um².
+
+Sizing on the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m botsine.sweep sky130 --extracted`` builds each point's cells and
+layout in a copy of the project and reads ``signoff sim``'s figures of it.
+Its tables, each headed by its command line and commit, are in
+``runs/sweeps/``. The attempts at the shape row, worst corner first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - rms_error_pct ss / tt / ff
+     - limiting part
+   * - 1, commit 3d43c9e
+     - neutralising devices on the hand cut
+     - 5.29 / 6.43 / 4.98
+     - depth 0.83 at tt, steer_deg 96 at tt
+   * - 2, ``sky130_ext2.csv``
+     - M3/M4 at L = 0.25 um, last buffer load and latch output stage swept
+     - 3.89 / 4.74 / 3.68 at best
+     - depth 0.87 at tt; more buffer current clips at ss (13.7 %)
+   * - 3, ``sky130_ext3.csv``
+     - M3/M4 width, latch output current and load swept
+     - 4.02 / 4.39 / 3.86 at best
+     - ripple 8.7 / 7.4 / 6.7 % with M3/M4 at L = 0.25 um
+       (``sky130_ext4.csv``)
+   * - 4, commit e16adea
+     - M3/M4 16/0.35 um, M5/M6 16/0.5 um, latch output 45 units on
+       1.41 x 1.8 um, last buffer load 0.69 x 10.3 um
+     - 4.35 / 4.76 / 4.62
+     - depth 0.90 at tt, steer_deg 71 to 95, envelope_h2_pct 12 to 14
+
+The study of the mixer alone with ideal drives in the botsine architecture,
+section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal
+30 ps bit edges on the minima, neutralising devices) reached 3.34 % at ss,
+2.97 % at tt and 2.90 % at ff. That study was run outside this project. The
+1.0 to 1.8 points above that floor are the drives' part if the mixer here
+reaches the same floor, and two faults of the drives are left:
+
+* The depth does not track. The open-loop buffer gives 0.95, 0.90 and 0.99 at
+  ss, tt and ff. Its last stage runs near full steering with a pole below fs,
+  so its swing goes as I/(ωC) rather than as I·R (design-review fault R10),
+  and CLKD's common mode falls with the load drop. More current in that
+  stage lifts tt towards 1 but pushes ss past 1, where the headroom bound
+  clips the envelope (13.7 % in attempt 2). The replica that closes the depth
+  is not built. A DC replica loop starts settled, because the transient
+  starts from the operating point, but it sets an amplitude only for a stage
+  that steers fully, whose clipped wave needs the poles that bring back the
+  R·C dependence. A loop on a peak detector of CLKD has neither fault, and
+  must settle within the benches' 8 settling periods or start settled.
+* The bits are slow. steer_deg is 71 to 95°, against about 30 ps edges (11°)
+  that the floor assumed. Each bit net carries the gates of M3 and M8 (or M4
+  and M7), 20 fF of wire and the latch's own drains, behind a 693 Ω load. A
+  lower load or more current speeds it, at the cost of supply current
+  (2.56 mA of the 3 mA at tt) and of a smaller swing, which M3/M4 need to
+  steer fully.
+
+Headroom still fails at ss on the schematic, where the CLKD crest is 1.389 V
+against a bound of 1.264 V (``test_mixer_saturates_at_crest_and_trough``,
+listed as a miss). The row stays open, and the analysis above is the record
+of the attempts so far.
+
+Matching
+~~~~~~~~
+
+``python3 -m botsine.contributions sky130`` puts a 3 mV offset in series with
+one gate of each matched pair, reads the change of ``area_mismatch_pct`` on
+the schematic at tt, and multiplies it by the pair's σ(ΔVth) from the
+Pelgrom table. It then runs 30 mismatch samples for the total. At commit
+e16adea:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - W/L um
+     - σ(ΔVth) mV
+     - % per mV
+     - σ of area_mismatch_pct, %
+   * - M5/M6
+     - 16/0.5
+     - 2.02
+     - 0.787
+     - 1.59
+   * - M3/M4
+     - 16/0.35
+     - 2.54
+     - 0.032
+     - 0.082
+   * - latch slave pair
+     - 8/0.15
+     - 6.91
+     - 0.011
+     - 0.074
+   * - latch slave cross pair
+     - 8/0.15
+     - 6.91
+     - 0.001
+     - 0.007
+   * - buffer last pair
+     - 4/0.15
+     - 9.77
+     - 0.0006
+     - 0.006
+   * - M1/M2, M7/M8, latch clock pair
+     -
+     -
+     - below 0.001
+     - below 0.003
+
+The pairs together predict σ = 1.59 %, and the 30 samples gave 1.70 %
+(mean 0.47 %, mean ± 3σ from -4.64 to 5.57 %), which agree within the
+spread of 30 samples. With the hand cut's slower bits (commit 3d43c9e) M3/M4
+gave 0.32 % and the latch's slave pair 0.24 %, so the faster edges removed the switching
+instant's part. M5/M6 alone now decide the row. Their part scales as
+(gm/ID)·A_vt/√(WL), which in strong inversion falls as 1/L and hardly with
+W, so a 3σ of 2 % needs M5/M6 near L = 1.5 um. The quad sweep
+(``sky130_quad1.csv``, schematic) gave 18 % to 81 % ripple for any M5/M6 at
+L = 1 or 2 um, because their gate capacitance slows the node that carries
+I2. No capacitance was placed on n1 to match it (design-review fault R11).
+The conflict between the mismatch and ripple rows stays listed with these
+figures.
 
 Tables, model and first cut
 ---------------------------

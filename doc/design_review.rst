@@ -258,7 +258,7 @@ run in this project.
    * - R12
      - Charging every transition the further of the fitted and the located
        minimum costs 6° to 13° for a skewed pulse, and a split error of
-       M5/M6 gives one polarity two zeros, so a parabola on |I_diff| picks
+       M5/M6 gives one polarity two zeros, so a parabola on ``|I_diff|`` picks
        either.
      - High
      - The located minimum is the midpoint of the 25 %-of-peak crossings of

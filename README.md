@@ -40,9 +40,9 @@ and the tests are run with
 make test
 ```
 
-Both create `.venv` first if it is missing. `make signoff` builds every cell netlist, testbench and layout from source, then runs signoff on them, prints the table of figures and ends with signoff's verdict line, which is also kept in `build/signoff_sky130.txt`. At commit e45554c, `make signoff` took 1565 s (26 minutes) in CI on 2 cores. The console stays quiet for most of that time, about 24 minutes in that run, while the corners and the Monte Carlo samples are simulated, because signoff prints each group only when it is done.
+Both create `.venv` first if it is missing. `make signoff` builds every cell netlist, testbench and layout from source, then runs signoff on them, prints the table of figures and ends with signoff's verdict line, which is also kept in `build/signoff_sky130.txt`. At commit 5fec2ea, `make signoff` took 1735 s (29 minutes) in CI on 2 cores. The console stays quiet for most of that time, about 27 minutes in that run, while the corners and the Monte Carlo samples are simulated, because signoff prints each group only when it is done.
 
-`make test` runs pytest (57 s in the same run), then the whole of `make signoff` again, then prints the open items. Expect it to take as long as `make signoff` plus a minute.
+`make test` runs pytest (104 s in the same run, with the set-up of `.venv`), then the whole of `make signoff` again, then prints the open items. Expect it to take as long as `make signoff` plus a minute.
 
 The targets are these.
 
@@ -80,7 +80,7 @@ A row is judged on the extracted layout only when every cell in its testbench ha
 
 ### Area
 
-The layout step prints the size of `sine_shaper` to the outer edge of its guard ring (80.22 × 71.37 µm, 5725 µm² at commit e45554c). signoff measures the bounding box of the GDS, which also holds the P+ implant that Magic draws 0.125 µm around the ring (5763 µm²). The specification's area row is judged on signoff's figure.
+The layout step prints the size of `sine_shaper` to the outer edge of its guard ring (82.22 × 71.87 µm, 5909 µm² at commit e16adea). signoff measures the bounding box of the GDS, which also holds the P+ implant that Magic draws 0.125 µm around the ring (5948 µm²). The specification's area row is judged on signoff's figure.
 
 ## Sizes
 
