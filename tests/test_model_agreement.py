@@ -73,7 +73,6 @@ def delays(tmp_path_factory):
     return simulated_delays(tmp_path_factory.mktemp("delays")), predict(KIT, load_sizes(KIT), CORNER)
 
 
-@pytest.mark.miss(r"the model's latch delay misses the simulated clock-to-bit delay")
 def test_model_latch_delay_matches_simulation(delays):
     (_, t_cq), predicted = delays
     print(f"{KIT} {CORNER}: t_cq model {predicted['t_cq_ps']:.1f} ps, simulated {t_cq * 1e12:.1f} ps")
