@@ -68,8 +68,8 @@ overdrive from 10 mV to 200 mV (design-review fault R7).
    * - slave
      - 8/0.15 pair and cross pair
      - 900 uA
-     - 693 Ω (1.41 x 1.8)
-     - 0.62 V swing into the mixer and 20 fF of wire per bit net
+     - 624 Ω (1.41 x 1.5)
+     - 0.56 V swing into the mixer and 20 fF of wire per bit net
 
 Each preamplifier stage gains gm·R at most, where R·I is its load drop of
 0.3 V, so a stage gives gm/ID·0.3 V, about 4.5 at best. In a scratch run of the latch alone
@@ -111,17 +111,17 @@ move the same way over the corners.
      - NMOS 3/1
    * - 2
      - 4/0.15
-     - 2 x 100 uA
-     - 5.38 kΩ (0.69 x 10.3)
+     - 2 x 120 uA
+     - 3.99 kΩ (0.69 x 7.35)
      - 808 Ω (0.69 x 0.6)
      - NMOS 1/1
 
 The first stage is degenerated so that it stays linear for the clock's
 0.6 V differential amplitude (100 uA x 8.06 kΩ = 0.81 V), which keeps CLKD
 free of harmonics. The second stage runs close to full steering. Its swing is
-then set by its tail current and load, 100 uA x 5.38 kΩ, which follows the
+then set by its tail current and load, 120 uA x 3.99 kΩ, which follows the
 mixer's own Idc·R over the corners, while its output pole rounds the wave.
-CLKD sits at VDD less that load drop, 1.22 V at tt. The load capacitors are
+CLKD sits at VDD less that load drop, 1.32 V at tt. The load capacitors are
 small because the netlist that signoff extracts from the layout adds 13.3 fF and
 14.3 fF of wiring on the first stage's outputs (``signoff run --only pex`` at
 commit 95e1736),
@@ -142,9 +142,9 @@ Mixer
      - 300 uA each
      - Idc = 300 uA
    * - degeneration XRS
-     - 1.41 x 0.6
+     - 1.41 x 0.75
      - 
-     - 416 Ω
+     - 451 Ω
    * - M1, M2
      - 32/0.15, 8 fingers
      - 0 to 600 uA
@@ -163,9 +163,10 @@ Mixer
      - VB = VDD - 29 mV, the latch's settled high level
 
 The degenerated pair steers the whole tail to one side at a differential
-input of about Idc·R + (Vgs(2·Idc) - Vth) = 0.12 V + 0.15 V, so CLKD needs
-about 0.14 V on each side for a modulation depth of one. The resistor is the
-shortest that the kit's generator draws clean (0.6 um), which the renderer
+input of about Idc·R + (Vgs(2·Idc) - Vth) = 0.14 V + 0.15 V, so CLKD needs
+about 0.14 V on each side for a modulation depth of one. The resistor's
+length (0.75 um) came from the extracted sweep of Shape fidelity. The
+shortest that the kit's generator draws clean is 0.6 um, which the renderer
 enforces from ``kits/sky130.toml``.
 
 The mirror devices (the bias diode, the VB unit and every tail) take their
@@ -227,7 +228,7 @@ The conflict is recorded as an open finding in :doc:`design_review`.
 Results
 -------
 
-The table gives the figures of the design at commit e16adea. "Signed off" is
+The table gives the figures of the design at commit 96d600f. "Signed off" is
 ``signoff run signoff/botsine_sky130.toml``, which simulates ``sine_shaper``
 from its RC extraction and the latch from its schematic, and reports these as
 the rows' schematic items because the latch has no layout yet. "Schematic" is
@@ -243,36 +244,36 @@ the same commit. The mismatch row gives mean ± 3σ of 30 samples.
      - schematic ss / tt / ff
    * - shape_error (% of peak)
      - ≤ 3
-     - 4.35 / 4.76 / 4.62
-     - 16.7 / 13.5 / 14.5
+     - 3.88 / 4.35 / 4.28
+     - 13.95 / 12.02 / 13.39
    * - envelope_phase (°)
      - ≤ 20
-     - 4.66 / 3.78 / 3.88
-     - 33.4 / 26.1 / 27.6
+     - 3.94 / 4.02 / 5.77
+     - 36.3 / 29.3 / 30.8
    * - cm_ripple (% of Idc)
      - ≤ 5
-     - 4.00 / 3.69 / 2.29
-     - 3.80 / 3.50 / 2.61
+     - 3.78 / 3.28 / 1.72
+     - 3.42 / 2.95 / 2.27
    * - pulse_area_mismatch (%)
      - -2 to 2
-     - -4.17..4.97 / -4.62..5.52 / -5.35..6.49
+     - -4.54..5.45 / -5.11..6.16 / -6.23..7.58
      - not run
    * - pulse_area_offset (%)
      - -2 to 2
-     - 0.030 / 0.037 / 0.056
-     - 0.064 / 0.030 / 0.017
+     - 0.045 / 0.038 / 0.054
+     - 0.041 / 0.009 / -0.007
    * - supply_current (mA)
      - ≤ 3
-     - 2.38 / 2.56 / 2.58
-     - 2.40 / 2.56 / 2.57
+     - 2.43 / 2.60 / 2.63
+     - 2.44 / 2.60 / 2.61
    * - area (um²)
      - ≤ 12,000
-     - 5948
+     - 6134
      -
 
 The last sizing steps were made on the extracted netlist, whose wiring adds
 about 50 fF to each CLKD net. The schematic therefore drives the lower pair
-past full steering (depth 1.22 to 1.29) and misses the shape and phase rows
+past full steering (depth 1.19 to 1.23) and misses the shape and phase rows
 that the layout comes closer to or meets. The rows that are not met stand in
 ``signoff/pending`` with their reasons, and CI's signoff run prints them
 again with each row.
@@ -292,34 +293,27 @@ and the located minimum. Note that ``depth`` reads low once m passes 1,
 because ``|I_diff|`` folds the part below zero back up (a planted m = 1.2 reads
 1.10).
 
-At commit e16adea, after extraction:
+At commit 96d600f, after extraction (``signoff run``) and on the schematic
+(``signoff sim ... shape --schematic --samples 0``):
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - ss
-     - tt
-     - ff
+     - extracted ss / tt / ff
+     - schematic ss / tt / ff
    * - depth
-     - 0.950
-     - 0.901
-     - 0.985
+     - 0.926 / 0.904 / 0.981
+     - 1.225 / 1.187 / 1.198
    * - envelope_h2_pct
-     - 12.5
-     - 13.6
-     - 12.7
+     - 8.7 / 10.8 / 9.1
+     - 13.2 / 10.4 / 6.7
    * - envelope_h3_pct
-     - 3.68
-     - 2.60
-     - 5.65
+     - 5.70 / 4.67 / 8.50
+     - 19.3 / 19.0 / 22.9
    * - steer_deg
-     - 94.7
-     - 86.6
-     - 71.3
-
-On the schematic at the same commit, depth reads 1.29, 1.22 and 1.22,
-envelope_h3_pct 15.1, 16.9 and 21.7, and steer_deg 73.0, 60.1 and 48.7.
+     - 89.2 / 81.1 / 67.2
+     - 72.1 / 57.1 / 47.0
 
 Neutralising devices
 ~~~~~~~~~~~~~~~~~~~~
@@ -437,34 +431,45 @@ Its tables, each headed by its command line and commit, are in
        1.41 x 1.8 um, last buffer load 0.69 x 10.3 um
      - 4.35 / 4.76 / 4.62
      - depth 0.90 at tt, steer_deg 71 to 95, envelope_h2_pct 12 to 14
+   * - 5, ``sky130_ext6.csv``
+     - lower pair degeneration wider or M1/M2 wider
+     - 5.27 % at the worst corner at best
+     - a smaller steering voltage lifts the depth to 1 but bends the pair
+       (5.9 % at tt with depth 1.01)
+   * - 6, commit 96d600f (``sky130_ext7.csv``, ``sky130_ext8.csv``)
+     - degeneration 1.41 x 0.75 um, last buffer stage 6 units on
+       0.69 x 7.35 um, latch output load 1.41 x 1.5 um
+     - 3.88 / 4.35 / 4.28
+     - depth 0.90 at tt, steer_deg 67 to 89, envelope_h3_pct 8.5 at ff
 
 The study of the mixer alone with ideal drives in the botsine architecture,
 section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal
 30 ps bit edges on the minima, neutralising devices) reached 3.34 % at ss,
 2.97 % at tt and 2.90 % at ff. That study was run outside this project. The
-1.0 to 1.8 points above that floor are the drives' part if the mixer here
+0.5 to 1.4 points above that floor are the drives' part if the mixer here
 reaches the same floor, and two faults of the drives are left:
 
-* The depth does not track. The open-loop buffer gives 0.95, 0.90 and 0.99 at
+* The depth does not track. The open-loop buffer gives 0.93, 0.90 and 0.98 at
   ss, tt and ff. Its last stage runs near full steering with a pole below fs,
   so its swing goes as I/(ωC) rather than as I·R (design-review fault R10),
   and CLKD's common mode falls with the load drop. More current in that
   stage lifts tt towards 1 but pushes ss past 1, where the headroom bound
-  clips the envelope (13.7 % in attempt 2). The replica that closes the depth
+  clips the envelope (13.7 % in attempt 2, 10.0 % with 7 units in
+  ``sky130_ext7.csv``). The replica that closes the depth
   is not built. A DC replica loop starts settled, because the transient
   starts from the operating point, but it sets an amplitude only for a stage
   that steers fully, whose clipped wave needs the poles that bring back the
   R·C dependence. A loop on a peak detector of CLKD has neither fault, and
   must settle within the benches' 8 settling periods or start settled.
-* The bits are slow. steer_deg is 71 to 95°, against about 30 ps edges (11°)
+* The bits are slow. steer_deg is 67 to 89°, against about 30 ps edges (11°)
   that the floor assumed. Each bit net carries the gates of M3 and M8 (or M4
-  and M7), 20 fF of wire and the latch's own drains, behind a 693 Ω load. A
+  and M7), 20 fF of wire and the latch's own drains, behind a 624 Ω load. A
   lower load or more current speeds it, at the cost of supply current
-  (2.56 mA of the 3 mA at tt) and of a smaller swing, which M3/M4 need to
+  (2.60 mA of the 3 mA at tt) and of a smaller swing, which M3/M4 need to
   steer fully.
 
-Headroom still fails at ss on the schematic, where the CLKD crest is 1.389 V
-against a bound of 1.264 V (``test_mixer_saturates_at_crest_and_trough``,
+Headroom still fails at ss on the schematic, where the CLKD crest is 1.449 V
+against a bound of 1.270 V (``test_mixer_saturates_at_crest_and_trough``,
 listed as a miss). The row stays open, and the analysis above is the record
 of the attempts so far.
 
@@ -475,7 +480,7 @@ Matching
 one gate of each matched pair, reads the change of ``area_mismatch_pct`` on
 the schematic at tt, and multiplies it by the pair's σ(ΔVth) from the
 Pelgrom table. It then runs 30 mismatch samples for the total. At commit
-e16adea:
+96d600f:
 
 .. list-table::
    :header-rows: 1
@@ -488,38 +493,38 @@ e16adea:
    * - M5/M6
      - 16/0.5
      - 2.02
-     - 0.787
-     - 1.59
-   * - M3/M4
-     - 16/0.35
-     - 2.54
-     - 0.032
-     - 0.082
+     - 0.798
+     - 1.61
    * - latch slave pair
      - 8/0.15
      - 6.91
-     - 0.011
-     - 0.074
+     - 0.018
+     - 0.124
+   * - M3/M4
+     - 16/0.35
+     - 2.54
+     - 0.044
+     - 0.112
    * - latch slave cross pair
      - 8/0.15
      - 6.91
-     - 0.001
-     - 0.007
+     - 0.002
+     - 0.012
    * - buffer last pair
      - 4/0.15
      - 9.77
-     - 0.0006
-     - 0.006
+     - 0.0007
+     - 0.007
    * - M1/M2, M7/M8, latch clock pair
      -
      -
      - below 0.001
      - below 0.003
 
-The pairs together predict σ = 1.59 %, and the 30 samples gave 1.70 %
-(mean 0.47 %, mean ± 3σ from -4.64 to 5.57 %), which agree within the
+The pairs together predict σ = 1.62 %, and the 30 samples gave 1.71 %
+(mean 0.46 %, mean ± 3σ from -4.69 to 5.60 %), which agree within the
 spread of 30 samples. With the hand cut's slower bits (commit 3d43c9e) M3/M4
-gave 0.32 % and the latch's slave pair 0.24 %, so the faster edges removed the switching
+gave 0.32 % and the latch's slave pair 0.24 %, so the faster edges cut the switching
 instant's part. M5/M6 alone now decide the row. Their part scales as
 (gm/ID)·A_vt/√(WL), which in strong inversion falls as 1/L and hardly with
 W, so a 3σ of 2 % needs M5/M6 near L = 1.5 um. The quad sweep

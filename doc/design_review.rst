@@ -242,7 +242,8 @@ run in this project.
      - ``depth`` printed by the shape bench at ss, tt and ff after
        extraction, within 0.95 to 1.05.
      - Open. The shape bench prints ``depth``. The open-loop buffer gives
-       0.99, 0.89 and 0.98 at ss, tt and ff after extraction (see
+       0.93, 0.90 and 0.98 at ss, tt and ff after extraction at commit
+       96d600f (see
        :doc:`design`), and no replica is built yet.
    * - R11
      - A capacitance on n1 to match n2's time constant lifts the output floor
@@ -253,7 +254,7 @@ run in this project.
        together, and a conflict is listed with the best figures.
      - The shape, ripple and 30-sample pulse-area rows at three corners.
      - Open. No capacitance is placed on n1. The conflict stands: M5/M6 at
-       L = 1 or 2 µm, which the pulse-area row needs, gave 19 % to 80 %
+       L = 1 or 2 µm, which the pulse-area row needs, gave 18 % to 81 %
        ripple in a sweep of the quad (see :doc:`design`).
    * - R12
      - Charging every transition the further of the fitted and the located

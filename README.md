@@ -80,7 +80,7 @@ A row is judged on the extracted layout only when every cell in its testbench ha
 
 ### Area
 
-The layout step prints the size of `sine_shaper` to the outer edge of its guard ring (82.22 × 71.87 µm, 5909 µm² at commit e16adea). signoff measures the bounding box of the GDS, which also holds the P+ implant that Magic draws 0.125 µm around the ring (5948 µm²). The specification's area row is judged on signoff's figure.
+The layout step prints the size of `sine_shaper` to the outer edge of its guard ring (84.80 × 71.87 µm, 6095 µm² at commit 96d600f). signoff measures the bounding box of the GDS, which also holds the P+ implant that Magic draws 0.125 µm around the ring (6134 µm²). The specification's area row is judged on signoff's figure.
 
 ## Sizes
 
