@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import re
 import resource
 import shutil
@@ -11,8 +10,7 @@ import sys
 from pathlib import Path
 
 from . import KITS, ROOT, BotsineError
-from .kit import load_kit
-from .simulate import init_lines, run_deck
+from .simulate import run_deck, signoff_figures, write_init
 
 BENCH = "shape"
 CORNER = "tt"
@@ -40,14 +38,7 @@ def signoff_deck(kit):
     for tool in ("signoff", "ngspice"):
         if not shutil.which(tool):
             raise BotsineError(f"{tool} is not on PATH, so the run cannot be timed")
-    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
-    command = ["signoff", "sim", f"signoff/botsine_{kit}.toml", BENCH, "--corner", CORNER, "--samples", "0"]
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-
-    # A missed row makes signoff sim exit non-zero, so its printed figures are what shows a run.
-    if not re.search(rf"(?m)^{BENCH} {CORNER}: rms_error_pct=", result.stdout):
-        raise BotsineError(f"signoff sim printed no {BENCH} figures:\n{result.stdout}\n{result.stderr}")
+    signoff_figures(kit, BENCH, CORNER)
     folder = ROOT / "build" / "signoff" / f"botsine_{kit}.sim.{BENCH}" / "spec" / BENCH / CORNER
     if not (folder / "run.sp").is_file():
         raise BotsineError(f"signoff sim left no deck in {folder}")
@@ -64,7 +55,7 @@ def time_run(kit, folder):
     run_dir.mkdir(parents=True)
     shutil.copy(folder / "run.sp", run_dir / "deck.spice")
     shutil.copy(folder / "cells.spice", run_dir / "cells.spice")
-    (run_dir / ".spiceinit").write_text("\n".join(init_lines(load_kit(kit))) + "\n")
+    write_init(run_dir, kit)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_deck(run_dir / "deck.spice")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -32,7 +32,7 @@ STEP_V = 3e-3
 
 
 def with_offset(text, instance, offset):
-    """The cell text with a source of `offset` volts in series with the gate of every line of `instance`."""
+    """The cell text with a source of `offset` volts in series with the gate of `instance`."""
     pattern = re.compile(rf"(?m)^({re.escape(instance)}) (\S+) (\S+) (.*)$")
     matches = list(pattern.finditer(text))
     if len(matches) != 1:

@@ -10,7 +10,7 @@ from pathlib import Path
 from . import ROOT, BotsineError
 from .kit import corner_table, load_kit
 from .measure import SETTLE, measure
-from .simulate import RUNS, init_lines, run_deck
+from .simulate import RUNS, run_deck, write_init
 
 BENCH = "shape"
 ELEMENT = re.compile(r"^([RC]\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
@@ -84,7 +84,7 @@ def main(argv=None):
             folder.mkdir(parents=True)
             shutil.copy(source / "run.sp", folder / "deck.spice")
             (folder / "cells.spice").write_text(edited(cells, keep))
-            (folder / ".spiceinit").write_text("\n".join(init_lines(load_kit(args.kit))) + "\n")
+            write_init(folder, args.kit)
             folders[name] = folder
         print(f"running {len(folders)} variants of {source / 'run.sp'}", flush=True)
 

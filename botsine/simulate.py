@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -61,13 +62,47 @@ def deck_header(kit_name, corner_name, cells_dir=None, mismatch=False, seed=None
     return "\n".join(lines) + "\n"
 
 
+def write_init(run_dir, kit_name):
+    """The kit's .spiceinit in a run folder, as signoff writes it for its own runs."""
+    (Path(run_dir) / ".spiceinit").write_text("\n".join(init_lines(load_kit(kit_name))) + "\n")
+
+
+def signoff_line(text, bench, corner):
+    """The figures of the line that signoff sim prints for a bench at a corner."""
+    match = re.search(rf"(?m)^{re.escape(bench)} {re.escape(corner)}: (.*)$", text)
+    if not match:
+        raise BotsineError(f"signoff sim printed no {bench} figures at {corner}:\n{text[-600:]}")
+    figures = {}
+    for item in match.group(1).split(", "):
+        name, separator, value = item.partition("=")
+        if not separator:
+            raise BotsineError(f"signoff sim printed no figure for {bench} at {corner}: {match.group(1)}")
+        figures[name.strip()] = number(value, f"signoff sim {bench} {corner} {name.strip()}")
+    return figures
+
+
+def signoff_figures(kit_name, bench, corner, root=ROOT, schematic=False):
+    """Figures that signoff sim prints for one bench at one corner, without mismatch.
+
+    A missed row makes signoff sim exit non-zero, so its printed line, not its exit status, shows a run.
+    """
+    if not shutil.which("signoff"):
+        raise BotsineError("signoff is not on PATH")
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    command = ["signoff", "sim", f"signoff/botsine_{kit_name}.toml", bench, "--corner", corner, "--samples", "0"]
+    command += ["--schematic"] if schematic else []
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, env=environment)
+    return signoff_line(result.stdout + result.stderr, bench, corner)
+
+
 def prepare(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=False, seed=None, cells=CELL_FILES):
     """Write a runnable deck (the title line, the corner's header, the bench) and its .spiceinit."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     title, _, body = deck_text.partition("\n")
     text = f"{title}\n{deck_header(kit_name, corner_name, cells_dir, mismatch, seed, cells)}{body}"
-    (run_dir / ".spiceinit").write_text("\n".join(init_lines(load_kit(kit_name))) + "\n")
+    write_init(run_dir, kit_name)
     path = run_dir / "deck.spice"
     path.write_text(text)
     return path

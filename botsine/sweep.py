@@ -5,7 +5,6 @@ import copy
 import csv
 import itertools
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -18,7 +17,7 @@ from .firstcut import to_toml
 from .kit import corner_table, load_kit, load_sizes
 from .measure import SETTLE, measure
 from .netlist import check_sizes, write_cells
-from .simulate import RUNS, prepare, run_deck
+from .simulate import RUNS, prepare, run_deck, signoff_figures
 
 # what a copy of the project needs for its own build and signoff sim
 COPIED = ("botsine", "templates", "kits", "sizes", "signoff", "benches", "lef", "Makefile", "pyproject.toml")
@@ -103,21 +102,14 @@ def extracted_figures(kit, sizes_path, folder, benches, corners):
         return {(bench, corner): {"failed": f"build failed: {build.stderr.strip().splitlines()[-1:]}"}
                 for bench in benches for corner in corners}
 
-    # A missed row makes signoff sim exit non-zero, so its printed figures are what shows a run.
+    # measure each bench and corner of the copy
     results = {}
     for bench in benches:
         for corner in corners:
-            command = ["signoff", "sim", f"signoff/botsine_{kit}.toml", bench, "--corner", corner, "--samples", "0"]
-            run = subprocess.run(command, cwd=tree, capture_output=True, text=True, env=environment)
-            match = re.search(rf"(?m)^{bench} {corner}: (.*)$", run.stdout)
-            if not match:
-                results[bench, corner] = {"failed": f"signoff sim printed no figures: {run.stdout[-300:]}"}
-                continue
             try:
-                results[bench, corner] = {name.strip(): float(value) for name, _, value in
-                                          (item.partition("=") for item in match.group(1).split(", "))}
-            except ValueError:
-                results[bench, corner] = {"failed": match.group(1)}
+                results[bench, corner] = signoff_figures(kit, bench, corner, root=tree)
+            except BotsineError as error:
+                results[bench, corner] = {"failed": str(error).splitlines()[0]}
     return results
 
 
