@@ -196,14 +196,19 @@ def mean_current(window, time, i_outp, i_outn):
 
 # fit the reference
 
-def reference_current(window, grid, time, v_bit, idc, delay):
-    """Ideal mixer current for one delay, with each bit read from v_bit in the middle of its shifted period."""
+def shifted_bits(window, grid, time, v_bit, delay):
+    """The received bit at each grid instant, read from v_bit in the middle of its period shifted by delay."""
     index = np.arange(window.settle - 2, window.settle + window.periods + 2)
     starts = window.edge_times(index) + delay
     bits = bit_signs(np.interp(starts + 0.5 * window.period, time, v_bit))
     slot = np.clip(np.searchsorted(starts, grid, side="right") - 1, 0, index.size - 1)
+    return bits[slot]
+
+
+def reference_current(window, grid, time, v_bit, idc, delay):
+    """Ideal mixer current for one delay, with each bit read from v_bit in the middle of its shifted period."""
     envelope = idc * (1 + np.sin(2 * np.pi * window.fs * (grid - delay) - np.pi / 2))
-    return envelope * bits[slot]
+    return envelope * shifted_bits(window, grid, time, v_bit, delay)
 
 
 def fit_delay(window, grid, idiff, time, v_bit, idc):
