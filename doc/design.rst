@@ -398,6 +398,64 @@ CLKD couplings are below 0.05 fF, and the offset after extraction fell from
 2.32, 0.96 and 0.77 % to -0.24, -0.19 and -0.12 % at ss, tt and ff. The area
 grew from 5763 to 5948 um².
 
+Parts of the shape error
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m botsine.decompose sky130`` runs ``signoff sim`` of the shape
+bench at each corner and splits its ``rms_error_pct`` into three parts. The
+envelope is fitted to b(t)·I_diff over the whole window, on the reference's
+own phase, as a mean and three harmonics. The first part is the fitted mean
+and fundamental against the ideal Idc(1 + sin), which holds the depth. The
+second is the envelope's 2nd and 3rd harmonics. The rest is what no
+envelope explains, such as partial steering, bit feedthrough and the
+settling of n1 and n2 after each switch. The three are orthogonal over whole
+periods, so they add in quadrature. Note that the envelope's fundamental here
+is fitted over every period, so it differs from ``depth``, which is fitted to
+``|I_diff|`` over the steady periods. At commit ddaf015, with ``make cells
+benches layout`` first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, % of peak unless given
+     - ss
+     - tt
+     - ff
+   * - rms_error_pct
+     - 3.88
+     - 4.35
+     - 4.29
+   * - mean and depth
+     - 2.26
+     - 2.82
+     - 1.66
+   * - envelope harmonics
+     - 2.23
+     - 2.35
+     - 3.50
+   * - rest
+     - 2.22
+     - 2.33
+     - 1.84
+   * - envelope mean, fundamental, h2 and h3 (of Idc)
+     - 0.966, 0.957, 0.047, 0.042
+     - 0.970, 0.933, 0.058, 0.033
+     - 0.967, 0.998, 0.065, 0.074
+   * - common-mode output current at 2 fs (% of Idc)
+     - 6.48
+     - 8.26
+     - 8.63
+
+The three parts are of the same size at every corner, so no single repair
+meets the row. With the mean and depth part removed and the others
+unchanged, 3.15, 3.31 and 3.95 % would be left at ss, tt and ff. The envelope's mean is
+3 % below Idc at every corner, so part of I1 never reaches b·I_diff. The
+rest is largest within 30° of the envelope minimum, where the bits switch
+(2.6 to 4.2 % of peak there), and again 60° to 90° after it. An ideal mixer's
+common-mode current is Idc at every instant, but here it carries 6.5 % to
+8.6 % of Idc at 2 fs, comparable to the envelope's own 2nd harmonic. Its
+source is not isolated yet.
+
 Sizing on the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -441,6 +499,27 @@ Its tables, each headed by its command line and commit, are in
        0.69 x 7.35 um, latch output load 1.41 x 1.5 um
      - 3.88 / 4.35 / 4.28
      - depth 0.90 at tt, steer_deg 67 to 89, envelope_h3_pct 8.5 at ff
+   * - 7, ``sky130_ext9.csv``
+     - more gain in the first buffer stage (its degeneration 0.69 x 14 to
+       0.69 x 8 um, its load 0.69 x 8 or 9 um), which lifts the depth
+       without moving CLKD's common mode
+     - 3.80 / 4.10 / 4.45 at best (degeneration 14 um, load 8 um)
+     - ff passes depth 1 first (1.00 there against 0.92 at tt), and its
+       envelope_h3_pct rises to 8.8 to 9.9
+   * - 8, ``sky130_ext10.csv``
+     - last buffer stage more linear (its degeneration 0.69 x 1.5 or
+       0.69 x 3 um), with the first stage's degeneration at 16 or 11 um
+     - 4.32 / 4.34 / 4.07 at best (1.5 and 11 um)
+     - with the 3 um degeneration, envelope_h2_pct falls to 6.6 to 8.6 and
+       envelope_h3_pct at ff to 5.5, but the depth falls to 0.74 to 0.92
+   * - 9, ``sky130_ext11.csv``
+     - the more linear last stage of attempt 8 with the first stage's gain
+       raised to restore the depth (its degeneration 0.69 x 6 or 4 um, its
+       load 0.69 x 9 or 10.5 um)
+     - 4.56 / 3.89 / 4.51 at best (3 um, 6 um and 9 um)
+     - the first stage's own distortion brings envelope_h2_pct back to 11
+       to 13 at tt, the depth spreads from 0.88 at ss to 1.03 at ff, and
+       phase_error_deg at tt reaches 16 to 25°
 
 The study of the mixer alone with ideal drives in the botsine architecture,
 section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal
@@ -461,6 +540,13 @@ reaches the same floor, and two faults of the drives are left:
   that steers fully, whose clipped wave needs the poles that bring back the
   R·C dependence. A loop on a peak detector of CLKD has neither fault, and
   must settle within the benches' 8 settling periods or start settled.
+  More gain in the first stage (attempt 7) lifts the depth without moving
+  CLKD's common mode, but it also widens the spread over the corners, from
+  0.08 to 0.11, and to 0.15 to 0.17 with the more linear last stage of
+  attempt 9. The nearest setting to the 0.95 to 1.05 band (first-stage
+  degeneration 0.69 x 11 um, load 0.69 x 9 um) gives 0.948, 0.969 and
+  1.044, with 5.35 % at ff. A tracked depth removes at most the mean and
+  depth part of the split above, so on its own it leaves 3.15 % to 3.95 %.
 * The bits are slow. steer_deg is 67 to 89°, against about 30 ps edges (11°)
   that the floor assumed. Each bit net carries the gates of M3 and M8 (or M4
   and M7), 20 fF of wire and the latch's own drains, behind a 624 Ω load. A
