@@ -14,9 +14,9 @@ from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
 from botsine.layout.build import plan_child
 from botsine.layout.cell import PITCH, RING, SPINE, STRAP, TAP_CONTACT, TAP_STEP
-from botsine.layout.circuit import read_netlist
+from botsine.layout.circuit import buffer_stages, read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
-from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, mixer_rows, pair_sequence,
+from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, buffer_rows, mixer_rows, pair_sequence,
                                       quad_sequences)
 
 CELLS = ROOT / "cells" / "sky130"
@@ -352,3 +352,24 @@ def test_build_writes_every_output(drawn):
     text = (drawn.folder / "sine_shaper.mag").read_text()
     for net in ("clkp", "clkn", "bitp", "bitn", "outp", "outn", "ibias", "vdd", "vss", "clkdp", "clkdn"):
         assert f" {net}\n" in text, net
+
+
+def mirror_name(name):
+    """The other half's device of a buffer stage (XMI01 and XMI02, XRL11 and XRL12)."""
+    return name[:-1] + {"1": "2", "2": "1"}[name[-1]]
+
+
+def test_buffer_rows_mirror_about_the_centre():
+    buffer = read_netlist(CELLS / "delay_buffer.spice")["delay_buffer"]
+    stages = buffer_stages(buffer)
+    rows = {row.name: [slot.device for slot in row.slots] for row in buffer_rows(buffer, stages)}
+    pairs = rows["pairs"]
+    loads = [name for name in rows["resistors"] if name.startswith("XRL")]
+    print(f"pairs row: {' '.join(pairs)}")
+    print(f"loads: {' '.join(loads)}")
+    for sequence in (pairs, loads):
+        assert sequence == [mirror_name(name) for name in reversed(sequence)]
+    half = len(pairs) // 2
+    assert all(name.endswith("1") for name in pairs[:half]), "the first halves belong on the left"
+    for stage in range(stages):
+        assert f"XRD{stage}" in rows["resistors"]

@@ -176,16 +176,20 @@ def buffer_rows(subcircuit, stages):
         return [slot for name in names if name in devices
                 for slot in device_slots(devices[name], terminals[name])]
 
-    # resistor array
-    slots = slots_of(name for stage in range(stages)
-                     for name in (f"XRL{stage}1", f"XRD{stage}", f"XRL{stage}2"))
+    # Mirror the resistor and pair rows about the centre line, first halves
+    # on the left. With each stage grouped on one side, its two halves met
+    # different wiring and the extracted CLKD ran 6.5 mV off balance at tt.
+    left = [name for stage in range(stages) for name in (f"XRL{stage}1",)]
+    middle = [f"XRD{stage}" for stage in range(stages)]
+    right = [f"XRL{stage}2" for stage in reversed(range(stages))]
+    slots = slots_of(left + middle + right)
     rows.append(Row("resistors", [dummy_slot("XRDUM_L", slots[0].variant), *slots,
                                   dummy_slot("XRDUM_R", slots[-1].variant)]))
 
     # input pairs with their loading caps
-    rows.append(Row("pairs", slots_of(name for stage in range(stages)
-                                      for name in (f"XMC{stage}1", f"XMI{stage}1",
-                                                   f"XMI{stage}2", f"XMC{stage}2"))))
+    left = [name for stage in range(stages) for name in (f"XMC{stage}1", f"XMI{stage}1")]
+    right = [name for stage in reversed(range(stages)) for name in (f"XMI{stage}2", f"XMC{stage}2")]
+    rows.append(Row("pairs", slots_of(left + right)))
 
     # tails, a row for each stage
     for stage in range(stages):
