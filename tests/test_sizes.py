@@ -39,10 +39,10 @@ REFUSED = {
                      r"m12\.nf = 0 is less than 1"),
     "fingers fractional": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.0, l = 0.15, nf = 8.0 }",
                            r"m12\.nf = 8\.0 is not a whole number"),
-    "resistor just short": ("degeneration = { w = 1.41, l = 0.75 }", "degeneration = { w = 1.41, l = 0.595 }",
+    "resistor just short": ("degeneration = { w = 1.41, l = 1.05 }", "degeneration = { w = 1.41, l = 0.595 }",
                             r"\[mixer\] degeneration\.l = 0\.595 um is shorter than the kit's least resistor length "
                             r"of 0\.6 um"),
-    "resistor width not drawn": ("degeneration = { w = 1.41, l = 0.75 }", "degeneration = { w = 1.4, l = 0.75 }",
+    "resistor width not drawn": ("degeneration = { w = 1.41, l = 1.05 }", "degeneration = { w = 1.4, l = 0.75 }",
                                  r"degeneration\.w = 1\.4 um is not one of the widths that the kit draws"),
     "buffer load width": ("load = { w = 0.69, l = 8.0 }", "load = { w = 0.7, l = 8.0 }",
                           r"\[buffer\.stage 1\] load\.w = 0\.7 um is not one of the widths"),
@@ -68,7 +68,7 @@ ACCEPTED = {
     "finger at the largest": ("m56 = { w = 16.0, l = 0.5, nf = 4 }", "m56 = { w = 40.0, l = 0.5, nf = 2 }"),
     "finger on grid": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 32.04, l = 0.15, nf = 8 }"),
     "one finger": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 4.0, l = 0.15, nf = 1 }"),
-    "resistor at the least": ("degeneration = { w = 1.41, l = 0.75 }", "degeneration = { w = 1.41, l = 0.6 }"),
+    "resistor at the least": ("degeneration = { w = 1.41, l = 1.05 }", "degeneration = { w = 1.41, l = 0.6 }"),
     "one unit": ("half_units = 15", "half_units = 1"),
     "buffer stage without capacitor": ("cap = { w = 1.0, l = 1.0, nf = 1 }", ""),
 }
