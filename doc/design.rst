@@ -107,18 +107,20 @@ move the same way over the corners.
      - 4/0.15
      - 2 x 100 uA
      - 4.29 kΩ (0.69 x 8)
-     - 8.06 kΩ (0.69 x 16)
+     - 5.70 kΩ (0.69 x 11)
      - NMOS 3/1
    * - 2
      - 4/0.15
      - 2 x 120 uA
      - 3.99 kΩ (0.69 x 7.35)
-     - 808 Ω (0.69 x 0.6)
+     - 996 Ω (0.69 x 1)
      - NMOS 1/1
 
-The first stage is degenerated so that it stays linear for the clock's
-0.6 V differential amplitude (100 uA x 8.06 kΩ = 0.81 V), which keeps CLKD
-free of harmonics. The second stage runs close to full steering. Its swing is
+The first stage is degenerated so that it stays close to linear for the
+clock's 0.6 V differential amplitude (100 uA x 5.70 kΩ = 0.57 V). A longer
+resistor (0.69 x 16 um, 0.81 V) kept CLKD freer of harmonics but left the
+depth short at tt, and the extracted sweeps of Sizing on the extraction set
+both degenerations. The second stage runs close to full steering. Its swing is
 then set by its tail current and load, 120 uA x 3.99 kΩ, which follows the
 mixer's own Idc·R over the corners, while its output pole rounds the wave.
 CLKD sits at VDD less that load drop, 1.32 V at tt. The load capacitors are
@@ -142,9 +144,9 @@ Mixer
      - 300 uA each
      - Idc = 300 uA
    * - degeneration XRS
-     - 1.41 x 0.75
+     - 1.41 x 1.05
      - 
-     - 451 Ω
+     - 520 Ω
    * - M1, M2
      - 32/0.15, 8 fingers
      - 0 to 600 uA
@@ -163,9 +165,9 @@ Mixer
      - VB = VDD - 29 mV, the latch's settled high level
 
 The degenerated pair steers the whole tail to one side at a differential
-input of about Idc·R + (Vgs(2·Idc) - Vth) = 0.14 V + 0.15 V, so CLKD needs
-about 0.14 V on each side for a modulation depth of one. The resistor's
-length (0.75 um) came from the extracted sweep of Shape fidelity. The
+input of about Idc·R + (Vgs(2·Idc) - Vth) = 0.16 V + 0.15 V, so CLKD needs
+about 0.15 V on each side for a modulation depth of one. The resistor's
+length (1.05 um) came from the extracted sweeps of Sizing on the extraction. The
 shortest that the kit's generator draws clean is 0.6 um, which the renderer
 enforces from ``kits/sky130.toml``.
 
@@ -182,10 +184,10 @@ tails in saturation over a CLKD cycle:
 * CLKD trough ≥ Vgs(M1) + Vdsat(tail).
 
 At ss (1.62 V, 85 °C) on the schematic the second bound holds (trough
-0.613 V against at least 0.543 V). The first is broken by 129 mV (crest
-1.342 V against 1.213 V), and M1 and M2 run in triode (Vds 0.089 V against
-Vdsat 0.171 V) when they carry the whole tail. These are the figures of the
-test at commit 4dd9b67, whose runs use signoff's model lines. The test
+0.723 V against at least 0.582 V). The first is broken by 183 mV (crest
+1.454 V against 1.271 V), and M1 and M2 run in triode (Vds 0.068 V against
+Vdsat 0.190 V) when they carry the whole tail. These are the figures of the
+test at commit a0a387f, whose runs use signoff's model lines. The test
 ``test_mixer_saturates_at_crest_and_trough`` computes both bounds from DC
 operating points at ss on the schematic and is listed as a known miss. CLKD's
 common mode follows VDD through the buffer's load drop, while the trough
@@ -228,7 +230,7 @@ The conflict is recorded as an open finding in :doc:`design_review`.
 Results
 -------
 
-The table gives the figures of the design at commit 96d600f. "Signed off" is
+The table gives the figures of the design at commit a0a387f. "Signed off" is
 ``signoff run signoff/botsine_sky130.toml``, which simulates ``sine_shaper``
 from its RC extraction and the latch from its schematic, and reports these as
 the rows' schematic items because the latch has no layout yet. "Schematic" is
@@ -244,36 +246,36 @@ the same commit. The mismatch row gives mean ± 3σ of 30 samples.
      - schematic ss / tt / ff
    * - shape_error (% of peak)
      - ≤ 3
-     - 3.88 / 4.35 / 4.28
-     - 13.95 / 12.02 / 13.39
+     - 3.65 / 3.87 / 4.03
+     - 13.13 / 12.63 / 13.97
    * - envelope_phase (°)
      - ≤ 20
-     - 3.94 / 4.02 / 5.77
-     - 36.3 / 29.3 / 30.8
+     - 6.81 / 8.61 / 3.68
+     - 30.9 / 23.8 / 27.0
    * - cm_ripple (% of Idc)
      - ≤ 5
-     - 3.78 / 3.28 / 1.72
-     - 3.42 / 2.95 / 2.27
+     - 2.98 / 3.01 / 1.72
+     - 3.38 / 3.01 / 2.31
    * - pulse_area_mismatch (%)
      - -2 to 2
-     - -4.54..5.45 / -5.11..6.16 / -6.23..7.58
+     - -5.80..5.26 / -6.48..5.92 / -7.65..7.04
      - not run
    * - pulse_area_offset (%)
      - -2 to 2
-     - 0.045 / 0.038 / 0.054
-     - 0.041 / 0.009 / -0.007
+     - 0.044 / 0.062 / 0.068
+     - 0.032 / 0.007 / -0.005
    * - supply_current (mA)
      - ≤ 3
-     - 2.43 / 2.60 / 2.63
+     - 2.43 / 2.61 / 2.63
      - 2.44 / 2.60 / 2.61
    * - area (um²)
      - ≤ 12,000
-     - 6134
+     - 5987
      -
 
 The last sizing steps were made on the extracted netlist, whose wiring adds
 about 50 fF to each CLKD net. The schematic therefore drives the lower pair
-past full steering (depth 1.19 to 1.23) and misses the shape and phase rows
+past full steering (depth 1.20 to 1.21) and misses the shape and phase rows
 that the layout comes closer to or meets. The rows that are not met stand in
 ``signoff/pending`` with their reasons, and CI's signoff run prints them
 again with each row.
@@ -293,7 +295,7 @@ and the located minimum. Note that ``depth`` reads low once m passes 1,
 because ``|I_diff|`` folds the part below zero back up (a planted m = 1.2 reads
 1.10).
 
-At commit 96d600f, after extraction (``signoff run``) and on the schematic
+At commit a0a387f, after extraction (``signoff run``) and on the schematic
 (``signoff sim ... shape --schematic --samples 0``):
 
 .. list-table::
@@ -303,17 +305,17 @@ At commit 96d600f, after extraction (``signoff run``) and on the schematic
      - extracted ss / tt / ff
      - schematic ss / tt / ff
    * - depth
-     - 0.926 / 0.904 / 0.981
-     - 1.225 / 1.187 / 1.198
+     - 0.912 / 0.917 / 0.999
+     - 1.211 / 1.197 / 1.204
    * - envelope_h2_pct
-     - 8.7 / 10.8 / 9.1
-     - 13.2 / 10.4 / 6.7
+     - 8.0 / 11.0 / 9.1
+     - 11.8 / 9.8 / 6.0
    * - envelope_h3_pct
-     - 5.70 / 4.67 / 8.50
-     - 19.3 / 19.0 / 22.9
+     - 5.19 / 4.46 / 8.64
+     - 19.4 / 20.0 / 24.2
    * - steer_deg
-     - 89.2 / 81.1 / 67.2
-     - 72.1 / 57.1 / 47.0
+     - 89.2 / 80.9 / 67.0
+     - 70.4 / 56.3 / 46.6
 
 Neutralising devices
 ~~~~~~~~~~~~~~~~~~~~
@@ -398,6 +400,31 @@ CLKD couplings are below 0.05 fF, and the offset after extraction fell from
 2.32, 0.96 and 0.77 % to -0.24, -0.19 and -0.12 % at ss, tt and ff. The area
 grew from 5763 to 5948 um².
 
+The offset of CLKD in operation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The split below showed the envelope's mean 3 % under Idc at every corner
+after extraction, against 0.7 % on the schematic at tt, so I1 carried less than
+I2 on average. Probes of the extracted tt deck, run outside the project by
+adding ``wrdata`` lines to the deck that ``signoff sim`` leaves, found CLKD
+1.1 mV off balance at the operating point and 6.5 mV off (clkdp low) as a
+mean over the transient, where the schematic read 0.0 mV. With every
+extracted capacitance on the buffer's inner nets removed, 1.7 mV was left,
+and a current of 1.6 uA fed into clkdp by an ideal source in the same probe
+brought the envelope's mean to 0.982 and rms_error_pct at tt from 4.35 % to
+4.09 %. The buffer had placed each stage's two halves side by side, stage 1
+on the left and stage 2 on the right, so the two halves of a stage met
+different neighbours: src1a carried 26.1 fF against 19.4 fF on src1b, and
+clkdp had 9.4 fF to the bias net that clkdn did not.
+
+The resistor and pair rows are now mirrored about the cell's centre line,
+with the first half of every stage on the left (commit 04ba1c3). The same
+probe then read 2.7 mV, and the shape bench gave 3.48, 3.95 and 4.22 % at
+ss, tt and ff against 3.88, 4.35 and 4.29 % before, with the ripple down
+from 3.78, 3.28 and 1.72 % to 2.93, 2.90 and 1.55 %. The degeneration
+resistors still sit one on each side of the centre line, which may account
+for part of what is left.
+
 Parts of the shape error
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -448,13 +475,23 @@ benches layout`` first:
 
 The three parts are of the same size at every corner, so no single repair
 meets the row. With the mean and depth part removed and the others
-unchanged, 3.15, 3.31 and 3.95 % would be left at ss, tt and ff. The envelope's mean is
-3 % below Idc at every corner, so part of I1 never reaches b·I_diff. The
+unchanged, 3.15, 3.31 and 3.95 % would be left at ss, tt and ff. The
+envelope's mean is 3 % below Idc at every corner, so part of I1 never
+reaches b·I_diff (see The offset of CLKD in operation). The
 rest is largest within 30° of the envelope minimum, where the bits switch
 (2.6 to 4.2 % of peak there), and again 60° to 90° after it. An ideal mixer's
 common-mode current is Idc at every instant, but here it carries 6.5 % to
 8.6 % of Idc at 2 fs, comparable to the envelope's own 2nd harmonic. Its
 source is not isolated yet.
+
+At commit a0a387f, with the buffer's rows mirrored and the sizes of attempt
+11 (Sizing on the extraction), the same command gives 3.65, 3.87 and 4.03 %
+at ss, tt and ff. The parts are then 2.19, 2.20 and 1.16 % for the mean and
+depth, 1.71, 2.05 and 3.34 % for the harmonics, and 2.36, 2.42 and 1.92 %
+for the rest, with the envelope's mean at 0.983, 0.984 and 0.979 of Idc.
+ff is the worst corner, where the envelope's 3rd harmonic (0.071 of Idc) is
+the largest single part, and a tracked depth alone would leave 2.91, 3.17
+and 3.85 %.
 
 Sizing on the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -520,6 +557,16 @@ Its tables, each headed by its command line and commit, are in
      - the first stage's own distortion brings envelope_h2_pct back to 11
        to 13 at tt, the depth spreads from 0.88 at ss to 1.03 at ff, and
        phase_error_deg at tt reaches 16 to 25°
+   * - 10, commit 04ba1c3
+     - the buffer's resistor and pair rows mirrored about the cell's centre
+       line (see The offset of CLKD in operation)
+     - 3.48 / 3.95 / 4.22
+     - envelope_h3_pct 8.5 at ff, depth 0.92 at tt
+   * - 11, commit a0a387f (``sky130_ext12.csv``, ``sky130_ext13.csv``)
+     - on the mirrored buffer, lower pair degeneration 1.41 x 1.05 um, first
+       buffer stage's degeneration 0.69 x 11 um, last stage's 0.69 x 1 um
+     - 3.65 / 3.87 / 4.03
+     - envelope_h3_pct 8.6 at ff, depth 0.92 at tt, steer_deg 67 to 89
 
 The study of the mixer alone with ideal drives in the botsine architecture,
 section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal
@@ -528,8 +575,9 @@ section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal
 0.5 to 1.4 points above that floor are the drives' part if the mixer here
 reaches the same floor, and two faults of the drives are left:
 
-* The depth does not track. The open-loop buffer gives 0.93, 0.90 and 0.98 at
-  ss, tt and ff. Its last stage runs near full steering with a pole below fs,
+* The depth does not track. The open-loop buffer gave 0.93, 0.90 and 0.98 at
+  ss, tt and ff at commit 96d600f, and gives 0.91, 0.92 and 1.00 at commit
+  a0a387f. Its last stage runs near full steering with a pole below fs,
   so its swing goes as I/(ωC) rather than as I·R (design-review fault R10),
   and CLKD's common mode falls with the load drop. More current in that
   stage lifts tt towards 1 but pushes ss past 1, where the headroom bound
@@ -554,8 +602,8 @@ reaches the same floor, and two faults of the drives are left:
   (2.60 mA of the 3 mA at tt) and of a smaller swing, which M3/M4 need to
   steer fully.
 
-Headroom still fails at ss on the schematic, where the CLKD crest is 1.449 V
-against a bound of 1.270 V (``test_mixer_saturates_at_crest_and_trough``,
+Headroom still fails at ss on the schematic, where the CLKD crest is 1.454 V
+against a bound of 1.271 V (``test_mixer_saturates_at_crest_and_trough``,
 listed as a miss). The row stays open, and the analysis above is the record
 of the attempts so far.
 
@@ -798,15 +846,15 @@ of −34°, and the same ripple conflict (47 %).
      - 16/0.15 (8)
      - 38/0.13 (19)
    * - degeneration Rs
-     - 1.41 x 0.6
+     - 1.41 x 1.05
      - 1.41 x 0.945
      - 1 x 1.315
    * - M3/M4
-     - 16/0.5 (4)
+     - 16/0.35 (4)
      - 16/0.15 (8)
      - 38/0.13 (19)
    * - M5/M6
-     - 8/0.5 (2)
+     - 16/0.5 (4)
      - 282/2 (141)
      - 526/2 (263)
    * - VB resistor
@@ -818,11 +866,11 @@ of −34°, and the same ripple conflict (47 %).
      - 4/0.15 (2)
      - 4/0.13 (2)
    * - buffer loads
-     - 0.69 x 8, 0.69 x 11.25
+     - 0.69 x 8, 0.69 x 7.35
      - 0.69 x 7.375, 0.69 x 7.405
      - 1 x 15.295, 1 x 9.75
    * - buffer degeneration
-     - 0.69 x 16, 0.69 x 0.6
+     - 0.69 x 11, 0.69 x 1
      - 0.69 x 11.885, 0.69 x 8.6
      - 1 x 10.76, 1 x 13.195
    * - buffer capacitors
@@ -838,7 +886,7 @@ of −34°, and the same ripple conflict (47 %).
      - 4/0.15 (2), 2/0.15, 0.69 x 1.36
      - 4/0.13 (2), 2/0.13, 1 x 4.27
    * - slave pair, load
-     - 8/0.15 (2), 1.41 x 2.5
+     - 8/0.15 (2), 1.41 x 1.5
      - 6/0.15 (3), 1.41 x 2.015
      - 6/0.13 (3), 2 x 1.16
 

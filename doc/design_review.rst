@@ -242,12 +242,11 @@ run in this project.
      - ``depth`` printed by the shape bench at ss, tt and ff after
        extraction, within 0.95 to 1.05.
      - Open. The shape bench prints ``depth``. The open-loop buffer gives
-       0.93, 0.90 and 0.98 at ss, tt and ff after extraction at commit
-       96d600f (see
-       :doc:`design`), and no replica is built yet. The split of the
-       shape error (``python3 -m botsine.decompose sky130`` at commit
-       ddaf015) gives the envelope's mean and depth 1.66 % to 2.82 % of
-       peak, so a tracked depth alone would leave 3.15 % to 3.95 %.
+       0.91, 0.92 and 1.00 at ss, tt and ff after extraction at commit
+       a0a387f (see :doc:`design`), and no replica is built yet. The split
+       of the shape error (``python3 -m botsine.decompose sky130`` at the
+       same commit) gives the envelope's mean and depth 1.16 % to 2.20 % of
+       peak, so a tracked depth alone would leave 2.91 % to 3.85 %.
    * - R11
      - A capacitance on n1 to match n2's time constant lifts the output floor
        near the envelope minimum from 0.04·Idc to 0.16 to 0.19·Idc, 4 to
