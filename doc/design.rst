@@ -436,9 +436,13 @@ and fundamental against the ideal Idc(1 + sin), which holds the depth. The
 second is the envelope's 2nd and 3rd harmonics. The rest is what no
 envelope explains, such as partial steering, bit feedthrough and the
 settling of n1 and n2 after each switch. The three are orthogonal over whole
-periods, so they add in quadrature. Note that the envelope's fundamental here
-is fitted over every period, so it differs from ``depth``, which is fitted to
-``|I_diff|`` over the steady periods. At commit ddaf015, with ``make cells
+periods, so they add in quadrature. ``tests/test_decompose.py`` holds each
+part against a hand calculation on a synthetic waveform: a depth of 0.9 or
+1.1 gives |m - 1|/(2√2) = 3.54 % in the first part alone, and a 2nd harmonic
+of 5 % of the fundamental gives 1.77 % in the second. Note that the
+envelope's fundamental here is fitted over every period, so it differs
+from ``depth``, which is fitted to ``|I_diff|`` over the steady periods. At
+commit ddaf015, before the buffer's rows were mirrored, with ``make cells
 benches layout`` first:
 
 .. list-table::
@@ -567,6 +571,14 @@ Its tables, each headed by its command line and commit, are in
        buffer stage's degeneration 0.69 x 11 um, last stage's 0.69 x 1 um
      - 3.65 / 3.87 / 4.03
      - envelope_h3_pct 8.6 at ff, depth 0.92 at tt, steer_deg 67 to 89
+   * - 12, ``sky130_ext14.csv``
+     - faster bits from the latch's output stage (its clock pair 8 or 16 um
+       wide, its load 1.41 x 1.2 or 1.5 um, 45 or 55 units)
+     - 3.99 / 4.08 / 3.87 at best besides the sizes in use
+     - steer_deg falls by up to 10° (82, 71 and 57 at ss, tt and ff with the
+       wider clock pair and the shorter load), but the error does not fall
+       with it at every corner. The shorter load also gives a smaller bit
+       swing (I·R), and 55 units cost 0.18 to 0.20 mA of supply
 
 The study of the mixer alone with ideal drives in the botsine architecture,
 section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal

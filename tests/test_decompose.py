@@ -85,6 +85,16 @@ def test_missing_column_fails(tmp_path):
         decompose.split_file(path, FS)
 
 
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "shape.dat"
+    write_dat(path, bench())
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BotsineError, match="not a number"):
+        decompose.split_file(path, FS)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(BotsineError, match="missing"):
         decompose.split_file(tmp_path / "shape.dat", FS)
