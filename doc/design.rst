@@ -579,6 +579,14 @@ Its tables, each headed by its command line and commit, are in
        wider clock pair and the shorter load), but the error does not fall
        with it at every corner. The shorter load also gives a smaller bit
        swing (I·R), and 55 units cost 0.18 to 0.20 mA of supply
+   * - 13, ``sky130_ext15.csv``
+     - the latch's shorter load (1.41 x 1.2 or 1.35 um) with more gain in the
+       first buffer stage (its degeneration 0.69 x 10 or 9 um) and the lower
+       pair's degeneration at 1.05 or 0.9 um
+     - 3.89 / 3.88 / 4.07 at best
+     - ss and tt reach 3.45 % and 3.66 % at best, below the sizes in use,
+       but ff's depth passes 1 first (1.005 to 1.036) and ff reads 4.07 %
+       or more
 
 The study of the mixer alone with ideal drives in the botsine architecture,
 section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal
