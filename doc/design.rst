@@ -401,7 +401,7 @@ CLKD couplings are below 0.05 fF, and the offset after extraction fell from
 grew from 5763 to 5948 um².
 
 The offset of CLKD in operation
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The split below showed the envelope's mean 3 % under Idc at every corner
 after extraction, against 0.7 % on the schematic at tt, so I1 carried less than
@@ -438,7 +438,7 @@ envelope explains, such as partial steering, bit feedthrough and the
 settling of n1 and n2 after each switch. The three are orthogonal over whole
 periods, so they add in quadrature. ``tests/test_decompose.py`` holds each
 part against a hand calculation on a synthetic waveform: a depth of 0.9 or
-1.1 gives |m - 1|/(2√2) = 3.54 % in the first part alone, and a 2nd harmonic
+1.1 gives 0.1/(2√2) = 3.54 % in the first part alone, and a 2nd harmonic
 of 5 % of the fundamental gives 1.77 % in the second. Note that the
 envelope's fundamental here is fitted over every period, so it differs
 from ``depth``, which is fitted to ``|I_diff|`` over the steady periods. At
