@@ -419,9 +419,11 @@ clkdp had 9.4 fF to the bias net that clkdn did not.
 
 The resistor and pair rows are now mirrored about the cell's centre line,
 with the first half of every stage on the left (commit 04ba1c3). The same
-probe then read 2.7 mV, and the shape bench gave 3.48, 3.95 and 4.22 % at
-ss, tt and ff against 3.88, 4.35 and 4.29 % before, with the ripple down
-from 3.78, 3.28 and 1.72 % to 2.93, 2.90 and 1.55 %. The degeneration
+probe then read 2.7 mV. The shape bench gave 3.48, 3.95 and 4.22 % at ss,
+tt and ff (the first point of ``sky130_ext12.csv``, at that commit) against
+3.88, 4.35 and 4.29 % before (the split's run at commit ddaf015), and the
+ripple fell from 3.78, 3.28 and 1.72 % (Results at commit 96d600f, the same
+circuit) to 2.93, 2.90 and 1.55 %. The degeneration
 resistors still sit one on each side of the centre line, which may account
 for part of what is left.
 
@@ -477,8 +479,8 @@ benches layout`` first:
      - 8.26
      - 8.63
 
-The three parts are of the same size at every corner, so no single repair
-meets the row. With the mean and depth part removed and the others
+The three parts are of similar size at ss and tt, and the harmonics lead at
+ff, so no single repair meets the row. With the mean and depth part removed and the others
 unchanged, 3.15, 3.31 and 3.95 % would be left at ss, tt and ff. The
 envelope's mean is 3 % below Idc at every corner, so part of I1 never
 reaches b·I_diff (see The offset of CLKD in operation). The
@@ -564,7 +566,7 @@ Its tables, each headed by its command line and commit, are in
    * - 10, commit 04ba1c3
      - the buffer's resistor and pair rows mirrored about the cell's centre
        line (see The offset of CLKD in operation)
-     - 3.48 / 3.95 / 4.22
+     - 3.48 / 3.95 / 4.22 (first point of ``sky130_ext12.csv``)
      - envelope_h3_pct 8.5 at ff, depth 0.92 at tt
    * - 11, commit a0a387f (``sky130_ext12.csv``, ``sky130_ext13.csv``)
      - on the mirrored buffer, lower pair degeneration 1.41 x 1.05 um, first
@@ -614,7 +616,8 @@ reaches the same floor, and two faults of the drives are left:
   attempt 9. The nearest setting to the 0.95 to 1.05 band (first-stage
   degeneration 0.69 x 11 um, load 0.69 x 9 um) gives 0.948, 0.969 and
   1.044, with 5.35 % at ff. A tracked depth removes at most the mean and
-  depth part of the split above, so on its own it leaves 3.15 % to 3.95 %.
+  depth part of the split above, so on its own it leaves 3.15 % to 3.95 %
+  at commit ddaf015 and 2.91 % to 3.85 % at commit a0a387f.
 * The bits are slow. steer_deg is 67 to 89°, against about 30 ps edges (11°)
   that the floor assumed. Each bit net carries the gates of M3 and M8 (or M4
   and M7), 20 fF of wire and the latch's own drains, behind a 624 Ω load. A
