@@ -9,11 +9,10 @@ import numpy as np
 
 from . import ROOT, BotsineError
 from .kit import corner_table, load_kit
-from .measure import (BENCHES, SETTLE, analyse_shape, find_window, mean_current, read_waveforms, reference_current,
-                      resample, shifted_bits)
+from .measure import (BENCHES, SETTLE, analyse_shape, envelope_basis, envelope_fit, fourier_component,
+                      mean_current, read_waveforms, reference_current, resample, shifted_bits)
 from .simulate import signoff_figures
 
-HARMONICS = 3
 BINS = 12
 
 
@@ -24,25 +23,21 @@ def split_error(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, per
     parts are orthogonal over whole periods, so their squares add up to the square of rms_error_pct.
     """
     result = analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle, periods)
-    window = find_window(time, v_clk, fs, settle, periods)
+    window, idc = result.window, result.idc
     grid = window.grid()
-    idc, common = mean_current(window, time, i_outp, i_outn)
+    _, common = mean_current(window, time, i_outp, i_outn)
     idiff = resample(window, time, i_outp) - resample(window, time, i_outn)
     reference = reference_current(window, grid, time, v_bit, idc, result.delay)
     bits = shifted_bits(window, grid, time, v_bit, result.delay)
 
-    # fit the envelope on the reference's phase, whose minimum is at -90 degrees
-    angle = 2 * np.pi * fs * (grid - result.delay) - np.pi / 2
-    columns = [np.ones_like(angle)]
-    for order in range(1, HARMONICS + 1):
-        columns += [np.sin(order * angle), np.cos(order * angle)]
-    matrix = np.column_stack(columns)
-    solution, _, rank, _ = np.linalg.lstsq(matrix, bits * idiff, rcond=None)
-    if rank < matrix.shape[1] or not np.all(np.isfinite(solution)):
-        raise BotsineError("the envelope fit over the window is singular, so the error cannot be split")
+    # fit the envelope on the reference's phase, timed from a quarter period after its minimum
+    shifted = grid - result.delay - 0.25 * window.period
+    mean, harmonics = envelope_fit(fs, shifted, bits * idiff)
+    solution = np.array([mean] + [value for pair in harmonics for value in pair])
+    matrix = envelope_basis(fs, shifted)
     envelope = matrix @ solution
     fundamental = matrix[:, :3] @ solution[:3]
-    ideal = idc * (1 + np.sin(angle))
+    ideal = idc * (1 + np.sin(2 * np.pi * fs * shifted))
 
     def percent(values):
         return math.sqrt(float(np.mean(values ** 2))) / (2 * idc) * 100
@@ -56,17 +51,15 @@ def split_error(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, per
     }
 
     # describe the fitted envelope against Idc
-    envelope_terms = {"envelope_mean": solution[0] / idc,
-                      "envelope_h1": math.hypot(solution[1], solution[2]) / idc,
-                      "envelope_h1_deg": math.degrees(math.atan2(solution[2], solution[1]))}
-    for order in range(2, HARMONICS + 1):
-        envelope_terms[f"envelope_h{order}"] = math.hypot(solution[2 * order - 1], solution[2 * order]) / idc
+    (sine, cosine), *higher = harmonics
+    envelope_terms = {"envelope_mean": mean / idc, "envelope_h1": math.hypot(sine, cosine) / idc,
+                      "envelope_h1_deg": math.degrees(math.atan2(cosine, sine))}
+    for order, (sine, cosine) in enumerate(higher, start=2):
+        envelope_terms[f"envelope_h{order}"] = math.hypot(sine, cosine) / idc
 
     # take the common-mode current's harmonics over the same window
-    common_terms = {}
-    for order in (1, 2):
-        component = 2 * np.mean(common * np.exp(-2j * np.pi * order * fs * grid))
-        common_terms[f"common_h{order}_pct"] = abs(component) / idc * 100
+    common_terms = {f"common_h{order}_pct": abs(fourier_component(window, common, order)) / idc * 100
+                    for order in (1, 2)}
 
     # spread the rest over the period, from the reference's envelope minimum
     phase = ((grid - result.delay) * fs) % 1.0

@@ -239,18 +239,29 @@ def fit_delay(window, grid, idiff, time, v_bit, idc):
 
 # measure the shape bench
 
-def envelope_fit(fs, time, magnitude):
-    """Least-squares constant and harmonics 1 to HARMONICS of an envelope, as (sin, cos) amplitude pairs."""
+def envelope_basis(fs, time):
+    """Columns of a constant and of sin and cos of harmonics 1 to HARMONICS, at 2π·fs·time."""
     angle = 2 * np.pi * fs * time
     columns = [np.ones_like(angle)]
     for order in range(1, HARMONICS + 1):
         columns += [np.sin(order * angle), np.cos(order * angle)]
-    matrix = np.column_stack(columns)
+    return np.column_stack(columns)
+
+
+def envelope_fit(fs, time, magnitude):
+    """Least-squares constant and harmonics 1 to HARMONICS of an envelope, the harmonics as (sin, cos) pairs."""
+    matrix = envelope_basis(fs, time)
     solution, _, rank, _ = np.linalg.lstsq(matrix, magnitude, rcond=None)
     if rank < matrix.shape[1] or not np.all(np.isfinite(solution)):
-        raise BotsineError(f"the envelope fit over {time.size} steady samples is singular, "
+        raise BotsineError(f"the envelope fit over {time.size} samples is singular, "
                            f"so the depth and harmonics cannot be fitted")
-    return [(solution[2 * order - 1], solution[2 * order]) for order in range(1, HARMONICS + 1)]
+    return solution[0], [(solution[2 * order - 1], solution[2 * order]) for order in range(1, HARMONICS + 1)]
+
+
+def fourier_component(window, values, order=1):
+    """Complex amplitude of one harmonic of fs in values sampled on the window's grid."""
+    angle = 2 * np.pi * order * window.fs * window.grid()
+    return 2 / values.size * complex(np.sum(values * np.exp(-1j * angle)))
 
 
 def pulse_minimum(time, current, start, period, bit):
@@ -346,6 +357,7 @@ class ShapeResult:
     figures: dict
     # degrees after the rising clock crossing: fitted, located, located_plus and located_minus
     minima: dict
+    window: Window
 
 
 def analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, periods=BENCHES["shape"][1]):
@@ -382,7 +394,7 @@ def analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, p
     # fit the envelope on steady periods
     slot = np.clip(np.searchsorted(starts, grid, side="right") - 1, 0, index.size - 1)
     chosen = steady[slot]
-    harmonics = envelope_fit(fs, grid[chosen], np.abs(idiff[chosen]))
+    _, harmonics = envelope_fit(fs, grid[chosen], np.abs(idiff[chosen]))
     amplitudes = [math.hypot(sine, cosine) for sine, cosine in harmonics]
     if not amplitudes[0] > 1e-6 * idc:
         raise BotsineError("|I_diff| has no component at fs over the steady periods, "
@@ -454,7 +466,7 @@ def analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, p
     minima_deg = {"fitted": fitted, "located": located,
                   "located_plus": located_by_bit[1], "located_minus": located_by_bit[-1]}
     minima_deg = {name: value * 360 * fs % 360 for name, value in minima_deg.items()}
-    return ShapeResult(idc, delay, phase, latency, int(steady.sum()), figures, minima_deg)
+    return ShapeResult(idc, delay, phase, latency, int(steady.sum()), figures, minima_deg, window)
 
 
 def shape_figures(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, periods=BENCHES["shape"][1]):
@@ -466,8 +478,7 @@ def shape_figures(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, p
 def ripple_figures(time, i_outp, i_outn, v_clk, fs, settle=SETTLE, periods=BENCHES["ripple"][1]):
     window = find_window(time, v_clk, fs, settle, periods)
     idc, common = mean_current(window, time, i_outp, i_outn)
-    angle = 2 * np.pi * fs * window.grid()
-    amplitude = 2 / common.size * abs(complex(np.sum(common * np.exp(-1j * angle))))
+    amplitude = abs(fourier_component(window, common))
     return {"cm_ripple_pct": amplitude / idc * 100, "idc_ua": idc * 1e6}
 
 

@@ -179,7 +179,7 @@ def buffer_rows(subcircuit, stages):
     # Mirror the resistor and pair rows about the centre line, first halves
     # on the left. With each stage grouped on one side, its two halves met
     # different wiring and the extracted CLKD ran 6.5 mV off balance at tt.
-    left = [name for stage in range(stages) for name in (f"XRL{stage}1",)]
+    left = [f"XRL{stage}1" for stage in range(stages)]
     middle = [f"XRD{stage}" for stage in range(stages)]
     right = [f"XRL{stage}2" for stage in reversed(range(stages))]
     slots = slots_of(left + middle + right)
