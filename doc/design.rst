@@ -404,18 +404,20 @@ The offset of CLKD in operation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The split below showed the envelope's mean 3 % under Idc at every corner
-after extraction, against 0.7 % on the schematic at tt, so I1 carried less than
-I2 on average. Probes of the extracted tt deck, run outside the project by
-adding ``wrdata`` lines to the deck that ``signoff sim`` leaves, found CLKD
-1.1 mV off balance at the operating point and 6.5 mV off (clkdp low) as a
+after extraction, against 0.7 % on the schematic at tt (the split of ``signoff
+sim ... shape --corner tt --schematic`` with the sizes of commit ddaf015), so
+I1 carried less than I2 on average. Probes of the extracted tt deck at commit
+ddaf015, run outside the project by adding ``wrdata`` lines to the deck that
+``signoff sim`` leaves, found CLKD 1.1 mV off balance at the operating point and 6.5 mV off (clkdp low) as a
 mean over the transient, where the schematic read 0.0 mV. With every
 extracted capacitance on the buffer's inner nets removed, 1.7 mV was left,
 and a current of 1.6 uA fed into clkdp by an ideal source in the same probe
 brought the envelope's mean to 0.982 and rms_error_pct at tt from 4.35 % to
 4.09 %. The buffer had placed each stage's two halves side by side, stage 1
 on the left and stage 2 on the right, so the two halves of a stage met
-different neighbours: src1a carried 26.1 fF against 19.4 fF on src1b, and
-clkdp had 9.4 fF to the bias net that clkdn did not.
+different neighbours. In the same extracted netlist, src1a carried 26.1 fF
+of wiring capacitance against 19.4 fF on src1b, and clkdp had 9.4 fF to the
+bias net that clkdn did not.
 
 The resistor and pair rows are now mirrored about the cell's centre line,
 with the first half of every stage on the left (commit 04ba1c3). The same
