@@ -19,6 +19,7 @@ PARTS = {
     "layout:comparator_latch": lambda: bool(cell_layout("sky130", "comparator_latch")),
     "layout:assembly": lambda: (ROOT / "botsine" / "layout" / "assembly.py").is_file(),
     "circuit:depth_replica": lambda: "replica" in source("templates/sky130.spice.j2"),
+    "simulate:spicelib": lambda: "spicelib" in source("botsine/simulate.py"),
     "layout:guard_ring_rule": lambda: (ROOT / "botsine" / "rules" / "guard_ring.py").is_file(),
     "fault:buffer_load_type": lambda: "buffer_load_type" in fault_names("sky130"),
     "optimiser:tpe": lambda: "TPESampler" in source("botsine/optimise.py"),
