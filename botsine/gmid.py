@@ -154,7 +154,7 @@ def resistor_rows(kit, corner, log, names, source):
         lengths = sorted(length for w, length in names if w == width)
         resistance = [values[names[width, length]] for length in lengths]
         slope, end = np.polyfit(lengths, resistance, 1)
-        if slope <= 0:
+        if not (slope > 0 and np.all(np.diff(resistance) > 0)):
             raise BotsineError(f"{source}: {kit['devices']['resistor']} at width {width} um does not grow with length")
         rows.append({"device": kit["devices"]["resistor"], "corner": corner, "w_um": width,
                      "ohm_per_um": float(slope), "ohm_end": float(end)})
@@ -209,8 +209,14 @@ def pair_parameters(log, names, samples, source):
 
 def pair_split(ratio, gm_id):
     """Solve dI/I = -gm/ID * dVth + dbeta/beta at two biases for dVth (V) and dbeta/beta of each pair."""
+    ratio, gm_id = np.asarray(ratio, dtype=float), np.asarray(gm_id, dtype=float)
+    if ratio.ndim != 2 or ratio.shape[0] != 2 or ratio.shape != gm_id.shape or not ratio.size:
+        raise BotsineError(f"the pair split needs dI/I and gm/ID at two biases for the same pairs, "
+                           f"not arrays of shape {ratio.shape} and {gm_id.shape}")
+    if not (np.all(np.isfinite(ratio)) and np.all(np.isfinite(gm_id))):
+        raise BotsineError("the pair split was given a dI/I or gm/ID that is not a finite number")
     spread = gm_id[0] - gm_id[1]
-    if np.any(np.abs(spread) < 1.0):
+    if not np.all(np.abs(spread) >= 1.0):
         raise BotsineError("the two biases give nearly the same gm/ID, so threshold and current factor "
                            "cannot be told apart")
     dvth = (ratio[1] - ratio[0]) / spread
@@ -227,7 +233,7 @@ def bias_points(rows, device, corner, length):
     for target in MISMATCH_GM_ID:
         best = min(points, key=lambda row: abs(row["gm_id"] - target))
         chosen.append((best["vgs"], best["gm_id"]))
-    if chosen[0][1] < 1.5 * chosen[1][1]:
+    if not chosen[0][1] >= 1.5 * chosen[1][1]:
         raise BotsineError(f"{device} at L = {length} um never spans gm/ID {MISMATCH_GM_ID[1]} to "
                            f"{MISMATCH_GM_ID[0]}; the nearest points are {chosen}")
     return chosen
@@ -363,9 +369,8 @@ class Tables:
             falling = np.arange(len(x)) > start
             falling &= x < 0.99 * x[start]
             x, y = x[falling][::-1], y[falling][::-1]
-        elif given != "vgs":
-            order = np.argsort(x)
-            x, y = x[order], y[order]
+        elif given != "vgs" and len(x) > 1 and x[-1] < x[0]:
+            x, y = x[::-1], y[::-1]
         if np.any(np.diff(x) <= 0):
             raise BotsineError(f"{given} is not monotonic along the {device} sweep at {corner}, L = {length} um")
         if not x[0] <= value <= x[-1]:

@@ -158,6 +158,174 @@ def test_pair_split_refuses_one_bias():
         gmid.pair_split(np.array([[0.01], [0.01]]), gm_id)
 
 
+@pytest.mark.parametrize("first, second, accepted", [
+    (7.0, 6.01, False), (7.0, 5.99, True), (6.01, 7.0, False), (5.99, 7.0, True)])
+def test_pair_split_at_its_spread_limit(first, second, accepted):
+    dvth, dbeta = np.array([2e-3]), np.array([-0.004])
+    gm_id = np.array([[first], [second]])
+    ratio = -gm_id * dvth + dbeta
+    print(f"gm/ID {first} and {second}: spread {first - second:+.2f}")
+    if not accepted:
+        with pytest.raises(BotsineError, match="same gm/ID"):
+            gmid.pair_split(ratio, gm_id)
+        return
+    found_vth, found_beta = gmid.pair_split(ratio, gm_id)
+    assert found_vth == pytest.approx(dvth, rel=1e-9)
+    assert found_beta == pytest.approx(dbeta, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_split_refuses_one_close_pair_among_many(order):
+    gm_id = np.array([[16.0, 7.0, 15.0][::order], [6.0, 6.01, 5.5][::order]])
+    with pytest.raises(BotsineError, match="same gm/ID"):
+        gmid.pair_split(np.zeros_like(gm_id), gm_id)
+
+
+@pytest.mark.parametrize("case", ["nan gm/ID", "nan dI/I", "infinite gm/ID", "three biases", "one bias",
+                                  "unequal shapes", "no pairs"])
+def test_pair_split_refuses_garbled_input(case):
+    ratio = np.array([[0.01, -0.02], [0.004, -0.01]])
+    gm_id = np.array([[16.0, 15.5], [6.0, 6.2]])
+    if case == "nan gm/ID":
+        gm_id[1, 0] = np.nan
+    elif case == "nan dI/I":
+        ratio[0, 1] = np.nan
+    elif case == "infinite gm/ID":
+        gm_id[0, 1] = np.inf
+    elif case == "three biases":
+        ratio, gm_id = np.vstack([ratio, ratio[:1]]), np.vstack([gm_id, gm_id[:1] - 3])
+    elif case == "one bias":
+        ratio, gm_id = ratio[:1], gm_id[:1]
+    elif case == "unequal shapes":
+        ratio = ratio[:, :1]
+    elif case == "no pairs":
+        ratio, gm_id = np.empty((2, 0)), np.empty((2, 0))
+    with pytest.raises(BotsineError) as error:
+        gmid.pair_split(ratio, gm_id)
+    print(f"{case}: {error.value}")
+
+
+def sweep_points_of(gm_ids, device="nmos", corner="tt", length=0.5):
+    return [{"device": device, "corner": corner, "l_um": length, "vgs": round(0.3 + 0.1 * index, 6),
+             "gm_id": gm_id} for index, gm_id in enumerate(gm_ids)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("upper, accepted", [(9.01, True), (9.0, True), (8.99, False)])
+def test_bias_points_at_the_span_limit(upper, accepted, order):
+    # the point nearest gm/ID 16 against 1.5 times the point nearest 6, in both orders of the rows
+    rows = sweep_points_of([upper, 6.0])[::order]
+    rows += sweep_points_of([17.0, 6.0], corner="ss") + sweep_points_of([17.0, 6.0], length=1.0)
+    if not accepted:
+        with pytest.raises(BotsineError, match="never spans") as error:
+            gmid.bias_points(rows, "nmos", "tt", 0.5)
+        print(error.value)
+        return
+    chosen = gmid.bias_points(rows, "nmos", "tt", 0.5)
+    print(f"upper gm/ID {upper}: chose {chosen}")
+    assert [gm_id for _, gm_id in chosen] == [upper, 6.0]
+
+
+@pytest.mark.parametrize("case", ["nan", "no rows"])
+def test_bias_points_refuse_a_garbled_sweep(case):
+    rows = sweep_points_of([float("nan"), 6.0]) if case == "nan" else sweep_points_of([16.0, 6.0], device="pmos")
+    with pytest.raises(BotsineError) as error:
+        gmid.bias_points(rows, "nmos", "tt", 0.5)
+    print(f"{case}: {error.value}")
+
+
+RESISTOR_KIT = {"devices": {"resistor": "rtest"}}
+
+
+def resistor_log(resistances):
+    """Printed resistances of one width per length, and their names, as a resistor deck would give them."""
+    names = {}
+    lines = []
+    for width, values in resistances.items():
+        for column, (length, value) in enumerate(values):
+            name = f"r{width}_{column}"
+            names[width, length] = name
+            lines.append(f"{name} = {value:.9e}")
+    return "\n".join(lines) + "\n", names
+
+
+@pytest.mark.parametrize("case, accepted", [("rising", True), ("falling", False), ("flat", False),
+                                            ("one step down", False)])
+def test_resistor_fit_at_its_slope_limit(case, accepted):
+    lengths = [1.0, 2.0, 4.0, 8.0, 16.0]
+    values = {"rising": [200.0 + 1000.0 * length for length in lengths],
+              "falling": [20000.0 - 1000.0 * length for length in lengths],
+              "flat": [3300.0] * len(lengths),
+              "one step down": [1200.0, 2200.0, 4100.0, 4000.0, 16200.0]}[case]
+    log, names = resistor_log({1.0: list(zip(lengths, values))})
+    if not accepted:
+        with pytest.raises(BotsineError, match="does not grow") as error:
+            gmid.resistor_rows(RESISTOR_KIT, "tt", log, names, "resistor log")
+        print(f"{case}: {error.value}")
+        return
+    [row] = gmid.resistor_rows(RESISTOR_KIT, "tt", log, names, "resistor log")
+    print(f"{case}: {row}")
+    assert row["ohm_per_um"] == pytest.approx(1000.0) and row["ohm_end"] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resistor_fit_refuses_one_bad_width_among_good(order):
+    lengths = [1.0, 2.0, 4.0]
+    widths = {1.0: [100.0 + 500.0 * length for length in lengths], 2.0: [900.0, 700.0, 500.0]}
+    if order < 0:
+        widths = {1.0: widths[2.0], 2.0: widths[1.0]}
+    log, names = resistor_log({width: list(zip(lengths, values)) for width, values in widths.items()})
+    with pytest.raises(BotsineError, match="does not grow") as error:
+        gmid.resistor_rows(RESISTOR_KIT, "tt", log, names, "resistor log")
+    print(error.value)
+
+
+def test_resistor_fit_refuses_a_missing_length():
+    log, names = resistor_log({1.0: [(1.0, 600.0), (2.0, 1100.0)]})
+    names[1.0, 4.0] = "r1.0_2"
+    with pytest.raises(BotsineError, match="printed no value"):
+        gmid.resistor_rows(RESISTOR_KIT, "tt", log, names, "resistor log")
+
+
+def synthetic_tables(tmp_path, column, values):
+    """Tables whose nmos tt sweep at L = 0.5 um carries the given values in one column."""
+    rows = []
+    for index, value in enumerate(values):
+        vgs = round(0.2 + 0.1 * index, 6)
+        row = {"device": "nmos", "corner": "tt", "l_um": 0.5, "w_um": 8.0, "vgs": vgs, "vds": 0.9,
+               "id_a": 1e-6 * (index + 1), "gm_id": 20.0 - index, "id_w": 1e-7 * (index + 1), "ft_hz": 1e9,
+               "gds_id": 0.1, "vth_v": 0.45, "vdsat_v": 0.1 + 0.05 * index}
+        row[column] = value
+        rows.append(row)
+    path = tmp_path / "gmid.csv"
+    gmid.write_table(path, gmid.GMID_COLUMNS, rows, "synthetic")
+    return gmid.Tables("sky130", gmid_path=path)
+
+
+@pytest.mark.parametrize("column, values", [
+    ("id_w", [1e-7, 2e-7, 3e-7, 2.5e-7, 5e-7]),
+    ("id_w", [5e-7, 4e-7, 4.5e-7, 2e-7, 1e-7]),
+    ("id_w", [1e-7, 2e-7, 2e-7, 3e-7, 4e-7]),
+    ("vgs", [0.2, 0.3, 0.3, 0.4, 0.5]),
+    ("gm_id", [10.0, 20.0, 15.0, 16.0, 8.0]),
+])
+def test_lookup_refuses_a_column_that_is_not_monotonic(column, values, tmp_path):
+    tables = synthetic_tables(tmp_path, column, values)
+    with pytest.raises(BotsineError, match="not monotonic") as error:
+        tables.at("nmos", "tt", 0.5, column, 0.5 * (values[-2] + values[-1]), "vdsat_v")
+    print(f"{column} {values}: {error.value}")
+
+
+@pytest.mark.parametrize("values", [[1e-7, 2e-7, 3e-7, 4e-7, 5e-7], [5e-7, 4e-7, 3e-7, 2e-7, 1e-7]])
+def test_lookup_reads_a_monotonic_column_either_way(values, tmp_path):
+    tables = synthetic_tables(tmp_path, "id_w", values)
+    # vdsat_v runs 0.1 to 0.3 V along the sweep, so 2.5e-7 lies halfway between two points
+    found = tables.at("nmos", "tt", 0.5, "id_w", 2.5e-7, "vdsat_v")
+    expected = 0.175 if values[0] < values[-1] else 0.225
+    print(f"id_w {values}: vdsat {found:.4f} V")
+    assert found == pytest.approx(expected)
+
+
 # bad tables
 
 def table_text(path):
