@@ -24,6 +24,11 @@ TABLE_CORNERS = ("tt", "ss", "ff")
 AC_FREQUENCY = 10e6
 MISMATCH_CORNER = "tt"
 MISMATCH_SEED = 1
+# The run time of a pair deck grows far faster than its pair count in ngspice
+# (125 s for 1000 SKY130 pairs at two biases, 2 s for 200), so a draw is split
+# into decks of this many pairs on consecutive seeds. A deck on a seed that
+# another deck used repeats that deck's draws, even at another device size.
+PAIRS_PER_DECK = 100
 # Two biases per pair separate the threshold term, which scales with gm/ID, from the current-factor term.
 MISMATCH_GM_ID = (16.0, 6.0)
 
@@ -190,12 +195,12 @@ def mismatch_deck(kit, device, length, width, fingers, samples, vgs_values):
     return "\n".join(lines) + "\n", names
 
 
-def pair_parameters(log, names, samples, source):
-    """Threshold and current-factor differences of every pair, from its current difference at two biases."""
+def pair_ratios(log, names, biases, samples, source):
+    """Relative current difference dI/I and mean gm/ID of every pair at every bias, as (bias, pair) arrays."""
     values = printed_values(log, [name for pair in names.values() for name in pair], source)
-    ratio = np.empty((2, samples))
-    gm_id = np.empty((2, samples))
-    for bias in range(2):
+    ratio = np.empty((biases, samples))
+    gm_id = np.empty((biases, samples))
+    for bias in range(biases):
         for sample in range(samples):
             currents = [values[names[bias, sample, side][0]] for side in "ab"]
             gms = [values[names[bias, sample, side][1]] for side in "ab"]
@@ -204,7 +209,7 @@ def pair_parameters(log, names, samples, source):
                 raise BotsineError(f"{source}: pair {sample} carries no current at bias {bias}")
             ratio[bias, sample] = (currents[0] - currents[1]) / mean
             gm_id[bias, sample] = 0.5 * sum(gms) / mean
-    return pair_split(ratio, gm_id)
+    return ratio, gm_id
 
 
 def pair_split(ratio, gm_id):
@@ -249,12 +254,34 @@ class PairRun:
     seed: int
 
 
-def run_pairs(kit_name, pair, vgs_values, folder):
-    """Draw the pairs of one size, return dVth and dbeta/beta per pair."""
+def pair_decks(samples, seed):
+    """(seed, pairs) of each deck of a draw."""
+    if samples < 2:
+        raise BotsineError(f"a draw of {samples} pairs gives no sigma")
+    return [(seed + index, min(PAIRS_PER_DECK, samples - start))
+            for index, start in enumerate(range(0, samples, PAIRS_PER_DECK))]
+
+
+def deck_pairs(kit_name, pair, vgs_values, seed, samples, folder):
+    """Run one deck of pairs and return its dI/I and gm/ID arrays."""
     kit = load_kit(kit_name)
-    deck, names = mismatch_deck(kit, pair.device, pair.length, pair.width, pair.fingers, pair.samples, vgs_values)
-    log = run_log(deck, kit_name, MISMATCH_CORNER, folder, mismatch=True, seed=pair.seed, cells=())
-    return pair_parameters(log, names, pair.samples, str(folder))
+    deck, names = mismatch_deck(kit, pair.device, pair.length, pair.width, pair.fingers, samples, vgs_values)
+    log = run_log(deck, kit_name, MISMATCH_CORNER, folder, mismatch=True, seed=seed, cells=())
+    return pair_ratios(log, names, len(vgs_values), samples, str(folder))
+
+
+def draw_pairs(kit_name, pair, vgs_values, folder, workers=1):
+    """dI/I and gm/ID of every pair of one size at every bias, pooled over the decks in seed order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(deck_pairs, kit_name, pair, vgs_values, seed, count, Path(folder) / f"seed_{seed}")
+                   for seed, count in pair_decks(pair.samples, pair.seed)]
+        parts = [future.result() for future in futures]
+    return pool_decks(parts)
+
+
+def pool_decks(parts):
+    return (np.concatenate([ratio for ratio, _ in parts], axis=1),
+            np.concatenate([gm_id for _, gm_id in parts], axis=1))
 
 
 def pelgrom_row(pair, vgs_values, gm_id_values, dvth, dbeta):
@@ -427,25 +454,28 @@ def make_tables(kit_name, workers=None, folder=None, data=None):
     order = {name: index for index, name in enumerate(DEVICES + TABLE_CORNERS)}
     rows.sort(key=lambda row: (order[row["device"]], order[row["corner"]], row["l_um"], row["vgs"]))
 
-    # draw the pairs at each length
+    # draw the pairs at each length, every deck a job of its own
     width, fingers = device_width(kit)
     samples = kit["sweep"]["mismatch_samples"]
+    decks = pair_decks(samples, MISMATCH_SEED)
     pairs = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {}
+        draws = []
         for length in lengths:
             chosen = bias_points(rows, "nmos", MISMATCH_CORNER, length)
             pair = PairRun("nmos", length, width, fingers, samples, MISMATCH_SEED)
             vgs_values = [vgs for vgs, _ in chosen]
-            future = pool.submit(run_pairs, kit_name, pair, vgs_values, folder / f"pairs_{length}")
-            futures[future] = (pair, vgs_values, [gm_id for _, gm_id in chosen])
-        for future in as_completed(futures):
-            pair, vgs_values, gm_id_values = futures[future]
-            dvth, dbeta = future.result()
+            futures = [pool.submit(deck_pairs, kit_name, pair, vgs_values, seed, count,
+                                   folder / f"pairs_{length}" / f"seed_{seed}") for seed, count in decks]
+            draws.append((pair, vgs_values, [gm_id for _, gm_id in chosen], futures))
+
+        # split each length's pooled pairs
+        for pair, vgs_values, gm_id_values, futures in draws:
+            dvth, dbeta = pair_split(*pool_decks([future.result() for future in futures]))
             row = pelgrom_row(pair, vgs_values, gm_id_values, dvth, dbeta)
             pairs.append(row)
-            print(f"gmid {kit_name}: {samples} pairs at {pair.width}/{pair.length} um, sigma dVth "
-                  f"{row['sigma_dvth_mv']:.3f} mV, sigma dbeta {row['sigma_dbeta_pct']:.3f} %, "
+            print(f"gmid {kit_name}: {samples} pairs in {len(decks)} decks at {pair.width}/{pair.length} um, "
+                  f"sigma dVth {row['sigma_dvth_mv']:.3f} mV, sigma dbeta {row['sigma_dbeta_pct']:.3f} %, "
                   f"{time.monotonic() - started:.0f} s", flush=True)
     pairs.sort(key=lambda row: row["l_um"])
 

@@ -1,14 +1,17 @@
 """gm/ID and mismatch tables against fresh simulations."""
 
+import importlib.util
 import math
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
-from scipy.stats import chi2
+from scipy.stats import f as f_distribution
 
-from botsine import KITS, ROOT, BotsineError, gmid, model
+import botsine.model
+from botsine import KITS, ROOT, BotsineError, gmid
 from botsine.kit import corner_table, load_kit
 from botsine.simulate import printed_values, run_log
 
@@ -19,9 +22,9 @@ CHECK_LENGTH = 0.5
 CHECK_VGS = {"sky130": 0.9, "sg13g2": 0.6}
 STEP = 1e-3
 # a size that is not in the table, at a bias between the table's two
-FRESH = {"width": 12.0, "fingers": 6, "samples": 30, "seed": 2, "gm_id": 10.0}
-# Narrow enough to refuse the pair-against-device slip of sqrt(2) either way.
+FRESH = {"width": 12.0, "fingers": 6, "samples": 400, "seed": 1001, "gm_id": 10.0}
 CONFIDENCE = 0.95
+SLIPS = ROOT / "tests" / "slips"
 
 
 def gm_deck(kit, device, length, vgs):
@@ -57,43 +60,108 @@ def test_table_gm_matches_two_operating_points(kit_name, tmp_path):
     assert row["id_a"] == pytest.approx(mean, rel=0.01)
 
 
-def fresh_pairs(kit_name, tables, folder):
+def fresh_pairs(kit_name, folder):
     """A fresh draw of pairs at a size and bias that the table does not hold, and their current differences."""
-    kit = load_kit(kit_name)
+    tables = gmid.Tables(kit_name)
     vgs = tables.at("nmos", "tt", CHECK_LENGTH, "gm_id", FRESH["gm_id"], "vgs")
-    deck, names = gmid.mismatch_deck(kit, "nmos", CHECK_LENGTH, FRESH["width"], FRESH["fingers"],
-                                     FRESH["samples"], [vgs])
-    log = run_log(deck, kit_name, gmid.MISMATCH_CORNER, folder, mismatch=True, seed=FRESH["seed"], cells=())
-    values = printed_values(log, [name for pair in names.values() for name in pair], "pairs")
-    ratios, gm_ids = [], []
-    for sample in range(FRESH["samples"]):
-        currents = [values[names[0, sample, side][0]] for side in "ab"]
-        gms = [values[names[0, sample, side][1]] for side in "ab"]
-        mean = sum(currents) / 2
-        ratios.append((currents[0] - currents[1]) / mean)
-        gm_ids.append(sum(gms) / 2 / mean)
-    return np.array(ratios), float(np.mean(gm_ids))
+    pair = gmid.PairRun("nmos", CHECK_LENGTH, FRESH["width"], FRESH["fingers"], FRESH["samples"], FRESH["seed"])
+    ratio, gm_id = gmid.draw_pairs(kit_name, pair, [vgs], folder, workers=2)
+    return ratio[0], float(np.mean(gm_id))
+
+
+@pytest.fixture(scope="module")
+def fresh_draw(tmp_path_factory):
+    """One fresh draw a kit, shared by the clean check and the slipped copies."""
+    draws = {}
+
+    def draw(kit_name):
+        if kit_name not in draws:
+            spice.require_ngspice()
+            draws[kit_name] = fresh_pairs(kit_name, tmp_path_factory.mktemp(f"pairs_{kit_name}"))
+        return draws[kit_name]
+    return draw
+
+
+def pelgrom_band(fresh_samples, table_samples):
+    """Interval of measured over predicted sigma when both are sample sigmas of the same true one."""
+    low, high = f_distribution.ppf([(1 - CONFIDENCE) / 2, (1 + CONFIDENCE) / 2], fresh_samples - 1,
+                                   table_samples - 1)
+    return math.sqrt(low), math.sqrt(high)
+
+
+def check_pelgrom(package, kit_name, draw):
+    """Hold the fresh draw's sigma against the prediction of the package's table lookup and model."""
+    tables = package.gmid.Tables(kit_name)
+    avt, abeta = tables.pelgrom("nmos", CHECK_LENGTH)
+    row = next(row for row in tables.pairs if abs(row["l_um"] - CHECK_LENGTH) < 1e-9)
+    ratios, gm_id = draw
+    predicted = package.model.pair_sigma(avt, abeta, gm_id, FRESH["width"] * CHECK_LENGTH)
+    measured = float(np.std(ratios, ddof=1))
+    low, high = pelgrom_band(len(ratios), int(row["samples"]))
+    print(f"{kit_name}: {len(ratios)} pairs at {FRESH['width']}/{CHECK_LENGTH} um, gm/ID {gm_id:.2f}: "
+          f"sigma dI/I {measured * 100:.3f} %, predicted {predicted * 100:.3f} % from {int(row['samples'])} "
+          f"pairs (ratio {measured / predicted:.3f}, {CONFIDENCE:.0%} interval {low:.3f} to {high:.3f})")
+    assert low <= measured / predicted <= high, \
+        f"{kit_name}: measured over predicted sigma {measured / predicted:.3f} lies outside {low:.3f} to {high:.3f}"
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_pelgrom_fit_predicts_a_fresh_draw(kit_name, tmp_path):
-    spice.require_ngspice()
-    tables = gmid.Tables(kit_name)
-    avt, abeta = tables.pelgrom("nmos", CHECK_LENGTH)
-    ratios, gm_id = fresh_pairs(kit_name, tables, tmp_path / "pairs")
-    area = FRESH["width"] * CHECK_LENGTH
-    predicted = model.pair_sigma(avt, abeta, gm_id, area)
-    measured = float(np.std(ratios, ddof=1))
+def test_pelgrom_fit_predicts_a_fresh_draw(kit_name, fresh_draw):
+    # the fresh decks must not repeat a seed of the table's decks
+    row = next(row for row in gmid.Tables(kit_name).pairs if abs(row["l_um"] - CHECK_LENGTH) < 1e-9)
+    table_seeds = {seed for seed, _ in gmid.pair_decks(int(row["samples"]), int(row["seed"]))}
+    fresh_seeds = {seed for seed, _ in gmid.pair_decks(FRESH["samples"], FRESH["seed"])}
+    assert not table_seeds & fresh_seeds
 
-    # the sample sigma of n draws lies within the chi-square interval of the true one
-    degrees = FRESH["samples"] - 1
-    low = math.sqrt(chi2.ppf((1 - CONFIDENCE) / 2, degrees) / degrees)
-    high = math.sqrt(chi2.ppf((1 + CONFIDENCE) / 2, degrees) / degrees)
-    print(f"{kit_name}: {FRESH['samples']} pairs at {FRESH['width']}/{CHECK_LENGTH} um, gm/ID {gm_id:.2f}: "
-          f"sigma dI/I {measured * 100:.3f} %, predicted {predicted * 100:.3f} % "
-          f"(ratio {measured / predicted:.3f}, {CONFIDENCE:.0%} interval {low:.3f} to {high:.3f})")
-    assert high < math.sqrt(2) and low > 1 / math.sqrt(2)
-    assert low <= measured / predicted <= high
+    # Any ratio inside the band, moved by sqrt(2) either way, must fall outside it.
+    low, high = pelgrom_band(FRESH["samples"], int(row["samples"]))
+    assert high / low < math.sqrt(2)
+    check_pelgrom(botsine, kit_name, fresh_draw(kit_name))
+
+
+@pytest.fixture(scope="module")
+def slipped(tmp_path_factory):
+    """A copy of the package and its tables with a slip patched in, imported under a name of its own."""
+    copies = {}
+
+    def copy(slip):
+        if slip not in copies:
+            folder = tmp_path_factory.mktemp(slip)
+            shutil.copytree(ROOT / "botsine", folder / "botsine", ignore=shutil.ignore_patterns("__pycache__"))
+            for kind in ("gmid", "mismatch", "resistor"):
+                (folder / "data" / kind).mkdir(parents=True)
+                for kit_name in KITS:
+                    shutil.copy(gmid.table_path(kind, kit_name), folder / "data" / kind)
+            result = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(SLIPS / f"{slip}.patch")],
+                                    capture_output=True, text=True)
+            print(result.stdout.strip())
+            assert result.returncode == 0, f"{slip}.patch does not apply: {result.stdout} {result.stderr}"
+
+            # import the copy as a package of its own
+            name = f"slipped_{slip}"
+            spec = importlib.util.spec_from_file_location(name, folder / "botsine" / "__init__.py",
+                                                          submodule_search_locations=[str(folder / "botsine")])
+            package = importlib.util.module_from_spec(spec)
+            sys.modules[name] = package
+            spec.loader.exec_module(package)
+            importlib.import_module(f"{name}.gmid")
+            importlib.import_module(f"{name}.model")
+            copies[slip] = package
+        return copies[slip]
+
+    yield copy
+    for name in [name for name in sys.modules if name.startswith("slipped_")]:
+        del sys.modules[name]
+
+
+@pytest.mark.parametrize("slip", ["pelgrom_divided", "pelgrom_multiplied"])
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pelgrom_check_catches_a_slip(kit_name, slip, fresh_draw, slipped):
+    package = slipped(slip)
+    assert package.gmid.ROOT != ROOT
+    with pytest.raises(AssertionError, match="lies outside") as error:
+        check_pelgrom(package, kit_name, fresh_draw(kit_name))
+    print(f"{slip} caught: {error.value}")
 
 
 def test_committed_tables_cover_the_kit():
@@ -340,10 +408,10 @@ def test_garbled_table_fails(case, tmp_path):
         lines = lines[1:]
     elif case == "no column":
         lines[1] = lines[1].replace("avt_mv_um", "avt")
-    elif case == "not a number":
-        lines[2] = lines[2].replace(",200,", ",two hundred,")
-    elif case == "empty cell":
-        lines[2] = lines[2].replace(",200,", ",,")
+    elif case in ("not a number", "empty cell"):
+        cells = lines[2].split(",")
+        cells[lines[1].split(",").index("samples")] = "many" if case == "not a number" else ""
+        lines[2] = ",".join(cells)
     elif case == "no rows":
         lines = lines[:2]
     if case != "missing":
