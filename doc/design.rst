@@ -713,15 +713,17 @@ the kit file, so the tables and signoff see the same models.
        current, gm/ID, ID/W, fT, gds/ID, Vth and Vdsat. gm and Cgg come from
        a 10 MHz AC analysis of each point, the rest from the operating point.
    * - ``data/mismatch/KIT.csv``
-     - 200 nmos pairs of the same size at each swept length, at tt with the
-       kit's mismatch models and seed 1. Each pair is read at two gate
-       voltages, near gm/ID = 16 and 6, which separates ΔVth from Δβ/β, and
-       the table holds their σ and Pelgrom coefficients.
+     - 1000 nmos pairs of the same size at each swept length, at tt with the
+       kit's mismatch models, in ten decks of 100 pairs on seeds 1 to 10.
+       Each pair is read at two gate voltages, near gm/ID = 16 and 6, which
+       separates ΔVth from Δβ/β, and the table holds their σ, their
+       correlation and the Pelgrom coefficients.
    * - ``data/resistor/KIT.csv``
      - the load resistor type at each drawn width and corner, as ohms per um
        of length and the end term of a straight-line fit over 1 to 16 um.
 
-The Pelgrom coefficients of 8 um wide pairs, A_vt in mV·um and A_β in %·um:
+The Pelgrom coefficients of 8 um wide pairs, A_vt in mV·um and A_β in %·um,
+from ``python3 -m botsine.gmid KIT`` at commit ee0fe1f:
 
 .. list-table::
    :header-rows: 1
@@ -733,39 +735,63 @@ The Pelgrom coefficients of 8 um wide pairs, A_vt in mV·um and A_β in %·um:
      - A_vt
      - A_β
    * - 0.15
-     - 7.57
-     - 0.05
+     - 6.89
+     - 0.04
      - 0.13
-     - 6.49
-     - 1.11
+     - 6.69
+     - 1.19
    * - 0.25
-     - 6.42
+     - 5.84
      - 0.04
      - 0.25
-     - 5.67
-     - 1.09
+     - 5.60
+     - 1.17
    * - 0.5
-     - 5.70
+     - 5.19
      - 0.02
      - 0.5
-     - 5.51
-     - 1.10
+     - 5.32
+     - 1.18
    * - 1
-     - 5.33
-     - 0.07
+     - 4.85
+     - 0.06
      - 1
-     - 5.49
-     - 0.97
+     - 5.27
+     - 1.04
    * - 2
-     - 5.18
-     - 0.09
+     - 4.71
+     - 0.08
      - 2
-     - 5.50
-     - 0.87
+     - 5.26
+     - 0.94
 
 SKY130's mismatch models vary the threshold alone, so its A_β is the fit's
-residue. Three tests in ``tests/test_gmid.py`` hold the tables against second
-simulations, here with their figures at commit 718f3cb:
+residue, and its ΔVth and Δβ/β come out correlated near ±1. The kits' model
+files set the σ of a single device's threshold to 3.356 mV·um/√(WL) on SKY130,
+times length and width factors of the model, and 3.9 mV·um/√(WL) on SG13G2.
+For a pair at 8/0.5 um that gives σ(ΔVth) = 2.68 mV and 2.76 mV. The
+tables read 2.59 mV and 2.66 mV, inside the 95 % interval of a 1000-pair
+sample σ (0.956 to 1.044 of the true one).
+
+Until commit ae71e5b the tables drew 200 pairs on seed 1. On SKY130 that
+draw read 2.85 mV at 8/0.5 um, 6 % above the kit's figure. That is within
+the 0.902 to 1.098 interval of 200 pairs, but together with the width
+factor below it put the predictions at 12/0.5 um about 8 % high. Every
+length uses the same seeds, so the error was the same at every length and
+the A_vt column stayed smooth. The pairs are drawn in decks of 100 because
+the run time of one ngspice deck grows far faster than its pair count. A
+deck on a seed that another deck used repeats its draws even at another
+size, so a check must draw on seeds that the table does not use.
+
+The prediction σ(ΔI/I) = √((gm/ID·A_vt)² + A_β²)/√(WL) leaves out two
+small terms. SG13G2's ΔVth and Δβ/β are correlated by +0.13 at L = 0.5 um,
+which by the table's own σ and correlation puts the prediction 2.9 % high at
+gm/ID = 10. SKY130's width factor
+makes a 12 um pair 1.5 % better matched than the 1/√(WL) scaling from 8 um.
+
+Three tests in ``tests/test_gmid.py`` hold the tables against second
+simulations, gm and Cgg with their figures at commit 718f3cb and the pairs
+at commit ee0fe1f:
 
 * gm at L = 0.5 um equals the current difference of two DC operating points
   1 mV apart: 0.97548 mS against 0.97548 mS on SKY130 at Vgs = 0.9 V, and
@@ -774,11 +800,20 @@ simulations, here with their figures at commit 718f3cb:
   transient ramp of 1 mV per ns: 26.416 fF against 26.416 fF (SKY130 nmos),
   16.590 fF against 16.590 fF (SKY130 pmos), 35.086 fF against 35.108 fF
   (SG13G2 nmos) and 35.340 fF against 35.351 fF (SG13G2 pmos).
-* 30 fresh pairs of a size that the table does not hold (12/0.5 um, six
-  fingers, seed 2, gm/ID = 10) give σ(ΔI/I) of 1.99 % on SKY130 against
-  2.35 % predicted (ratio 0.85), and 1.77 % on SG13G2 against 2.29 %
-  (0.77). Both ratios lie inside the 95 % interval of the sample σ of 30
-  draws (0.74 to 1.26), which refuses a slip of √2 either way.
+* 400 fresh pairs of a size that the table does not hold (12/0.5 um, six
+  fingers, four decks on seeds 1001 to 1004, gm/ID = 10) give σ(ΔI/I) of
+  2.052 % on SKY130 against 2.130 % predicted (ratio 0.963), and 2.362 %
+  on SG13G2 against 2.222 % (ratio 1.063). The band is the 95 % interval of
+  the ratio of two sample σ, 400 fresh pairs against the table's 1000, from
+  the F distribution (0.920 to 1.084). It spans less than a factor √2, so a
+  prediction that is √2 too large or too small falls outside it wherever
+  the ratio lies. The test shows it with the two patches under
+  ``tests/slips``, applied to a copy of the package, which divide or
+  multiply the coefficients by √2: they give ratios of 1.362 and 0.681 on
+  SKY130 and 1.503 and 0.752 on SG13G2, all refused. The 200-pair table of
+  commit ae71e5b predicts 2.342 % on SKY130, so the same 400 pairs give a
+  ratio of 0.876 against it, below the interval of 0.889 to 1.131 for 400
+  against 200 pairs.
 
 The model
 ~~~~~~~~~
