@@ -194,7 +194,7 @@ common mode follows VDD through the buffer's load drop, while the trough
 bound does not follow VDD, so the window at ss is narrower than CLKD's swing.
 The last sizing step was tuned on the extracted netlist, whose wiring
 capacitance shrinks CLKD's swing, so the schematic swings wider than the
-signed-off layout.
+extracted layout.
 
 M5/M6 and the common-mode ripple. A constant mismatch ε in the M5/M6 split
 adds ε·Idc/2 to I1·b(t), which shows one for one in the pulse-area mismatch
@@ -230,10 +230,11 @@ The conflict is recorded as an open finding in :doc:`design_review`.
 Results
 -------
 
-The table gives the figures of the design at commit a0a387f. "Signed off" is
-``signoff run signoff/botsine_sky130.toml``, which simulates ``sine_shaper``
-from its RC extraction and the latch from its schematic, and reports these as
-the rows' schematic items because the latch has no layout yet. "Schematic" is
+The table gives the figures of the design at commit a0a387f. "signoff run"
+is ``signoff run signoff/botsine_sky130.toml``, which ended in SIGNOFF OPEN.
+It simulates ``sine_shaper`` from its RC extraction and the latch from its
+schematic, and reports these as the rows' schematic items because the latch
+has no layout yet. "Schematic" is
 ``signoff sim signoff/botsine_sky130.toml BENCH --schematic --samples 0`` at
 the same commit. The mismatch row gives mean ± 3σ of 30 samples.
 
@@ -242,7 +243,7 @@ the same commit. The mismatch row gives mean ± 3σ of 30 samples.
 
    * - row
      - limit
-     - signed off ss / tt / ff
+     - signoff run (OPEN), extracted sine_shaper, ss / tt / ff
      - schematic ss / tt / ff
    * - shape_error (% of peak)
      - ≤ 3
