@@ -23,7 +23,8 @@ The sizes in use are the hand cut. Its structure and starting values come
 from the hand calculation below. The values were then moved by simulation
 sweeps of the shape bench at ss, tt and ff, first on the schematic and last
 on the netlist that signoff extracts from the layout. The early sweeps ran
-from scratch scripts that are not part of the project. The last step, which
+from scratch scripts that are not part of the project, and the figures quoted
+from them below are not reproduced here. The last step, which
 set M3/M4, M5/M6, the latch's output stage and the last buffer load, came
 from ``python3 -m botsine.sweep`` on the extracted layout, and its tables are
 kept in ``runs/sweeps/`` with their command lines (see Shape fidelity). The
@@ -72,11 +73,14 @@ overdrive from 10 mV to 200 mV (design-review fault R7).
      - 0.56 V swing into the mixer and 20 fF of wire per bit net
 
 Each preamplifier stage gains gm·R at most, where R·I is its load drop of
-0.3 V, so a stage gives gm/ID·0.3 V, about 4.5 at best. In a scratch run of the latch alone
-with one stage, the master reached 80 mV at 10 mV of overdrive, and the
-latch's delay spread by 72 ps at tt between 10 mV and 200 mV. Two stages close that gap. The first stage's
-pair is long, because its threshold mismatch is the latch's input offset, and
-10 mV is the smallest overdrive that the benches apply.
+0.3 V, so a stage gives gm/ID·0.3 V, about 4.5 at best. In a run of the latch
+alone with one stage, the master reached 80 mV at 10 mV of overdrive, and the
+latch's delay spread by 72 ps at tt between 10 mV and 200 mV. That run came
+from a scratch script outside the project and is not reproduced here. The
+second stage was added on its figures, and the delay spread of the two-stage
+latch is not measured yet, because the latch-delay bench is an open item. The
+first stage's pair is long, because its threshold mismatch is the latch's
+input offset, and 10 mV is the smallest overdrive that the benches apply.
 
 Delay buffer
 ------------
@@ -173,9 +177,11 @@ enforces from ``kits/sky130.toml``.
 
 The mirror devices (the bias diode, the VB unit and every tail) take their
 sources from one wide vss strap. With the tails' sources on the guard ring
-instead, ``signoff sim`` of the extracted layout gave Idc of 243 uA at tt
-against 293 uA on the schematic, because 300 uA
-per half tail through a thin track degenerates the mirror.
+instead, as in the layout before commit b0160ed, ``signoff sim`` of the
+extracted layout gave Idc of 243 uA at tt against 293 uA on the schematic,
+because 300 uA per half tail through a thin track degenerates the mirror.
+These are figures of that older layout and sizing, from a run that the
+project does not keep.
 
 Headroom (design-review fault R4). Two bounds hold the lower pair and its
 tails in saturation over a CLKD cycle:
@@ -185,22 +191,31 @@ tails in saturation over a CLKD cycle:
 
 At ss (1.62 V, 85 °C) on the schematic the second bound holds (trough
 0.723 V against at least 0.582 V). The first is broken by 183 mV (crest
-1.454 V against 1.271 V), and M1 and M2 run in triode (Vds 0.068 V against
-Vdsat 0.190 V) when they carry the whole tail. These are the figures of the
-test at commit a0a387f, whose runs use signoff's model lines. The test
-``test_mixer_saturates_at_crest_and_trough`` computes both bounds from DC
-operating points at ss on the schematic and is listed as a known miss. CLKD's
-common mode follows VDD through the buffer's load drop, while the trough
-bound does not follow VDD, so the window at ss is narrower than CLKD's swing.
+1.454 V against 1.271 V), and M1 and M2 run in triode when they carry the
+whole tail (M1 at Vds 0.068 V against Vdsat 0.190 V, M2 at 0.092 V against
+0.172 V). The test ``test_mixer_saturates_at_crest_and_trough`` computes both
+bounds from DC operating points at ss on the schematic and is listed as a
+known miss. The figures are those that it printed at commit ae71e5b
+(``python -m pytest -q -s tests/test_headroom.py``), and its runs use
+signoff's model lines. CLKD's common mode follows VDD through the buffer's
+load drop, while the trough bound does not follow VDD, so the window at ss is
+narrower than CLKD's swing.
 The last sizing step was tuned on the extracted netlist, whose wiring
 capacitance shrinks CLKD's swing, so the schematic swings wider than the
 extracted layout.
 
 M5/M6 and the common-mode ripple. A constant mismatch ε in the M5/M6 split
 adds ε·Idc/2 to I1·b(t), which shows one for one in the pulse-area mismatch
-(design-review fault R2). A 30-sample DC Monte Carlo of the split at tt, one
-run per size with ngspice seeds 1 to 30 and 100 uA in each device, run from a
-scratch script that is not part of the project, gave the σ(ΔI/I) below. In these models it falls with L and hardly with W.
+(design-review fault R2). ``python3 -m botsine.studies.split_mismatch sky130``
+draws 30 pairs of each size below at tt (ngspice seed 1), biased at 100 uA in
+each device and drawn in 4 um fingers, and gives the σ(ΔI/I) below. Its record
+is ``runs/studies/split_mismatch_sky130.csv``, made at commit 681f39a. The
+spread falls with L. At a fixed current a wider device runs at a higher gm/ID,
+which from L = 0.5 um up cancels most of the gain of its larger area. For
+16/0.5 um the study reads gm/ID = 11.6, where the Pelgrom coefficient of the
+tables at commit ae71e5b (5.70 mV·um) predicts 11.6 × 5.70 mV·um / √8 um =
+2.3 %. An earlier table from a scratch script outside the project read about
+half of each of these figures, and it is no longer used.
 
 .. list-table::
    :header-rows: 1
@@ -208,19 +223,23 @@ scratch script that is not part of the project, gave the σ(ΔI/I) below. In the
    * - W/L um
      - σ(ΔI/I)
    * - 8/0.15, 16/0.15, 64/0.15
-     - 4.1 %, 2.9 %, 2.0 %
+     - 8.2 %, 6.6 %, 4.0 %
    * - 16/0.35
-     - 1.6 %
+     - 3.0 %
    * - 8/0.5, 16/0.5, 32/0.5
-     - 1.1 %, 1.0 %, 0.9 %
+     - 2.2 %, 2.1 %, 1.9 %
    * - 4/1, 8/1, 16/1
-     - 0.49 %, 0.49 %, 0.57 %
+     - 1.06 %, 1.04 %, 1.03 %
 
-A 3σ of 2 % therefore needs L = 1 um. The gate capacitance of M5/M6 loads the
-node that carries I2, though, and the common-mode ripple at fs is the
-difference between the delays of the I1 and I2 paths. In the sweeps, M5/M6 at
-L = 0.5 um beside a short M3/M4 gave 8 % to 14 % ripple and at L = 1 um 19 % to
-30 %, against the specification's 5 %. A first balance drew M3/M4 at the
+At 100 uA no size in the table reaches a 3σ of 2 %. The least, 3.1 % at
+L = 1 um, calls for a longer device still, although over a CLKD period M5 runs
+at a lower mean gm/ID than here (see The model). The gate capacitance of M5/M6
+loads the node that carries I2, though, and the common-mode ripple at fs is
+the difference between the delays of the I1 and I2 paths. In the quad sweep
+on the schematic (``sky130_quad1.csv`` in ``runs/sweeps/``, at commit
+2717197), M5/M6 at L = 0.5 um beside M3/M4 at L = 0.25 um gave 7.4 % to 17.1 %
+ripple over the corners and at L = 1 um 28.5 % to 46.9 %, against the
+specification's 5 %. An early sweep, not reproduced here, drew M3/M4 at the
 same length and twice the width of M5/M6, so that both nodes had the same
 time constant, and at L = 1 um it lost its headroom at 600 uA. The sizes in
 use (M3/M4 16/0.35 um, M5/M6 16/0.5 um) come from the extracted sweeps of
@@ -365,10 +384,11 @@ The ripple at tt fell from 2.41 % to 2.19 % with them.
 The offset that extraction added
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Extraction moved the pulse-area offset by about +1.5 % (2.5 % at ss, over
-the specification's 2 %). ``python3 -m botsine.parasitics sky130`` runs the
-extracted shape deck that ``signoff sim`` leaves, with groups of parasitic
-elements removed. At commit b447937 and tt it gave:
+Before the shields of commit 2717197, extraction moved the pulse-area offset
+by about +1.5 % (2.5 % at ss, over the specification's 2 %).
+``python3 -m botsine.parasitics sky130`` runs the extracted shape deck that
+``signoff sim`` leaves, with groups of parasitic elements removed. At commit
+b447937 and tt it gave:
 
 .. list-table::
    :header-rows: 1
@@ -409,8 +429,9 @@ after extraction, against 0.7 % on the schematic at tt (the split of ``signoff
 sim ... shape --corner tt --schematic`` with the sizes of commit ddaf015), so
 I1 carried less than I2 on average. Probes of the extracted tt deck at commit
 ddaf015, run outside the project by adding ``wrdata`` lines to the deck that
-``signoff sim`` leaves, found CLKD 1.1 mV off balance at the operating point and 6.5 mV off (clkdp low) as a
-mean over the transient, where the schematic read 0.0 mV. With every
+``signoff sim`` leaves, and not reproduced here, found CLKD 1.1 mV off balance
+at the operating point and 6.5 mV off (clkdp low) as a mean over the
+transient, where the schematic read 0.0 mV. With every
 extracted capacitance on the buffer's inner nets removed, 1.7 mV was left,
 and a current of 1.6 uA fed into clkdp by an ideal source in the same probe
 brought the envelope's mean to 0.982 and rms_error_pct at tt from 4.35 % to
@@ -421,8 +442,9 @@ of wiring capacitance against 19.4 fF on src1b, and clkdp had 9.4 fF to the
 bias net that clkdn did not.
 
 The resistor and pair rows are now mirrored about the cell's centre line,
-with the first half of every stage on the left (commit 04ba1c3). The same
-probe then read 2.7 mV. The shape bench gave 3.48, 3.95 and 4.22 % at ss,
+with the first half of every stage on the left (commit 04ba1c3), a change of
+the layout that rests on these probes. The same probe, also outside the
+project, then read 2.7 mV. The shape bench gave 3.48, 3.95 and 4.22 % at ss,
 tt and ff (the first point of ``sky130_ext12.csv``, at that commit) against
 3.88, 4.35 and 4.29 % before (the split's run at commit ddaf015), and the
 ripple fell from 3.78, 3.28 and 1.72 % (Results at commit 96d600f, the same
@@ -579,7 +601,7 @@ Its tables, each headed by its command line and commit, are in
    * - 12, ``sky130_ext14.csv``
      - faster bits from the latch's output stage (its clock pair 8 or 16 um
        wide, its load 1.41 x 1.2 or 1.5 um, 45 or 55 units)
-     - 3.99 / 4.08 / 3.87 at best besides the sizes in use
+     - 3.99 / 4.08 / 3.87 at best besides the sizes of commit a0a387f
      - steer_deg falls by up to 10° (82, 71 and 57 at ss, tt and ff with the
        wider clock pair and the shorter load), but the error does not fall
        with it at every corner. The shorter load also gives a smaller bit
@@ -589,16 +611,17 @@ Its tables, each headed by its command line and commit, are in
        first buffer stage (its degeneration 0.69 x 10 or 9 um) and the lower
        pair's degeneration at 1.05 or 0.9 um
      - 3.89 / 3.88 / 4.07 at best
-     - ss and tt reach 3.45 % and 3.66 % at best, below the sizes in use,
-       but ff's depth passes 1 first (1.005 to 1.036) and ff reads 4.07 %
-       or more
+     - ss and tt reach 3.45 % and 3.66 % at best, below the sizes of commit
+       a0a387f, but ff's depth passes 1 first (1.005 to 1.036) and ff reads
+       4.07 % or more
 
 The study of the mixer alone with ideal drives in the botsine architecture,
 section Depth and fidelity (an exact sine CLKD at depth 1 per corner, ideal
 30 ps bit edges on the minima, neutralising devices) reached 3.34 % at ss,
-2.97 % at tt and 2.90 % at ff. That study was run outside this project. The
-0.5 to 1.4 points above that floor are the drives' part if the mixer here
-reaches the same floor, and two faults of the drives are left:
+2.97 % at tt and 2.90 % at ff. That study was run outside this project and is
+not reproduced here. The 0.5 to 1.4 points above that floor are the drives'
+part if the mixer here reaches the same floor, and two faults of the drives
+are left:
 
 * The depth does not track. The open-loop buffer gave 0.93, 0.90 and 0.98 at
   ss, tt and ff at commit 96d600f, and gives 0.91, 0.92 and 1.00 at commit
@@ -617,10 +640,11 @@ reaches the same floor, and two faults of the drives are left:
   CLKD's common mode, but it also widens the spread over the corners, from
   0.08 to 0.11, and to 0.15 to 0.17 with the more linear last stage of
   attempt 9. The nearest setting to the 0.95 to 1.05 band (first-stage
-  degeneration 0.69 x 11 um, load 0.69 x 9 um) gives 0.948, 0.969 and
-  1.044, with 5.35 % at ff. A tracked depth removes at most the mean and
-  depth part of the split above, so on its own it leaves 3.15 % to 3.95 %
-  at commit ddaf015 and 2.91 % to 3.85 % at commit a0a387f.
+  degeneration 0.69 x 11 um, load 0.69 x 9 um, point 4 of
+  ``sky130_ext9.csv``) gives 0.948, 0.969 and 1.044, with 5.35 % at ff. A
+  tracked depth removes at most the mean and depth part of the split above,
+  so on its own it leaves 3.15 % to 3.95 % at commit ddaf015 and 2.91 % to
+  3.85 % at commit a0a387f.
 * The bits are slow. steer_deg is 67 to 89°, against about 30 ps edges (11°)
   that the floor assumed. Each bit net carries the gates of M3 and M8 (or M4
   and M7), 20 fF of wire and the latch's own drains, behind a 624 Ω load. A
@@ -795,28 +819,45 @@ is the pair's σ(ΔI/I). ``botsine.firstcut.predict`` reads a sizes file and
 the tables and returns Idc with the mirror's output conductance, the
 common-mode output current, the CLKD common mode and the envelope phase.
 
-At tt on SKY130 the model gives a common-mode current of 293.27 uA for the
-sizes in use, and the ripple bench gives 292.97 uA (+0.10 %), in
-``test_model_common_mode_matches_the_ripple_bench`` at commit 718f3cb. The
-mirror ratio alone would give 300 uA.
+The tests in ``tests/test_model_agreement.py`` print the figures below. They
+are those of the sizes of commit ae71e5b, from
+
+::
+
+    python -m pytest -q -s tests/test_model_agreement.py
+
+At tt on SKY130 the model gives a common-mode current of 295.95 uA, and the
+ripple bench gives 295.37 uA (+0.20 %). The mirror ratio alone would give
+300 uA.
 
 The model's delays are held against a transient of the supply bench's drive
-at tt (``tests/test_model_agreement.py`` at commit fcfa12e, with 15 % allowed).
-The latch's t_cq, estimated as ln 2 times the slave's load and its output
-capacitance, is 55.0 ps against 55.5 ps simulated. The buffer's t_buf,
-estimated as one pole a stage on its load and its estimated node capacitance,
-is 268.2 ps against 203.9 ps simulated, 32 % too long, so the predicted
-envelope phase of the sizes in use (13°) is off by about 23°. That test is a
-listed miss (``botsine:miss:test_model_buffer_delay_matches_simulation``), and
-the first cut's buffer carries the same error.
+at tt, with 15 % allowed. The latch's t_cq, estimated as ln 2 times the
+slave's load and its output capacitance, is 34.3 ps against 39.4 ps simulated
+(13 % short). The buffer's t_buf, estimated as one pole a stage on its load
+and its estimated node capacitance, is 240.2 ps against 193.0 ps simulated,
+24 % too long. The test of t_buf is a listed miss
+(``botsine:miss:test_model_buffer_delay_matches_simulation``), and the first
+cut's buffer carries the same error. ``predict`` gives an envelope phase of
++15.9° for these sizes. Both delay errors move it the same way, by 52 ps or
+about 19° at 1 GHz, 17° of it from t_buf. The predicted phase was read at the
+same commit with
+
+::
+
+    python3 -c "from botsine.firstcut import predict; from botsine.kit import load_sizes; print(predict('sky130', load_sizes('sky130')))"
 
 The pulse-area prediction weighs each instant's gm/ID by the current of M5,
-which swings from 0 to Idc over a period. For the sizes in use (M5/M6 8/0.5
-um) this gives gm/ID = 5.71 and a predicted 3σ of 4.89 % at tt. ``signoff
-sim signoff/botsine_sky130.toml shape --corner tt --schematic`` at commit
-4dd9b67, whose cells are those in use, gives a mean of −0.03 % and a 3σ of
-5.34 % over 30 samples, which also holds the offsets of M3/M4 and of the
-latch.
+which swings from 0 to Idc over a period. For M5/M6 of 16/0.5 um this gives
+gm/ID = 8.22 and a predicted 3σ of 4.97 % at tt, at commit ae71e5b with
+
+::
+
+    python3 -c "from botsine import model; from botsine.firstcut import Designer, cycle_gm_id; d = Designer('sky130'); g = cycle_gm_id(d, 16, 0.5); print(g, 300 * model.pulse_area_sigma(*d.tables.pelgrom('nmos', 0.5), g, 16 * 0.5))"
+
+``signoff sim signoff/botsine_sky130.toml shape --corner tt --schematic
+--samples 30`` at the same commit gives a mean of 0.45 % and a 3σ of 5.14 %
+over 30 samples (from -4.69 % to 5.59 %), which also holds the offsets of
+M3/M4 and of the latch.
 
 The first cut
 ~~~~~~~~~~~~~
@@ -845,18 +886,19 @@ drawn device. It proceeds as follows:
   amplitude for m = 1, and one pole per stage delays CLKD so that the
   envelope minimum meets the bit edge.
 
-The first cut then checks its own result and prints each violation. On
-SKY130 it predicts a headroom margin of 0.19 V at ss, a 3σ of 1.00 %, a
-supply of 2.46 mA and an envelope phase of 0°, and flags one violation: a
-common-mode ripple of 49 % of Idc. M5/M6 carry 564 um² of gate each, so the
-I2 node's time constant is 1.2 ns against 9 ps for the I1 node. With the
-ripple held to 5 % beside the same M3/M4, the least 3σ that M5/M6 reach is
-9 %. On SG13G2 it fits the headroom with 31 mV to spare and flags four
-violations: a bit swing of 0.092 V against the 0.306 V wanted, a last buffer
+The first cut then checks its own result and prints each violation. The
+figures below are those that ``botsine size --first-cut --kit KIT`` printed
+for each kit at commit ae71e5b. On SKY130 it predicts a headroom margin of
+0.19 V at ss, a 3σ of 1.00 %, a supply of 2.46 mA and an envelope phase of
+0°, and flags one violation: a common-mode ripple of 49 % of Idc. M5/M6
+carry 564 um² of gate each, so the I2 node's time constant is 1.2 ns against
+9 ps for the I1 node. With the ripple held to 5 % beside the same M3/M4, the
+least 3σ that M5/M6 reach is 6.1 %, at 2/0.35 um. On SG13G2 it fits the
+headroom with 31 mV to spare and flags four violations: a bit swing of 0.092 V against the 0.306 V wanted, a last buffer
 node that already carries 49 fF where its pole wants 24 fF, a predicted phase
 of −34°, and the same ripple conflict (47 %).
 
-.. list-table:: The sizes in use against the first cuts (W/L in um, fingers in parentheses)
+.. list-table:: The sizes in use at commit ae71e5b against the first cuts (W/L in um, fingers in parentheses)
    :header-rows: 1
 
    * - device
@@ -929,15 +971,17 @@ checked in a copy of the project (its sizes file copied over
   are drawn as 141 fingers each. DRC fails on three LU.2 errors (N-diffusion
   more than 15 um from a P-tap) in that long row, and LVS passes.
 * ``signoff sim signoff/botsine_sky130.toml BENCH --schematic`` for the
-  shape, ripple and supply benches gives the figures below, beside the sizes
-  in use on their schematic (commit f983430, same cells).
+  shape, ripple and supply benches gives the figures below, beside the hand
+  cut of commit f983430 on its schematic. That hand cut is an older sizing
+  (M3/M4 16/0.5 um, M5/M6 8/0.5 um, no XM7/XM8). The schematic figures of
+  the sizes in use now are those of Results.
 
-.. list-table:: First cut against the sizes in use, on the schematic, tt / ss / ff
+.. list-table:: First cut of commit 718f3cb against the hand cut of commit f983430, on the schematic, tt / ss / ff
    :header-rows: 1
 
    * - row
      - limit
-     - in use
+     - hand cut, commit f983430
      - first cut
    * - shape_error (% of peak)
      - ≤ 3

@@ -6,7 +6,9 @@ buffer was reviewed, nine faults were found. Each one is listed below with the
 case that shows it, its severity, the fix, the test or run that covers the fix,
 and whether the fix is built or still open. While an open fix makes a signoff
 item fail, that item must stand in ``signoff/pending``, which ``make test``
-prints at the end.
+prints at the end. The figures in the failing cases of the first table are
+those of the review. The project holds no run that reproduces them, and the
+status column names the project's own runs where there are any.
 
 .. list-table:: Faults found in the plan
    :header-rows: 1
@@ -62,8 +64,10 @@ prints at the end.
      - A DC operating-point test at ss holds M1, M2 and the tail in
        saturation at crest and trough.
      - Built. The test is a listed miss on the present sizes: at ss on the
-       schematic M1 and M2 run in triode at the CLKD crest (Vds 0.089 V
-       against Vdsat 0.171 V), while the tails stay saturated.
+       schematic M1 and M2 run in triode at the CLKD crest (M1 at Vds
+       0.068 V against Vdsat 0.190 V, M2 at 0.092 V against 0.172 V), while
+       the tails stay saturated. These are the figures of
+       ``python -m pytest -q -s tests/test_headroom.py`` at commit ae71e5b.
    * - R5
      - The gilbert_cell patch changed only the template, while SKY130
        simulates the extracted layout.
@@ -106,12 +110,15 @@ prints at the end.
      - A budget on measured times, with caps of 10 s (schematic) and 15 s
        (extracted) on the short shape run, about 34 minutes on 2 cores.
      - The per-step times in CI's log.
-     - Open. Single-threaded ngspice runs of the short shape deck at tt,
-       timed on one machine, took 2.6 s on the schematic and 24.6 s on the
-       extracted layout, over the 15 s cap, with the
-       solver step held to 20 ps. The extracted netlist keeps each finger as
-       a transistor, and its vss network was the main cost before the
-       layout merged it (6 minutes a run).
+     - Open. The short shape run at tt took 34.8 s of ngspice CPU time on
+       the extracted layout, over the 15 s cap, with the solver step held to
+       20 ps (``runs/budget_sky130.json``, made by
+       ``python3 -m botsine.budget sky130`` at commit 2b9f77c). Earlier timings
+       of 2.6 s on the schematic and 24.6 s after extraction, written in at
+       commit aac6eeb, came from runs that the project does not keep. The
+       extracted netlist keeps each finger as a transistor, and its vss
+       network was the main cost before the layout merged it (6 minutes a
+       run).
 
 Cases from a later reading of the plan
 --------------------------------------
@@ -131,8 +138,10 @@ Cases from a later reading of the plan
        fails. With the latch's outputs swapped, a run of the shape bench at tt on
        the schematic (``python3 -m botsine.simulate``) gave
        the same rms error (5.93 %) and phase error (4.96°) as the correct
-       wiring, and 27 decision errors. The fault ``latch_outputs_swapped``
-       plants that wiring and must fail the envelope phase row. A separate
+       wiring, and 27 decision errors. These figures were written in at commit
+       88bd0d1, whose sizes are the first SKY130 sizing, and the run is not
+       kept in the project. The fault ``latch_outputs_swapped`` plants that
+       wiring and must fail the envelope phase row. A separate
        row on decision_errors can't stand in the configuration yet, because
        signoff fails every row of a bench whose cells lack a layout, and the
        locked list of open items has no row for it.
@@ -142,8 +151,10 @@ Cases from a later reading of the plan
        1 GHz.
      - The SKY130 benches load each bit net with 20 fF of wire capacitance,
        which moved the phase error at tt from 1.29° to 4.96° in a run of the
-       shape bench on the schematic. An assembly cell with both cells placed and their bit and
-       clock wires drawn and extracted comes with the latch's layout.
+       shape bench on the schematic, with the first SKY130 sizing (written in
+       at commit 88bd0d1, from a run that the project does not keep). An
+       assembly cell with both cells placed and their bit and clock wires
+       drawn and extracted comes with the latch's layout.
      - Open (``botsine:layout:assembly``)
 
 Found while sizing the first cut
@@ -159,13 +170,17 @@ Found while sizing the first cut
    * - The plan makes M5/M6 long so that their split matches, at the cost
        of drain capacitance only. Their gate capacitance also loads the node
        that carries I2, and the common-mode ripple at fs follows the
-       difference between the I1 and I2 path delays. Beside a short M3/M4,
-       M5/M6 at L = 0.5 µm gave 8 % to 14 % ripple and at L = 1 µm 19 % to
-       30 %, while a 3σ split of 2 % needs L = 1 µm in these models.
+       difference between the I1 and I2 path delays. Beside M3/M4 at
+       L = 0.25 µm, M5/M6 at L = 0.5 µm gave 7.4 % to 17.1 % ripple and at
+       L = 1 µm 28.5 % to 46.9 % (the quad sweep ``sky130_quad1.csv`` on the
+       schematic, at commit 2717197). At 100 µA a device no M5/M6 up to
+       L = 1 µm reaches a 3σ split of 2 % in these models, the least being
+       3.1 % (``python3 -m botsine.studies.split_mismatch sky130`` at commit
+       681f39a).
      - M3/M4 take the same length as M5/M6 and twice their width, so that
-       the two nodes have equal time constants. The first cut uses
-       L = 0.5 µm. A quad that meets both the mismatch and the ripple rows
-       is left to the optimiser.
+       the two nodes have equal time constants. The first SKY130 sizing
+       (commit d4c8ef8) used L = 0.5 µm. A quad that meets both the mismatch
+       and the ripple rows is left to the optimiser.
      - Open
    * - A fitted envelope delay just under one period labels each received
        bit with the next sampling edge, and the latency search from 0 to 3
@@ -195,15 +210,20 @@ Found while building the model and the tables
      - The runner writes the init lines and the corner's model lines from the
        kit file, as signoff writes them. ``test_project_run_reproduces_signoff``
        holds one run of the shape deck at tt within 0.01 of ``signoff sim``
-       (12.0536 % against 12.054 %). ``test_bad_bin_is_caught`` now plants a
-       width below the kit's smallest bin.
+       (12.6272 % against 12.627 % at commit ae71e5b, from
+       ``python -m pytest -q -s tests/test_runner.py``).
+       ``test_bad_bin_is_caught`` now plants a width below the kit's smallest
+       bin.
      - Built
-   * - A pulse-area 3σ of 1 % from M5/M6 alone needs a gate area of about
-       500 µm² per device on SKY130 and 1,000 µm² on SG13G2, because a larger
-       device runs at a lower current density and a higher gm/ID. Its gate
-       capacitance puts the I2 node's time constant near 1.3 ns against
-       10 ps for the I1 node, far past the 5 % ripple row. With the ripple
-       held to 5 % beside the first cut's M3/M4, the predicted 3σ is 8 %.
+   * - A pulse-area 3σ of 1 % from M5/M6 alone needs a gate area of 564 µm²
+       per device on SKY130 and 1,052 µm² on SG13G2, because a larger device
+       runs at a lower current density and a higher gm/ID. Its gate
+       capacitance puts the I2 node's time constant at 1.2 ns against 9 ps
+       for the I1 node on SKY130 (1.5 ns against 17 ps on SG13G2), far past
+       the 5 % ripple row. With the ripple held to 5 % beside the first cut's
+       M3/M4, the predicted 3σ is 6.1 % on SKY130 and 9.9 % on SG13G2. These
+       are the figures of ``botsine size --first-cut --kit KIT`` at commit
+       ae71e5b.
      - Recorded by the first cut (``botsine size --first-cut``), which prints
        both figures. The conflict stays with the optimiser, which sizes
        M3/M4, M5/M6 and their nodes together.
@@ -284,7 +304,9 @@ run in this project.
    * - R14
      - spicelib adds ``-D ngbehavior=kiltpsa`` to every ngspice call, under
        which SG13G2's corner library fails to load, and a plain ``ngspice -b``
-       of signoff's deck read 12.38 % where signoff read 12.05 %.
+       of signoff's deck read 12.38 % where signoff read 12.05 %. That was
+       the hand cut of commit f983430, in a run that the project does not
+       keep.
      - Medium
      - The runner writes each kit's init lines as signoff's runs have them.
      - ``test_project_run_reproduces_signoff`` on each kit.
@@ -292,7 +314,8 @@ run in this project.
        SG13G2 test waits for that kit's cells.
 
 The first SKY130 cut was taken apart at tt on the schematic, each impairment
-added alone to an ideal waveform:
+added alone to an ideal waveform. That analysis ran outside the project and
+is not reproduced here.
 
 .. list-table:: Parts of the shape error at commit 6e26379
    :header-rows: 1
