@@ -207,8 +207,8 @@ extracted layout.
 M5/M6 and the common-mode ripple. A constant mismatch ε in the M5/M6 split
 adds ε·Idc/2 to I1·b(t), which shows one for one in the pulse-area mismatch
 (design-review fault R2). ``python3 -m botsine.studies.split_mismatch sky130``
-draws 30 pairs of each size below at tt (ngspice seed 1), biased at 100 uA in
-each device and drawn in 4 um fingers, and gives the σ(ΔI/I) below. Its record
+draws 30 pairs of each size in the table at tt (ngspice seed 1), biased at
+100 uA in each device and drawn in 4 um fingers, and gives their σ(ΔI/I). Its record
 is ``runs/studies/split_mismatch_sky130.csv``, made at commit 681f39a. The
 spread falls with L. At a fixed current a wider device runs at a higher gm/ID,
 which from L = 0.5 um up cancels most of the gain of its larger area. For
@@ -839,7 +839,7 @@ and its estimated node capacitance, is 240.2 ps against 193.0 ps simulated,
 (``botsine:miss:test_model_buffer_delay_matches_simulation``), and the first
 cut's buffer carries the same error. ``predict`` gives an envelope phase of
 +15.9° for these sizes. Both delay errors move it the same way, by 52 ps or
-about 19° at 1 GHz, 17° of it from t_buf. The predicted phase was read at the
+about 19° at 1 GHz in all, 17° of it from t_buf. The predicted phase was read at the
 same commit with
 
 ::
