@@ -5,16 +5,18 @@ import math
 import numpy as np
 import pytest
 
-from botsine import BotsineError, decompose
-from cases.synthetic import FS, PERIODS, SETTLE, TS, bench, write_dat
+from botsine import BotsineError, decompose, measure
+from cases.synthetic import FS, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
 
 # sharp bit edges, so that an ideal envelope leaves no rest
 SHARP = TS / 1000
 
 
-def split(waves):
-    names = ("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in")
-    return decompose.split_error(*(waves[name] for name in names), FS, SETTLE, PERIODS)
+NAMES = ("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in")
+
+
+def split(waves, periods=PERIODS):
+    return decompose.split_error(*(waves[name] for name in NAMES), FS, SETTLE, periods)
 
 
 def test_ideal_waveform_leaves_nothing():
@@ -57,6 +59,72 @@ def test_parts_add_in_quadrature():
     total = math.sqrt(parts["mean_and_depth_pct"] ** 2 + parts["harmonics_pct"] ** 2 + parts["rest_pct"] ** 2)
     print(parts, total)
     assert total == pytest.approx(parts["rms_error_pct"], rel=1e-3)
+
+
+@pytest.mark.parametrize("lift", [0.04, -0.04])
+def test_mean_offset_of_the_envelope(lift):
+    # by hand: a lift c of I1 that b(t) carries adds c to the envelope mean and c Idc b(t) to the error,
+    # which is c / 2 of the 2 Idc peak in RMS
+    result = split(bench(lift=lift, edge=SHARP))
+    parts, envelope = result["parts"], result["envelope"]
+    print(parts, envelope)
+    assert envelope["envelope_mean"] == pytest.approx(1 + lift, abs=0.001)
+    assert parts["mean_and_depth_pct"] == pytest.approx(abs(lift) / 2 * 100, rel=0.01)
+    assert envelope["envelope_h1"] == pytest.approx(1.0, abs=0.001)
+    assert parts["harmonics_pct"] < 0.05 and parts["rest_pct"] < 0.1
+
+
+@pytest.mark.parametrize("lag", [10.0, -10.0])
+def test_envelope_phase_is_taken_on_the_fitted_delay(lag):
+    # The least-squares delay leaves no cos term in b(t) I_diff, because its derivative in the delay is
+    # that term and the reference is zero where its bits switch. A fundamental lagging by d therefore
+    # moves the delay by d and leaves envelope_h1_deg at zero.
+    waves = bench(h1_lag=seconds(lag), edge=SHARP)
+    delay = measure.analyse_shape(*(waves[name] for name in NAMES), FS, SETTLE, PERIODS).delay
+    envelope = split(waves)["envelope"]
+    print(f"lag {lag} deg: delay moved {(delay - TAU) * 360 * FS:.4f} deg, {envelope}")
+    assert (delay - TAU) * 360 * FS == pytest.approx(lag, abs=0.01)
+    assert envelope["envelope_h1_deg"] == pytest.approx(0.0, abs=0.01)
+    assert envelope["envelope_h1"] == pytest.approx(1.0, abs=0.001)
+
+
+@pytest.mark.parametrize("lag", [10.0, -10.0])
+def test_envelope_phase_against_a_held_delay(monkeypatch, lag):
+    # Hold the delay at the bits' own tau, so that the lag stays in the envelope. The fit's angle is
+    # phi = 2 pi fs (t - tau) - pi/2, where I1 = Idc (1 + sin(phi - d)) = Idc (1 + cos d sin phi - sin d cos phi).
+    # envelope_h1_deg = atan2(cos term, sin term) is then -d, and the error Idc (sin(phi - d) - sin phi)
+    # has an amplitude of 2 sin(d/2) Idc, 2 sin(d/2) / (2 sqrt 2) of the peak in RMS.
+    monkeypatch.setattr(measure, "fit_delay", lambda *args: TAU)
+    result = split(bench(h1_lag=seconds(lag), edge=SHARP))
+    parts, envelope = result["parts"], result["envelope"]
+    print(parts, envelope)
+    assert envelope["envelope_h1_deg"] == pytest.approx(-lag, abs=0.01)
+    expected = 2 * math.sin(math.radians(abs(lag)) / 2) / (2 * math.sqrt(2)) * 100
+    assert parts["mean_and_depth_pct"] == pytest.approx(expected, rel=0.01)
+    assert envelope["envelope_mean"] == pytest.approx(1.0, abs=0.001)
+    assert envelope["envelope_h1"] == pytest.approx(1.0, abs=0.001)
+
+
+# bits in threes, whose square wave of period 6 Ts has no component at 0, fs, 2 fs or 3 fs over 36 periods
+THREES = np.resize([1, 1, 1, -1, -1, -1], SETTLE + 36 + 4)
+
+REST_CASES = {
+    # by hand: sin 4 theta is orthogonal to the fitted mean and harmonics 1 to 3, so it all stays in the rest,
+    # 0.04 Idc / sqrt 2 of the 2 Idc peak
+    "4th harmonic": (dict(h4=0.04), PERIODS, 0.04 / (2 * math.sqrt(2)) * 100),
+    # by hand: b(t) times an offset c Idc is a square wave that the envelope fit cannot take, so the rest is
+    # the offset itself, c / 2 of the peak
+    "offset": (dict(offset=0.04, bits=THREES, periods=36), 36, 0.04 / 2 * 100),
+}
+
+
+@pytest.mark.parametrize("case", REST_CASES)
+def test_rest_by_hand(case):
+    faults, periods, expected = REST_CASES[case]
+    parts = split(bench(edge=SHARP, **faults), periods)["parts"]
+    print(case, parts)
+    assert parts["rest_pct"] == pytest.approx(expected, rel=0.01)
+    assert parts["mean_and_depth_pct"] < 0.05 and parts["harmonics_pct"] < 0.05
 
 
 @pytest.mark.parametrize("ripple", [0.02, 0.05])

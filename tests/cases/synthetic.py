@@ -33,11 +33,13 @@ def lean_phase(angle, lean):
 
 def bench(periods=PERIODS, bits=None, skew=0.0, skews=None, latency=0, flip=None, swap=False,
           scale_plus=1.0, scale_minus=1.0, ripple=0.02, error=0.0, aux=AUX, with_outputs=True, tau=TAU,
-          depth=1.0, h2=0.0, h2_phase=0.0, h3=0.0, h3_phase=0.0, lean=0.0, split=0.0, split_lag=0.0,
-          edge=EDGE, edges=None):
+          depth=1.0, h2=0.0, h2_phase=0.0, h3=0.0, h3_phase=0.0, h4=0.0, lean=0.0, split=0.0, split_lag=0.0,
+          edge=EDGE, edges=None, lift=0.0, h1_lag=0.0, offset=0.0):
     """Waveforms of an ideal mixer with planted faults, on a jittered time step.
 
-    depth is the modulation depth of I1, and h2 and h3 are harmonics of I1 relative to its fundamental.
+    depth is the modulation depth of I1, and h2, h3 and h4 are harmonics of I1 relative to its fundamental,
+    h4 odd about the minimum. lift raises I1 by that fraction of Idc, and h1_lag (s) delays the fundamental
+    of I1 alone. offset adds that fraction of Idc to the output difference whatever the bit.
     lean (s) brings the pulse peak forward while the minimum stays at tau. split adds split x I2 to the
     output difference, with I2 lagging the complement of I1 by split_lag (s). edge is the v_bit ramp
     width, and edges sets it per transition.
@@ -74,13 +76,14 @@ def bench(periods=PERIODS, bits=None, skew=0.0, skews=None, latency=0, flip=None
     # shape I1
     angle = 2 * np.pi * FS * (time - tau)
     bent = lean_phase(angle, 2 * np.pi * FS * lean) if lean else angle
-    envelope = 1 - depth * np.cos(bent)
+    envelope = 1 + lift - depth * np.cos(bent - 2 * np.pi * FS * h1_lag)
     envelope += depth * (h2 * np.cos(2 * angle + h2_phase) + h3 * np.cos(3 * angle + h3_phase))
+    envelope += depth * h4 * np.sin(4 * angle)
 
     # mix the envelope with v_bit
     idiff = IDC * envelope * v_bit / V_BIT
     idiff *= np.where(v_bit > 0, scale_plus, scale_minus)
-    idiff += error * np.sin(2 * np.pi * 2.5 * FS * time)
+    idiff += error * np.sin(2 * np.pi * 2.5 * FS * time) + offset * IDC
     idiff += split * IDC * (1 + depth * np.cos(angle - 2 * np.pi * FS * split_lag))
     icm = IDC * (1 + ripple * np.sin(2 * np.pi * FS * time + 0.4) + 0.03 * np.sin(4 * np.pi * FS * time))
     i_outp = icm + idiff / 2
