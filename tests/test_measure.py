@@ -142,6 +142,37 @@ def test_envelope_harmonics(h2, h3):
     assert figures["depth"] == pytest.approx(0.8, abs=0.01)
 
 
+@pytest.mark.parametrize("count", [6, 7])
+def test_envelope_fit_needs_a_sample_per_term(count):
+    # a mean and three sin and cos pairs are 7 unknowns, so 6 samples at distinct phases leave it singular
+    time = (np.arange(count) / count + 0.01) / FS
+    angle = 2 * np.pi * FS * time
+    magnitude = 1 + 0.5 * np.sin(angle) + 0.1 * np.cos(3 * angle)
+    if count < 7:
+        with pytest.raises(measure.BotsineError) as failure:
+            measure.envelope_fit(FS, time, magnitude)
+        print(failure.value)
+        assert "envelope fit over 6 samples is singular" in str(failure.value)
+        return
+    mean, harmonics = measure.envelope_fit(FS, time, magnitude)
+    assert mean == pytest.approx(1.0, abs=1e-9)
+    assert np.allclose(harmonics, [(0.5, 0.0), (0.0, 0.0), (0.0, 0.1)], atol=1e-9)
+
+
+@pytest.mark.parametrize("case", ["one phase", "nan"])
+def test_envelope_fit_that_cannot_be_solved_fails(case):
+    # Samples whole periods apart all see one phase, so no harmonic can be told from the mean. A NaN
+    # leaves no finite solution.
+    time = np.arange(100) / FS if case == "one phase" else np.arange(512) / (256 * FS)
+    magnitude = np.ones(time.size)
+    if case == "nan":
+        magnitude[3] = np.nan
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.envelope_fit(FS, time, magnitude)
+    print(failure.value)
+    assert f"envelope fit over {time.size} samples is singular" in str(failure.value)
+
+
 # locate the envelope minimum
 
 @pytest.mark.parametrize("lean, located, fitted", [
@@ -385,6 +416,122 @@ def test_shallow_pulse_has_no_quarter_crossing():
     assert "does not cross 25 %" in str(failure.value)
 
 
+@pytest.mark.parametrize("depth", [0.58, 0.62])
+def test_quarter_crossing_at_the_edge_of_its_depth(depth):
+    # by hand: b I_diff = Idc (1 + m sin) dips to 1 - m and peaks at 1 + m, so it crosses 25 % of its peak
+    # only where 1 - m < (1 + m) / 4, which is m > 0.6
+    if depth < 0.6:
+        with pytest.raises(measure.BotsineError) as failure:
+            shape(bench(depth=depth))
+        print(failure.value)
+        assert "does not cross 25 % of its peak" in str(failure.value)
+        return
+    located = shape(bench(depth=depth)).figures["located_minimum_deg"]
+    print(f"depth {depth}: located_minimum_deg = {located:.4f}, expected {TAU_DEG}")
+    assert located == pytest.approx(TAU_DEG, abs=0.01)
+
+
+def cosine_pulse(first, stop, sign=1):
+    """Idc (1 - cos) from first to stop, whose 2 Idc peak is at Ts/2 and whose minima are at 0 and Ts."""
+    time = np.linspace(first, stop, round((stop - first) / TS * 1000) + 1)
+    return time, sign * IDC * (1 - np.cos(2 * np.pi * FS * time))
+
+
+@pytest.mark.parametrize("bit", [1, -1])
+def test_pulse_minimum_by_hand(bit):
+    # by hand: 25 % of the peak is crossed at 60 and 300 degrees, and the rising crossing moved on a period
+    # puts the midpoint at 360 degrees, the next minimum
+    time, current = cosine_pulse(0.0, 1.2 * TS, bit)
+    assert measure.pulse_minimum(time, current, 0.0, TS, bit) == pytest.approx(TS, abs=1e-4 * TS)
+
+
+PULSE_FAILURES = {
+    # the data end at 0.7 Ts, before the falling crossing at 300 degrees
+    "cut after the peak": (1, 0.0, 0.7, 0.0, "does not cross 25 % of its peak after the peak"),
+    # the data begin at 0.3 Ts, after the rising crossing at 60 degrees
+    "cut before the peak": (1, 0.3, 1.2, 0.3, "does not cross 25 % of its peak before the peak"),
+    "no sample": (1, 0.0, 1.2, 1.5, "holds no sample"),
+    "wrong sign": (-1, 0.0, 1.2, 0.0, "never takes the sign of its bit"),
+}
+
+
+@pytest.mark.parametrize("case", PULSE_FAILURES)
+def test_pulse_minimum_fails(case):
+    sign, first, stop, start, message = PULSE_FAILURES[case]
+    time, current = cosine_pulse(first * TS, stop * TS, sign)
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.pulse_minimum(time, current, start * TS, TS, 1)
+    print(failure.value)
+    assert message in str(failure.value)
+
+
+# measure the steering time on drawn v_bit
+
+V_BIT = 0.9
+NS = 1e-9
+
+
+def drawn_steer(*corners):
+    """steer_time over the window from 8 to 40 ns, of v_bit drawn through (time, volts) corners."""
+    count = SETTLE + PERIODS + 2
+    time = np.linspace(0, count * TS, count * 400 + 1)
+    v_bit = np.interp(time, [corner[0] for corner in corners], [corner[1] for corner in corners])
+    window = measure.Window(FS, SETTLE, PERIODS, np.arange(count) * TS)
+    return measure.steer_time(window, time, v_bit)
+
+
+def steer_fails(corners, message):
+    with pytest.raises(measure.BotsineError) as failure:
+        drawn_steer(*corners)
+    print(failure.value)
+    assert message in str(failure.value)
+
+
+# a turn at 20 ns in 100 ps, 80 ps of it inside the 80 % band: 0.8 x 100 ps x 360 x 1 GHz = 28.8 degrees
+TURN = [(20 * NS, -V_BIT), (20.1 * NS, V_BIT)]
+TURN_DEG = 28.8
+
+
+def test_steer_of_a_drawn_turn():
+    assert drawn_steer((0, -V_BIT), *TURN) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+@pytest.mark.parametrize("leave, fails", [(7.99 * NS, False), (8.01 * NS, True)])
+def test_steer_of_a_bit_inside_its_band_when_the_window_opens(leave, fails):
+    # A turn from 6 ns leaves the band at 90 % of its ramp. One that leaves after the window opens cannot
+    # be timed, and one that leaves before is dropped, so only the turn at 20 ns counts.
+    corners = [(0, V_BIT), (6 * NS, V_BIT), (6 * NS + (leave - 6 * NS) / 0.9, -V_BIT), *TURN]
+    if fails:
+        steer_fails(corners, "below 80 % of its swing from before the window")
+    else:
+        assert drawn_steer(*corners) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+@pytest.mark.parametrize("enter, fails", [(39.99 * NS, True), (40.01 * NS, False)])
+def test_steer_of_a_bit_that_never_settles(enter, fails):
+    # A 10 ns turn enters the band at 10 % of its ramp and is still inside it at the end of the data.
+    # One that enters before the window closes cannot be timed, and one that enters after is dropped.
+    corners = [(0, -V_BIT), *TURN, (enter - 1 * NS, V_BIT), (enter + 9 * NS, -V_BIT)]
+    if fails:
+        steer_fails(corners, "below 80 % of its swing past the window")
+    else:
+        assert drawn_steer(*corners) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+@pytest.mark.parametrize("enter, fails", [(39.99 * NS, False), (40.01 * NS, True)])
+def test_steer_of_the_only_turn_at_the_window_end(enter, fails):
+    # a 100 ps turn enters the band 10 ps after its start, and counts whole if it enters in the window
+    corners = [(0, -V_BIT), (enter - 0.01 * NS, -V_BIT), (enter + 0.09 * NS, V_BIT)]
+    if fails:
+        steer_fails(corners, "never falls below 80 % of its swing in the window")
+    else:
+        assert drawn_steer(*corners) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+def test_steer_of_a_flat_bit_fails():
+    steer_fails([(0, 0.0), (50 * NS, 0.0)], "v_bit has no swing in the window")
+
+
 def test_nan_in_v_bit_fails(tmp_path, capsys):
     waves = bench()
     waves["v_bit"][5000] = np.nan
@@ -405,6 +552,58 @@ def test_no_sampling_rate_fails(tmp_path, capsys, monkeypatch):
     assert measure.main(["ripple", "--dir", str(tmp_path)]) != 0
     out, err = capsys.readouterr()
     assert out == "" and "--fs" in err
+
+
+@pytest.mark.parametrize("setting, message", [
+    (None, "no sampling rate: give --fs or set SIGNOFF_FS"),
+    ("  ", "no sampling rate: give --fs or set SIGNOFF_FS"),
+    ("1 GHz", "SIGNOFF_FS = '1 GHz' is not a frequency in Hz"),
+])
+def test_sampling_rate_setting_fails(tmp_path, capsys, monkeypatch, setting, message):
+    if setting is None:
+        monkeypatch.delenv("SIGNOFF_FS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_FS", setting)
+    write_dat(tmp_path / "ripple.dat", bench())
+    assert measure.main(["ripple", "--dir", str(tmp_path), "--periods", str(PERIODS)]) == 1
+    out, err = capsys.readouterr()
+    print(err.strip())
+    assert out == "" and message in err
+
+
+@pytest.mark.parametrize("setting, option", [("1e9", None), ("1 GHz", "1e9")])
+def test_sampling_rate_from_the_option_or_the_environment(tmp_path, capsys, monkeypatch, setting, option):
+    # the option wins over a garbled SIGNOFF_FS
+    monkeypatch.setenv("SIGNOFF_FS", setting)
+    write_dat(tmp_path / "ripple.dat", bench())
+    argv = ["ripple", "--dir", str(tmp_path), "--periods", str(PERIODS)]
+    assert measure.main(argv + ([f"--fs={option}"] if option else [])) == 0
+    out = capsys.readouterr().out
+    print(out.strip())
+    assert float(out.splitlines()[0].removeprefix("cm_ripple_pct = ")) == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("fs", ["0", "-1e9", "nan", "inf"])
+def test_sampling_rate_that_is_not_a_frequency_fails(tmp_path, capsys, fs):
+    write_dat(tmp_path / "ripple.dat", bench())
+    assert measure.main(["ripple", "--dir", str(tmp_path), f"--fs={fs}", "--periods", str(PERIODS)]) == 1
+    out, err = capsys.readouterr()
+    print(err.strip())
+    assert out == "" and "is not a positive frequency" in err
+
+
+@pytest.mark.parametrize("fs, fails", [(0.88e9, True), (0.92e9, False), (1.08e9, False), (1.12e9, True)])
+def test_sampling_rate_against_the_clock(fs, fails):
+    # the 1 ns clock periods are 0.88, 0.92, 1.08 and 1.12 periods of fs, against a tolerance of 0.1
+    waves = bench(periods=2 * PERIODS)
+    if not fails:
+        window = measure.find_window(waves["time"], waves["v_clk"], fs, SETTLE, PERIODS)
+        assert window.start == pytest.approx(SETTLE * TS, abs=1e-3 * TS)
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.find_window(waves["time"], waves["v_clk"], fs, SETTLE, PERIODS)
+    print(failure.value)
+    assert f"fs = {fs:.6g} Hz expects {1e9 / fs:.4g} ns" in str(failure.value)
 
 
 def test_module_entry_fails_on_missing_file(tmp_path):
