@@ -441,13 +441,21 @@ second is the envelope's 2nd and 3rd harmonics. The rest is what no
 envelope explains, such as partial steering, bit feedthrough and the
 settling of n1 and n2 after each switch. The three are orthogonal over whole
 periods, so they add in quadrature. ``tests/test_decompose.py`` holds each
-part against a hand calculation on a synthetic waveform: a depth of 0.9 or
-1.1 gives 0.1/(2√2) = 3.54 % in the first part alone, and a 2nd harmonic
-of 5 % of the fundamental gives 1.77 % in the second. Note that the
-envelope's fundamental here is fitted over every period, so it differs
-from ``depth``, which is fitted to ``|I_diff|`` over the steady periods. At
-commit ddaf015, before the buffer's rows were mirrored, with ``make cells
-benches layout`` first:
+part against a hand calculation on a synthetic waveform. A depth of 0.9 or
+1.1 gives 0.1/(2√2) = 3.54 % in the first part alone, and I1 raised by 4 % of
+Idc gives an envelope mean of 1.04 and 2 % in the first part. A 2nd harmonic
+of 5 % of the fundamental gives 1.77 % in the second. A 4th harmonic of 4 %
+gives 0.04/(2√2) = 1.41 % in the rest. An offset of 4 % of Idc in I_diff
+that no bit carries gives 2 % in the rest, with bits in threes so that the
+fit takes none of it.
+The envelope's phase is printed against the reference's, and the delay fit
+leaves it at zero, because the slope of the fit's cost in the delay is the
+envelope's cosine term. A fundamental that lags the bits therefore shows in
+the fitted delay and not in this phase. Note that the envelope's
+fundamental here is fitted over every period, so it differs from ``depth``,
+which is fitted to ``|I_diff|`` over the steady periods. At commit ddaf015,
+before the buffer's rows were mirrored, with ``make cells benches layout``
+first:
 
 .. list-table::
    :header-rows: 1
