@@ -52,8 +52,7 @@ def split_error(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, per
 
     # describe the fitted envelope against Idc
     (sine, cosine), *higher = harmonics
-    envelope_terms = {"envelope_mean": mean / idc, "envelope_h1": math.hypot(sine, cosine) / idc,
-                      "envelope_h1_deg": math.degrees(math.atan2(cosine, sine))}
+    envelope_terms = {"envelope_mean": mean / idc, "envelope_h1": math.hypot(sine, cosine) / idc}
     for order, (sine, cosine) in enumerate(higher, start=2):
         envelope_terms[f"envelope_h{order}"] = math.hypot(sine, cosine) / idc
 
@@ -92,9 +91,8 @@ def report(label, split):
     lines = [f"{label}: rms_error_pct {parts['rms_error_pct']:.2f} = mean and depth "
              f"{parts['mean_and_depth_pct']:.2f} + harmonics {parts['harmonics_pct']:.2f} + rest "
              f"{parts['rest_pct']:.2f} (in quadrature)",
-             f"  envelope against Idc: mean {envelope['envelope_mean']:.3f}, h1 {envelope['envelope_h1']:.3f} "
-             f"at {envelope['envelope_h1_deg']:+.1f} deg, h2 {envelope['envelope_h2']:.3f}, "
-             f"h3 {envelope['envelope_h3']:.3f}",
+             f"  envelope against Idc: mean {envelope['envelope_mean']:.3f}, h1 {envelope['envelope_h1']:.3f}, "
+             f"h2 {envelope['envelope_h2']:.3f}, h3 {envelope['envelope_h3']:.3f}",
              f"  common-mode current: {common['common_h1_pct']:.2f} % of Idc at fs, "
              f"{common['common_h2_pct']:.2f} % at 2 fs",
              "  rest by phase after the envelope minimum (deg: % of peak):",

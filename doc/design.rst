@@ -447,11 +447,9 @@ Idc gives an envelope mean of 1.04 and 2 % in the first part. A 2nd harmonic
 of 5 % of the fundamental gives 1.77 % in the second. A 4th harmonic of 4 %
 gives 0.04/(2√2) = 1.41 % in the rest. An offset of 4 % of Idc in I_diff
 that no bit carries gives 2 % in the rest, with bits in threes so that the
-fit takes none of it.
-The envelope's phase is printed against the reference's, and the delay fit
-leaves it at zero, because the slope of the fit's cost in the delay is the
-envelope's cosine term. A fundamental that lags the bits therefore shows in
-the fitted delay and not in this phase. Note that the envelope's
+fit takes none of it. The split is taken on the reference's own fitted
+delay, so the phase of the envelope's fundamental shows as that delay and in
+``phase_error_deg``, not as a part of the split. Note that the envelope's
 fundamental here is fitted over every period, so it differs from ``depth``,
 which is fitted to ``|I_diff|`` over the steady periods. At commit ddaf015,
 before the buffer's rows were mirrored, with ``make cells benches layout``

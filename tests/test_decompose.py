@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from botsine import BotsineError, decompose, measure
-from cases.synthetic import FS, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
+from cases.synthetic import EDGE, FS, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
 
 # sharp bit edges, so that an ideal envelope leaves no rest
 SHARP = TS / 1000
@@ -76,32 +76,21 @@ def test_mean_offset_of_the_envelope(lift):
 
 @pytest.mark.parametrize("lag", [10.0, -10.0])
 def test_envelope_phase_is_taken_on_the_fitted_delay(lag):
-    # The least-squares delay leaves no cos term in b(t) I_diff, because its derivative in the delay is
-    # that term and the reference is zero where its bits switch. A fundamental lagging by d therefore
-    # moves the delay by d and leaves envelope_h1_deg at zero.
-    waves = bench(h1_lag=seconds(lag), edge=SHARP)
-    delay = measure.analyse_shape(*(waves[name] for name in NAMES), FS, SETTLE, PERIODS).delay
-    envelope = split(waves)["envelope"]
-    print(f"lag {lag} deg: delay moved {(delay - TAU) * 360 * FS:.4f} deg, {envelope}")
-    assert (delay - TAU) * 360 * FS == pytest.approx(lag, abs=0.01)
-    assert envelope["envelope_h1_deg"] == pytest.approx(0.0, abs=0.01)
-    assert envelope["envelope_h1"] == pytest.approx(1.0, abs=0.001)
+    # The split is taken on the reference's fitted delay, so a fundamental lagging by d moves that delay
+    # by d, shows as d in phase_error_deg and leaves the fitted fundamental at its full size.
+    for edge in (SHARP, EDGE):
+        waves = bench(h1_lag=seconds(lag), edge=edge)
+        result = measure.analyse_shape(*(waves[name] for name in NAMES), FS, SETTLE, PERIODS)
+        moved = (result.delay - TAU) * 360 * FS
+        print(f"lag {lag} deg, edge {edge * 1e12:.0f} ps: delay moved {moved:.4f} deg, "
+              f"phase_error_deg {result.figures['phase_error_deg']:.4f}")
+        assert moved == pytest.approx(lag, abs=0.01)
 
-
-@pytest.mark.parametrize("lag", [10.0, -10.0])
-def test_envelope_phase_against_a_held_delay(monkeypatch, lag):
-    # Hold the delay at the bits' own tau, so that the lag stays in the envelope. The fit's angle is
-    # phi = 2 pi fs (t - tau) - pi/2, where I1 = Idc (1 + sin(phi - d)) = Idc (1 + cos d sin phi - sin d cos phi).
-    # envelope_h1_deg = atan2(cos term, sin term) is then -d, and the error Idc (sin(phi - d) - sin phi)
-    # has an amplitude of 2 sin(d/2) Idc, 2 sin(d/2) / (2 sqrt 2) of the peak in RMS.
-    monkeypatch.setattr(measure, "fit_delay", lambda *args: TAU)
-    result = split(bench(h1_lag=seconds(lag), edge=SHARP))
-    parts, envelope = result["parts"], result["envelope"]
-    print(parts, envelope)
-    assert envelope["envelope_h1_deg"] == pytest.approx(-lag, abs=0.01)
-    expected = 2 * math.sin(math.radians(abs(lag)) / 2) / (2 * math.sqrt(2)) * 100
-    assert parts["mean_and_depth_pct"] == pytest.approx(expected, rel=0.01)
-    assert envelope["envelope_mean"] == pytest.approx(1.0, abs=0.001)
+    # The 1 ps edges fall between samples about 3.3 ps apart, which puts their crossings up to 0.7 deg off,
+    # so the phase error is read on the 50 ps ramps.
+    assert result.figures["phase_error_deg"] == pytest.approx(abs(lag), abs=0.01)
+    envelope = split(bench(h1_lag=seconds(lag), edge=SHARP))["envelope"]
+    print(envelope)
     assert envelope["envelope_h1"] == pytest.approx(1.0, abs=0.001)
 
 
@@ -189,7 +178,7 @@ def test_command_prints_the_split(tmp_path, capsys):
     assert decompose.main(["--dat", str(path), "--fs", str(FS), "--periods", str(PERIODS)]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "mean and depth 3.5" in out and "h1 0.900" in out
+    assert "mean and depth 3.5" in out and "h1 0.900, h2 0.000" in out
 
 
 def test_unknown_corner_fails(capsys):
