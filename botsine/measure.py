@@ -19,6 +19,11 @@ SETTLE = 8
 LATENCIES = (-1, 0, 1, 2, 3)
 SPACING_TOLERANCE = 0.1
 HARMONICS = 3
+# A relative error e in the samples can move the envelope fit by up to cond x e of its size. The shape bench
+# sets no RELTOL, so its samples carry ngspice's default of 1e-3, and past a condition number of 1e3 the
+# fitted terms can be all error. Whole periods give sqrt 2, because the columns are then orthogonal with
+# norms sqrt N and sqrt(N / 2).
+CONDITION_LIMIT = 1e3
 CROSSING_LEVEL = 0.25
 STEER_LEVEL = 0.8
 
@@ -250,11 +255,26 @@ def envelope_basis(fs, time):
 
 def envelope_fit(fs, time, magnitude):
     """Least-squares constant and harmonics 1 to HARMONICS of an envelope, the harmonics as (sin, cos) pairs."""
+    # reject NaN and infinity
+    for name, values in (("time", time), ("magnitude", magnitude)):
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            raise BotsineError(f"the envelope fit's {name} holds {values[bad[0]]} at sample {bad[0]} of "
+                               f"{values.size}, so the depth and harmonics cannot be fitted")
+
+    # solve
     matrix = envelope_basis(fs, time)
-    solution, _, rank, _ = np.linalg.lstsq(matrix, magnitude, rcond=None)
+    solution, _, rank, singular = np.linalg.lstsq(matrix, magnitude, rcond=None)
     if rank < matrix.shape[1] or not np.all(np.isfinite(solution)):
         raise BotsineError(f"the envelope fit over {time.size} samples is singular, "
                            f"so the depth and harmonics cannot be fitted")
+
+    # refuse samples that cover too little of a period
+    condition = singular[0] / singular[-1]
+    if not condition <= CONDITION_LIMIT:
+        raise BotsineError(f"the envelope fit over {time.size} samples has a condition number of "
+                           f"{condition:.3g}, above {CONDITION_LIMIT:g}, so the depth and harmonics "
+                           f"cannot be fitted")
     return solution[0], [(solution[2 * order - 1], solution[2 * order]) for order in range(1, HARMONICS + 1)]
 
 

@@ -159,18 +159,44 @@ def test_envelope_fit_needs_a_sample_per_term(count):
     assert np.allclose(harmonics, [(0.5, 0.0), (0.0, 0.0), (0.0, 0.1)], atol=1e-9)
 
 
-@pytest.mark.parametrize("case", ["one phase", "nan"])
-def test_envelope_fit_that_cannot_be_solved_fails(case):
-    # Samples whole periods apart all see one phase, so no harmonic can be told from the mean. A NaN
-    # leaves no finite solution.
-    time = np.arange(100) / FS if case == "one phase" else np.arange(512) / (256 * FS)
-    magnitude = np.ones(time.size)
-    if case == "nan":
-        magnitude[3] = np.nan
+def test_envelope_fit_on_one_phase_fails():
+    # samples whole periods apart all see one phase, so no harmonic can be told from the mean
+    time = np.arange(100) / FS
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.envelope_fit(FS, time, np.ones(time.size))
+    print(failure.value)
+    assert "envelope fit over 100 samples is singular" in str(failure.value)
+
+
+@pytest.mark.parametrize("name, value", [("magnitude", np.nan), ("magnitude", -np.inf), ("time", np.nan)])
+def test_envelope_fit_of_a_sample_that_is_not_finite_fails(name, value):
+    samples = {"time": np.arange(512) / (256 * FS), "magnitude": np.ones(512)}
+    samples[name][3] = value
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.envelope_fit(FS, samples["time"], samples["magnitude"])
+    print(failure.value)
+    assert f"envelope fit's {name} holds {value} at sample 3 of 512" in str(failure.value)
+
+
+@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.37, False), (0.36, True), (0.01, True)])
+def test_envelope_fit_over_part_of_a_period(spread, fails):
+    # 256 samples over 0.37 and 0.36 of a period give condition numbers of 912 and 1096 against the bound
+    # of 1000, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
+    time = (np.arange(256) / 256 * spread + 0.3) / FS
+    angle = 2 * np.pi * FS * time
+    magnitude = 1 + 0.5 * np.sin(angle) + 0.1 * np.cos(3 * angle)
+    condition = np.linalg.cond(measure.envelope_basis(FS, time))
+    print(f"spread {spread} of a period: condition number {condition:.4g}")
+    if not fails:
+        mean, harmonics = measure.envelope_fit(FS, time, magnitude)
+        assert mean == pytest.approx(1.0, abs=1e-6)
+        assert np.allclose(harmonics, [(0.5, 0.0), (0.0, 0.0), (0.0, 0.1)], atol=1e-6)
+        return
     with pytest.raises(measure.BotsineError) as failure:
         measure.envelope_fit(FS, time, magnitude)
     print(failure.value)
-    assert f"envelope fit over {time.size} samples is singular" in str(failure.value)
+    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 1000" \
+        in str(failure.value)
 
 
 # locate the envelope minimum
