@@ -9,7 +9,7 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
+from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat
 
 SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
                "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg"]
@@ -111,6 +111,44 @@ def test_area_mismatch_sign(scale_plus, scale_minus, expected):
     assert figures["area_mismatch_pct"] == pytest.approx(expected, abs=0.01)
 
 
+def resting_bit(rest, keep=None):
+    """The ideal bench with v_bit at rest x V_BIT over the middle fifth of every pulse but pulse keep."""
+    waves = bench()
+    shifted = (waves["time"] - TAU) * FS
+    resting = np.abs(shifted % 1 - 0.5) < 0.1
+    if keep is not None:
+        resting &= np.floor(shifted) != keep
+    waves["v_bit"] = np.where(resting, rest * V_BIT, waves["v_bit"])
+    return waves
+
+
+@pytest.mark.parametrize("rest", [0.1, -0.1])
+def test_area_mismatch_of_one_polarity_fails(rest):
+    # A latch output that rests between its bits over the middle of each pulse gives every pulse the sign
+    # of that rest. The fitted delay moves from 0.23 to 0.13 Ts, which reads the bits just before the rest,
+    # so the steady periods still hold both bits.
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(resting_bit(rest))
+    print(failure.value)
+    counts = "31 +1 pulses and 0 -1 pulses" if rest > 0 else "0 +1 pulses and 31 -1 pulses"
+    assert f"the window holds {counts}, the area mismatch needs both" in str(failure.value)
+
+
+@pytest.mark.parametrize("rest", [0.1, -0.1])
+def test_area_mismatch_of_a_single_opposite_pulse(rest):
+    # by hand: with one pulse of the other sign left unrested, the other 30 pulses of area +-Idc Ts average
+    # x Idc Ts, where x is their mean bit times the sign of the rest. The mismatch is then (x - 1) / ((x + 1) / 2)
+    # for a rest above zero and its negative for one below.
+    bits = bench()["bits"]
+    pulses = range(SETTLE, SETTLE + PERIODS - 1)
+    keep = next(k for k in pulses if bits[k] == -np.sign(rest))
+    mean = np.sign(rest) * np.mean([bits[k] for k in pulses if k != keep])
+    expected = (mean - 1) / ((mean + 1) / 2) * 100 * np.sign(rest)
+    value = shape(resting_bit(rest, keep)).figures["area_mismatch_pct"]
+    print(f"rest {rest}, pulse {keep} left: area_mismatch_pct = {value:.3f}, expected {expected:.3f}")
+    assert value == pytest.approx(expected, abs=0.01)
+
+
 # fit the envelope depth and harmonics
 
 def folded_depth(depth):
@@ -140,6 +178,17 @@ def test_envelope_harmonics(h2, h3):
     assert figures["envelope_h2_pct"] == pytest.approx(h2 * 100, abs=0.3)
     assert figures["envelope_h3_pct"] == pytest.approx(h3 * 100, abs=0.3)
     assert figures["depth"] == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("depth, fails", [(0.0, True), (0.5e-6, True), (2e-6, False)])
+def test_envelope_without_a_component_at_fs_fails(depth, fails):
+    # The fundamental of |I_diff| is depth x Idc against the bound of 1e-6 Idc. A depth of 2e-6 passes that
+    # check and stops at the 25 % crossing instead, which needs a depth above 0.6.
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(bench(depth=depth))
+    print(f"depth {depth}: {failure.value}")
+    message = "has no component at fs" if fails else "does not cross 25 % of its peak"
+    assert message in str(failure.value)
 
 
 @pytest.mark.parametrize("count", [6, 7])
@@ -359,6 +408,18 @@ def test_inverted_decisions_wrong_at_every_latency():
     assert measure.decision_errors(np.ones(20), np.ones(24)) == (0, 0)
 
 
+@pytest.mark.parametrize("applied", [23, 24, 25])
+def test_decision_errors_need_four_more_applied_bits(applied):
+    # the latencies -1 to 3 need 3 applied bits before the received ones and 1 after
+    if applied == 24:
+        assert measure.decision_errors(np.ones(20), np.ones(applied)) == (0, 0)
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.decision_errors(np.ones(20), np.ones(applied))
+    print(failure.value)
+    assert f"20 received bits need 24 applied bits, got {applied}" in str(failure.value)
+
+
 def test_envelope_minimum_just_before_the_edge():
     # transitions 4 ps after each edge and minima 2 ps before it fit a delay just under one period
     waves = bench(tau=-0.002 * TS, skew=0.006 * TS)
@@ -394,13 +455,42 @@ def shorten(path):
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
 
 
+def keep_header(path):
+    path.write_text(path.read_text().splitlines()[0] + "\n\n")
+
+
+def change_fields(count):
+    def change(path):
+        lines = path.read_text().splitlines()
+        fields = lines[60].split()
+        lines[60] = " ".join(fields[:count] if count < len(fields) else fields + ["0.0"] * (count - len(fields)))
+        path.write_text("\n".join(lines) + "\n")
+    return change
+
+
+def set_time(step):
+    """Time on line 81 moved to that of line 80 plus step (s)."""
+    def change(path):
+        lines = path.read_text().splitlines()
+        fields = lines[80].split()
+        fields[0] = f"{float(lines[79].split()[0]) + step:.10e}"
+        lines[80] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    return change
+
+
 FAILURES = {
     "missing file": (lambda path: path.unlink(), "missing"),
     "empty file": (lambda path: path.write_text(""), "empty"),
+    "header only": (keep_header, "holds column names but no data"),
     "missing column": (drop_column, "no column i_vdd"),
+    "short row": (change_fields(6), "line 61 has 6 fields where the header names 7"),
+    "long row": (change_fields(8), "line 61 has 8 fields where the header names 7"),
     "garbled line": (garble, "not a number"),
     "nan": (plant_nan, "nan"),
     "short file": (shorten, "shorter"),
+    "repeated time": (set_time(0.0), "time does not increase at line 81"),
+    "time going back": (set_time(-1e-13), "time does not increase at line 81"),
 }
 
 
@@ -415,6 +505,82 @@ def test_unusable_file_fails(tmp_path, capsys, case):
     assert out == ""
     assert err.startswith("botsine.measure: ") and message in err.lower()
     assert len(err.splitlines()) == 1
+
+
+def test_time_a_femtosecond_apart_is_read(tmp_path, capsys):
+    # the neighbour of the repeated time, which a step of 1 fs on line 81 leaves readable
+    write_dat(tmp_path / "supply.dat", bench(periods=PERIODS))
+    set_time(1e-15)(tmp_path / "supply.dat")
+    code = measure.main(["supply", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    print(out.strip())
+    assert code == 0, err
+    assert float(out.removeprefix("idd_ma = ")) == pytest.approx(3.05, abs=0.002)
+
+
+@pytest.mark.parametrize("case", ["one sample", "repeated time", "time going back"])
+def test_window_on_time_that_does_not_increase_fails(case):
+    waves = bench()
+    time, clock = waves["time"].copy(), waves["v_clk"]
+    if case == "one sample":
+        time, clock = time[:1], clock[:1]
+    else:
+        time[81] = time[80] if case == "repeated time" else time[80] - 1e-13
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.find_window(time, clock, FS, SETTLE, PERIODS)
+    print(failure.value)
+    assert "time must hold two or more increasing samples" in str(failure.value)
+
+
+@pytest.mark.parametrize("settle, periods, fails", [(-1, PERIODS, True), (0, PERIODS, False),
+                                                    (SETTLE, 0, True), (SETTLE, 1, False)])
+def test_window_needs_a_settle_and_a_period(settle, periods, fails):
+    waves = bench()
+    if not fails:
+        window = measure.find_window(waves["time"], waves["v_clk"], FS, settle, periods)
+        assert window.start == pytest.approx(settle * TS, abs=1e-3 * TS)
+        assert window.stop == pytest.approx((settle + periods) * TS, abs=1e-3 * TS)
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.find_window(waves["time"], waves["v_clk"], FS, settle, periods)
+    print(failure.value)
+    assert f"settle must be 0 or more and periods 1 or more (got {settle} and {periods})" in str(failure.value)
+
+
+@pytest.mark.parametrize("settle", [3, 2])
+def test_shape_needs_a_settle_of_three(settle):
+    # the latency search reaches 3 bits before the window
+    waves = bench()
+    names = measure.BENCHES["shape"][0]
+    if settle == 3:
+        result = measure.analyse_shape(*(waves[name] for name in names), FS, settle, PERIODS)
+        print(result.figures)
+        assert result.window.start == pytest.approx(3 * TS, abs=1e-3 * TS)
+        assert result.latency == 0 and result.figures["decision_errors"] == 0
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.analyse_shape(*(waves[name] for name in names), FS, settle, PERIODS)
+    print(failure.value)
+    assert "shape needs a settle of at least 3 periods" in str(failure.value)
+
+
+@pytest.mark.parametrize("steady", [False, True])
+def test_alternating_bits_leave_no_steady_period(steady):
+    # Alternating bits give no period the bit of both neighbours. One run of three of each sign gives one
+    # steady period of each, the fewest with which the envelope can be fitted and located.
+    bits = np.resize([1, -1], SETTLE + PERIODS + 4)
+    if steady:
+        bits[20:23] = 1
+        bits[29:32] = -1
+        result = shape(bench(bits=bits))
+        print(f"{result.steady_periods} steady periods: {result.figures}")
+        assert result.steady_periods == 2
+        assert result.figures["decision_errors"] == 0
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(bench(bits=bits))
+    print(failure.value)
+    assert "no bit period in the window has the same bit as both neighbours" in str(failure.value)
 
 
 def test_constant_bit_fails(tmp_path, capsys):
@@ -493,7 +659,6 @@ def test_pulse_minimum_fails(case):
 
 # measure the steering time on drawn v_bit
 
-V_BIT = 0.9
 NS = 1e-9
 
 
