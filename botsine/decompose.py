@@ -19,7 +19,7 @@ BINS = 12
 def split_error(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle=SETTLE, periods=BENCHES["shape"][1]):
     """The shape error split into the envelope's mean and fundamental, its harmonics, and the rest.
 
-    The envelope is fitted to b(t)·I_diff over the whole window, on the reference's own phase. The three
+    The envelope is fitted to b(t)·I_diff over the whole window, on the reference's fitted delay. The three
     parts are orthogonal over whole periods, so their squares add up to the square of rms_error_pct.
     """
     result = analyse_shape(time, i_outp, i_outn, v_bit, v_clk, v_in, fs, settle, periods)
