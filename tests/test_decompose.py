@@ -5,16 +5,18 @@ import math
 import numpy as np
 import pytest
 
-from botsine import BotsineError, decompose
-from cases.synthetic import FS, PERIODS, SETTLE, TS, bench, write_dat
+from botsine import BotsineError, decompose, measure
+from cases.synthetic import EDGE, FS, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
 
 # sharp bit edges, so that an ideal envelope leaves no rest
 SHARP = TS / 1000
 
 
-def split(waves):
-    names = ("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in")
-    return decompose.split_error(*(waves[name] for name in names), FS, SETTLE, PERIODS)
+NAMES = ("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in")
+
+
+def split(waves, periods=PERIODS):
+    return decompose.split_error(*(waves[name] for name in NAMES), FS, SETTLE, periods)
 
 
 def test_ideal_waveform_leaves_nothing():
@@ -57,6 +59,61 @@ def test_parts_add_in_quadrature():
     total = math.sqrt(parts["mean_and_depth_pct"] ** 2 + parts["harmonics_pct"] ** 2 + parts["rest_pct"] ** 2)
     print(parts, total)
     assert total == pytest.approx(parts["rms_error_pct"], rel=1e-3)
+
+
+@pytest.mark.parametrize("lift", [0.04, -0.04])
+def test_mean_offset_of_the_envelope(lift):
+    # by hand: a lift c of I1 that b(t) carries adds c to the envelope mean and c Idc b(t) to the error,
+    # which is c / 2 of the 2 Idc peak in RMS
+    result = split(bench(lift=lift, edge=SHARP))
+    parts, envelope = result["parts"], result["envelope"]
+    print(parts, envelope)
+    assert envelope["envelope_mean"] == pytest.approx(1 + lift, abs=0.001)
+    assert parts["mean_and_depth_pct"] == pytest.approx(abs(lift) / 2 * 100, rel=0.01)
+    assert envelope["envelope_h1"] == pytest.approx(1.0, abs=0.001)
+    assert parts["harmonics_pct"] < 0.05 and parts["rest_pct"] < 0.1
+
+
+@pytest.mark.parametrize("lag", [10.0, -10.0])
+def test_envelope_phase_is_taken_on_the_fitted_delay(lag):
+    # The split is taken on the reference's fitted delay, so a fundamental lagging by d moves that delay
+    # by d, shows as d in phase_error_deg and leaves the fitted fundamental at its full size.
+    for edge in (SHARP, EDGE):
+        waves = bench(h1_lag=seconds(lag), edge=edge)
+        result = measure.analyse_shape(*(waves[name] for name in NAMES), FS, SETTLE, PERIODS)
+        moved = (result.delay - TAU) * 360 * FS
+        print(f"lag {lag} deg, edge {edge * 1e12:.0f} ps: delay moved {moved:.4f} deg, "
+              f"phase_error_deg {result.figures['phase_error_deg']:.4f}")
+        assert moved == pytest.approx(lag, abs=0.01)
+
+    # The 1 ps edges fall between samples about 3.3 ps apart, which puts their crossings up to 0.7 deg off,
+    # so the phase error is read on the 50 ps ramps.
+    assert result.figures["phase_error_deg"] == pytest.approx(abs(lag), abs=0.01)
+    envelope = split(bench(h1_lag=seconds(lag), edge=SHARP))["envelope"]
+    print(envelope)
+    assert envelope["envelope_h1"] == pytest.approx(1.0, abs=0.001)
+
+
+# bits in threes, whose square wave of period 6 Ts has no component at 0, fs, 2 fs or 3 fs over 36 periods
+THREES = np.resize([1, 1, 1, -1, -1, -1], SETTLE + 36 + 4)
+
+REST_CASES = {
+    # by hand: sin 4 theta is orthogonal to the fitted mean and harmonics 1 to 3, so it all stays in the rest,
+    # 0.04 Idc / sqrt 2 of the 2 Idc peak
+    "4th harmonic": (dict(h4=0.04), PERIODS, 0.04 / (2 * math.sqrt(2)) * 100),
+    # by hand: b(t) times an offset c Idc is a square wave that the envelope fit cannot take, so the rest is
+    # the offset itself, c / 2 of the peak
+    "offset": (dict(offset=0.04, bits=THREES, periods=36), 36, 0.04 / 2 * 100),
+}
+
+
+@pytest.mark.parametrize("case", REST_CASES)
+def test_rest_by_hand(case):
+    faults, periods, expected = REST_CASES[case]
+    parts = split(bench(edge=SHARP, **faults), periods)["parts"]
+    print(case, parts)
+    assert parts["rest_pct"] == pytest.approx(expected, rel=0.01)
+    assert parts["mean_and_depth_pct"] < 0.05 and parts["harmonics_pct"] < 0.05
 
 
 @pytest.mark.parametrize("ripple", [0.02, 0.05])
@@ -121,7 +178,7 @@ def test_command_prints_the_split(tmp_path, capsys):
     assert decompose.main(["--dat", str(path), "--fs", str(FS), "--periods", str(PERIODS)]) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "mean and depth 3.5" in out and "h1 0.900" in out
+    assert "mean and depth 3.5" in out and "h1 0.900, h2 0.000" in out
 
 
 def test_unknown_corner_fails(capsys):

@@ -9,7 +9,7 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, bench, seconds, write_dat
+from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat
 
 SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
                "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg"]
@@ -111,6 +111,44 @@ def test_area_mismatch_sign(scale_plus, scale_minus, expected):
     assert figures["area_mismatch_pct"] == pytest.approx(expected, abs=0.01)
 
 
+def resting_bit(rest, keep=None):
+    """The ideal bench with v_bit at rest x V_BIT over the middle fifth of every pulse but pulse keep."""
+    waves = bench()
+    shifted = (waves["time"] - TAU) * FS
+    resting = np.abs(shifted % 1 - 0.5) < 0.1
+    if keep is not None:
+        resting &= np.floor(shifted) != keep
+    waves["v_bit"] = np.where(resting, rest * V_BIT, waves["v_bit"])
+    return waves
+
+
+@pytest.mark.parametrize("rest", [0.1, -0.1])
+def test_area_mismatch_of_one_polarity_fails(rest):
+    # A latch output that rests between its bits over the middle of each pulse gives every pulse the sign
+    # of that rest. The fitted delay moves from 0.23 to 0.13 Ts, which reads the bits just before the rest,
+    # so the steady periods still hold both bits.
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(resting_bit(rest))
+    print(failure.value)
+    counts = "31 +1 pulses and 0 -1 pulses" if rest > 0 else "0 +1 pulses and 31 -1 pulses"
+    assert f"the window holds {counts}, the area mismatch needs both" in str(failure.value)
+
+
+@pytest.mark.parametrize("rest", [0.1, -0.1])
+def test_area_mismatch_of_a_single_opposite_pulse(rest):
+    # by hand: with one pulse of the other sign left unrested, the other 30 pulses of area +-Idc Ts average
+    # x Idc Ts, where x is their mean bit times the sign of the rest. The mismatch is then (x - 1) / ((x + 1) / 2)
+    # for a rest above zero and its negative for one below.
+    bits = bench()["bits"]
+    pulses = range(SETTLE, SETTLE + PERIODS - 1)
+    keep = next(k for k in pulses if bits[k] == -np.sign(rest))
+    mean = np.sign(rest) * np.mean([bits[k] for k in pulses if k != keep])
+    expected = (mean - 1) / ((mean + 1) / 2) * 100 * np.sign(rest)
+    value = shape(resting_bit(rest, keep)).figures["area_mismatch_pct"]
+    print(f"rest {rest}, pulse {keep} left: area_mismatch_pct = {value:.3f}, expected {expected:.3f}")
+    assert value == pytest.approx(expected, abs=0.01)
+
+
 # fit the envelope depth and harmonics
 
 def folded_depth(depth):
@@ -140,6 +178,74 @@ def test_envelope_harmonics(h2, h3):
     assert figures["envelope_h2_pct"] == pytest.approx(h2 * 100, abs=0.3)
     assert figures["envelope_h3_pct"] == pytest.approx(h3 * 100, abs=0.3)
     assert figures["depth"] == pytest.approx(0.8, abs=0.01)
+
+
+@pytest.mark.parametrize("depth, fails", [(0.0, True), (0.5e-6, True), (2e-6, False)])
+def test_envelope_without_a_component_at_fs_fails(depth, fails):
+    # The fundamental of |I_diff| is depth x Idc against the bound of 1e-6 Idc. A depth of 2e-6 passes that
+    # check and stops at the 25 % crossing instead, which needs a depth above 0.6.
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(bench(depth=depth))
+    print(f"depth {depth}: {failure.value}")
+    message = "has no component at fs" if fails else "does not cross 25 % of its peak"
+    assert message in str(failure.value)
+
+
+@pytest.mark.parametrize("count", [6, 7])
+def test_envelope_fit_needs_a_sample_per_term(count):
+    # a mean and three sin and cos pairs are 7 unknowns, so 6 samples at distinct phases leave it singular
+    time = (np.arange(count) / count + 0.01) / FS
+    angle = 2 * np.pi * FS * time
+    magnitude = 1 + 0.5 * np.sin(angle) + 0.1 * np.cos(3 * angle)
+    if count < 7:
+        with pytest.raises(measure.BotsineError) as failure:
+            measure.envelope_fit(FS, time, magnitude)
+        print(failure.value)
+        assert "envelope fit over 6 samples is singular" in str(failure.value)
+        return
+    mean, harmonics = measure.envelope_fit(FS, time, magnitude)
+    assert mean == pytest.approx(1.0, abs=1e-9)
+    assert np.allclose(harmonics, [(0.5, 0.0), (0.0, 0.0), (0.0, 0.1)], atol=1e-9)
+
+
+def test_envelope_fit_on_one_phase_fails():
+    # samples whole periods apart all see one phase, so no harmonic can be told from the mean
+    time = np.arange(100) / FS
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.envelope_fit(FS, time, np.ones(time.size))
+    print(failure.value)
+    assert "envelope fit over 100 samples is singular" in str(failure.value)
+
+
+@pytest.mark.parametrize("name, value", [("magnitude", np.nan), ("magnitude", -np.inf), ("time", np.nan)])
+def test_envelope_fit_of_a_sample_that_is_not_finite_fails(name, value):
+    samples = {"time": np.arange(512) / (256 * FS), "magnitude": np.ones(512)}
+    samples[name][3] = value
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.envelope_fit(FS, samples["time"], samples["magnitude"])
+    print(failure.value)
+    assert f"envelope fit's {name} holds {value} at sample 3 of 512" in str(failure.value)
+
+
+@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.37, False), (0.36, True), (0.01, True)])
+def test_envelope_fit_over_part_of_a_period(spread, fails):
+    # 256 samples over 0.37 and 0.36 of a period give condition numbers of 912 and 1096 against the bound
+    # of 1000, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
+    time = (np.arange(256) / 256 * spread + 0.3) / FS
+    angle = 2 * np.pi * FS * time
+    magnitude = 1 + 0.5 * np.sin(angle) + 0.1 * np.cos(3 * angle)
+    condition = np.linalg.cond(measure.envelope_basis(FS, time))
+    print(f"spread {spread} of a period: condition number {condition:.4g}")
+    if not fails:
+        mean, harmonics = measure.envelope_fit(FS, time, magnitude)
+        assert mean == pytest.approx(1.0, abs=1e-6)
+        assert np.allclose(harmonics, [(0.5, 0.0), (0.0, 0.0), (0.0, 0.1)], atol=1e-6)
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.envelope_fit(FS, time, magnitude)
+    print(failure.value)
+    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 1000" \
+        in str(failure.value)
 
 
 # locate the envelope minimum
@@ -302,6 +408,18 @@ def test_inverted_decisions_wrong_at_every_latency():
     assert measure.decision_errors(np.ones(20), np.ones(24)) == (0, 0)
 
 
+@pytest.mark.parametrize("applied", [23, 24, 25])
+def test_decision_errors_need_four_more_applied_bits(applied):
+    # the latencies -1 to 3 need 3 applied bits before the received ones and 1 after
+    if applied == 24:
+        assert measure.decision_errors(np.ones(20), np.ones(applied)) == (0, 0)
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.decision_errors(np.ones(20), np.ones(applied))
+    print(failure.value)
+    assert f"20 received bits need 24 applied bits, got {applied}" in str(failure.value)
+
+
 def test_envelope_minimum_just_before_the_edge():
     # transitions 4 ps after each edge and minima 2 ps before it fit a delay just under one period
     waves = bench(tau=-0.002 * TS, skew=0.006 * TS)
@@ -337,13 +455,42 @@ def shorten(path):
     path.write_text("\n".join(lines[:len(lines) // 2]) + "\n")
 
 
+def keep_header(path):
+    path.write_text(path.read_text().splitlines()[0] + "\n\n")
+
+
+def change_fields(count):
+    def change(path):
+        lines = path.read_text().splitlines()
+        fields = lines[60].split()
+        lines[60] = " ".join(fields[:count] if count < len(fields) else fields + ["0.0"] * (count - len(fields)))
+        path.write_text("\n".join(lines) + "\n")
+    return change
+
+
+def set_time(step):
+    """Time on line 81 moved to that of line 80 plus step (s)."""
+    def change(path):
+        lines = path.read_text().splitlines()
+        fields = lines[80].split()
+        fields[0] = f"{float(lines[79].split()[0]) + step:.10e}"
+        lines[80] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+    return change
+
+
 FAILURES = {
     "missing file": (lambda path: path.unlink(), "missing"),
     "empty file": (lambda path: path.write_text(""), "empty"),
+    "header only": (keep_header, "holds column names but no data"),
     "missing column": (drop_column, "no column i_vdd"),
+    "short row": (change_fields(6), "line 61 has 6 fields where the header names 7"),
+    "long row": (change_fields(8), "line 61 has 8 fields where the header names 7"),
     "garbled line": (garble, "not a number"),
     "nan": (plant_nan, "nan"),
     "short file": (shorten, "shorter"),
+    "repeated time": (set_time(0.0), "time does not increase at line 81"),
+    "time going back": (set_time(-1e-13), "time does not increase at line 81"),
 }
 
 
@@ -358,6 +505,82 @@ def test_unusable_file_fails(tmp_path, capsys, case):
     assert out == ""
     assert err.startswith("botsine.measure: ") and message in err.lower()
     assert len(err.splitlines()) == 1
+
+
+def test_time_a_femtosecond_apart_is_read(tmp_path, capsys):
+    # the neighbour of the repeated time, which a step of 1 fs on line 81 leaves readable
+    write_dat(tmp_path / "supply.dat", bench(periods=PERIODS))
+    set_time(1e-15)(tmp_path / "supply.dat")
+    code = measure.main(["supply", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    print(out.strip())
+    assert code == 0, err
+    assert float(out.removeprefix("idd_ma = ")) == pytest.approx(3.05, abs=0.002)
+
+
+@pytest.mark.parametrize("case", ["one sample", "repeated time", "time going back"])
+def test_window_on_time_that_does_not_increase_fails(case):
+    waves = bench()
+    time, clock = waves["time"].copy(), waves["v_clk"]
+    if case == "one sample":
+        time, clock = time[:1], clock[:1]
+    else:
+        time[81] = time[80] if case == "repeated time" else time[80] - 1e-13
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.find_window(time, clock, FS, SETTLE, PERIODS)
+    print(failure.value)
+    assert "time must hold two or more increasing samples" in str(failure.value)
+
+
+@pytest.mark.parametrize("settle, periods, fails", [(-1, PERIODS, True), (0, PERIODS, False),
+                                                    (SETTLE, 0, True), (SETTLE, 1, False)])
+def test_window_needs_a_settle_and_a_period(settle, periods, fails):
+    waves = bench()
+    if not fails:
+        window = measure.find_window(waves["time"], waves["v_clk"], FS, settle, periods)
+        assert window.start == pytest.approx(settle * TS, abs=1e-3 * TS)
+        assert window.stop == pytest.approx((settle + periods) * TS, abs=1e-3 * TS)
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.find_window(waves["time"], waves["v_clk"], FS, settle, periods)
+    print(failure.value)
+    assert f"settle must be 0 or more and periods 1 or more (got {settle} and {periods})" in str(failure.value)
+
+
+@pytest.mark.parametrize("settle", [3, 2])
+def test_shape_needs_a_settle_of_three(settle):
+    # the latency search reaches 3 bits before the window
+    waves = bench()
+    names = measure.BENCHES["shape"][0]
+    if settle == 3:
+        result = measure.analyse_shape(*(waves[name] for name in names), FS, settle, PERIODS)
+        print(result.figures)
+        assert result.window.start == pytest.approx(3 * TS, abs=1e-3 * TS)
+        assert result.latency == 0 and result.figures["decision_errors"] == 0
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.analyse_shape(*(waves[name] for name in names), FS, settle, PERIODS)
+    print(failure.value)
+    assert "shape needs a settle of at least 3 periods" in str(failure.value)
+
+
+@pytest.mark.parametrize("steady", [False, True])
+def test_alternating_bits_leave_no_steady_period(steady):
+    # Alternating bits give no period the bit of both neighbours. One run of three of each sign gives one
+    # steady period of each, the fewest with which the envelope can be fitted and located.
+    bits = np.resize([1, -1], SETTLE + PERIODS + 4)
+    if steady:
+        bits[20:23] = 1
+        bits[29:32] = -1
+        result = shape(bench(bits=bits))
+        print(f"{result.steady_periods} steady periods: {result.figures}")
+        assert result.steady_periods == 2
+        assert result.figures["decision_errors"] == 0
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        shape(bench(bits=bits))
+    print(failure.value)
+    assert "no bit period in the window has the same bit as both neighbours" in str(failure.value)
 
 
 def test_constant_bit_fails(tmp_path, capsys):
@@ -385,6 +608,121 @@ def test_shallow_pulse_has_no_quarter_crossing():
     assert "does not cross 25 %" in str(failure.value)
 
 
+@pytest.mark.parametrize("depth", [0.58, 0.62])
+def test_quarter_crossing_at_the_edge_of_its_depth(depth):
+    # by hand: b I_diff = Idc (1 + m sin) dips to 1 - m and peaks at 1 + m, so it crosses 25 % of its peak
+    # only where 1 - m < (1 + m) / 4, which is m > 0.6
+    if depth < 0.6:
+        with pytest.raises(measure.BotsineError) as failure:
+            shape(bench(depth=depth))
+        print(failure.value)
+        assert "does not cross 25 % of its peak" in str(failure.value)
+        return
+    located = shape(bench(depth=depth)).figures["located_minimum_deg"]
+    print(f"depth {depth}: located_minimum_deg = {located:.4f}, expected {TAU_DEG}")
+    assert located == pytest.approx(TAU_DEG, abs=0.01)
+
+
+def cosine_pulse(first, stop, sign=1):
+    """Idc (1 - cos) from first to stop, whose 2 Idc peak is at Ts/2 and whose minima are at 0 and Ts."""
+    time = np.linspace(first, stop, round((stop - first) / TS * 1000) + 1)
+    return time, sign * IDC * (1 - np.cos(2 * np.pi * FS * time))
+
+
+@pytest.mark.parametrize("bit", [1, -1])
+def test_pulse_minimum_by_hand(bit):
+    # by hand: 25 % of the peak is crossed at 60 and 300 degrees, and the rising crossing moved on a period
+    # puts the midpoint at 360 degrees, the next minimum
+    time, current = cosine_pulse(0.0, 1.2 * TS, bit)
+    assert measure.pulse_minimum(time, current, 0.0, TS, bit) == pytest.approx(TS, abs=1e-4 * TS)
+
+
+PULSE_FAILURES = {
+    # the data end at 0.7 Ts, before the falling crossing at 300 degrees
+    "cut after the peak": (1, 0.0, 0.7, 0.0, "does not cross 25 % of its peak after the peak"),
+    # the data begin at 0.3 Ts, after the rising crossing at 60 degrees
+    "cut before the peak": (1, 0.3, 1.2, 0.3, "does not cross 25 % of its peak before the peak"),
+    "no sample": (1, 0.0, 1.2, 1.5, "holds no sample"),
+    "wrong sign": (-1, 0.0, 1.2, 0.0, "never takes the sign of its bit"),
+}
+
+
+@pytest.mark.parametrize("case", PULSE_FAILURES)
+def test_pulse_minimum_fails(case):
+    sign, first, stop, start, message = PULSE_FAILURES[case]
+    time, current = cosine_pulse(first * TS, stop * TS, sign)
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.pulse_minimum(time, current, start * TS, TS, 1)
+    print(failure.value)
+    assert message in str(failure.value)
+
+
+# measure the steering time on drawn v_bit
+
+NS = 1e-9
+
+
+def drawn_steer(*corners):
+    """steer_time over the window from 8 to 40 ns, of v_bit drawn through (time, volts) corners."""
+    count = SETTLE + PERIODS + 2
+    time = np.linspace(0, count * TS, count * 400 + 1)
+    v_bit = np.interp(time, [corner[0] for corner in corners], [corner[1] for corner in corners])
+    window = measure.Window(FS, SETTLE, PERIODS, np.arange(count) * TS)
+    return measure.steer_time(window, time, v_bit)
+
+
+def steer_fails(corners, message):
+    with pytest.raises(measure.BotsineError) as failure:
+        drawn_steer(*corners)
+    print(failure.value)
+    assert message in str(failure.value)
+
+
+# a turn at 20 ns in 100 ps, 80 ps of it inside the 80 % band: 0.8 x 100 ps x 360 x 1 GHz = 28.8 degrees
+TURN = [(20 * NS, -V_BIT), (20.1 * NS, V_BIT)]
+TURN_DEG = 28.8
+
+
+def test_steer_of_a_drawn_turn():
+    assert drawn_steer((0, -V_BIT), *TURN) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+@pytest.mark.parametrize("leave, fails", [(7.99 * NS, False), (8.01 * NS, True)])
+def test_steer_of_a_bit_inside_its_band_when_the_window_opens(leave, fails):
+    # A turn from 6 ns leaves the band at 90 % of its ramp. One that leaves after the window opens cannot
+    # be timed, and one that leaves before is dropped, so only the turn at 20 ns counts.
+    corners = [(0, V_BIT), (6 * NS, V_BIT), (6 * NS + (leave - 6 * NS) / 0.9, -V_BIT), *TURN]
+    if fails:
+        steer_fails(corners, "below 80 % of its swing from before the window")
+    else:
+        assert drawn_steer(*corners) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+@pytest.mark.parametrize("enter, fails", [(39.99 * NS, True), (40.01 * NS, False)])
+def test_steer_of_a_bit_that_never_settles(enter, fails):
+    # A 10 ns turn enters the band at 10 % of its ramp and is still inside it at the end of the data.
+    # One that enters before the window closes cannot be timed, and one that enters after is dropped.
+    corners = [(0, -V_BIT), *TURN, (enter - 1 * NS, V_BIT), (enter + 9 * NS, -V_BIT)]
+    if fails:
+        steer_fails(corners, "below 80 % of its swing past the window")
+    else:
+        assert drawn_steer(*corners) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+@pytest.mark.parametrize("enter, fails", [(39.99 * NS, False), (40.01 * NS, True)])
+def test_steer_of_the_only_turn_at_the_window_end(enter, fails):
+    # a 100 ps turn enters the band 10 ps after its start, and counts whole if it enters in the window
+    corners = [(0, -V_BIT), (enter - 0.01 * NS, -V_BIT), (enter + 0.09 * NS, V_BIT)]
+    if fails:
+        steer_fails(corners, "never falls below 80 % of its swing in the window")
+    else:
+        assert drawn_steer(*corners) * 360 * FS == pytest.approx(TURN_DEG, abs=0.01)
+
+
+def test_steer_of_a_flat_bit_fails():
+    steer_fails([(0, 0.0), (50 * NS, 0.0)], "v_bit has no swing in the window")
+
+
 def test_nan_in_v_bit_fails(tmp_path, capsys):
     waves = bench()
     waves["v_bit"][5000] = np.nan
@@ -405,6 +743,58 @@ def test_no_sampling_rate_fails(tmp_path, capsys, monkeypatch):
     assert measure.main(["ripple", "--dir", str(tmp_path)]) != 0
     out, err = capsys.readouterr()
     assert out == "" and "--fs" in err
+
+
+@pytest.mark.parametrize("setting, message", [
+    (None, "no sampling rate: give --fs or set SIGNOFF_FS"),
+    ("  ", "no sampling rate: give --fs or set SIGNOFF_FS"),
+    ("1 GHz", "SIGNOFF_FS = '1 GHz' is not a frequency in Hz"),
+])
+def test_sampling_rate_setting_fails(tmp_path, capsys, monkeypatch, setting, message):
+    if setting is None:
+        monkeypatch.delenv("SIGNOFF_FS", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_FS", setting)
+    write_dat(tmp_path / "ripple.dat", bench())
+    assert measure.main(["ripple", "--dir", str(tmp_path), "--periods", str(PERIODS)]) == 1
+    out, err = capsys.readouterr()
+    print(err.strip())
+    assert out == "" and message in err
+
+
+@pytest.mark.parametrize("setting, option", [("1e9", None), ("1 GHz", "1e9")])
+def test_sampling_rate_from_the_option_or_the_environment(tmp_path, capsys, monkeypatch, setting, option):
+    # the option wins over a garbled SIGNOFF_FS
+    monkeypatch.setenv("SIGNOFF_FS", setting)
+    write_dat(tmp_path / "ripple.dat", bench())
+    argv = ["ripple", "--dir", str(tmp_path), "--periods", str(PERIODS)]
+    assert measure.main(argv + ([f"--fs={option}"] if option else [])) == 0
+    out = capsys.readouterr().out
+    print(out.strip())
+    assert float(out.splitlines()[0].removeprefix("cm_ripple_pct = ")) == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("fs", ["0", "-1e9", "nan", "inf"])
+def test_sampling_rate_that_is_not_a_frequency_fails(tmp_path, capsys, fs):
+    write_dat(tmp_path / "ripple.dat", bench())
+    assert measure.main(["ripple", "--dir", str(tmp_path), f"--fs={fs}", "--periods", str(PERIODS)]) == 1
+    out, err = capsys.readouterr()
+    print(err.strip())
+    assert out == "" and "is not a positive frequency" in err
+
+
+@pytest.mark.parametrize("fs, fails", [(0.88e9, True), (0.92e9, False), (1.08e9, False), (1.12e9, True)])
+def test_sampling_rate_against_the_clock(fs, fails):
+    # the 1 ns clock periods are 0.88, 0.92, 1.08 and 1.12 periods of fs, against a tolerance of 0.1
+    waves = bench(periods=2 * PERIODS)
+    if not fails:
+        window = measure.find_window(waves["time"], waves["v_clk"], fs, SETTLE, PERIODS)
+        assert window.start == pytest.approx(SETTLE * TS, abs=1e-3 * TS)
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.find_window(waves["time"], waves["v_clk"], fs, SETTLE, PERIODS)
+    print(failure.value)
+    assert f"fs = {fs:.6g} Hz expects {1e9 / fs:.4g} ns" in str(failure.value)
 
 
 def test_module_entry_fails_on_missing_file(tmp_path):
