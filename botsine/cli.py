@@ -32,6 +32,30 @@ def size(args):
     print(f"wrote {out}, with {len(cut.violations)} violations of the first cut's own checks")
 
 
+def predict(args):
+    from . import model
+    from .firstcut import Designer, cycle_gm_id, predict as predict_sizes
+    from .kit import corner_table, load_kit, load_sizes
+
+    corners = corner_table(load_kit(args.kit))
+    if args.corner not in corners:
+        raise BotsineError(f"kit {args.kit} has no corner {args.corner!r} (it has {', '.join(corners)})")
+    sizes = load_sizes(args.kit, args.sizes)
+    figures = predict_sizes(args.kit, sizes, args.corner)
+
+    # weigh the M5/M6 threshold offset over a CLKD period, on the tt tables
+    m56 = sizes["mixer"]["m56"]
+    design = Designer(args.kit)
+    gm_id = cycle_gm_id(design, m56["w"], m56["l"])
+    avt, abeta = design.tables.pelgrom("nmos", m56["l"])
+    figures["m56_cycle_gm_id_tt"] = gm_id
+    figures["area_mismatch_3sigma_pct_tt"] = 300 * model.pulse_area_sigma(avt, abeta, gm_id, m56["w"] * m56["l"])
+    source = args.sizes or f"sizes/{args.kit}.toml"
+    print(f"model prediction of {source} at {args.corner}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="botsine", description="Sizing of the sine-shaping DAC cells.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,6 +64,11 @@ def main(argv=None):
     sizing.add_argument("--first-cut", action="store_true", help="size from the tables and the model")
     sizing.add_argument("--out", help="sizes file to write (default sizes/first_cut/KIT.toml)")
     sizing.set_defaults(run=size)
+    prediction = commands.add_parser("predict", help="print the model's figures of a sizes file")
+    prediction.add_argument("--kit", default="sky130")
+    prediction.add_argument("--sizes", help="sizes file (default sizes/KIT.toml)")
+    prediction.add_argument("--corner", default="tt")
+    prediction.set_defaults(run=predict)
     args = parser.parse_args(argv)
     try:
         args.run(args)
