@@ -257,9 +257,7 @@ def first_cut(kit_name, tables=None):
         cut.note("no M5/M6 in the tables' range keeps the ripple within 5 % beside these M3/M4")
 
     # supply current
-    supply = (2 * IDC + iref + 2 * sum(stage["half_units"] for stage in buffer) * iref
-              + (latch["pre_stages"] * latch["pre_units"] + latch["master_units"] + latch["slave_units"]) * iref
-              + 2 * iref)
+    supply = supply_current(iref, buffer, latch)
     cut.figures["predicted_supply_ma"] = supply * 1e3
     cut.check(supply <= 3e-3, f"the supply estimate of {supply * 1e3:.2f} mA exceeds the specification's 3 mA")
     cut.note(f"supply about {supply * 1e3:.2f} mA with both reference currents")
@@ -369,23 +367,44 @@ def ripple_pct(fs, tau1, tau2):
 def ripple_limited_pair(design, m12, m34, tau1, limit=5.0):
     """M5/M6 of the least pulse-area spread whose n2 keeps the ripple within the limit, over the swept lengths."""
     fs = design.corners["tt"]["params"]["fs"]
-    best = None
+
+    def spread(device):
+        avt, abeta = design.tables.pelgrom("nmos", device["l"])
+        return model.pulse_area_sigma(avt, abeta, cycle_gm_id(design, device["w"], device["l"]),
+                                      device["w"] * device["l"])
+
+    return least_spread(pair_candidates(design, m12, tau1, fs), limit, spread)
+
+
+def pair_candidates(design, m12, tau1, fs):
+    """M5/M6 over the swept lengths and widths, each with the ripple that its n2 gives."""
     for length in design.kit["sweep"]["lengths_um"]:
-        avt, abeta = design.tables.pelgrom("nmos", length)
         # Widths whose peak current density lies past the table's sweep are passed over.
         narrowest = IDC / (0.9 * design.tables.curve("nmos", "tt", length)[-1]["id_w"])
         for width in np.geomspace(narrowest, 500, 60):
             device = design.device(width, length)
             if device["w"] < narrowest:
                 continue
-            tau2 = node_tau(design, m12, None, device)
-            if ripple_pct(fs, tau1, tau2) > limit:
-                continue
-            sigma = model.pulse_area_sigma(avt, abeta, cycle_gm_id(design, device["w"], length),
-                                           device["w"] * length)
-            if best is None or sigma < best[1]:
-                best = (device, sigma)
+            yield device, ripple_pct(fs, tau1, node_tau(design, m12, None, device))
+
+
+def least_spread(candidates, limit, spread):
+    """The (device, sigma) of the least spread among (device, ripple) candidates whose ripple is within the limit."""
+    best = None
+    for device, ripple in candidates:
+        if ripple > limit:
+            continue
+        sigma = spread(device)
+        if best is None or sigma < best[1]:
+            best = (device, sigma)
     return best
+
+
+def supply_current(iref, buffer, latch):
+    """Supply current of the mixer, buffer and latch with both reference currents."""
+    return (2 * IDC + iref + 2 * sum(stage["half_units"] for stage in buffer) * iref
+            + (latch["pre_stages"] * latch["pre_units"] + latch["master_units"] + latch["slave_units"]) * iref
+            + 2 * iref)
 
 
 def cycle_gm_id(design, width, length, points=64):
