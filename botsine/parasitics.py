@@ -57,6 +57,27 @@ def edited(text, keep):
     return "\n".join(lines) + "\n"
 
 
+def read_cells(path):
+    """The text of an extracted cells file, which must hold a wire resistor and parasitic lines that edited can read."""
+    path = Path(path)
+    if not path.is_file():
+        raise BotsineError(f"{path} is missing")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise BotsineError(f"{path} cannot be read: {error}") from None
+
+    # every wire element must have two nodes and a value, or edited would pass it over
+    wires = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.startswith(("Rw", "Cw"))]
+    for number, line in wires:
+        if not ELEMENT.match(line):
+            raise BotsineError(f"{path} line {number} is not a parasitic element with two nodes and a value: "
+                               f"{line!r}")
+    if not any(line.startswith("Rw") for _, line in wires):
+        raise BotsineError(f"{path} holds no wire resistors, so it is not an extraction")
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m botsine.parasitics", description=__doc__)
     parser.add_argument("kit")
@@ -71,9 +92,7 @@ def main(argv=None):
         for name in ("run.sp", "cells.spice"):
             if not (source / name).is_file():
                 raise BotsineError(f"{source / name} is missing; run signoff sim on the {BENCH} bench first")
-        cells = (source / "cells.spice").read_text()
-        if not re.search(r"(?m)^Rw\S* ", cells):
-            raise BotsineError(f"{source / 'cells.spice'} holds no wire resistors, so it is not an extraction")
+        cells = read_cells(source / "cells.spice")
         fs = corner_table(load_kit(args.kit))[args.corner]["params"]["fs"]
 
         # write one run folder for each variant
