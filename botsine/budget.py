@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import re
 import resource
 import shutil
 import subprocess
@@ -10,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import KITS, ROOT, BotsineError
+from .parasitics import read_cells
 from .simulate import run_deck, signoff_figures, write_init
 
 BENCH = "shape"
@@ -39,18 +39,22 @@ def signoff_deck(kit):
         if not shutil.which(tool):
             raise BotsineError(f"{tool} is not on PATH, so the run cannot be timed")
     signoff_figures(kit, BENCH, CORNER)
-    folder = ROOT / "build" / "signoff" / f"botsine_{kit}.sim.{BENCH}" / "spec" / BENCH / CORNER
+    return extracted_deck(ROOT / "build" / "signoff" / f"botsine_{kit}.sim.{BENCH}" / "spec" / BENCH / CORNER)
+
+
+def extracted_deck(folder):
+    """A signoff sim folder that holds a deck and an extracted cells file."""
+    folder = Path(folder)
     if not (folder / "run.sp").is_file():
         raise BotsineError(f"signoff sim left no deck in {folder}")
-    cells = folder / "cells.spice"
-    if not cells.is_file() or not re.search(r"(?m)^R\S* \S*__", cells.read_text()):
-        raise BotsineError(f"{cells} holds no wire resistors between net pieces, so it is not the extraction")
+    read_cells(folder / "cells.spice")
     return folder
 
 
-def time_run(kit, folder):
+def time_run(kit, folder, run_dir=None):
     """CPU time of ngspice on a copy of signoff's deck, run by the project's runner with the kit's init lines."""
-    run_dir = ROOT / "build" / "runs" / f"budget_{kit}"
+    folder = extracted_deck(folder)
+    run_dir = Path(run_dir or ROOT / "build" / "runs" / f"budget_{kit}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     shutil.copy(folder / "run.sp", run_dir / "deck.spice")
@@ -61,7 +65,10 @@ def time_run(kit, folder):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if not (run_dir / f"{BENCH}.dat").is_file():
         raise BotsineError(f"ngspice wrote no {BENCH}.dat in {run_dir}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if seconds <= 0:
+        raise BotsineError(f"the run in {run_dir} took {seconds} s of CPU, so it was not timed")
+    return seconds
 
 
 def read_record(path):
