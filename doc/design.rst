@@ -850,10 +850,11 @@ supply of 2.46 mA and an envelope phase of 0°, and flags one violation: a
 common-mode ripple of 49 % of Idc. M5/M6 carry 564 um² of gate each, so the
 I2 node's time constant is 1.2 ns against 9 ps for the I1 node. With the
 ripple held to 5 % beside the same M3/M4, the least 3σ that M5/M6 reach is
-9 %. On SG13G2 it fits the headroom with 31 mV to spare and flags four
-violations: a bit swing of 0.092 V against the 0.306 V wanted, a last buffer
-node that already carries 49 fF where its pole wants 24 fF, a predicted phase
-of −34°, and the same ripple conflict (47 %).
+6.1 % (commit ae71e5b, ``botsine size --first-cut --kit sky130``). On SG13G2
+it fits the headroom with 31 mV to spare and flags four violations: a bit
+swing of 0.092 V against the 0.306 V wanted, a last buffer node that already
+carries 49 fF where its pole wants 24 fF, a predicted phase of −34°, and the
+same ripple conflict (47 %).
 
 .. list-table:: The sizes in use against the first cuts (W/L in um, fingers in parentheses)
    :header-rows: 1
