@@ -170,8 +170,10 @@ class Designer:
             length = (ohms - end) / slope
             if length >= shortest:
                 return {"w": width, "l": self.snap(length)}
-        raise BotsineError(f"{ohms:.0f} ohm is below the shortest {self.kit['devices']['resistor']} "
-                           f"of kit {self.kit_name}")
+        fits = [self.tables.resistor_fit(corner, width) for width in self.tables.resistor_widths()[1:]]
+        least = min(slope * shortest + end for slope, end in fits)
+        raise BotsineError(f"{ohms:.2f} ohm is below the {least:.2f} ohm of the shortest "
+                           f"{self.kit['devices']['resistor']} of kit {self.kit_name}")
 
 
 def first_cut(kit_name, tables=None):
@@ -185,17 +187,7 @@ def first_cut(kit_name, tables=None):
     cut.note(f"first cut of {kit_name} at fs = {fs / 1e9:g} GHz, Idc = {IDC * 1e6:g} uA")
 
     # lower quad and tail: the most linear choice that fits the CLKD window at ss
-    core = None
-    for choice in CHOICES:
-        try:
-            candidate = mixer_core(design, choice)
-        except BotsineError:
-            continue
-        if core is None or candidate.margin > core.margin:
-            core = candidate
-        if candidate.margin >= WINDOW_MARGIN * candidate.amplitude:
-            core = candidate
-            break
+    core = widest_margin(drawable_cores(design))
     if core is None:
         raise BotsineError(f"no choice of the lower quad of kit {kit_name} can be drawn from its tables")
     unit, half_units, m12, m34 = core.unit, core.half_units, core.m12, core.m34
@@ -213,17 +205,19 @@ def first_cut(kit_name, tables=None):
              f"{core.crest_limit - core.trough_limit:.3f} V for a {amplitude:.3f} V swing (margin "
              f"{core.margin:+.3f} V); CLKD common mode {common_ss:.3f} V")
     cut.check(core.margin >= WINDOW_MARGIN * amplitude, "no choice fits both headroom bounds at ss with "
-              f"{WINDOW_MARGIN:.0%} to spare; the one with the widest margin is kept")
+              f"{WINDOW_MARGIN:.0%} to spare; the widest margin, {core.margin * 1e3:+.2f} mV against the "
+              f"{WINDOW_MARGIN * amplitude * 1e3:.2f} mV wanted, is kept")
 
     # right pair for the pulse-area spread
     m56, area_sigma, m56_gm_id = right_pair(design, cut)
     cut.figures["predicted_area_3sigma_pct"] = 300 * area_sigma
 
     # bias VB so that n2 sits where n1 does at Idc
-    bit_high = tt["vdd"] - LATCH_HIGH_DROP
-    vb = bit_high - design.vgs(IDC, m34["w"], shortest) + design.vgs(IDC / 2, m56["w"], m56["l"])
-    cut.check(vb <= tt["vdd"] - 0.01, f"VB would sit at {vb:.3f} V, above VDD less 10 mV; it is held there")
-    vb = min(vb, tt["vdd"] - 0.01)
+    vb = bias_voltage(design, m34, m56)
+    vb_limit = tt["vdd"] - 0.01
+    cut.check(vb <= vb_limit, f"VB would sit at {vb:.4f} V, above the {vb_limit:.4f} V of VDD less 10 mV; "
+              f"it is held there")
+    vb = min(vb, vb_limit)
     vb_res = design.resistor((tt["vdd"] - vb) / iref)
     cut.note(f"VB {vb:.3f} V at tt from one unit into {design.resistance(vb_res):.0f} ohm")
 
@@ -241,7 +235,7 @@ def first_cut(kit_name, tables=None):
     tau2 = node_tau(design, m12, None, m56)
     ripple = ripple_pct(fs, tau1, tau2)
     cut.figures["predicted_ripple_pct"] = ripple
-    cut.check(ripple <= 5, f"the predicted common-mode ripple of {ripple:.0f} % of Idc exceeds the "
+    cut.check(ripple <= 5, f"the predicted common-mode ripple of {ripple:.2f} % of Idc exceeds the "
               f"specification's 5 %, because M5/M6 are sized for the pulse-area target alone")
     cut.note(f"n1 time constant {tau1 * 1e12:.1f} ps, n2 {tau2 * 1e12:.1f} ps: common-mode ripple about "
              f"{ripple:.1f} % of Idc")
@@ -277,9 +271,29 @@ def first_cut(kit_name, tables=None):
     cut.figures["predicted_phase_deg"] = delays["phase_deg"]
     cut.note(f"sizing read back: t_cq {delays['t_cq'] * 1e12:.1f} ps, t_buf {delays['t_buf'] * 1e12:.1f} ps, "
              f"envelope phase {delays['phase_deg']:+.1f} deg")
-    cut.check(abs(delays["phase_deg"]) <= 10, f"the predicted envelope phase of {delays['phase_deg']:+.1f} deg "
+    cut.check(abs(delays["phase_deg"]) <= 10, f"the predicted envelope phase of {delays['phase_deg']:+.2f} deg "
               f"leaves less than half of the specification's 20 deg")
     return cut
+
+
+def drawable_cores(design):
+    """The mixer core of every choice, in the order of CHOICES, less those the tables cannot draw."""
+    for choice in CHOICES:
+        try:
+            yield mixer_core(design, choice)
+        except BotsineError:
+            continue
+
+
+def widest_margin(cores):
+    """The first core whose window has WINDOW_MARGIN to spare, else the first of the widest margin."""
+    best = None
+    for candidate in cores:
+        if best is None or candidate.margin > best.margin:
+            best = candidate
+        if candidate.margin >= WINDOW_MARGIN * candidate.amplitude:
+            return candidate
+    return best
 
 
 def mixer_core(design, choice):
@@ -315,10 +329,18 @@ def mixer_core(design, choice):
                 (crest_limit + trough_limit) / 2, crest_limit - trough_limit - amplitude)
 
 
+def bias_voltage(design, m34, m56):
+    """VB at tt that puts n2 where n1 sits at Idc, with the bit high on M3's gate."""
+    tt = design.corners["tt"]
+    bit_high = tt["vdd"] - LATCH_HIGH_DROP
+    return bit_high - design.vgs(IDC, m34["w"], design.shortest) + design.vgs(IDC / 2, m56["w"], m56["l"])
+
+
 def right_pair(design, cut):
     """M5/M6 of the least area whose predicted pulse-area 3 sigma meets the target, over the swept lengths."""
     target = PULSE_AREA_3SIGMA / 3
     best = None
+    least = math.inf
     for length in design.kit["sweep"]["lengths_um"]:
         avt, abeta = design.tables.pelgrom("nmos", length)
         width = design.width_for(IDC / 2, length, UNIT_GM_ID)
@@ -338,11 +360,12 @@ def right_pair(design, cut):
         area = device["w"] * length
         cut.note(f"  M5/M6 at L = {length} um: {device['w']} um wide ({area:.1f} um2), gm/ID over the cycle "
                  f"{gm_id:.2f}, 3 sigma {300 * sigma:.2f} %")
+        least = min(least, sigma)
         if sigma <= target * 1.001 and (best is None or area < best[0]):
             best = (area, device, sigma, gm_id)
     if best is None:
-        raise BotsineError(f"no swept length of kit {design.kit_name} gives M5/M6 a pulse-area 3 sigma of "
-                           f"{PULSE_AREA_3SIGMA * 100:g} %")
+        raise BotsineError(f"no swept length of kit {design.kit_name} gives M5/M6 a pulse-area 3 sigma within "
+                           f"0.1 % of {PULSE_AREA_3SIGMA * 100:g} %; the least is {300 * least:.4f} %")
     _, device, sigma, gm_id = best
     cut.note(f"M5/M6 {device['w']}/{device['l']} um, predicted pulse-area 3 sigma {300 * sigma:.2f} %")
     return device, sigma, gm_id
@@ -422,7 +445,6 @@ def comparator_latch(design, cut, m34, switch_steering):
     tt = design.corners["tt"]
     fs, iref = tt["params"]["fs"], tt["params"]["iref"]
     shortest = design.shortest
-    period = 1 / fs
     master_current = LATCH_MASTER_UNITS * iref
     slave_current = LATCH_SLAVE_UNITS * iref
 
@@ -433,20 +455,15 @@ def comparator_latch(design, cut, m34, switch_steering):
     master_load = design.resistor(LATCH_MASTER_SWING / master_current)
 
     # slave: swing for M3/M4, time constant for the edges
-    slave_pair = design.device(design.width_for(slave_current / 2, shortest, LATCH_PAIR_GM_ID), shortest)
-    slave_clock = design.device(design.width_for(slave_current, shortest, CLOCK_PAIR_GM_ID), shortest)
-    output_cap = (WIRE_CAP + design.cgg(IDC, m34["w"], shortest)
-                  + (1 + 2 * DRAIN_FRACTION) * design.cgg(slave_current / 2, slave_pair["w"], shortest))
-    swing = BIT_SWING_RATIO * switch_steering
-    slave_ohms = min(swing / slave_current, OUTPUT_TAU_FRACTION * period / output_cap)
-    slave_load = design.resistor(slave_ohms)
-    slave_swing = slave_current * design.resistance(slave_load)
-    t_cq = math.log(2) * design.resistance(slave_load) * output_cap
+    slave = slave_stage(design, m34, switch_steering)
+    slave_pair, slave_clock, slave_load = slave["pair"], slave["clock"], slave["load"]
+    slave_swing, swing, t_cq = slave["swing"], slave["wanted"], slave["t_cq"]
     cut.note(f"slave {slave_current * 1e6:g} uA into {design.resistance(slave_load):.0f} ohm: bit swing "
-             f"{slave_swing:.3f} V against {swing:.3f} V wanted, output {output_cap * 1e15:.0f} fF, "
+             f"{slave_swing:.3f} V against {swing:.3f} V wanted, output {slave['output_cap'] * 1e15:.0f} fF, "
              f"t_cq about {t_cq * 1e12:.1f} ps")
-    cut.check(slave_swing >= 0.9 * swing, f"the bit swing of {slave_swing:.3f} V is short of the "
-              f"{swing:.3f} V that M3/M4 want, because the slave's load is held to its output time constant")
+    cut.check(slave_swing >= 0.9 * swing, f"the bit swing of {slave_swing:.3f} V is "
+              f"{100 * slave_swing / swing:.2f} % of the {swing:.3f} V that M3/M4 want, below 90 %, because the "
+              f"slave's load is held to its output time constant")
 
     # master regeneration time constant
     master_cap = (design.cgg(master_current / 2, master_cross["w"], shortest)
@@ -488,6 +505,23 @@ def comparator_latch(design, cut, m34, switch_steering):
     return latch, t_cq, tau
 
 
+def slave_stage(design, m34, switch_steering):
+    """Slave pair, clock pair and load, with the bit swing they give against the one M3/M4 want."""
+    tt = design.corners["tt"]
+    period = 1 / tt["params"]["fs"]
+    slave_current = LATCH_SLAVE_UNITS * tt["params"]["iref"]
+    shortest = design.shortest
+    pair = design.device(design.width_for(slave_current / 2, shortest, LATCH_PAIR_GM_ID), shortest)
+    clock = design.device(design.width_for(slave_current, shortest, CLOCK_PAIR_GM_ID), shortest)
+    output_cap = (WIRE_CAP + design.cgg(IDC, m34["w"], shortest)
+                  + (1 + 2 * DRAIN_FRACTION) * design.cgg(slave_current / 2, pair["w"], shortest))
+    wanted = BIT_SWING_RATIO * switch_steering
+    load = design.resistor(min(wanted / slave_current, OUTPUT_TAU_FRACTION * period / output_cap))
+    return {"pair": pair, "clock": clock, "load": load, "output_cap": output_cap, "wanted": wanted,
+            "swing": slave_current * design.resistance(load),
+            "t_cq": math.log(2) * design.resistance(load) * output_cap}
+
+
 def delay_buffer(design, cut, m12, amplitude, common_ss, t_cq):
     """Two linear degenerated stages: gain for the CLKD amplitude, poles for the delay."""
     tt, ss = design.corners["tt"], design.corners["ss"]
@@ -498,9 +532,7 @@ def delay_buffer(design, cut, m12, amplitude, common_ss, t_cq):
 
     # each pole takes half of the phase that puts the envelope minimum on the bit edge
     t_buf = (t_cq - model.envelope_minimum(0.0, fs, WIRING_SIGN)) % (1 / fs)
-    pole_phase = 360 * fs * t_buf / 2
-    if not 0 < pole_phase < 85:
-        raise BotsineError(f"two poles cannot give the {2 * pole_phase:.0f} deg that t_buf needs")
+    pole_phase = buffer_pole_phase(t_buf, fs)
     magnitude = math.cos(math.radians(pole_phase))
 
     pair = design.device(design.width_for(half, shortest, BUFFER_PAIR_GM_ID), shortest)
@@ -517,12 +549,7 @@ def delay_buffer(design, cut, m12, amplitude, common_ss, t_cq):
     second_ohms = design.resistance(second_load)
     second_input = clock_peak * first_gain * magnitude
     wanted = amplitude / (second_input * magnitude)
-    degeneration_ohms = 2 * (second_ohms / wanted - 1 / gm)
-    if degeneration_ohms < design.resistance({"w": max(design.tables.resistor_widths()),
-                                               "l": design.kit["drawing"]["resistor_min_length_um"]}):
-        raise BotsineError(f"stage 2 needs a gain of {wanted:.2f}, more than its load allows without "
-                           f"degeneration")
-    second_degeneration = design.resistor(degeneration_ohms)
+    second_degeneration = second_stage_degeneration(design, second_ohms, wanted, gm)
     second_gain = second_ohms / (design.resistance(second_degeneration) / 2 + 1 / gm)
     clkd = clock_peak * first_gain * second_gain * magnitude ** 2
     second_steering = pair_overdrive + half * design.resistance(second_degeneration)
@@ -535,10 +562,8 @@ def delay_buffer(design, cut, m12, amplitude, common_ss, t_cq):
     loads = ((first_load, first_degeneration, pair), (second_load, second_degeneration, m12))
     for index, (load, degeneration, next_gate) in enumerate(loads):
         ohms = design.resistance(load)
-        needed = math.tan(math.radians(pole_phase)) / (2 * math.pi * fs * ohms)
         gate_current = half if index == 0 else IDC
-        present = (design.cgg(gate_current, next_gate["w"], next_gate["l"])
-                   + DRAIN_FRACTION * design.cgg(half, pair["w"], shortest))
+        needed, present = node_capacitance(design, ohms, pole_phase, next_gate, gate_current, pair)
         extra = needed - present
         stage = {"half_units": BUFFER_HALF_UNITS, "pair": dict(pair), "load": load, "degeneration": degeneration}
         if extra > 0:
@@ -548,10 +573,41 @@ def delay_buffer(design, cut, m12, amplitude, common_ss, t_cq):
             stage["cap"] = {"w": cap_width, "l": cap_length, "nf": 1}
         cut.note(f"stage {index + 1}: load {ohms:.0f} ohm, node needs {needed * 1e15:.1f} fF, "
                  f"has {present * 1e15:.1f} fF")
-        cut.check(extra > -0.1 * needed, f"buffer stage {index + 1} already carries {present * 1e15:.1f} fF, more "
-                  f"than the {needed * 1e15:.1f} fF of its pole")
+        cut.check(extra > -0.1 * needed, f"buffer stage {index + 1} already carries {present * 1e15:.2f} fF, "
+                  f"{100 * (present / needed - 1):.2f} % more than the {needed * 1e15:.2f} fF of its pole, "
+                  f"where less than 10 % more is allowed")
         stages.append(stage)
     return stages, t_buf
+
+
+def buffer_pole_phase(t_buf, fs):
+    """Phase of each of the buffer's two poles for a delay, refused outside 0 to 85 deg."""
+    pole_phase = 360 * fs * t_buf / 2
+    if not 0 < pole_phase < 85:
+        raise BotsineError(f"two poles cannot give the {2 * pole_phase:.2f} deg that t_buf needs, since each "
+                           f"must stay between 0 and 85 deg")
+    return pole_phase
+
+
+def second_stage_degeneration(design, ohms, wanted, gm):
+    """Degeneration of the buffer's stage 2 for a gain, refused below the kit's least resistor."""
+    degeneration_ohms = 2 * (ohms / wanted - 1 / gm)
+    least = design.resistance({"w": max(design.tables.resistor_widths()),
+                               "l": design.kit["drawing"]["resistor_min_length_um"]})
+    if degeneration_ohms < least:
+        raise BotsineError(f"stage 2 needs a gain of {wanted:.2f}, for which its degeneration would be "
+                           f"{degeneration_ohms:.2f} ohm, below the {least:.2f} ohm of the shortest, widest resistor")
+    return design.resistor(degeneration_ohms)
+
+
+def node_capacitance(design, ohms, pole_phase, next_gate, gate_current, pair):
+    """Capacitance that a buffer node needs for its pole, and what the next gate and the pair's drains put on it."""
+    fs = design.corners["tt"]["params"]["fs"]
+    half = BUFFER_HALF_UNITS * design.corners["tt"]["params"]["iref"]
+    needed = math.tan(math.radians(pole_phase)) / (2 * math.pi * fs * ohms)
+    present = (design.cgg(gate_current, next_gate["w"], next_gate["l"])
+               + DRAIN_FRACTION * design.cgg(half, pair["w"], design.shortest))
+    return needed, present
 
 
 def predict(kit_name, sizes, corner_name="tt", tables=None):
