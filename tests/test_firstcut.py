@@ -286,6 +286,17 @@ def test_second_stage_degeneration_limit(kit_name, factor, refused):
         assert design.resistance(resistor) == pytest.approx(least * factor, rel=2e-3)
 
 
+def test_second_stage_degeneration_at_the_limit(monkeypatch):
+    design = Designer("sky130")
+    shortest = design.kit["drawing"]["resistor_min_length_um"]
+
+    # 512 ohm per um and no end resistance, so that the least resistor is exactly 512 x shortest
+    monkeypatch.setattr(design.tables, "resistor_fit", lambda corner, width: (512.0, 0.0))
+    resistor = second_stage_degeneration(design, 256.0 * shortest, 1.0, math.inf)
+    print(f"{512.0 * shortest:.2f} ohm drawn as {resistor['w']} x {resistor['l']} um")
+    assert resistor["l"] == shortest
+
+
 @pytest.mark.miss(r"the least resistor that stage 2 allows is refused")
 def test_second_stage_degeneration_at_the_least_resistor():
     failures = []
