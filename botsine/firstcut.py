@@ -168,7 +168,8 @@ class Designer:
         for width in self.tables.resistor_widths()[1:]:
             slope, end = self.tables.resistor_fit(corner, width)
             length = (ohms - end) / slope
-            if length >= shortest:
+            # The fit gives the shortest body's own resistance back as a length a rounding step short of it.
+            if length >= shortest * (1 - 1e-12):
                 return {"w": width, "l": self.snap(length)}
         fits = [self.tables.resistor_fit(corner, width) for width in self.tables.resistor_widths()[1:]]
         least = min(slope * shortest + end for slope, end in fits)

@@ -297,7 +297,6 @@ def test_second_stage_degeneration_at_the_limit(monkeypatch):
     assert resistor["l"] == shortest
 
 
-@pytest.mark.miss(r"the least resistor that stage 2 allows is refused")
 def test_second_stage_degeneration_at_the_least_resistor():
     failures = []
     for kit_name in KITS:
@@ -330,7 +329,6 @@ def test_resistor_shortest_length_limit(factor, refused, monkeypatch):
         assert resistor["w"] == design.tables.resistor_widths()[1]
 
 
-@pytest.mark.miss(r"the shortest resistor of the widest width is refused")
 def test_resistor_draws_the_shortest_of_the_widest_width():
     failures = []
     for kit_name in KITS:
