@@ -212,9 +212,11 @@ draws 30 pairs of each size in the table at tt (ngspice seed 1), biased at
 is ``runs/studies/split_mismatch_sky130.csv``, made at commit 681f39a. The
 spread falls with L. At a fixed current a wider device runs at a higher gm/ID,
 which from L = 0.5 um up cancels most of the gain of its larger area. For
-16/0.5 um the study reads gm/ID = 11.6, where the Pelgrom coefficient of the
-tables at commit ae71e5b (5.70 mV·um) predicts 11.6 × 5.70 mV·um / √8 um =
-2.3 %. An earlier table from a scratch script outside the project read about
+16/0.5 um the study reads gm/ID = 11.6 and 2.08 %, where the 1000-pair
+mismatch table of commit 0aedc60 (A_vt = 5.19 mV·um at L = 0.5 um) predicts
+11.6 × 5.19 mV·um / √8 um = 2.13 %. Every size is drawn on the same seed, so
+the rows share their draws, and each carries the spread of a 30-sample σ
+(about ±25 % at 95 %). An earlier table from a scratch script outside the project read about
 half of each of these figures, and it is no longer used.
 
 .. list-table::
@@ -880,23 +882,17 @@ and its estimated node capacitance, is 240.2 ps against 193.0 ps simulated,
 (``botsine:miss:test_model_buffer_delay_matches_simulation``), and the first
 cut's buffer carries the same error. ``predict`` gives an envelope phase of
 +15.9° for these sizes. Both delay errors move it the same way, by 52 ps or
-about 19° at 1 GHz in all, 17° of it from t_buf. The predicted phase was read at the
-same commit with
-
-::
-
-    python3 -c "from botsine.firstcut import predict; from botsine.kit import load_sizes; print(predict('sky130', load_sizes('sky130')))"
+about 19° at 1 GHz in all, 17° of it from t_buf. ``botsine predict --kit
+sky130`` prints these figures for the sizes file.
 
 The pulse-area prediction weighs each instant's gm/ID by the current of M5,
 which swings from 0 to Idc over a period. For M5/M6 of 16/0.5 um this gives
-gm/ID = 8.22 and a predicted 3σ of 4.97 % at tt, at commit ae71e5b with
-
-::
-
-    python3 -c "from botsine import model; from botsine.firstcut import Designer, cycle_gm_id; d = Designer('sky130'); g = cycle_gm_id(d, 16, 0.5); print(g, 300 * model.pulse_area_sigma(*d.tables.pelgrom('nmos', 0.5), g, 16 * 0.5))"
+gm/ID = 8.22 and, on the 1000-pair mismatch table, a predicted 3σ of 4.52 %
+at tt (``botsine predict --kit sky130`` at commit 0aedc60, where the 200-pair
+table of commit ae71e5b gave 4.97 %).
 
 ``signoff sim signoff/botsine_sky130.toml shape --corner tt --schematic
---samples 30`` at the same commit gives a mean of 0.45 % and a 3σ of 5.14 %
+--samples 30`` at commit ae71e5b gives a mean of 0.45 % and a 3σ of 5.14 %
 over 30 samples (from -4.69 % to 5.59 %), which also holds the offsets of
 M3/M4 and of the latch.
 
@@ -929,17 +925,20 @@ drawn device. It proceeds as follows:
 
 The first cut then checks its own result and prints each violation. The
 figures below are those that ``botsine size --first-cut --kit KIT`` printed
-for each kit at commit ae71e5b. On SKY130 it predicts a headroom margin of
-0.19 V at ss, a 3σ of 1.00 %, a supply of 2.46 mA and an envelope phase of
-0°, and flags one violation: a common-mode ripple of 49 % of Idc. M5/M6
-carry 564 um² of gate each, so the I2 node's time constant is 1.2 ns against
-9 ps for the I1 node. With the ripple held to 5 % beside the same M3/M4, the
-least 3σ that M5/M6 reach is 6.1 %, at 2/0.35 um. On SG13G2 it fits the
-headroom with 31 mV to spare and flags four violations: a bit swing of 0.092 V against the 0.306 V wanted, a last buffer
+for each kit at commit 0aedc60, on the 1000-pair mismatch tables. On SKY130
+it predicts a headroom margin of 0.19 V at ss, a 3σ of 1.00 %, a supply of
+2.46 mA and an envelope phase of 0°, and flags one violation: a common-mode
+ripple of 48.5 % of Idc. M5/M6 carry 316 um² of gate each, so the I2 node's
+time constant is 834 ps against 8.9 ps for the I1 node. With the ripple held
+to 5 % beside the same M3/M4, the least 3σ that M5/M6 reach is 5.53 %, at
+2/0.35 um. On SG13G2 it fits the headroom with 31 mV to spare and flags four
+violations: a bit swing of 0.092 V against the 0.306 V wanted, a last buffer
 node that already carries 49 fF where its pole wants 24 fF, a predicted phase
-of −34°, and the same ripple conflict (47 %).
+of −34°, and the same ripple conflict (46.6 %). The 200-pair tables of commit
+ae71e5b gave M5/M6 of 282/2 um on SKY130 and 526/2 um on SG13G2 for the same
+1 % target.
 
-.. list-table:: The sizes in use at commit ae71e5b against the first cuts (W/L in um, fingers in parentheses)
+.. list-table:: The sizes in use at commit ae71e5b against the first cuts of commit 0aedc60 (W/L in um, fingers in parentheses)
    :header-rows: 1
 
    * - device
@@ -964,12 +963,12 @@ of −34°, and the same ripple conflict (47 %).
      - 38/0.13 (19)
    * - M5/M6
      - 16/0.5 (4)
-     - 282/2 (141)
-     - 526/2 (263)
+     - 158/2 (79)
+     - 436/2 (218)
    * - VB resistor
      - 1.41 x 5
-     - 0.69 x 19.485
-     - 1 x 56.365
+     - 0.69 x 15.445
+     - 1 x 54.55
    * - buffer pairs
      - 4/0.15
      - 4/0.15 (2)

@@ -215,15 +215,15 @@ Found while building the model and the tables
        ``test_bad_bin_is_caught`` now plants a width below the kit's smallest
        bin.
      - Built
-   * - A pulse-area 3σ of 1 % from M5/M6 alone needs a gate area of 564 µm²
-       per device on SKY130 and 1,052 µm² on SG13G2, because a larger device
+   * - A pulse-area 3σ of 1 % from M5/M6 alone needs a gate area of 316 µm²
+       per device on SKY130 and 872 µm² on SG13G2, because a larger device
        runs at a lower current density and a higher gm/ID. Its gate
-       capacitance puts the I2 node's time constant at 1.2 ns against 9 ps
-       for the I1 node on SKY130 (1.5 ns against 17 ps on SG13G2), far past
+       capacitance puts the I2 node's time constant at 834 ps against 8.9 ps
+       for the I1 node on SKY130 (1.36 ns against 17 ps on SG13G2), far past
        the 5 % ripple row. With the ripple held to 5 % beside the first cut's
-       M3/M4, the predicted 3σ is 6.1 % on SKY130 and 9.9 % on SG13G2. These
+       M3/M4, the predicted 3σ is 5.5 % on SKY130 and 9.8 % on SG13G2. These
        are the figures of ``botsine size --first-cut --kit KIT`` at commit
-       ae71e5b.
+       0aedc60, on the 1000-pair mismatch tables.
      - Recorded by the first cut (``botsine size --first-cut``), which prints
        both figures. The conflict stays with the optimiser, which sizes
        M3/M4, M5/M6 and their nodes together.
