@@ -672,7 +672,8 @@ Matching
 one gate of each matched pair, reads the change of ``area_mismatch_pct`` on
 the schematic at tt, and multiplies it by the pair's σ(ΔVth) from the
 Pelgrom table. It then runs 30 mismatch samples for the total. At commit
-96d600f:
+0c3c302, on the 1000-pair mismatch table (``python3 -m botsine.contributions
+sky130 --workers 4``):
 
 .. list-table::
    :header-rows: 1
@@ -684,42 +685,47 @@ Pelgrom table. It then runs 30 mismatch samples for the total. At commit
      - σ of area_mismatch_pct, %
    * - M5/M6
      - 16/0.5
-     - 2.02
-     - 0.798
-     - 1.61
+     - 1.83
+     - 0.793
+     - 1.45
    * - latch slave pair
      - 8/0.15
-     - 6.91
+     - 6.29
      - 0.018
-     - 0.124
+     - 0.111
    * - M3/M4
      - 16/0.35
-     - 2.54
+     - 2.31
      - 0.044
-     - 0.112
+     - 0.102
    * - latch slave cross pair
      - 8/0.15
-     - 6.91
+     - 6.29
      - 0.002
-     - 0.012
+     - 0.011
    * - buffer last pair
      - 4/0.15
-     - 9.77
-     - 0.0007
-     - 0.007
+     - 8.89
+     - 0.0004
+     - 0.003
    * - M1/M2, M7/M8, latch clock pair
      -
      -
      - below 0.001
      - below 0.003
 
-The pairs together predict σ = 1.62 %, and the 30 samples gave 1.71 %
-(mean 0.46 %, mean ± 3σ from -4.69 to 5.60 %), which agree within the
-spread of 30 samples. With the hand cut's slower bits (commit 3d43c9e) M3/M4
-gave 0.32 % and the latch's slave pair 0.24 %, so the faster edges cut the switching
-instant's part. M5/M6 alone now decide the row. Their part scales as
-(gm/ID)·A_vt/√(WL), which in strong inversion falls as 1/L and hardly with
-W, so a 3σ of 2 % needs M5/M6 near L = 1.5 um. The quad sweep
+The pairs together predict σ = 1.46 %, and the 30 samples gave 1.71 %
+(mean 0.45 %, mean ± 3σ from -4.69 to 5.59 %). The ratio of 1.17 lies inside
+the 95 % interval of a 30-sample σ (0.80 to 1.34), so the two agree within
+the spread of 30 samples, but the injected offsets leave about
+√(1.71² − 1.46²) ≈ 0.9 % σ unexplained. The 200-pair table of commit
+96d600f over-predicted σ(ΔVth) by 10 % and gave 1.61 % for M5/M6 and 1.62 %
+for the pairs together, which hid that gap. With the hand cut's slower bits
+(commit 3d43c9e) M3/M4 gave 0.32 % and the latch's slave pair 0.24 %, so the
+faster edges cut the switching instant's part. M5/M6 alone now decide the
+row. Their part scales as (gm/ID)·A_vt/√(WL), which in strong inversion
+falls as 1/L and hardly with W, so a 3σ of 2 % needs M5/M6 longer than
+1 um. The quad sweep
 (``sky130_quad1.csv``, schematic) gave 18 % to 81 % ripple for any M5/M6 at
 L = 1 or 2 um, because their gate capacitance slows the node that carries
 I2. No capacitance was placed on n1 to match it (design-review fault R11).
