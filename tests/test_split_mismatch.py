@@ -4,10 +4,10 @@ import numpy as np
 import pytest
 
 from botsine import BotsineError
-from botsine.gmid import mismatch_deck
+from botsine.gmid import mismatch_deck, pair_ratios
 from botsine.kit import load_kit
 from botsine.studies import split_mismatch
-from botsine.studies.split_mismatch import CURRENT_TOLERANCE, bias_for_current, split_ratios, split_sigma
+from botsine.studies.split_mismatch import CURRENT_TOLERANCE, bias_for_current, split_sigma
 
 CURRENT = 100e-6
 
@@ -21,6 +21,12 @@ def pair_log(currents):
             current_name, gm_name = names[0, sample, side]
             lines += [f"{current_name} = {current:.9e}", f"{gm_name} = 1.000000000e-03"]
     return "\n".join(lines) + "\n", names
+
+
+def split_ratios(log, names, samples, source):
+    """The study's split: gmid's pair reader at the deck's one gate voltage."""
+    ratios, _ = pair_ratios(log, names, 1, samples, source)
+    return ratios[0]
 
 
 def test_split_by_hand():

@@ -11,7 +11,7 @@ import numpy as np
 
 from .. import ROOT, BotsineError
 from ..budget import commit
-from ..gmid import Tables, mismatch_deck
+from ..gmid import PairRun, Tables, draw_pairs, mismatch_deck
 from ..kit import load_kit
 from ..simulate import RUNS, printed_values, run_log
 
@@ -47,20 +47,6 @@ def bias_for_current(operating_point, vgs, current, steps=BIAS_STEPS):
                        f"{CURRENT_TOLERANCE:.1%} in {steps} steps (last vgs {vgs:.4f} V)")
 
 
-def split_ratios(log, names, samples, source):
-    """(Ia - Ib) over their mean for every pair at the first gate voltage of a mismatch deck."""
-    values = printed_values(log, [names[0, sample, side][0] for sample in range(samples) for side in "ab"],
-                            source)
-    ratios = []
-    for sample in range(samples):
-        first, second = (values[names[0, sample, side][0]] for side in "ab")
-        mean = 0.5 * (first + second)
-        if mean <= 0:
-            raise BotsineError(f"{source}: pair {sample} carries no current")
-        ratios.append((first - second) / mean)
-    return np.array(ratios)
-
-
 def split_sigma(ratios):
     """Sample sigma of the split, in %."""
     if len(ratios) < 2:
@@ -85,9 +71,9 @@ def draw(kit_name, tables, width, length, folder):
         lambda gate: nominal_point(kit, kit_name, width, length, gate, folder / "bias"), start, CURRENT)
 
     # draw the pairs at that bias
-    deck, names = mismatch_deck(kit, "nmos", length, width, fingers(width), SAMPLES, [vgs])
-    log = run_log(deck, kit_name, CORNER, folder / "pairs", mismatch=True, seed=SEED, cells=())
-    sigma = split_sigma(split_ratios(log, names, SAMPLES, str(folder / "pairs")))
+    pair = PairRun("nmos", length, width, fingers(width), SAMPLES, SEED)
+    ratios, _ = draw_pairs(kit_name, pair, [vgs], folder / "pairs")
+    sigma = split_sigma(ratios[0])
     print(f"split_mismatch {kit_name}: {width:g}/{length:g} um ({fingers(width)} fingers) at vgs {vgs:.4f} V, "
           f"{drain * 1e6:.2f} uA, gm/ID {gm / drain:.2f}: sigma(dI/I) {sigma:.3f} %", flush=True)
     return {"w_um": width, "l_um": length, "nf": fingers(width), "samples": SAMPLES, "seed": SEED,
