@@ -39,7 +39,7 @@ def signoff_deck(kit):
         if not shutil.which(tool):
             raise BotsineError(f"{tool} is not on PATH, so the run cannot be timed")
     signoff_figures(kit, BENCH, CORNER)
-    return extracted_deck(ROOT / "build" / "signoff" / f"botsine_{kit}.sim.{BENCH}" / "spec" / BENCH / CORNER)
+    return ROOT / "build" / "signoff" / f"botsine_{kit}.sim.{BENCH}" / "spec" / BENCH / CORNER
 
 
 def extracted_deck(folder):
