@@ -171,10 +171,13 @@ class Designer:
             # The fit gives the shortest body's own resistance back as a length a rounding step short of it.
             if length >= shortest * (1 - 1e-12):
                 return {"w": width, "l": self.snap(length)}
-        fits = [self.tables.resistor_fit(corner, width) for width in self.tables.resistor_widths()[1:]]
-        least = min(slope * shortest + end for slope, end in fits)
-        raise BotsineError(f"{ohms:.2f} ohm is below the {least:.2f} ohm of the shortest "
+        raise BotsineError(f"{ohms:.2f} ohm is below the {self.least_resistance(corner):.2f} ohm of the shortest "
                            f"{self.kit['devices']['resistor']} of kit {self.kit_name}")
+
+    def least_resistance(self, corner="tt"):
+        """Ohms of the shortest body of the widest load resistor that resistor() draws."""
+        shortest = self.kit["drawing"]["resistor_min_length_um"]
+        return min(self.tables.resistance(corner, width, shortest) for width in self.tables.resistor_widths()[1:])
 
 
 def first_cut(kit_name, tables=None):
@@ -593,8 +596,7 @@ def buffer_pole_phase(t_buf, fs):
 def second_stage_degeneration(design, ohms, wanted, gm):
     """Degeneration of the buffer's stage 2 for a gain, refused below the kit's least resistor."""
     degeneration_ohms = 2 * (ohms / wanted - 1 / gm)
-    least = design.resistance({"w": max(design.tables.resistor_widths()),
-                               "l": design.kit["drawing"]["resistor_min_length_um"]})
+    least = design.least_resistance()
     if degeneration_ohms < least:
         raise BotsineError(f"stage 2 needs a gain of {wanted:.2f}, for which its degeneration would be "
                            f"{degeneration_ohms:.2f} ohm, below the {least:.2f} ohm of the shortest, widest resistor")
