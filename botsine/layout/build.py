@@ -22,12 +22,24 @@ CELL_GAP = 400  # 2 um between the guard rings
 # one cell for the other share a slot, one in each cell. An empty slot is a
 # vss shield, drawn in each cell that has pins below it.
 SHIELD = ()
-PIN_SLOTS = (("vss",), ("vdd",), ("ibias",), ("clkdp",), ("clkdn",), SHIELD,
+PIN_SLOTS = (("vss",), ("vdd",), ("ibias",), SHIELD,
              ("clkp", "bitp"), ("clkn", "bitn"), SHIELD, ("outp",), ("outn",))
+# The delayed clock takes no pin slot. Each cell runs its CLKD track straight
+# out of the side that faces the other cell, and metal3 joins the two across
+# the gap, which keeps the wiring on CLKD short.
+DELAYED = ("clkdp", "clkdn")
+JOG = 100  # 0.5 um from the buffer's ring to the first metal3 jog
+JOG_PITCH = 200
+# via2 as Magic draws it (cut and enclosure), metal2 longer along the track for
+# the rule's wider enclosure on two sides
+VIA2 = 56
+VIA2_M2 = 92
+VIA2_M3 = 80
+JOG_WIDTH = 60
 # Bit-stream nets, fenced by vss tracks and spines. A bit net beside one net
 # of the delayed clock or output pair couples its edges into that side only,
 # which offset the pulse areas by about 1.5 % after extraction.
-SHIELDED = ("bitp", "bitn")
+SHIELDED = ("bitp", "bitn", "clkdp", "clkdn")
 
 
 def subcircuit(path, name):
@@ -69,13 +81,25 @@ def cell_shields(slots):
     return [position for position, names in enumerate(PIN_SLOTS) if names == SHIELD and position < last]
 
 
-def plan_child(subcircuit, rows, footprints, nets, strap_side):
-    """Plan one child cell on the shared pin slots, its tail rows strapped to `strap_side`."""
-    slots = cell_slots(nets)
+def pin_sides(nets, other_nets, inner_side):
+    """Edge that each port's pin track runs to: towards the other cell for a
+    shared net, the outer edge for a net of this cell alone. vss crosses the
+    whole cell to reach the ring on both sides."""
+    outer_side = "left" if inner_side == "right" else "right"
+    shared = set(other_nets.values())
+    return {port: inner_side if net in shared else outer_side
+            for port, net in nets.items() if net != "vss" and net not in DELAYED}
+
+
+def plan_child(subcircuit, rows, footprints, nets, other_nets, side):
+    """Plan one child cell on the shared pin slots; `side` faces the other cell and takes the tail strap."""
+    slots = cell_slots({port: net for port, net in nets.items() if net not in DELAYED})
     shielded = [port for port, net in nets.items() if net in SHIELDED]
     return plan_cell(subcircuit.name, subcircuit.ports, rows, footprints, slots,
-                     straps=tail_rows(rows), strap_side=strap_side,
-                     shields=cell_shields(slots), shielded=shielded)
+                     straps=tail_rows(rows), strap_side=side,
+                     shields=cell_shields(slots), shielded=shielded,
+                     pin_sides=pin_sides(nets, other_nets, side),
+                     side_pins={port: side for port, net in nets.items() if net in DELAYED})
 
 
 def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
@@ -96,12 +120,6 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
         shaper.box("metal1", buffer.width - RING, min(y1 for y1, _ in straps),
                    mixer_x + RING, max(y2 for _, y2 in straps))
 
-    # carry each strap's metal2 over the gap, with via1 down to the metal1
-    for y1, y2 in straps:
-        shaper.box("metal2", buffer.width, y1, mixer_x, y2)
-        shaper.box("via1", buffer.width + STRAP_INSET, y1 + STRAP_INSET,
-                   mixer_x - STRAP_INSET, y2 - STRAP_INSET)
-
     # collect pins by top-level net
     pins = {}
     for cell, nets, x in ((buffer, buffer_nets, 0), (mixer, mixer_nets, mixer_x)):
@@ -109,8 +127,30 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
             y = cell.pins[port] + height - cell.height
             pins.setdefault(net, []).append((cell.name, x, cell.width, y))
 
+    # join the delayed clock with metal3 jogs in the gap, nested so that they never cross
+    areas, ends, jogs = {}, {}, []
+    for net in DELAYED:
+        places = {place[0]: place[3] for place in pins.pop(net, [])}
+        if set(places) != {BUFFER, MIXER}:
+            raise LayoutError(f"{net} does not leave both cells")
+        ends[net] = (places[BUFFER], places[MIXER])
+    order = sorted(DELAYED, key=lambda net: ends[net][0])
+    if order != sorted(DELAYED, key=lambda net: ends[net][1]):
+        raise LayoutError("the delayed clock nets leave the two cells in opposite orders, so their jogs would cross")
+    for index, net in enumerate(order):
+        jogs += draw_jog(shaper, buffer.width + JOG + index * JOG_PITCH, *ends[net],
+                         buffer.width - RING, mixer_x + RING)
+        areas[net] = jogs[-1]
+
+    # carry each strap's metal2 over the gap, with via1 down to the metal1, where no jog runs
+    for y1, y2 in straps:
+        if any(y1 - TRACK < area[3] and area[1] < y2 + TRACK for area in jogs):
+            continue
+        shaper.box("metal2", buffer.width, y1, mixer_x, y2)
+        shaper.box("via1", buffer.width + STRAP_INSET, y1 + STRAP_INSET,
+                   mixer_x - STRAP_INSET, y2 - STRAP_INSET)
+
     # bridge the shared nets, label the rest at the outer edge
-    areas = {}
     for net, places in pins.items():
         y = places[0][3]
         if len({place[3] for place in places}) != 1:
@@ -132,6 +172,22 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
     for net in ("clkdp", "clkdn"):
         shaper.labels.append((net, "metal2", areas[net], False))
     return shaper, placements
+
+
+def draw_jog(shaper, x, left_y, right_y, left, right):
+    """Metal2 from `left` to x at left_y, metal3 up or down to right_y, metal2 on to `right`.
+
+    Returns the two metal2 pieces, the right-hand one last.
+    """
+    for y in (left_y, right_y):
+        shaper.box("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
+        shaper.box("metal2", x - VIA2_M2 // 2, y - TRACK // 2, x + VIA2_M2 // 2, y + TRACK // 2)
+        shaper.box("metal3", x - VIA2_M3 // 2, y - VIA2_M3 // 2, x + VIA2_M3 // 2, y + VIA2_M3 // 2)
+    shaper.box("metal3", x - JOG_WIDTH // 2, min(left_y, right_y), x + JOG_WIDTH // 2, max(left_y, right_y))
+    pieces = [(left, left_y - TRACK // 2, x, left_y + TRACK // 2), (x, right_y - TRACK // 2, right, right_y + TRACK // 2)]
+    for area in pieces:
+        shaper.box("metal2", *area)
+    return pieces
 
 
 def tail_rows(rows):
@@ -188,8 +244,8 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     buffer_nets = instance_nets(top, "xbuf", buffer.ports)
     mixer_nets = instance_nets(top, "xmix", mixer.ports)
     plans = {
-        BUFFER: plan_child(buffer, rows[BUFFER], footprints, buffer_nets, strap_side="right"),
-        MIXER: plan_child(mixer, rows[MIXER], footprints, mixer_nets, strap_side="left"),
+        BUFFER: plan_child(buffer, rows[BUFFER], footprints, buffer_nets, mixer_nets, side="right"),
+        MIXER: plan_child(mixer, rows[MIXER], footprints, mixer_nets, buffer_nets, side="left"),
     }
     shaper, placements = plan_top(top, plans[BUFFER], plans[MIXER], buffer_nets, mixer_nets)
     centre, points = plans[MIXER].centroids(QUAD_ROWS)

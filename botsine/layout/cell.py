@@ -127,7 +127,7 @@ def pack(row, footprints):
 
 
 def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="left",
-              shields=(), shielded=()):
+              shields=(), shielded=(), pin_sides=None, side_pins=None):
     """Rows stacked top to bottom, a channel of tracks above and below each row.
 
     A channel holds the tracks reached from the row above (gates, lower
@@ -136,7 +136,10 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     The rows named in `straps` take their vss sources on a wide strap that
     runs to the ring on `strap_side`. The pin slots in `shields` carry vss
     tracks, and every spine of a net in `shielded` has a vss spine on each
-    side that does not face the ring.
+    side that does not face the ring. A port named in `pin_sides` has its
+    spine on that side and its pin track runs only from the spine to that
+    edge; the others cross the whole cell. A port named in `side_pins` takes
+    no pin slot: its busiest channel track runs on to that edge instead.
     """
     if not rows or any(not row.slots for row in rows):
         raise LayoutError(f"{name}: a row has no devices")
@@ -144,10 +147,15 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     strapped = {index for index, row in enumerate(rows) if row.name in straps}
     if strap_side not in ("left", "right"):
         raise LayoutError(f"{name}: strap side {strap_side!r} is neither left nor right")
-    missing = [port for port in ports if port not in pin_slots]
+    missing = [port for port in ports if port not in pin_slots and port not in side_pins]
     slot_count = max([*pin_slots.values(), *shields]) + 1
     if missing:
         raise LayoutError(f"{name}: no pin slot for {', '.join(missing)}")
+    side_pins = dict(side_pins or {})
+    pin_sides = {**(pin_sides or {}), **side_pins}
+    wrong = sorted(port for port, side in pin_sides.items() if port not in ports or side not in ("left", "right"))
+    if wrong:
+        raise LayoutError(f"{name}: pin side of {', '.join(wrong)} is not left or right of a port")
     taken = sorted(set(shields) & set(pin_slots.values()))
     if taken:
         raise LayoutError(f"{name}: pin slot {', '.join(map(str, taken))} holds both a pin and a shield")
@@ -167,7 +175,8 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
         for net in upper + lower:
             track_count[net] = track_count.get(net, 0) + 1
     spine_nets = sorted((net for net in set(track_count) | set(ports)
-                         if net != GROUND and (track_count.get(net, 0) > 1 or net in ports)),
+                         if net != GROUND and (track_count.get(net, 0) > 1
+                                               or (net in ports and net not in side_pins))),
                         key=net_key)
     unreached = [port for port in ports if port != GROUND and port not in track_count]
     if unreached:
@@ -185,6 +194,9 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     sides = {"left": [], "right": []}
     central = []
     for net in spine_nets:
+        if net in pin_sides:
+            sides[pin_sides[net]].append(net)
+            continue
         xs = stub_x.get(net, [core_width / 2])
         offset = sum(xs) / len(xs) - core_width / 2
         if abs(offset) < core_width / 10:
@@ -257,7 +269,7 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     def to_y(value):
         return cell.height - value
 
-    cell.pins = {net: to_y(pin_depth[net]) for net in ports}
+    cell.pins = {net: to_y(pin_depth[net]) for net in ports if net not in side_pins}
     cell.shield_pins = [to_y(value) for value in shield_depth]
 
     # place devices and draw their stubs
@@ -285,12 +297,26 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
                         cell.via(middle, track_y, stub)
                     reach.setdefault((channel, side, net), []).append(middle)
 
+    # choose the track that carries each side pin, the one with most stubs
+    pin_tracks = {}
+    for net, side in side_pins.items():
+        keys = [key for key in reach if key[2] == net]
+        key = max(sorted(keys), key=lambda key: len(reach[key]))
+        pin_tracks[key] = 0 if side == "left" else cell.width
+
     # draw tracks to spines or to the ring
     ring_x = (RING // 2, cell.width - RING // 2)
     spine_ys = {net: [] for net in cell.spines}
     for (channel, side, net), xs in sorted(reach.items()):
         track_y = to_y(track_depth[channel][(side, net)])
         ends = list(xs)
+        if (channel, side, net) in pin_tracks:
+            edge = pin_tracks[(channel, side, net)]
+            ends.append(edge)
+            cell.pins[net] = track_y
+            label = (0, RING) if edge == 0 else (cell.width - RING, cell.width)
+            cell.labels.append((net, "metal2", (label[0], track_y - TRACK // 2, label[1], track_y + TRACK // 2),
+                                True))
         if side == "up" and net == GROUND and channel in strapped:
             draw_strap(cell, track_y, xs, strap_side)
             continue
@@ -303,20 +329,26 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
             cell.via(cell.spines[net], track_y)
             spine_ys[net].append(track_y)
             ends.append(cell.spines[net])
-        cell.box("metal2", min(ends) - TRACK_END, track_y - TRACK // 2,
-                 max(ends) + TRACK_END, track_y + TRACK // 2)
+        cell.box("metal2", max(0, min(ends) - TRACK_END), track_y - TRACK // 2,
+                 min(cell.width, max(ends) + TRACK_END), track_y + TRACK // 2)
 
-    # draw pin tracks across the cell
+    # draw pin tracks to their edges
     for net in ports:
+        if net in side_pins:
+            continue
         pin_y = cell.pins[net]
-        cell.box("metal2", 0, pin_y - TRACK // 2, cell.width, pin_y + TRACK // 2)
+        side = pin_sides.get(net)
+        left = 0 if side != "right" else cell.spines[net] - TRACK_END
+        right = cell.width if side != "left" else cell.spines[net] + TRACK_END
+        cell.box("metal2", left, pin_y - TRACK // 2, right, pin_y + TRACK // 2)
         if net == GROUND:
             for x_ring in ring_x:
                 cell.via(x_ring, pin_y)
         else:
             cell.via(cell.spines[net], pin_y)
             spine_ys[net].append(pin_y)
-        cell.labels.append((net, "metal2", (0, pin_y - TRACK // 2, RING, pin_y + TRACK // 2), True))
+        edge = (cell.width - RING, cell.width) if side == "right" else (0, RING)
+        cell.labels.append((net, "metal2", (edge[0], pin_y - TRACK // 2, edge[1], pin_y + TRACK // 2), True))
 
     # draw shield tracks between pin slots
     for pin_y in cell.shield_pins:

@@ -62,12 +62,14 @@ def split_fingers(device, pieces, terminals):
 
 
 def halve(device, terminals):
-    """A multi-finger device as two cells of half the fingers, or whole if it cannot split."""
-    if device.nf < 2 or device.nf % 2 or device.l < STAGGER_BELOW_UM:
+    """A multi-finger device as two cells of half the fingers (the second one more
+    for an odd count), or whole if it cannot split."""
+    if device.nf < 2 or device.l < STAGGER_BELOW_UM:
         return device_slots(device, terminals)
-    half = replace(mos_variant(device), nf=device.nf // 2)
-    return [Slot(f"{device.name}_{index}", device.name, half, mos_nets(terminals))
-            for index in range(2)]
+    counts = (device.nf // 2, device.nf - device.nf // 2)
+    return [Slot(f"{device.name}_{index}", device.name, replace(mos_variant(device), nf=count),
+                 mos_nets(terminals))
+            for index, count in enumerate(counts)]
 
 
 def fold(first, second, count):
