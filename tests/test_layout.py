@@ -12,8 +12,8 @@ import pytest
 
 from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
-from botsine.layout.build import plan_child
-from botsine.layout.cell import PITCH, RING, SPINE, STRAP, TAP_CONTACT, TAP_STEP
+from botsine.layout.build import DELAYED, JOG_WIDTH, plan_child, plan_top
+from botsine.layout.cell import PITCH, RING, SPINE, STRAP, TAP_CONTACT, TAP_STEP, TRACK, CellLayout
 from botsine.layout.circuit import buffer_stages, read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
 from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, buffer_rows, mixer_rows, pair_sequence,
@@ -72,9 +72,11 @@ def with_fingers(subcircuit, outer, inner):
 
 
 def plan_mixer(subcircuit, footprints):
-    top = read_netlist(CELLS / "sine_shaper.spice")["sine_shaper"]
+    cells = read_netlist(CELLS / "sine_shaper.spice")
+    top = cells["sine_shaper"]
     nets = dict(zip(subcircuit.ports, top.devices["xmix"].nodes))
-    return plan_child(subcircuit, mixer_rows(subcircuit), footprints, nets, strap_side="left")
+    buffer_nets = dict(zip(cells["delay_buffer"].ports, top.devices["xbuf"].nodes))
+    return plan_child(subcircuit, mixer_rows(subcircuit), footprints, nets, buffer_nets, side="left")
 
 
 def assert_centred(plan):
@@ -189,19 +191,26 @@ def test_mirror_sources_share_one_strap():
     footprints = StandIns()
     plan = plan_mixer(mixer(), footprints)
     devices = set(MIRROR) | {"XMTA", "XMTB"}
-    assert len(plan.straps) == 1
-    y1, y2 = plan.straps[0]
-    assert y2 - y1 == STRAP
-    strap = [area for layer, area in plan.paint if layer == "metal1" and (area[1], area[3]) == (y1, y2)]
-    assert len(strap) == 1
+    assert len(plan.straps) == 2, "each of the two tail rows has its own strap"
+
+    # find the strap under each source column
+    on_strap = {}
+    for y1, y2 in plan.straps:
+        assert y2 - y1 == STRAP
+        strap = [area for layer, area in plan.paint if layer == "metal1" and (area[1], area[3]) == (y1, y2)]
+        assert len(strap) == 1
+        vias = [area for layer, area in plan.paint if layer == "via1" and area[1] > y1 and area[3] < y2]
+        assert any(area[0] <= RING // 2 <= area[2] for area in vias), "the strap does not reach the ring"
+        for device, x, top in source_ends(plan, footprints, devices):
+            if strap[0][0] < x < strap[0][2] and y1 < top <= y2:
+                on_strap.setdefault(device, set()).add((y1, y2))
     ends = source_ends(plan, footprints, devices)
-    print(f"{len(ends)} source columns of {', '.join(sorted(devices))} on a "
-          f"{(strap[0][2] - strap[0][0]) * GRID_UM:.2f} um strap")
-    assert {device for device, _, _ in ends} == devices
-    for device, x, top in ends:
-        assert strap[0][0] < x < strap[0][2] and y1 < top <= y2, device
-    vias = [area for layer, area in plan.paint if layer == "via1" and area[1] > y1 and area[3] < y2]
-    assert any(area[0] <= RING // 2 <= area[2] for area in vias), "the strap does not reach the ring"
+    print(f"{len(ends)} source columns of {', '.join(sorted(devices))} on {len(plan.straps)} straps")
+    assert set(on_strap) == devices, "a source column lands on no strap"
+
+    # check that the mirror shares its strap with both tails
+    mirror = set.union(*(on_strap[name] for name in MIRROR if name in on_strap))
+    assert len(mirror) == 1 and mirror <= on_strap["XMTA"] and mirror <= on_strap["XMTB"]
 
 
 def neighbours(tracks, net):
@@ -278,10 +287,10 @@ def test_pin_slots_line_up_the_shared_nets(drawn):
             _, y1, _, y2 = labels[port]
             heights.setdefault(net, {})[instance] = (y1 + y2) / 2 + dy
 
-    # check every shared net at one height in both cells and in the top label
-    shared = sorted(net for net, places in heights.items() if len(places) == 2)
+    # check every shared net but CLKD at one height in both cells and in the top label
+    shared = sorted(net for net, places in heights.items() if len(places) == 2 and net not in DELAYED)
     print(f"nets shared by {' and '.join(uses)}: {', '.join(shared)}")
-    assert set(shared) == {"vss", "vdd", "ibias", "clkdp", "clkdn"}
+    assert set(shared) == {"vss", "vdd", "ibias"}
     for net in shared:
         _, y1, _, y2 = top_labels[net]
         places = dict(heights[net], top=(y1 + y2) / 2)
@@ -294,6 +303,63 @@ def test_pin_slots_line_up_the_shared_nets(drawn):
     for name, ys in shields.items():
         print(f"{name}: shield tracks at " + ", ".join(f"{y * GRID_UM:.3f} um" for y in sorted(ys)))
     assert shields["sine_mixer"] and shields["delay_buffer"] <= shields["sine_mixer"]
+
+
+def test_pin_tracks_stop_at_their_edge():
+    plan = plan_mixer(mixer(), StandIns())
+    metal2 = [area for layer, area in plan.paint if layer == "metal2"]
+
+    # check that each pin track runs from its spine to its own edge only
+    for net, edge in (("bitp", "right"), ("outn", "right"), ("ibias", "left"), ("vdd", "left")):
+        y = plan.pins[net]
+        track = [area for area in metal2 if area[1] == y - TRACK // 2 and area[3] == y + TRACK // 2
+                 and (area[0] == 0 or area[2] == plan.width)]
+        assert len(track) == 1, net
+        x1, _, x2, _ = track[0]
+        print(f"{net}: pin track from {x1 * GRID_UM:.2f} to {x2 * GRID_UM:.2f} um of {plan.width * GRID_UM:.2f} um")
+        assert (x2 == plan.width and x1 > plan.width // 2) if edge == "right" else (x1 == 0 and x2 < plan.width // 2)
+
+    # check that CLKD takes no pin slot and leaves on its channel track
+    for net in DELAYED:
+        assert net not in plan.spines, f"{net} has a spine in the mixer, though it has one track"
+        y = plan.pins[net]
+        assert any(area[0] == 0 and area[1] == y - TRACK // 2 for area in metal2), net
+
+
+def planned_cell(name, width, height, pins):
+    cell = CellLayout(name, tuple(pins), width=width, height=height)
+    cell.pins = dict(pins)
+    return cell
+
+
+def delayed_tops(buffer_ys, mixer_ys):
+    """Two cells whose only pins are the two CLKD nets, at the given heights."""
+    buffer = planned_cell("delay_buffer", 4000, 10000, {"outp": buffer_ys[0], "outn": buffer_ys[1]})
+    mixer = planned_cell("sine_mixer", 6000, 10000, {"clkdp": mixer_ys[0], "clkdn": mixer_ys[1]})
+    top = SimpleNamespace(name="sine_shaper", ports=())
+    return plan_top(top, buffer, mixer, {"outp": "clkdp", "outn": "clkdn"}, {"clkdp": "clkdp", "clkdn": "clkdn"})
+
+
+@pytest.mark.parametrize("buffer_ys, mixer_ys", [((8000, 7900), (3000, 2900)), ((7900, 8000), (3000, 2900)),
+                                                 ((3000, 2900), (8000, 7900)), ((8000, 7900), (8000, 7900))])
+def test_clkd_jogs_keep_apart(buffer_ys, mixer_ys):
+    shaper, _ = delayed_tops(buffer_ys, mixer_ys)
+    verticals = [area for layer, area in shaper.paint if layer == "metal3" and area[2] - area[0] == JOG_WIDTH]
+    print("metal3 jogs: " + ", ".join(f"x {area[0] * GRID_UM:.2f} um, y {area[1] * GRID_UM:.2f} to "
+                                      f"{area[3] * GRID_UM:.2f} um" for area in verticals))
+    assert len(verticals) == 2 and verticals[0][2] + TRACK <= verticals[1][0]
+
+    # check each label on its own net's metal2 at the mixer's height
+    labels = {text: area for text, layer, area, _ in shaper.labels}
+    for net, y in zip(DELAYED, mixer_ys):
+        assert labels[net][1] == y - TRACK // 2, net
+
+
+def test_clkd_jogs_refuse_touching_pieces():
+    # the buffer's clkdp leaves at the height where the mixer's clkdn enters, and its
+    # jog lies further out, so the two metal2 pieces would meet in the gap
+    with pytest.raises(LayoutError, match="too close"):
+        delayed_tops((8000, 7900), (3000, 8000))
 
 
 def copy_netlists(folder):

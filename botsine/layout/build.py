@@ -36,6 +36,7 @@ VIA2 = 56
 VIA2_M2 = 92
 VIA2_M3 = 80
 JOG_WIDTH = 60
+METAL2_SPACE = 28
 # Bit-stream nets, fenced by vss tracks and spines. A bit net beside one net
 # of the delayed clock or output pair couples its edges into that side only,
 # which offset the pulse areas by about 1.5 % after extraction.
@@ -134,13 +135,14 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
         if set(places) != {BUFFER, MIXER}:
             raise LayoutError(f"{net} does not leave both cells")
         ends[net] = (places[BUFFER], places[MIXER])
-    order = sorted(DELAYED, key=lambda net: ends[net][0])
-    if order != sorted(DELAYED, key=lambda net: ends[net][1]):
-        raise LayoutError("the delayed clock nets leave the two cells in opposite orders, so their jogs would cross")
-    for index, net in enumerate(order):
-        jogs += draw_jog(shaper, buffer.width + JOG + index * JOG_PITCH, *ends[net],
-                         buffer.width - RING, mixer_x + RING)
-        areas[net] = jogs[-1]
+    for index, net in enumerate(sorted(DELAYED, key=lambda net: ends[net][0])):
+        pieces = draw_jog(shaper, buffer.width + JOG + index * JOG_PITCH, *ends[net],
+                          buffer.width - RING, mixer_x + RING)
+        close = [area for area in jogs for piece in pieces if near(area, piece, METAL2_SPACE)]
+        if close:
+            raise LayoutError(f"the metal2 of the {net} jog comes too close to the other CLKD net's")
+        jogs += pieces
+        areas[net] = pieces[-1]
 
     # carry each strap's metal2 over the gap, with via1 down to the metal1, where no jog runs
     for y1, y2 in straps:
@@ -174,6 +176,12 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
     return shaper, placements
 
 
+def near(first, second, space):
+    """True where two boxes overlap or lie closer than `space`."""
+    return (first[0] < second[2] + space and second[0] < first[2] + space
+            and first[1] < second[3] + space and second[1] < first[3] + space)
+
+
 def draw_jog(shaper, x, left_y, right_y, left, right):
     """Metal2 from `left` to x at left_y, metal3 up or down to right_y, metal2 on to `right`.
 
@@ -181,10 +189,11 @@ def draw_jog(shaper, x, left_y, right_y, left, right):
     """
     for y in (left_y, right_y):
         shaper.box("via2", x - VIA2 // 2, y - VIA2 // 2, x + VIA2 // 2, y + VIA2 // 2)
-        shaper.box("metal2", x - VIA2_M2 // 2, y - TRACK // 2, x + VIA2_M2 // 2, y + TRACK // 2)
         shaper.box("metal3", x - VIA2_M3 // 2, y - VIA2_M3 // 2, x + VIA2_M3 // 2, y + VIA2_M3 // 2)
     shaper.box("metal3", x - JOG_WIDTH // 2, min(left_y, right_y), x + JOG_WIDTH // 2, max(left_y, right_y))
-    pieces = [(left, left_y - TRACK // 2, x, left_y + TRACK // 2), (x, right_y - TRACK // 2, right, right_y + TRACK // 2)]
+    pad = VIA2_M2 // 2
+    pieces = [(left, left_y - TRACK // 2, x + pad, left_y + TRACK // 2),
+              (x - pad, right_y - TRACK // 2, right, right_y + TRACK // 2)]
     for area in pieces:
         shaper.box("metal2", *area)
     return pieces
