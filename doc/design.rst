@@ -423,6 +423,124 @@ CLKD couplings are below 0.05 fF, and the offset after extraction fell from
 2.32, 0.96 and 0.77 % to -0.24, -0.19 and -0.12 % at ss, tt and ff. The area
 grew from 5763 to 5948 um².
 
+Wiring on the sensitive nets
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m botsine.wiring sky130`` splits the capacitance of each sensitive
+net into the devices on it, the bench's own capacitors and the wiring that
+extraction adds, and writes the table to ``runs/wiring_sky130.csv``. It reads
+the two shape decks that ``signoff sim`` leaves at the corner (``--corner``,
+tt by default), which you make with::
+
+   signoff sim signoff/botsine_sky130.toml shape --corner tt --samples 0
+   signoff sim signoff/botsine_sky130.toml shape --corner tt --samples 0 \
+       --schematic --out build/signoff/botsine_sky130.sim.shape.schematic
+
+The device capacitance comes from an operating point of a copy of each deck,
+in which ``op`` replaces the transient. A MOS terminal counts its intrinsic
+capacitance and the overlap and junction capacitors that join it to other
+nets, that is cgg + cgso + cgdo + cgbo at the gate, cdd + cgdo + capbd at the
+drain and css + cgso + capbs at the source. A device with drain and source on
+one net (XM7, XM8) adds cds + csd. BSIM4 reports the intrinsic terms with
+drain and source swapped when vds is negative, and extraction names many
+fingers that way round, so the table swaps them back. A poly resistor adds
+the p2ps capacitor at each end, and the latch's devices count on the bit
+nets. The wiring is the sum of the extracted ``Cw`` capacitors that touch any
+piece of the net, with couplings to other nets counted in full. The bench's
+20 fF stand-ins for the bit wires have a column of their own, and the share is
+the wiring over the extracted total of devices, bench and wiring.
+
+Note that the schematic's MOS lines carry no junction areas, so the schematic
+column leaves out the junctions that the extracted column holds. The
+operating point is the bench's at the start of the transient, with both clock
+phases at their common mode and the bits as the latch first decided them,
+which is why bitn's devices read more than bitp's. The op sums agree with an
+AC run of single devices within 1 %, except at the source of a device in
+strong inversion, where they read 2.4 % high (listed in ``signoff/pending``).
+
+At commit f3c427c (``python3 -m botsine.wiring sky130``, on the design of
+commit ddf92f1), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - schematic devices
+     - extracted devices
+     - bench
+     - wiring
+     - wiring share
+   * - clkdp
+     - 48.6
+     - 49.7
+     - 0
+     - 52.1
+     - 51 %
+   * - clkdn
+     - 48.5
+     - 49.7
+     - 0
+     - 50.8
+     - 51 %
+   * - xmix_n1
+     - 46.3
+     - 67.2
+     - 0
+     - 44.2
+     - 40 %
+   * - xmix_n2
+     - 74.8
+     - 95.6
+     - 0
+     - 40.2
+     - 30 %
+   * - xmix_vb
+     - 232.2
+     - 234.3
+     - 0
+     - 30.5
+     - 12 %
+   * - bitp
+     - 47.8
+     - 47.9
+     - 20
+     - 35.4
+     - 34 %
+   * - bitn
+     - 71.5
+     - 71.6
+     - 20
+     - 35.2
+     - 28 %
+   * - xbuf_s0p
+     - 30.9
+     - 32.1
+     - 0
+     - 12.3
+     - 28 %
+   * - xbuf_s0n
+     - 30.9
+     - 32.1
+     - 0
+     - 12.7
+     - 28 %
+   * - outp
+     - 27.6
+     - 41.8
+     - 0
+     - 49.5
+     - 54 %
+   * - outn
+     - 23.7
+     - 37.9
+     - 0
+     - 43.0
+     - 53 %
+
+The wiring is 28 % to 54 % of the capacitance on every net but VB (12 %),
+and about half on CLKD and the outputs. The layout change that follows aims
+at a sixth at most on CLKD, n1, n2 and the bit nets.
+
 The offset of CLKD in operation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
