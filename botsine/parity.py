@@ -225,6 +225,7 @@ def run_all(config, jobs, runner, laid_out, workers=WORKERS):
     lock = threading.Lock()
     stop = threading.Event()
     total = len(jobs)
+    started = time.monotonic()
 
     def lane(queue):
         for bench, corner, view in queue:
@@ -249,6 +250,7 @@ def run_all(config, jobs, runner, laid_out, workers=WORKERS):
     failed = [error for error in errors if error is not None]
     if failed:
         raise failed[0] if isinstance(failed[0], BotsineError) else BotsineError(f"a run crashed: {failed[0]!r}")
+    print(f"{total} runs done in {time.monotonic() - started:.0f} s", flush=True)
     return results
 
 
@@ -361,6 +363,13 @@ def read_record(path):
     if not rows:
         raise BotsineError(f"parity record {path} has no rows")
     return header, rows, short
+
+
+def expected_rows(long=False):
+    """Corners and figures of the short or the long record."""
+    if long:
+        return (LONG_CORNER,), tuple(figure for figure in FIGURES if figure.bench == "shape")
+    return CORNERS, FIGURES
 
 
 def check_rows(rows, corners, figures):
@@ -495,13 +504,13 @@ def run_long(kit, root=ROOT):
     reason = stale(short_header, kit, root)
     if reason:
         raise BotsineError(f"the short record cannot stand beside the long one: {reason}")
-    check_rows(short_rows, CORNERS, FIGURES)
+    check_rows(short_rows, *expected_rows())
     short = {(row.corner, row.figure.name): row for row in short_rows}
 
     config = long_config(kit, root)
     laid_out = laid_out_cells(config, root)
     prepare_build(kit, root)
-    figures = tuple(figure for figure in FIGURES if figure.bench == "shape")
+    corners, figures = expected_rows(long=True)
     header = header_lines(kit, long=True, root=root, extra=[
         f"long form: shape at {LONG_CORNER} over {LONG_PERIODS} periods, run through {config}",
         f"64-period figures from {short_path.relative_to(root).as_posix()} at commit {short_header['commit']}"])
@@ -510,7 +519,7 @@ def run_long(kit, root=ROOT):
     runner = functools.partial(signoff_sim, root=root, logs=logs)
     print(f"running shape over {LONG_PERIODS} periods at {LONG_CORNER} on both views through {config}; "
           f"the extracted run takes several minutes", flush=True)
-    rows = table(run_all(config, jobs, runner, laid_out), (LONG_CORNER,), figures)
+    rows = table(run_all(config, jobs, runner, laid_out), corners, figures)
     return write_record(record_path(kit, long=True, root=root), header, rows, short), rows, short
 
 
