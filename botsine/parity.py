@@ -79,6 +79,12 @@ def config_path(kit, root=ROOT):
     return Path(root) / "signoff" / f"botsine_{kit}.toml"
 
 
+def shown(path, root=ROOT):
+    """A path relative to the project's root where it lies inside it."""
+    path = Path(path)
+    return path.relative_to(root).as_posix() if path.is_relative_to(root) else str(path)
+
+
 def command(kit, long=False):
     return f"python3 -m botsine.parity {kit}" + " --long" * long
 
@@ -513,7 +519,7 @@ def run_long(kit, root=ROOT):
     corners, figures = expected_rows(long=True)
     header = header_lines(kit, long=True, root=root, extra=[
         f"long form: shape at {LONG_CORNER} over {LONG_PERIODS} periods, run through {config}",
-        f"64-period figures from {short_path.relative_to(root).as_posix()} at commit {short_header['commit']}"])
+        f"64-period figures from {shown(short_path, root)} at commit {short_header['commit']}"])
     jobs = [("shape", LONG_CORNER, view) for view in VIEWS]
     logs = Path(root) / "build" / "parity" / "logs_long"
     runner = functools.partial(signoff_sim, root=root, logs=logs)
@@ -536,7 +542,7 @@ def main(argv=None):
         return 2
     print(format_table(rows, short))
     print(format_worst(rows))
-    print(f"wrote {path.relative_to(ROOT)}")
+    print(f"wrote {shown(path)}")
     misses = missed(rows)
     if misses:
         print(f"botsine.parity: {len(misses)} of {len(rows)} rows miss their bound", file=sys.stderr)
