@@ -364,8 +364,12 @@ def read_record(path):
         seen.add((row.corner, figure.name))
         rows.append(row)
         if "schematic_64" in entry:
-            short[row.corner, figure.name] = Row(row.corner, figure, decimal(entry["schematic_64"], where),
-                                                 decimal(entry["extracted_64"], where))
+            base = Row(row.corner, figure, decimal(entry["schematic_64"], f"{where} schematic_64"),
+                       decimal(entry["extracted_64"], f"{where} extracted_64"))
+            if decimal(entry["difference_64"], f"{where} difference_64") != base.difference:
+                raise BotsineError(f"{where}: difference_64 {entry['difference_64']} is not extracted_64 minus "
+                                   f"schematic_64")
+            short[row.corner, figure.name] = base
     if not rows:
         raise BotsineError(f"parity record {path} has no rows")
     return header, rows, short
