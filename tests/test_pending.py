@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from botsine import KITS, ROOT, budget
+from botsine import KITS, ROOT, budget, parity
 
 # each project row, and what exists once its part is built
 PARTS = {
@@ -38,7 +38,18 @@ PARTS = {
     "release:sg13g2_layout": lambda: bool(cell_layout("sg13g2", "sine_shaper")),
     "release:feedback_dac": lambda: any(cell_layout(kit, "feedback_dac") for kit in KITS),
     "budget:extracted_shape_run": lambda: budget.within_cap(budget.read_record(budget.record_path("sky130"))),
+    "parity:sky130": lambda: parity_holds("sky130"),
 }
+
+
+def parity_holds(kit):
+    """Both records describe today's design and every row holds its bound."""
+    for long in (False, True):
+        header, rows, _ = parity.read_record(parity.record_path(kit, long))
+        parity.check_rows(rows, *parity.expected_rows(long))
+        if parity.stale(header, kit) or parity.missed(rows):
+            return False
+    return True
 
 
 def config(kit):
