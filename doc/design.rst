@@ -302,6 +302,158 @@ that the layout comes closer to or meets. The rows that are not met stand in
 ``signoff/pending`` with their reasons, and CI's signoff run prints them
 again with each row.
 
+Agreement of the two views
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row must hold on the schematic as well as after extraction, and the
+parity record shows how far the two views agree. You make it with
+``python3 -m botsine.parity sky130`` after ``make build``. The command runs
+``signoff sim signoff/botsine_sky130.toml BENCH --corner C --samples 0``
+with and without ``--schematic`` for the shape and ripple benches at ss, tt
+and ff, and writes ``runs/parity_sky130.csv``. Each row holds one figure at
+one corner on both views, the difference (extracted minus schematic), and,
+where the figure has a bound, whether the size of the difference is within
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - record row
+     - signoff sim figure
+     - bound on the difference
+   * - shape_error
+     - ``shape.rms_error_pct``
+     - 0.5 % of peak
+   * - envelope_phase
+     - ``shape.phase_error_deg``
+     - 3°
+   * - depth
+     - ``shape.depth``
+     - 0.03
+   * - cm_ripple
+     - ``ripple.cm_ripple_pct``
+     - 1 % of Idc
+   * - envelope_h2_pct, envelope_h3_pct, area_mismatch_pct
+     - the same names in ``shape``
+     - none, printed only
+
+The command prints the table and the worst difference of each bounded
+figure, and exits with 1 when a bound is missed, after it has written the
+record. A failed run exits with 2 and writes no record. Note that signoff sim
+also exits with 1 when a row of the bench is missed, so that exit is taken
+only together with a missed row that signoff printed. A missing or garbled
+figure, a run that simulated the other view of ``sine_shaper``, and
+SIGNOFF ERROR each fail the command.
+
+Before it runs, the command refuses committed cells or benches that are not
+rendered from today's sizes and template, and draws the layout afresh. The
+record's header names the commit and a SHA-256 of the files that set the
+design (``sizes/sky130.toml``, ``templates/sky130.spice.j2``,
+``kits/sky130.toml`` and every ``botsine/layout/*.py``). When any of them
+changes, ``test_committed_record_holds_its_bounds`` fails until you make the
+record again. signoff sim empties and locks ``build/signoff/CONFIG.sim.BENCH/``
+at its start, so the six runs of one bench follow each other and the two
+benches run side by side. The twelve runs take about 2.5 minutes, most of it
+in the three extracted shape runs of about 48 s each.
+
+``python3 -m botsine.parity sky130 --long`` runs the shape bench over 512
+periods at tt on both views and writes ``runs/parity_long_sky130.csv``, with
+the 64-period figures of the short record beside each row. It needs a short
+record of today's design. It runs through a copy of the configuration,
+``build/parity/botsine_sky130_long.toml``, whose shape bench takes the deck
+of ``render_bench(kit, "shape", periods=512)`` and measures it with
+``python3 -m botsine.measure shape --periods 512``. Without ``--periods``,
+the measurement reads only the first 64 periods of a longer run. The
+extracted long run takes about 5 minutes.
+
+At commit d075b42, whose design is main's at ddf92f1, the record
+(``python3 -m botsine.parity sky130``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic ss / tt / ff
+     - extracted ss / tt / ff
+     - worst difference
+     - bound
+   * - shape_error (% of peak)
+     - 13.134 / 12.627 / 13.968
+     - 3.6485 / 3.8679 / 4.0267
+     - -9.94 at ff
+     - 0.5, missed
+   * - envelope_phase (°)
+     - 30.87 / 23.839 / 26.992
+     - 6.8076 / 8.6098 / 3.6826
+     - -24.06 at ss
+     - 3, missed
+   * - depth
+     - 1.2114 / 1.197 / 1.204
+     - 0.91177 / 0.91687 / 0.99926
+     - -0.300 at ss
+     - 0.03, missed
+   * - cm_ripple (% of Idc)
+     - 3.3777 / 3.0065 / 2.3141
+     - 2.9839 / 3.0093 / 1.7224
+     - -0.59 at ff
+     - 1, holds
+   * - envelope_h2_pct
+     - 11.761 / 9.7703 / 5.9507
+     - 7.9672 / 10.978 / 9.1445
+     - +3.19 at ff
+     -
+   * - envelope_h3_pct
+     - 19.373 / 20.028 / 24.16
+     - 5.1862 / 4.4557 / 8.6409
+     - -15.57 at tt
+     -
+   * - area_mismatch_pct
+     - 0.031858 / 0.0069612 / -0.0050999
+     - 0.0442 / 0.061701 / 0.068167
+     - +0.073 at ff
+     -
+
+The long form at commit 4b6cc45 (``python3 -m botsine.parity sky130
+--long``), same design, gave at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic, 512 / 64 periods
+     - extracted, 512 / 64 periods
+     - difference, 512 / 64 periods
+   * - shape_error (% of peak)
+     - 12.639 / 12.627
+     - 4.0237 / 3.8679
+     - -8.62 / -8.76
+   * - envelope_phase (°)
+     - 24.167 / 23.839
+     - 8.6773 / 8.6098
+     - -15.49 / -15.23
+   * - depth
+     - 1.1972 / 1.197
+     - 0.91647 / 0.91687
+     - -0.281 / -0.280
+   * - envelope_h2_pct
+     - 9.7626 / 9.7703
+     - 11.029 / 10.978
+     - +1.27 / +1.21
+   * - envelope_h3_pct
+     - 20.032 / 20.028
+     - 4.4531 / 4.4557
+     - -15.58 / -15.57
+   * - area_mismatch_pct
+     - -0.00060759 / 0.0069612
+     - 0.10517 / 0.061701
+     - +0.106 / +0.055
+
+Three of the four bounded figures miss at every corner. The record does not
+separate the causes. The paragraph above puts them down to the wiring that
+extraction adds to each CLKD net, which the schematic lacks. The row ``botsine:parity:sky130`` and the two records' tests stay listed in
+``signoff/pending`` until both records hold. Over 512 periods the extracted
+shape_error at tt is 0.16 % of peak above the 64-period figure.
+
 Shape fidelity
 --------------
 
