@@ -53,6 +53,8 @@ COLUMNS = ("corner", "figure", "schematic", "extracted", "difference", "bound", 
 SHORT_COLUMNS = ("schematic_64", "extracted_64", "difference_64")
 
 
+# Figures stay the decimals that signoff printed, so that a difference landing on a bound is judged exactly
+# and not by binary rounding.
 @dataclass(frozen=True)
 class Row:
     corner: str
