@@ -13,6 +13,7 @@ from . import ROOT, BotsineError
 from .kit import load_kit
 from .parasitics import net as piece_net
 from .parasitics import read_cells
+from .parity import design_hash
 from .simulate import RUNS, number, printed_values, run_deck, write_init
 
 BENCH = "shape"
@@ -415,6 +416,7 @@ def main(argv=None):
         made = (f", made by {signoff_command(args.kit, view, args.corner)}"
                 if folder == default_folder(args.kit, view, args.corner) else "")
         lines.append(f"# {view} deck: {relative(folder / 'run.sp')}{made}")
+    lines.append(f"# design_sha256: {design_hash(args.kit)}")
     lines += [f"# capacitance in fF at the operating point of the {BENCH} bench at {args.corner}, "
               "extracted total = extracted device + bench + wiring", ",".join(COLUMNS)]
     lines += [",".join(formatted(row)) for row in table]

@@ -9,6 +9,7 @@ import pytest
 
 from botsine import ROOT, BotsineError, wiring
 from botsine.kit import load_kit
+from botsine.parity import design_hash
 from botsine.simulate import deck_header, printed_values, run_deck, write_init
 
 CASES = ROOT / "tests" / "cases" / "wiring"
@@ -317,3 +318,38 @@ def test_committed_table_reads():
     for net, _, device, bench, wire, total, share in rows[1:]:
         assert float(device) + float(bench) + float(wire) == pytest.approx(float(total), abs=2e-3), net
         assert float(wire) / float(total) == pytest.approx(float(share), abs=1e-4), net
+
+
+# nets whose time constant or CLKD shape the design relies on
+DRAWN_NETS = ("clkdp", "clkdn", "xmix_n1", "xmix_n2", "bitp", "bitn")
+SIXTH = 1 / 6
+
+
+def committed_shares():
+    lines = (ROOT / "runs" / "wiring_sky130.csv").read_text().splitlines()
+    hashes = [line.split(":", 1)[1].strip() for line in lines if line.startswith("# design_sha256:")]
+    assert hashes == [design_hash("sky130")], "stale wiring table: its design hash differs from today's files"
+    rows = [line.split(",") for line in lines if not line.startswith("#")]
+    return {row[0]: (float(row[4]), float(row[5])) for row in rows[1:]}
+
+
+def wiring_over_a_sixth(shares):
+    """Nets of DRAWN_NETS whose wiring is more than a sixth of their capacitance, with the share."""
+    return {net: wire / total for net, (wire, total) in shares.items()
+            if net in DRAWN_NETS and wire > SIXTH * total}
+
+
+@pytest.mark.parametrize("share, over", [(0.1666, False), (0.1668, True)])
+def test_sixth_of_the_net_is_the_edge(share, over):
+    assert bool(wiring_over_a_sixth({"clkdp": (share * 100.0, 100.0)})) is over
+    assert not wiring_over_a_sixth({"outp": (0.9 * 100.0, 100.0)}), "held outputs are not among the nets"
+
+
+@pytest.mark.miss(r"^wiring over a sixth")
+def test_wiring_stays_within_a_sixth_of_the_net():
+    shares = committed_shares()
+    for net in DRAWN_NETS:
+        wire, total = shares[net]
+        print(f"{net}: {wire:.2f} fF of wiring in {total:.2f} fF, {wire / total:.1%}")
+    over = wiring_over_a_sixth(shares)
+    assert not over, "wiring over a sixth of the net: " + ", ".join(f"{net} {share:.1%}" for net, share in over.items())
