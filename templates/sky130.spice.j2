@@ -1,12 +1,15 @@
 {#- Cells of the sine-shaping DAC on SKY130 -#}
-{%- macro nmos(name, nodes, d) -%}
+{#- A layout gives the source and drain areas of a laid-out cell's transistor; the latch has none yet. -#}
+{%- macro nmos(name, nodes, d, layout=none) -%}
 {{ name }} {{ nodes }} {{ kit.devices.nmos }} W={{ d.w }} L={{ d.l }} nf={{ d.nf }}
+{%- if layout %} {{ junctions(d.w, d.l, d.nf, layout) }}{% endif %}
 {%- endmacro -%}
 {%- macro res(name, nodes, d) -%}
 {{ name }} {{ nodes }} {{ kit.devices.resistor }} W={{ d.w }} L={{ d.l }}
 {%- endmacro -%}
-{%- macro units(name, drain, gate, count, d) -%}
+{%- macro units(name, drain, gate, count, d, layout=none) -%}
 {{ name }} {{ drain }} {{ gate }} vss vss {{ kit.devices.nmos }} W={{ (d.w * count) | round(3) }} L={{ d.l }} nf={{ count }}
+{%- if layout %} {{ junctions(d.w * count, d.l, count, layout) }}{% endif %}
 {%- endmacro -%}
 {%- set m = sizes.mixer -%}
 {%- set b = sizes.buffer -%}
@@ -15,25 +18,25 @@
 
 .subckt sine_mixer clkdp clkdn bitp bitn outp outn ibias vdd vss
 * bias diode and VB
-XMB0 ibias ibias vss vss {{ kit.devices.nmos }} W={{ m.unit.w }} L={{ m.unit.l }} nf=1
-{{ units('XMV', 'vb', 'ibias', m.vb_units, m.unit) }}
+{{ units('XMB0', 'ibias', 'ibias', 1, m.unit, 'whole') }}
+{{ units('XMV', 'vb', 'ibias', m.vb_units, m.unit, 'whole') }}
 {{ res('XRV', 'vdd vb vss', m.vb_res) }}
-{{ nmos('XMCV', 'vss vb vss vss', m.vb_cap) }}
+{{ nmos('XMCV', 'vss vb vss vss', m.vb_cap, 'whole') }}
 * degenerated lower pair on CLKD, with a half tail on each side
-{{ units('XMTA', 'srca', 'ibias', m.half_units, m.unit) }}
-{{ units('XMTB', 'srcb', 'ibias', m.half_units, m.unit) }}
+{{ units('XMTA', 'srca', 'ibias', m.half_units, m.unit, 'halves') }}
+{{ units('XMTB', 'srcb', 'ibias', m.half_units, m.unit, 'halves') }}
 {{ res('XRS', 'srca srcb vss', m.degeneration) }}
-{{ nmos('XM1', 'n1 clkdp srca vss', m.m12) }}
-{{ nmos('XM2', 'n2 clkdn srcb vss', m.m12) }}
+{{ nmos('XM1', 'n1 clkdp srca vss', m.m12, 'singles') }}
+{{ nmos('XM2', 'n2 clkdn srcb vss', m.m12, 'singles') }}
 * switching pair on the bit-stream
-{{ nmos('XM3', 'outp bitp n1 vss', m.m34) }}
-{{ nmos('XM4', 'outn bitn n1 vss', m.m34) }}
+{{ nmos('XM3', 'outp bitp n1 vss', m.m34, 'quad') }}
+{{ nmos('XM4', 'outn bitn n1 vss', m.m34, 'quad') }}
 * DC pair on VB
-{{ nmos('XM5', 'outp vb n2 vss', m.m56) }}
-{{ nmos('XM6', 'outn vb n2 vss', m.m56) }}
+{{ nmos('XM5', 'outp vb n2 vss', m.m56, 'quad') }}
+{{ nmos('XM6', 'outn vb n2 vss', m.m56, 'quad') }}
 * neutralising pair, cross-coupled from the bit-stream
-{{ nmos('XM7', 'outp bitn outp vss', m.m34) }}
-{{ nmos('XM8', 'outn bitp outn vss', m.m34) }}
+{{ nmos('XM7', 'outp bitn outp vss', m.m34, 'quad') }}
+{{ nmos('XM8', 'outn bitp outn vss', m.m34, 'quad') }}
 .ends sine_mixer
 
 .subckt delay_buffer clkp clkn outp outn nbias vdd vss
@@ -50,14 +53,14 @@ XMB0 ibias ibias vss vss {{ kit.devices.nmos }} W={{ m.unit.w }} L={{ m.unit.l }
 {{ res('XRP%d1' % index, '%s vss vss' % outn, stage.pulldown) }}
 {{ res('XRP%d2' % index, '%s vss vss' % outp, stage.pulldown) }}
 {%- endif %}
-{{ nmos('XMI%d1' % index, '%s %s src%da vss' % (outn, inp, index), stage.pair) }}
-{{ nmos('XMI%d2' % index, '%s %s src%db vss' % (outp, inn, index), stage.pair) }}
+{{ nmos('XMI%d1' % index, '%s %s src%da vss' % (outn, inp, index), stage.pair, 'whole') }}
+{{ nmos('XMI%d2' % index, '%s %s src%db vss' % (outp, inn, index), stage.pair, 'whole') }}
 {{ res('XRD%d' % index, 'src%da src%db vss' % (index, index), stage.degeneration) }}
-{{ units('XMT%da' % index, 'src%da' % index, 'nbias', stage.half_units, m.unit) }}
-{{ units('XMT%db' % index, 'src%db' % index, 'nbias', stage.half_units, m.unit) }}
+{{ units('XMT%da' % index, 'src%da' % index, 'nbias', stage.half_units, m.unit, 'whole') }}
+{{ units('XMT%db' % index, 'src%db' % index, 'nbias', stage.half_units, m.unit, 'whole') }}
 {%- if stage.cap is defined %}
-{{ nmos('XMC%d1' % index, 'vss %s vss vss' % outn, stage.cap) }}
-{{ nmos('XMC%d2' % index, 'vss %s vss vss' % outp, stage.cap) }}
+{{ nmos('XMC%d1' % index, 'vss %s vss vss' % outn, stage.cap, 'whole') }}
+{{ nmos('XMC%d2' % index, 'vss %s vss vss' % outp, stage.cap, 'whole') }}
 {%- endif %}
 {%- endfor %}
 .ends delay_buffer

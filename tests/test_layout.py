@@ -439,3 +439,4 @@ def test_buffer_rows_mirror_about_the_centre():
     assert all(name.endswith("1") for name in pairs[:half]), "the first halves belong on the left"
     for stage in range(stages):
         assert f"XRD{stage}" in rows["resistors"]
+

@@ -8,7 +8,7 @@ import pytest
 
 from botsine import ROOT, BotsineError
 from botsine.kit import load_kit, load_sizes
-from botsine.netlist import CELLS, check_sizes, write_cells
+from botsine.netlist import CELLS, check_sizes, junctions, write_cells
 
 SIZES = ROOT / "sizes" / "sky130.toml"
 COMMITTED = ROOT / "cells" / "sky130"
@@ -70,7 +70,7 @@ ACCEPTED = {
     "one finger": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 4.0, l = 0.15, nf = 1 }"),
     "resistor at the least": ("degeneration = { w = 1.41, l = 1.05 }", "degeneration = { w = 1.41, l = 0.6 }"),
     "one unit": ("half_units = 15", "half_units = 1"),
-    "buffer stage without capacitor": ("cap = { w = 1.0, l = 1.0, nf = 1 }", ""),
+    "buffer stage without capacitor": ("cap = { w = 3.0, l = 1.0, nf = 1 }", ""),
 }
 
 
@@ -164,3 +164,33 @@ def test_kit_without_drawing_limits_fails():
     with pytest.raises(BotsineError, match="gives no \\[drawing\\] nmos_min_finger_um, so the sizes .* cannot be "
                                            "checked"):
         check_sizes(kit, load_sizes("sky130"), "sizes/sky130.toml")
+
+
+# hand values: a column is one finger wide and 0.29 um long, drain first
+@pytest.mark.parametrize("w, l, nf, layout, expected", [
+    # one 4 um finger: a drain and a source column of 1.16 um2, 2 x (4 + 0.29) um round
+    (4.0, 0.15, 1, "whole", "ad=1.16 as=1.16 pd=8.58 ps=8.58"),
+    # two fingers drawn whole share the source: d s d
+    (8.0, 2.0, 2, "whole", "ad=2.32 as=1.16 pd=17.16 ps=8.58"),
+    # below the stagger length the same device is two single fingers
+    (8.0, 0.15, 2, "whole", "ad=2.32 as=2.32 pd=17.16 ps=17.16"),
+    # 15 fingers of 8 um in halves of 7 and 8: drains 4 + 5, sources 4 + 4, columns of 2.32 um2
+    (120.0, 1.0, 15, "halves", "ad=20.88 as=18.56 pd=149.22 ps=132.64"),
+    # the quad splits an odd count into twice as many fingers: 6 of 1 um
+    (6.0, 0.35, 3, "quad", "ad=1.74 as=1.74 pd=15.48 ps=15.48"),
+    (32.0, 0.15, 8, "singles", "ad=9.28 as=9.28 pd=68.64 ps=68.64"),
+])
+def test_junctions_follow_the_drawn_columns(w, l, nf, layout, expected):
+    assert junctions(load_kit("sky130"), w, l, nf, layout) == expected
+
+
+def test_unknown_transistor_layout_is_refused():
+    with pytest.raises(BotsineError, match="unknown transistor layout"):
+        junctions(load_kit("sky130"), 4.0, 1.0, 2, "diagonal")
+
+
+def test_latch_has_no_junctions_until_it_is_drawn():
+    text = (ROOT / "cells" / "sky130" / "comparator_latch.spice").read_text()
+    laid_out = (ROOT / "cells" / "sky130" / "sine_shaper.spice").read_text()
+    assert " ad=" not in text
+    assert all(" ad=" in line for line in laid_out.splitlines() if "nfet" in line and line.startswith("X"))

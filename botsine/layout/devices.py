@@ -4,13 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import LayoutError
+from ..kit import load_kit
 from .circuit import NMOS, resistor_generator
 
 # Internal database units of 0.005 um, the manufacturing grid.
 GRID_UM = 0.005
-# Below this length the kit's generator staggers the gate contacts of a
-# multi-finger device, so such devices are drawn as single fingers.
-STAGGER_BELOW_UM = 0.26
+STAGGER_BELOW_UM = load_kit("sky130")["drawing"]["stagger_below_um"]
 
 
 def units(value_um):
