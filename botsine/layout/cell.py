@@ -170,6 +170,8 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
         upper = row_pads(rows[index - 1], "down", footprints) if index > 0 else set()
         lower = row_pads(rows[index], "up", footprints) if index < len(rows) else set()
         channels.append((sorted(upper, key=net_key), sorted(lower, key=net_key)))
+    fenced_channels = [(fence_tracks(upper, shielded, (index, "down")), fence_tracks(lower, shielded, (index, "up")))
+                       for index, (upper, lower) in enumerate(channels)]
     track_count = {}
     for upper, lower in channels:
         for net in upper + lower:
@@ -245,7 +247,7 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     shield_depth = [depth + index * PITCH + TRACK // 2 for index in sorted(shields)]
     depth += slot_count * PITCH + PIN_GAP - MARGIN
     track_depth, row_centre, tap_depth = [], [], []
-    for index, (upper, lower) in enumerate(channels):
+    for index, (upper, lower) in enumerate(fenced_channels):
         depth += MARGIN
         tracks = {("down", net): depth + position * PITCH + TRACK // 2
                   for position, net in enumerate(upper)}
@@ -307,9 +309,16 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     # draw tracks to spines or to the ring
     ring_x = (RING // 2, cell.width - RING // 2)
     spine_ys = {net: [] for net in cell.spines}
+    extents = {}
     for (channel, side, net), xs in sorted(reach.items()):
         track_y = to_y(track_depth[channel][(side, net)])
         ends = list(xs)
+        other = partner(net)
+        if net in side_pins and other in side_pins and (channel, side, other) in reach:
+            # Run both halves of a side-pinned pair over the same span, so that
+            # neither carries more wire. One short half unbalanced CLKD and
+            # raised the common-mode ripple.
+            ends += reach[(channel, side, other)]
         if (channel, side, net) in pin_tracks:
             edge = pin_tracks[(channel, side, net)]
             ends.append(edge)
@@ -329,8 +338,27 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
             cell.via(cell.spines[net], track_y)
             spine_ys[net].append(track_y)
             ends.append(cell.spines[net])
-        cell.box("metal2", max(0, min(ends) - TRACK_END), track_y - TRACK // 2,
-                 min(cell.width, max(ends) + TRACK_END), track_y + TRACK // 2)
+        extent = (max(0, min(ends) - TRACK_END), min(cell.width, max(ends) + TRACK_END))
+        extents[(channel, side, net)] = extent
+        cell.box("metal2", extent[0], track_y - TRACK // 2, extent[1], track_y + TRACK // 2)
+
+    # draw vss tracks beside the shielded tracks, over their span and on to the nearer ring
+    for index, (upper, lower) in enumerate(fenced_channels):
+        for side, names in (("down", upper), ("up", lower)):
+            for position, name in enumerate(names):
+                if not isinstance(name, ShieldTrack):
+                    continue
+                spans = [extents[(index, side, names[other])] for other in (position - 1, position + 1)
+                         if 0 <= other < len(names) and not isinstance(names[other], ShieldTrack)
+                         and (index, side, names[other]) in extents]
+                if not spans:
+                    continue
+                left, right = min(x1 for x1, _ in spans), max(x2 for _, x2 in spans)
+                nearer = ring_x[0] if left - ring_x[0] <= ring_x[1] - right else ring_x[1]
+                track_y = to_y(track_depth[index][(side, name)])
+                cell.via(nearer, track_y)
+                cell.box("metal2", min(left, nearer - TRACK_END), track_y - TRACK // 2,
+                         max(right, nearer + TRACK_END), track_y + TRACK // 2)
 
     # draw pin tracks to their edges
     for net in ports:
@@ -375,6 +403,27 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     for y in strip_ys:
         draw_tap_strip(cell, y)
     return cell
+
+
+@dataclass(frozen=True)
+class ShieldTrack:
+    """A vss track in a channel, fencing shielded tracks from their other neighbours."""
+
+    channel: tuple
+    position: int
+
+
+def fence_tracks(nets, shielded, channel):
+    """A channel's nets with a ShieldTrack between each shielded pair and any other neighbour."""
+    fenced = []
+    for net in nets:
+        before = fenced[-1] if fenced else None
+        if before is not None and not isinstance(before, ShieldTrack):
+            inside, outside = net in shielded, before in shielded
+            if inside != outside or (inside and partner(before) != net):
+                fenced.append(ShieldTrack(channel, len(fenced)))
+        fenced.append(net)
+    return fenced
 
 
 def shield_columns(nets, shielded):
