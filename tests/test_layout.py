@@ -13,7 +13,8 @@ import pytest
 from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
 from botsine.layout.build import DELAYED, JOG_WIDTH, plan_child, plan_top
-from botsine.layout.cell import PITCH, RING, SPINE, STRAP, TAP_CONTACT, TAP_STEP, TRACK, CellLayout
+from botsine.layout.cell import (PITCH, RING, SPINE, STRAP, TAP_CONTACT, TAP_STEP, TRACK, CellLayout, ShieldTrack,
+                                 fence_tracks)
 from botsine.layout.circuit import buffer_stages, read_netlist
 from botsine.layout.devices import GRID_UM, Footprint, units
 from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, buffer_rows, mixer_rows, pair_sequence,
@@ -440,3 +441,35 @@ def test_buffer_rows_mirror_about_the_centre():
     for stage in range(stages):
         assert f"XRD{stage}" in rows["resistors"]
 
+
+
+def test_shielded_pairs_are_fenced_in_their_channel():
+    shielded = {"clkdp", "clkdn", "bitp", "bitn"}
+    fenced = fence_tracks(["ibias", "clkdp", "clkdn", "bitp", "bitn", "outp"], shielded, (2, "down"))
+    names = ["vss" if isinstance(name, ShieldTrack) else name for name in fenced]
+    print(" ".join(names))
+    assert names == ["ibias", "vss", "clkdp", "clkdn", "vss", "bitp", "bitn", "vss", "outp"]
+    assert fence_tracks(["clkdp", "clkdn"], shielded, (0, "up")) == ["clkdp", "clkdn"], "the row is the fence at an end"
+    assert fence_tracks(["ibias", "outp", "outn"], shielded, (0, "up")) == ["ibias", "outp", "outn"]
+
+
+def buffer_plan(footprints):
+    cells = read_netlist(CELLS / "sine_shaper.spice")
+    top, buffer = cells["sine_shaper"], cells["delay_buffer"]
+    nets = dict(zip(buffer.ports, top.devices["xbuf"].nodes))
+    mixer_nets = dict(zip(cells["sine_mixer"].ports, top.devices["xmix"].nodes))
+    return plan_child(buffer, buffer_rows(buffer, buffer_stages(buffer)), footprints, nets, mixer_nets, side="right")
+
+
+def test_clkd_halves_carry_equal_track_lengths():
+    plan = buffer_plan(StandIns())
+    for channel, side in sorted({(channel, side) for channel, side, net in plan.tracks if net in ("outp", "outn")}):
+        spans = {net: plan.tracks[(channel, side, net)][:2] for net in ("outp", "outn")
+                 if (channel, side, net) in plan.tracks}
+        print(f"channel {channel} {side}: " + ", ".join(f"{net} {x1 * GRID_UM:.2f} to {x2 * GRID_UM:.2f} um"
+                                                      for net, (x1, x2) in spans.items()))
+        assert len(spans) == 2, f"only {', '.join(spans)} in channel {channel}"
+        # the halves may differ only by the distance between their spines
+        lengths = [x2 - x1 for x1, x2 in spans.values()]
+        apart = abs(plan.spines["outp"] - plan.spines["outn"])
+        assert abs(lengths[0] - lengths[1]) <= apart, f"channel {channel}: CLKD halves differ in length"

@@ -78,6 +78,7 @@ class CellLayout:
     straps: list = field(default_factory=list)
     shield_pins: list = field(default_factory=list)
     shield_spines: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
 
     def box(self, layer, x1, y1, x2, y2):
         self.paint.append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
@@ -309,7 +310,6 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     # draw tracks to spines or to the ring
     ring_x = (RING // 2, cell.width - RING // 2)
     spine_ys = {net: [] for net in cell.spines}
-    extents = {}
     for (channel, side, net), xs in sorted(reach.items()):
         track_y = to_y(track_depth[channel][(side, net)])
         ends = list(xs)
@@ -339,7 +339,7 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
             spine_ys[net].append(track_y)
             ends.append(cell.spines[net])
         extent = (max(0, min(ends) - TRACK_END), min(cell.width, max(ends) + TRACK_END))
-        extents[(channel, side, net)] = extent
+        cell.tracks[(channel, side, net)] = (*extent, track_y)
         cell.box("metal2", extent[0], track_y - TRACK // 2, extent[1], track_y + TRACK // 2)
 
     # draw vss tracks beside the shielded tracks, over their span and on to the nearer ring
@@ -348,9 +348,9 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
             for position, name in enumerate(names):
                 if not isinstance(name, ShieldTrack):
                     continue
-                spans = [extents[(index, side, names[other])] for other in (position - 1, position + 1)
+                spans = [cell.tracks[(index, side, names[other])][:2] for other in (position - 1, position + 1)
                          if 0 <= other < len(names) and not isinstance(names[other], ShieldTrack)
-                         and (index, side, names[other]) in extents]
+                         and (index, side, names[other]) in cell.tracks]
                 if not spans:
                     continue
                 left, right = min(x1 for x1, _ in spans), max(x2 for _, x2 in spans)
