@@ -693,6 +693,116 @@ The wiring is 28 % to 54 % of the capacitance on every net but VB (12 %),
 and about half on CLKD and the outputs. The layout change that follows aims
 at a sixth at most on CLKD, n1, n2 and the bit nets.
 
+Drawn capacitance in place of wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout now keeps CLKD short and balanced, and the capacitance that the
+old CLKD wiring gave is drawn as a MOS capacitor of the last buffer stage.
+
+* CLKD takes no pin slot. Each cell runs its CLKD track straight out of the
+  side that faces the other cell, and two metal3 jogs in the gap join them.
+  Before, CLKD ran along the top pin tracks across both cells and down a spine
+  on each side.
+* Every other pin track runs only from its spine to the edge where the net
+  leaves the cell, and each spine sits on that side.
+* The mixer's tails are drawn as two rows of 7 and 8 fingers, which makes the
+  mixer 34 um wide instead of 56 um and shortens every channel track.
+* CLKD and the bit nets are fenced by vss, as spines and, in every channel,
+  as tracks beside the pair. Both CLKD halves run over the same span in each
+  channel of the buffer.
+* The cells of ``sine_shaper`` carry ad, as, pd and ps for the source and
+  drain columns that the layout draws (each column one finger wide and
+  0.29 um long, ``diffusion_um`` in the kit file). The latch's cells carry
+  none until the latch is drawn.
+* The last buffer stage's capacitor is 2.4/1 um instead of 1/1 um.
+
+The short route took CLKD's wiring from 52 fF to 27 fF, but it left the two
+halves unequal (one ran across the buffer, the other did not), and the
+ripple at ss rose from 2.98 % to 4.94 % of Idc. With the extracted ripple
+deck at ss and groups of parasitics removed, the coupling capacitors alone
+accounted for it (2.05 % without them), and clkdp carried 2.6 fF more to vss
+and 0.7 fF more to clkn than clkdn did. Equal spans brought the ripple to
+4.51 %, and the fences in the channels to 3.97 %, at the cost of 5 fF more
+wiring on each CLKD net. Those runs are the sweeps and probes of the
+commits named below, made in a copy of the deck that ``signoff sim`` leaves,
+and only the sweeps are kept.
+
+The capacitor was then chosen with ``python3 -m botsine.sweep sky130
+--extracted`` on the fenced route (``sky130_ext22.csv`` and
+``sky130_ext23.csv`` in ``runs/sweeps/``, at commit f67eca6). A larger
+capacitor lowers the depth at ss and tt and raises the error there, while ff,
+whose depth passes 1, improves. 2.4/1 um gives the least worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLKD capacitor (um)
+     - rms_error_pct ss / tt / ff
+     - depth ss / tt / ff
+     - cm_ripple_pct ss
+   * - 1/1
+     - 3.42 / 3.50 / 5.15
+     - 0.953 / 0.970 / 1.043
+     - 3.87
+   * - 2/1
+     - 3.62 / 3.61 / 4.12
+     - 0.913 / 0.927 / 1.008
+     - 4.03
+   * - 2.2/1
+     - 3.74 / 3.71 / 3.96
+     - 0.905 / 0.919 / 1.001
+     -
+   * - 2.4/1
+     - 3.89 / 3.85 / 3.82
+     - 0.898 / 0.910 / 0.994
+     -
+   * - 2.6/1
+     - 4.06 / 4.02 / 3.70
+     - 0.890 / 0.902 / 0.987
+     -
+
+Three attempts tried to bring CLKD's wiring within a sixth of the node, which
+with 27 fF to 32 fF of wiring needs about 135 fF of devices on the node, so a
+capacitor of about 90 fF (4/3 um). Each is a sweep in ``runs/sweeps/`` with its
+command and commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - rms_error_pct ss / tt / ff
+     - what limits it
+   * - 1, ``sky130_ext16.csv`` to ``sky130_ext18.csv`` (tt)
+     - capacitor 4/2 or 4/3 um, last stage 8 to 12 units, its load
+       0.69 x 4.9 to 8.5 um, its degeneration 0.6 or 1 um, the first stage's
+       8 or 11 um
+     - 4.44 at best at tt
+     - the depth stays at 0.67 to 0.93 unless the last stage's I·R grows,
+       and then envelope_h2_pct reaches 18 % to 38 %
+   * - 2, ``sky130_ext19.csv``
+     - capacitor 4/3 um, last stage 12 or 13 units on 0.69 x 6.5 or 7 um
+     - 14.5 / 5.33 / 3.70 at best
+     - at ss CLKD's common mode falls with the larger I·R and the lower
+       pair's tails leave saturation (depth 1.16, envelope_h2_pct 33 %)
+   * - 3, ``sky130_ext20.csv``
+     - capacitor 4/2.75 or 4/3 um, last stage 10 units on 0.69 x 4.6 or
+       5.2 um, its pair 8 or 12 um wide in two fingers, degeneration 0.6 um
+     - 4.49 / 5.15 / 3.86 at best
+     - the depth at tt (0.86) falls below that at ss (0.95), so no gain of
+       the first stage serves both
+
+With 135 fF on the node, ωRC of the last stage rises from about 2.5 to 4,
+and its output swings as I·R/√(1 + (ωRC)²). The swing then needs a larger
+I·R, which is also CLKD's drop below VDD, and at ss that drop takes the
+lower pair's tails out of saturation. Holding ωRC with a lower R and a larger
+current keeps the drop, but the last stage then steers less of its tail for
+the same drive, and its gain falls as √I. A drawn capacitor of that size
+therefore needs the depth loop of the plan (design-review fault R17), which
+holds CLKD's amplitude whatever the node's capacitance. A fourth probe drew
+M1/M2 as 4 fingers of 8 um to halve their gate heads and CLKD's track
+(``sky130_ext24.csv``): 4.14 / 4.33 / 4.28 % with the 2.4/1 um capacitor.
+
 The offset of CLKD in operation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
