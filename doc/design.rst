@@ -118,7 +118,7 @@ move the same way over the corners.
      - 2 x 120 uA
      - 3.99 kΩ (0.69 x 7.35)
      - 996 Ω (0.69 x 1)
-     - NMOS 1/1
+     - NMOS 2.4/1
 
 The first stage is degenerated so that it stays close to linear for the
 clock's 0.6 V differential amplitude (100 uA x 5.70 kΩ = 0.57 V). A longer
@@ -127,11 +127,11 @@ depth short at tt, and the extracted sweeps of Sizing on the extraction set
 both degenerations. The second stage runs close to full steering. Its swing is
 then set by its tail current and load, 120 uA x 3.99 kΩ, which follows the
 mixer's own Idc·R over the corners, while its output pole rounds the wave.
-CLKD sits at VDD less that load drop, 1.32 V at tt. The load capacitors are
-small because the netlist that signoff extracts from the layout adds 13.3 fF and
-14.3 fF of wiring on the first stage's outputs (``signoff run --only pex`` at
-commit 95e1736),
-comparable to the gate capacitance that those nodes already carry.
+CLKD sits at VDD less that load drop, 1.32 V at tt. The second stage's
+capacitor stands in for part of the CLKD wiring that the layout no longer
+has (see Drawn capacitance in place of wiring). The extraction still adds
+about 32 fF of wiring to each CLKD net and 14 fF to each first-stage output
+(``runs/wiring_sky130.csv``).
 
 Mixer
 -----
@@ -251,13 +251,16 @@ The conflict is recorded as an open finding in :doc:`design_review`.
 Results
 -------
 
-The table gives the figures of the design at commit a0a387f. "signoff run"
-is ``signoff run signoff/botsine_sky130.toml``, which ended in SIGNOFF OPEN.
+The table gives the figures of the design at commit 7d722da. "signoff run"
+is ``signoff run signoff/botsine_sky130.toml``, which ended in SIGNOFF OPEN
+once the abstract was committed (the run itself failed only the committed
+LEF, which commit 5a72de6 brought up to date).
 It simulates ``sine_shaper`` from its RC extraction and the latch from its
 schematic, and reports these as the rows' schematic items because the latch
 has no layout yet. "Schematic" is
 ``signoff sim signoff/botsine_sky130.toml BENCH --schematic --samples 0`` at
-the same commit. The mismatch row gives mean ± 3σ of 30 samples.
+the same design, from the parity record and, for the supply, three runs of
+the supply bench. The mismatch row gives mean ± 3σ of 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -268,37 +271,43 @@ the same commit. The mismatch row gives mean ± 3σ of 30 samples.
      - schematic ss / tt / ff
    * - shape_error (% of peak)
      - ≤ 3
-     - 3.65 / 3.87 / 4.03
-     - 13.13 / 12.63 / 13.97
+     - 3.89 / 3.85 / 3.82
+     - 11.55 / 11.51 / 12.80
    * - envelope_phase (°)
      - ≤ 20
-     - 6.81 / 8.61 / 3.68
-     - 30.9 / 23.8 / 27.0
+     - 2.94 / 4.64 / 2.67
+     - 25.4 / 21.3 / 24.0
    * - cm_ripple (% of Idc)
      - ≤ 5
-     - 2.98 / 3.01 / 1.72
-     - 3.38 / 3.01 / 2.31
+     - 3.96 / 3.01 / 1.69
+     - 3.01 / 2.36 / 1.61
    * - pulse_area_mismatch (%)
      - -2 to 2
-     - -5.80..5.26 / -6.48..5.92 / -7.65..7.04
+     - -4.73..4.39 / -5.21..4.91 / -6.36..5.99
      - not run
    * - pulse_area_offset (%)
      - -2 to 2
-     - 0.044 / 0.062 / 0.068
-     - 0.032 / 0.007 / -0.005
+     - 0.026 / 0.036 / 0.025
+     - -0.008 / -0.017 / -0.026
    * - supply_current (mA)
      - ≤ 3
-     - 2.43 / 2.61 / 2.63
-     - 2.44 / 2.60 / 2.61
+     - 2.43 / 2.60 / 2.62
+     - 2.45 / 2.60 / 2.61
    * - area (um²)
      - ≤ 12,000
-     - 5987
+     - 5466
      -
 
+At commit a0a387f, before CLKD took the short route, the same run gave
+3.65 / 3.87 / 4.03 % for the shape, 6.81 / 8.61 / 3.68° for the phase,
+2.98 / 3.01 / 1.72 % for the ripple, -7.65..7.04 % at ff for the mismatch
+band, and 5987 um². The schematic then read 13.13 / 12.63 / 13.97 % and
+30.9 / 23.8 / 27.0°.
+
 The last sizing steps were made on the extracted netlist, whose wiring adds
-about 50 fF to each CLKD net. The schematic therefore drives the lower pair
-past full steering (depth 1.20 to 1.21) and misses the shape and phase rows
-that the layout comes closer to or meets. The rows that are not met stand in
+about 32 fF to each CLKD net (52 fF before the short route). The schematic
+therefore drives the lower pair past full steering (depth 1.18 to 1.19) and
+misses the phase row that the layout meets, as well as the shape row. The rows that are not met stand in
 ``signoff/pending`` with their reasons, and CI's signoff run prints them
 again with each row.
 
