@@ -459,9 +459,72 @@ The long form at commit 4b6cc45 (``python3 -m botsine.parity sky130
 
 Three of the four bounded figures miss at every corner. The record does not
 separate the causes. The paragraph above puts them down to the wiring that
-extraction adds to each CLKD net, which the schematic lacks. The row ``botsine:parity:sky130`` and the two records' tests stay listed in
-``signoff/pending`` until both records hold. Over 512 periods the extracted
-shape_error at tt is 0.16 % of peak above the 64-period figure.
+extraction adds to each CLKD net, which the schematic lacks. Over 512 periods
+the extracted shape_error at tt is 0.16 % of peak above the 64-period figure.
+
+After CLKD took the short route and the cells took their junction areas
+(see Drawn capacitance in place of wiring), the record of the design of
+commit bef281f (``python3 -m botsine.parity sky130``, committed at
+b715f72) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic ss / tt / ff
+     - extracted ss / tt / ff
+     - worst difference
+     - bound
+   * - shape_error (% of peak)
+     - 11.549 / 11.514 / 12.803
+     - 3.8891 / 3.8525 / 3.8171
+     - -8.99 at ff
+     - 0.5, missed
+   * - envelope_phase (°)
+     - 25.401 / 21.327 / 23.983
+     - 2.9353 / 4.6374 / 2.6727
+     - -22.47 at ss
+     - 3, missed
+   * - depth
+     - 1.1844 / 1.1819 / 1.1936
+     - 0.89771 / 0.91044 / 0.99388
+     - -0.287 at ss
+     - 0.03, missed
+   * - cm_ripple (% of Idc)
+     - 3.0055 / 2.3586 / 1.6106
+     - 3.9588 / 3.0097 / 1.6852
+     - +0.95 at ss
+     - 1, holds
+   * - envelope_h2_pct
+     - 13.851 / 13.304 / 9.0348
+     - 6.0636 / 9.725 / 7.756
+     - -7.79 at ss
+     -
+   * - envelope_h3_pct
+     - 16.274 / 16.837 / 21.486
+     - 5.9974 / 5.1347 / 9.3729
+     - -12.11 at ff
+     -
+   * - area_mismatch_pct
+     - -0.0084 / -0.0165 / -0.0262
+     - 0.0255 / 0.0362 / 0.0247
+     - +0.053 at tt
+     -
+
+The long form (``python3 -m botsine.parity sky130 --long``, same design)
+gives at tt 11.526 % on the schematic and 3.9989 % extracted over 512
+periods, against 11.514 % and 3.8525 % over 64, so the short sequence
+reads 0.15 % of peak below the long one after extraction. The phase reads
+21.646° and 4.6883° over 512 periods, and the depth 1.182 and 0.91034.
+
+The device capacitance now agrees between the views on every sensitive net
+within 0.2 fF (outp and outn aside, where extraction counts only one column
+of each neutralising finger), so the difference left is the wiring. The
+depth gap of 0.20 to 0.29 follows from the 32 fF on each CLKD net at ωRC
+near 2.5, where the swing falls almost as fast as the node's capacitance
+grows. The row ``botsine:parity:sky130`` and the two records' tests stay
+listed in ``signoff/pending``. The attempts and their analysis are in Drawn
+capacitance in place of wiring.
 
 Shape fidelity
 --------------
@@ -735,6 +798,44 @@ and 0.7 fF more to clkn than clkdn did. Equal spans brought the ripple to
 wiring on each CLKD net. Those runs are the sweeps and probes of the
 commits named below, made in a copy of the deck that ``signoff sim`` leaves,
 and only the sweeps are kept.
+
+At commit b715f72 (``python3 -m botsine.wiring sky130``, design of commit
+bef281f) the wiring table reads, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - devices, schematic / extracted
+     - wiring, before / after
+     - wiring share, before / after
+   * - clkdp, clkdn
+     - 61.0 / 61.0
+     - 52.1, 50.8 / 32.8, 31.2
+     - 51 %, 51 % / 35 %, 34 %
+   * - xmix_n1, xmix_n2
+     - 67.1, 95.5 / 67.3, 95.6
+     - 44.2, 40.2 / 40.8, 36.8
+     - 40 %, 30 % / 38 %, 28 %
+   * - bitp, bitn
+     - 47.8, 71.5 / 47.9, 71.6
+     - 35.4, 35.2 / 24.7, 23.4
+     - 34 %, 28 % / 27 %, 20 %
+   * - xbuf_s0p, xbuf_s0n
+     - 32.1 / 32.1
+     - 12.3, 12.7 / 14.8, 13.5
+     - 28 % / 32 %, 30 %
+   * - outp, outn
+     - 46.3, 42.3 / 41.8, 37.8
+     - 49.5, 43.0 / 35.6, 32.3
+     - 54 %, 53 % / 46 %, 46 %
+
+No sensitive net is within a sixth yet
+(``test_wiring_stays_within_a_sixth_of_the_net`` is a listed miss). The bit
+nets' couplings to the outputs stay balanced within 0.08 fF (bitn to outp
+1.06 fF, bitp to outn 0.98 fF) and to CLKD below 0.01 fF, read from the same
+extraction. n1 and n2 keep most of their wiring, because their tracks still
+run from the quad and the lower pair to spines at the cell's side.
 
 The capacitor was then chosen with ``python3 -m botsine.sweep sky130
 --extracted`` on the fenced route (``sky130_ext22.csv`` and
