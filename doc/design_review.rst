@@ -345,3 +345,58 @@ is not reproduced here.
      - I1's minimum 34° before the bit edges
      - 0.5 to 1.9
      - Built. The phase row is met at every corner after extraction.
+
+Third round: agreement of the two views
+---------------------------------------
+
+After the first sizing on the extraction, the plan gained a section on the
+agreement of the schematic and the extraction. Two of the faults of that
+reading belong to this part.
+
+.. list-table:: Faults of the third round on agreement
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R17
+     - The design rested on wiring. About 50 fF of CLKD wiring shrank and
+       rounded CLKD, and the sizes were tuned on the extraction, so the
+       schematic read 12.6 % to 14.0 % of peak and 24° to 31° against 3.65 %
+       to 4.03 % and 4° to 9° after extraction. At ωRC = 3 a fifth more
+       capacitance on CLKD moves the depth by 0.19 and the phase by 3.5°.
+     - High
+     - Every capacitance that shapes CLKD or sets the time constant of n1,
+       n2 or the bit nets is a drawn device, the wiring on those nets stays
+       within a sixth of the node, and with the pole below fs the depth is
+       held by a loop on CLKD's own amplitude.
+     - ``runs/wiring_sky130.csv`` with
+       ``test_wiring_stays_within_a_sixth_of_the_net``, and
+       ``runs/parity_sky130.csv`` with
+       ``test_committed_record_holds_its_bounds``.
+     - Open. CLKD now takes a short balanced route and a 2.4/1 um MOS
+       capacitor, and the cells carry their junction areas, so the device
+       capacitance agrees between the views. CLKD's wiring fell from 52 fF
+       to 32 fF (35 % of the node), n1 and n2 keep 41 fF and 37 fF, and the
+       depth differs by 0.20 to 0.29 between the views. Three attempts at a
+       sixth on CLKD lost the shape row at one corner or more, because the
+       open-loop buffer cannot swing a larger node within the headroom at
+       ss (:doc:`design`, Drawn capacitance in place of wiring). The depth
+       loop is not built.
+   * - R18
+     - CI's smoke run of 8 TPE evaluations was to be drawn, extracted and
+       held to the agreement bounds. Optuna's TPE draws its first 10 trials
+       at random, so that point is one of 8 random sizings, which no design
+       made agree, and CI would pass or fail by the seed.
+     - High
+     - Only the best point of ``make size`` and ``make reach`` is drawn and
+       extracted. CI's smoke run compares the fresh-process figures on the
+       schematic only.
+     - The optimiser's re-run tests and the ``make reach`` record with its
+       layout figures.
+     - Open. The optimiser, its re-run and ``make reach`` are not built yet,
+       so nothing is drawn from a search.
