@@ -118,7 +118,7 @@ move the same way over the corners.
      - 2 x 120 uA
      - 3.99 kΩ (0.69 x 7.35)
      - 996 Ω (0.69 x 1)
-     - NMOS 1/1
+     - NMOS 2.4/1
 
 The first stage is degenerated so that it stays close to linear for the
 clock's 0.6 V differential amplitude (100 uA x 5.70 kΩ = 0.57 V). A longer
@@ -127,11 +127,11 @@ depth short at tt, and the extracted sweeps of Sizing on the extraction set
 both degenerations. The second stage runs close to full steering. Its swing is
 then set by its tail current and load, 120 uA x 3.99 kΩ, which follows the
 mixer's own Idc·R over the corners, while its output pole rounds the wave.
-CLKD sits at VDD less that load drop, 1.32 V at tt. The load capacitors are
-small because the netlist that signoff extracts from the layout adds 13.3 fF and
-14.3 fF of wiring on the first stage's outputs (``signoff run --only pex`` at
-commit 95e1736),
-comparable to the gate capacitance that those nodes already carry.
+CLKD sits at VDD less that load drop, 1.32 V at tt. The second stage's
+capacitor stands in for part of the CLKD wiring that the layout no longer
+has (see Drawn capacitance in place of wiring). The extraction still adds
+about 32 fF of wiring to each CLKD net and 14 fF to each first-stage output
+(``runs/wiring_sky130.csv``).
 
 Mixer
 -----
@@ -251,13 +251,16 @@ The conflict is recorded as an open finding in :doc:`design_review`.
 Results
 -------
 
-The table gives the figures of the design at commit a0a387f. "signoff run"
-is ``signoff run signoff/botsine_sky130.toml``, which ended in SIGNOFF OPEN.
+The table gives the figures of the design at commit 7d722da. "signoff run"
+is ``signoff run signoff/botsine_sky130.toml``, which ended in SIGNOFF OPEN
+once the abstract was committed (the run itself failed only the committed
+LEF, which commit 5a72de6 brought up to date).
 It simulates ``sine_shaper`` from its RC extraction and the latch from its
 schematic, and reports these as the rows' schematic items because the latch
 has no layout yet. "Schematic" is
 ``signoff sim signoff/botsine_sky130.toml BENCH --schematic --samples 0`` at
-the same commit. The mismatch row gives mean ± 3σ of 30 samples.
+the same design, from the parity record and, for the supply, three runs of
+the supply bench. The mismatch row gives mean ± 3σ of 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -268,37 +271,43 @@ the same commit. The mismatch row gives mean ± 3σ of 30 samples.
      - schematic ss / tt / ff
    * - shape_error (% of peak)
      - ≤ 3
-     - 3.65 / 3.87 / 4.03
-     - 13.13 / 12.63 / 13.97
+     - 3.89 / 3.85 / 3.82
+     - 11.55 / 11.51 / 12.80
    * - envelope_phase (°)
      - ≤ 20
-     - 6.81 / 8.61 / 3.68
-     - 30.9 / 23.8 / 27.0
+     - 2.94 / 4.64 / 2.67
+     - 25.4 / 21.3 / 24.0
    * - cm_ripple (% of Idc)
      - ≤ 5
-     - 2.98 / 3.01 / 1.72
-     - 3.38 / 3.01 / 2.31
+     - 3.96 / 3.01 / 1.69
+     - 3.01 / 2.36 / 1.61
    * - pulse_area_mismatch (%)
      - -2 to 2
-     - -5.80..5.26 / -6.48..5.92 / -7.65..7.04
+     - -4.73..4.39 / -5.21..4.91 / -6.36..5.99
      - not run
    * - pulse_area_offset (%)
      - -2 to 2
-     - 0.044 / 0.062 / 0.068
-     - 0.032 / 0.007 / -0.005
+     - 0.026 / 0.036 / 0.025
+     - -0.008 / -0.017 / -0.026
    * - supply_current (mA)
      - ≤ 3
-     - 2.43 / 2.61 / 2.63
-     - 2.44 / 2.60 / 2.61
+     - 2.43 / 2.60 / 2.62
+     - 2.45 / 2.60 / 2.61
    * - area (um²)
      - ≤ 12,000
-     - 5987
+     - 5466
      -
 
+At commit a0a387f, before CLKD took the short route, the same run gave
+3.65 / 3.87 / 4.03 % for the shape, 6.81 / 8.61 / 3.68° for the phase,
+2.98 / 3.01 / 1.72 % for the ripple, -7.65..7.04 % at ff for the mismatch
+band, and 5987 um². The schematic then read 13.13 / 12.63 / 13.97 % and
+30.9 / 23.8 / 27.0°.
+
 The last sizing steps were made on the extracted netlist, whose wiring adds
-about 50 fF to each CLKD net. The schematic therefore drives the lower pair
-past full steering (depth 1.20 to 1.21) and misses the shape and phase rows
-that the layout comes closer to or meets. The rows that are not met stand in
+about 32 fF to each CLKD net (52 fF before the short route). The schematic
+therefore drives the lower pair past full steering (depth 1.18 to 1.19) and
+misses the phase row that the layout meets, as well as the shape row. The rows that are not met stand in
 ``signoff/pending`` with their reasons, and CI's signoff run prints them
 again with each row.
 
@@ -450,9 +459,72 @@ The long form at commit 4b6cc45 (``python3 -m botsine.parity sky130
 
 Three of the four bounded figures miss at every corner. The record does not
 separate the causes. The paragraph above puts them down to the wiring that
-extraction adds to each CLKD net, which the schematic lacks. The row ``botsine:parity:sky130`` and the two records' tests stay listed in
-``signoff/pending`` until both records hold. Over 512 periods the extracted
-shape_error at tt is 0.16 % of peak above the 64-period figure.
+extraction adds to each CLKD net, which the schematic lacks. Over 512 periods
+the extracted shape_error at tt is 0.16 % of peak above the 64-period figure.
+
+After CLKD took the short route and the cells took their junction areas
+(see Drawn capacitance in place of wiring), the record of the design of
+commit bef281f (``python3 -m botsine.parity sky130``, committed at
+b715f72) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic ss / tt / ff
+     - extracted ss / tt / ff
+     - worst difference
+     - bound
+   * - shape_error (% of peak)
+     - 11.549 / 11.514 / 12.803
+     - 3.8891 / 3.8525 / 3.8171
+     - -8.99 at ff
+     - 0.5, missed
+   * - envelope_phase (°)
+     - 25.401 / 21.327 / 23.983
+     - 2.9353 / 4.6374 / 2.6727
+     - -22.47 at ss
+     - 3, missed
+   * - depth
+     - 1.1844 / 1.1819 / 1.1936
+     - 0.89771 / 0.91044 / 0.99388
+     - -0.287 at ss
+     - 0.03, missed
+   * - cm_ripple (% of Idc)
+     - 3.0055 / 2.3586 / 1.6106
+     - 3.9588 / 3.0097 / 1.6852
+     - +0.95 at ss
+     - 1, holds
+   * - envelope_h2_pct
+     - 13.851 / 13.304 / 9.0348
+     - 6.0636 / 9.725 / 7.756
+     - -7.79 at ss
+     -
+   * - envelope_h3_pct
+     - 16.274 / 16.837 / 21.486
+     - 5.9974 / 5.1347 / 9.3729
+     - -12.11 at ff
+     -
+   * - area_mismatch_pct
+     - -0.0084 / -0.0165 / -0.0262
+     - 0.0255 / 0.0362 / 0.0247
+     - +0.053 at tt
+     -
+
+The long form (``python3 -m botsine.parity sky130 --long``, same design)
+gives at tt 11.526 % on the schematic and 3.9989 % extracted over 512
+periods, against 11.514 % and 3.8525 % over 64, so the short sequence
+reads 0.15 % of peak below the long one after extraction. The phase reads
+21.646° and 4.6883° over 512 periods, and the depth 1.182 and 0.91034.
+
+The device capacitance now agrees between the views on every sensitive net
+within 0.2 fF (outp and outn aside, where extraction counts only one column
+of each neutralising finger), so the difference left is the wiring. The
+depth gap of 0.20 to 0.29 follows from the 32 fF on each CLKD net at ωRC
+near 2.5, where the swing falls almost as fast as the node's capacitance
+grows. The row ``botsine:parity:sky130`` and the two records' tests stay
+listed in ``signoff/pending``. The attempts and their analysis are in Drawn
+capacitance in place of wiring.
 
 Shape fidelity
 --------------
@@ -692,6 +764,154 @@ commit ddf92f1), in fF:
 The wiring is 28 % to 54 % of the capacitance on every net but VB (12 %),
 and about half on CLKD and the outputs. The layout change that follows aims
 at a sixth at most on CLKD, n1, n2 and the bit nets.
+
+Drawn capacitance in place of wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout now keeps CLKD short and balanced, and the capacitance that the
+old CLKD wiring gave is drawn as a MOS capacitor of the last buffer stage.
+
+* CLKD takes no pin slot. Each cell runs its CLKD track straight out of the
+  side that faces the other cell, and two metal3 jogs in the gap join them.
+  Before, CLKD ran along the top pin tracks across both cells and down a spine
+  on each side.
+* Every other pin track runs only from its spine to the edge where the net
+  leaves the cell, and each spine sits on that side.
+* The mixer's tails are drawn as two rows of 7 and 8 fingers, which makes the
+  mixer 34 um wide instead of 56 um and shortens every channel track.
+* CLKD and the bit nets are fenced by vss, as spines and, in every channel,
+  as tracks beside the pair. Both CLKD halves run over the same span in each
+  channel of the buffer.
+* The cells of ``sine_shaper`` carry ad, as, pd and ps for the source and
+  drain columns that the layout draws (each column one finger wide and
+  0.29 um long, ``diffusion_um`` in the kit file). The latch's cells carry
+  none until the latch is drawn.
+* The last buffer stage's capacitor is 2.4/1 um instead of 1/1 um.
+
+The short route took CLKD's wiring from 52 fF to 27 fF, but it left the two
+halves unequal (one ran across the buffer, the other did not), and the
+ripple at ss rose from 2.98 % to 4.94 % of Idc. With the extracted ripple
+deck at ss and groups of parasitics removed, the coupling capacitors alone
+accounted for it (2.05 % without them), and clkdp carried 2.6 fF more to vss
+and 0.7 fF more to clkn than clkdn did. Equal spans brought the ripple to
+4.51 %, and the fences in the channels to 3.97 %, at the cost of 5 fF more
+wiring on each CLKD net. Those runs are the sweeps and probes of the
+commits named below, made in a copy of the deck that ``signoff sim`` leaves,
+and only the sweeps are kept.
+
+At commit b715f72 (``python3 -m botsine.wiring sky130``, design of commit
+bef281f) the wiring table reads, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - devices, schematic / extracted
+     - wiring, before / after
+     - wiring share, before / after
+   * - clkdp, clkdn
+     - 61.0 / 61.0
+     - 52.1, 50.8 / 32.8, 31.2
+     - 51 %, 51 % / 35 %, 34 %
+   * - xmix_n1, xmix_n2
+     - 67.1, 95.5 / 67.3, 95.6
+     - 44.2, 40.2 / 40.8, 36.8
+     - 40 %, 30 % / 38 %, 28 %
+   * - bitp, bitn
+     - 47.8, 71.5 / 47.9, 71.6
+     - 35.4, 35.2 / 24.7, 23.4
+     - 34 %, 28 % / 27 %, 20 %
+   * - xbuf_s0p, xbuf_s0n
+     - 32.1 / 32.1
+     - 12.3, 12.7 / 14.8, 13.5
+     - 28 % / 32 %, 30 %
+   * - outp, outn
+     - 46.3, 42.3 / 41.8, 37.8
+     - 49.5, 43.0 / 35.6, 32.3
+     - 54 %, 53 % / 46 %, 46 %
+
+No sensitive net is within a sixth yet
+(``test_wiring_stays_within_a_sixth_of_the_net`` is a listed miss). The bit
+nets' couplings to the outputs stay balanced within 0.08 fF (bitn to outp
+1.06 fF, bitp to outn 0.98 fF) and to CLKD below 0.01 fF, read from the same
+extraction. n1 and n2 keep most of their wiring, because their tracks still
+run from the quad and the lower pair to spines at the cell's side.
+
+The capacitor was then chosen with ``python3 -m botsine.sweep sky130
+--extracted`` on the fenced route (``sky130_ext22.csv`` and
+``sky130_ext23.csv`` in ``runs/sweeps/``, at commit f67eca6). A larger
+capacitor lowers the depth at ss and tt and raises the error there, while ff,
+whose depth passes 1, improves. 2.4/1 um gives the least worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLKD capacitor (um)
+     - rms_error_pct ss / tt / ff
+     - depth ss / tt / ff
+     - cm_ripple_pct ss
+   * - 1/1
+     - 3.42 / 3.50 / 5.15
+     - 0.953 / 0.970 / 1.043
+     - 3.87
+   * - 2/1
+     - 3.62 / 3.61 / 4.12
+     - 0.913 / 0.927 / 1.008
+     - 4.03
+   * - 2.2/1
+     - 3.74 / 3.71 / 3.96
+     - 0.905 / 0.919 / 1.001
+     -
+   * - 2.4/1
+     - 3.89 / 3.85 / 3.82
+     - 0.898 / 0.910 / 0.994
+     -
+   * - 2.6/1
+     - 4.06 / 4.02 / 3.70
+     - 0.890 / 0.902 / 0.987
+     -
+
+Three attempts tried to bring CLKD's wiring within a sixth of the node, which
+with 27 fF to 32 fF of wiring needs about 135 fF of devices on the node, so a
+capacitor of about 90 fF (4/3 um). Each is a sweep in ``runs/sweeps/`` with its
+command and commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - rms_error_pct ss / tt / ff
+     - what limits it
+   * - 1, ``sky130_ext16.csv`` to ``sky130_ext18.csv`` (tt)
+     - capacitor 4/2 or 4/3 um, last stage 8 to 12 units, its load
+       0.69 x 4.9 to 8.5 um, its degeneration 0.6 or 1 um, the first stage's
+       8 or 11 um
+     - 4.44 at best at tt
+     - the depth stays at 0.67 to 0.93 unless the last stage's I·R grows,
+       and then envelope_h2_pct reaches 18 % to 38 %
+   * - 2, ``sky130_ext19.csv``
+     - capacitor 4/3 um, last stage 12 or 13 units on 0.69 x 6.5 or 7 um
+     - 14.5 / 5.33 / 3.70 at best
+     - at ss CLKD's common mode falls with the larger I·R and the lower
+       pair's tails leave saturation (depth 1.16, envelope_h2_pct 33 %)
+   * - 3, ``sky130_ext20.csv``
+     - capacitor 4/2.75 or 4/3 um, last stage 10 units on 0.69 x 4.6 or
+       5.2 um, its pair 8 or 12 um wide in two fingers, degeneration 0.6 um
+     - 4.49 / 5.15 / 3.86 at best
+     - the depth at tt (0.86) falls below that at ss (0.95), so no gain of
+       the first stage serves both
+
+With 135 fF on the node, ωRC of the last stage rises from about 2.5 to 4,
+and its output swings as I·R/√(1 + (ωRC)²). The swing then needs a larger
+I·R, which is also CLKD's drop below VDD, and at ss that drop takes the
+lower pair's tails out of saturation. Holding ωRC with a lower R and a larger
+current keeps the drop, but the last stage then steers less of its tail for
+the same drive, and its gain falls as √I. A drawn capacitor of that size
+therefore needs the depth loop of the plan (design-review fault R17), which
+holds CLKD's amplitude whatever the node's capacitance. A fourth probe drew
+M1/M2 as 4 fingers of 8 um to halve their gate heads and CLKD's track
+(``sky130_ext24.csv``): 4.14 / 4.33 / 4.28 % with the 2.4/1 um capacitor.
 
 The offset of CLKD in operation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
