@@ -224,14 +224,17 @@ def signoff_sim(config, bench, corner, view, root=ROOT, logs=None):
     return text, result.returncode
 
 
-def run_all(config, jobs, runner, laid_out, workers=WORKERS):
-    """Figures of every (bench, corner, view) job, one bench's runs in order and benches side by side."""
+def run_all(config, jobs, runner, laid_out, workers=WORKERS, stop=None):
+    """Figures of every (bench, corner, view) job, one bench's runs in order and benches side by side.
+
+    `stop` is set when a run fails, and the other lanes start no further run.
+    """
     lanes = {}
     for job in jobs:
         lanes.setdefault(job[0], []).append(job)
     results = {}
     lock = threading.Lock()
-    stop = threading.Event()
+    stop = stop or threading.Event()
     total = len(jobs)
     started = time.monotonic()
 

@@ -3,7 +3,6 @@
 import re
 import shutil
 import threading
-import time
 import tomllib
 from decimal import Decimal
 
@@ -267,9 +266,9 @@ def as_view(text, view):
 class FakeSignoff:
     """Captured outputs served with a short wait, counting how many runs overlap."""
 
-    def __init__(self, wait=0.02, broken=None):
-        self.wait = wait
+    def __init__(self, broken=None, hold=None):
         self.broken = broken
+        self.hold = hold or {}
         self.lock = threading.Lock()
         self.active = {}
         self.most = 0
@@ -283,7 +282,9 @@ class FakeSignoff:
             self.most = max(self.most, sum(self.active.values()))
             self.most_of_bench = max(self.most_of_bench, self.active[bench])
         broken = (bench, corner, view) == self.broken
-        time.sleep(0 if broken else self.wait)
+        # a held run waits for its event, so that runs overlap by construction
+        if bench in self.hold:
+            assert self.hold[bench].wait(HANG_GUARD_S), f"{bench} run left waiting"
         with self.lock:
             self.active[bench] -= 1
         if broken:
@@ -291,12 +292,28 @@ class FakeSignoff:
         return captured(bench, corner, view), 0 if bench == "ripple" else 1
 
 
+# a held fake run that waits longer than this has hung
+HANG_GUARD_S = 60
+
+
 def jobs():
     return [(bench, corner, view) for bench in parity.BENCHES for corner in parity.CORNERS for view in parity.VIEWS]
 
 
 def test_runs_of_one_bench_never_overlap():
-    runner = FakeSignoff()
+    # each bench's first run waits until the other bench has started one
+    barrier = threading.Barrier(2)
+
+    class Meeting:
+        met = False
+
+        def wait(self, timeout):
+            if not self.met:
+                self.met = True
+                barrier.wait(timeout)
+            return True
+
+    runner = FakeSignoff(hold={bench: Meeting() for bench in parity.BENCHES})
     results = parity.run_all("signoff/botsine_sky130.toml", jobs(), runner, LAID_OUT)
     print(f"{len(runner.calls)} runs, at most {runner.most} at once and {runner.most_of_bench} of one bench")
     assert sorted(results) == sorted(jobs())
@@ -312,13 +329,15 @@ def test_a_failed_run_fails_them_all():
 
 
 def test_a_failed_run_stops_the_other_bench():
-    # The first ripple run fails at once, while each shape run waits 0.1 s, so shape must stop after one or two.
-    runner = FakeSignoff(wait=0.1, broken=("ripple", "ss", "schematic"))
+    # The first ripple run fails at once, and the first shape run is held until the failure
+    # has stopped the lanes, so shape must start no second run.
+    stop = threading.Event()
+    runner = FakeSignoff(broken=("ripple", "ss", "schematic"), hold={"shape": stop})
     with pytest.raises(BotsineError, match="ripple at ss \\(schematic\\) exited with 1"):
-        parity.run_all("signoff/botsine_sky130.toml", jobs(), runner, LAID_OUT)
+        parity.run_all("signoff/botsine_sky130.toml", jobs(), runner, LAID_OUT, stop=stop)
     shape_runs = [call for call in runner.calls if call[0] == "shape"]
     print(f"{len(shape_runs)} shape runs started")
-    assert len(shape_runs) <= 2, "the shape runs went on after a ripple run had failed"
+    assert len(shape_runs) == 1, "the shape runs went on after a ripple run had failed"
 
 
 def test_a_crashed_runner_fails_them_all():
@@ -341,7 +360,7 @@ def offline(tmp_path, monkeypatch):
 
 def test_command_writes_the_record_and_fails_on_a_missed_bound(offline, monkeypatch, capsys):
     monkeypatch.setattr(parity, "signoff_sim", lambda config, bench, corner, view, root=ROOT, logs=None:
-                        FakeSignoff(wait=0)(config, bench, corner, view))
+                        FakeSignoff()(config, bench, corner, view))
     assert parity.main([KIT]) == 1
     output = capsys.readouterr().out
     print(output)
@@ -367,7 +386,7 @@ def test_command_passes_when_both_views_agree(offline, monkeypatch):
 
 def test_command_fails_and_writes_nothing_on_a_failed_run(offline, monkeypatch):
     monkeypatch.setattr(parity, "signoff_sim", lambda config, bench, corner, view, root=ROOT, logs=None:
-                        FakeSignoff(wait=0, broken=("ripple", "ff", "schematic"))(config, bench, corner, view))
+                        FakeSignoff(broken=("ripple", "ff", "schematic"))(config, bench, corner, view))
     assert parity.main([KIT]) == 2
     assert not (offline / "parity_sky130.csv").exists()
 
