@@ -1,6 +1,5 @@
 """gm/ID and mismatch tables against fresh simulations."""
 
-import importlib.util
 import math
 import shutil
 import subprocess
@@ -16,6 +15,7 @@ from botsine.kit import corner_table, load_kit
 from botsine.simulate import printed_values, run_log
 
 import spice
+from slipped import slipped_package
 
 # a table point in moderate to strong inversion
 CHECK_LENGTH = 0.5
@@ -24,7 +24,6 @@ STEP = 1e-3
 # a size that is not in the table, at a bias between the table's two
 FRESH = {"width": 12.0, "fingers": 6, "samples": 400, "seed": 1001, "gm_id": 10.0}
 CONFIDENCE = 0.95
-SLIPS = ROOT / "tests" / "slips"
 
 
 def gm_deck(kit, device, length, vgs):
@@ -127,25 +126,11 @@ def slipped(tmp_path_factory):
     def copy(slip):
         if slip not in copies:
             folder = tmp_path_factory.mktemp(slip)
-            shutil.copytree(ROOT / "botsine", folder / "botsine", ignore=shutil.ignore_patterns("__pycache__"))
             for kind in ("gmid", "mismatch", "resistor"):
                 (folder / "data" / kind).mkdir(parents=True)
                 for kit_name in KITS:
                     shutil.copy(gmid.table_path(kind, kit_name), folder / "data" / kind)
-            result = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(SLIPS / f"{slip}.patch")],
-                                    capture_output=True, text=True)
-            print(result.stdout.strip())
-            assert result.returncode == 0, f"{slip}.patch does not apply: {result.stdout} {result.stderr}"
-
-            # import the copy as a package of its own
-            name = f"slipped_{slip}"
-            spec = importlib.util.spec_from_file_location(name, folder / "botsine" / "__init__.py",
-                                                          submodule_search_locations=[str(folder / "botsine")])
-            package = importlib.util.module_from_spec(spec)
-            sys.modules[name] = package
-            spec.loader.exec_module(package)
-            importlib.import_module(f"{name}.gmid")
-            importlib.import_module(f"{name}.model")
+            package = slipped_package(folder, slip, ("gmid", "model"))
             copies[slip] = package
         return copies[slip]
 

@@ -1,8 +1,6 @@
 """The wiring table of the sensitive nets."""
 
-import importlib.util
 import shutil
-import subprocess
 import sys
 
 import pytest
@@ -11,9 +9,9 @@ from botsine import ROOT, BotsineError, wiring
 from botsine.kit import load_kit
 from botsine.parity import design_hash
 from botsine.simulate import deck_header, printed_values, run_deck, write_init
+from slipped import slipped_package
 
 CASES = ROOT / "tests" / "cases" / "wiring"
-SLIPS = ROOT / "tests" / "slips"
 FREQUENCY = 1e6
 TOLERANCE = 0.01
 
@@ -273,19 +271,8 @@ def slipped(tmp_path_factory):
     def copy(slip):
         if slip not in copies:
             folder = tmp_path_factory.mktemp(slip)
-            shutil.copytree(ROOT / "botsine", folder / "botsine", ignore=shutil.ignore_patterns("__pycache__"))
             shutil.copytree(ROOT / "kits", folder / "kits")
-            result = subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(SLIPS / f"{slip}.patch")],
-                                    capture_output=True, text=True)
-            print(result.stdout.strip())
-            assert result.returncode == 0, f"{slip}.patch does not apply: {result.stdout} {result.stderr}"
-            name = f"slipped_{slip}"
-            spec = importlib.util.spec_from_file_location(name, folder / "botsine" / "__init__.py",
-                                                          submodule_search_locations=[str(folder / "botsine")])
-            package = importlib.util.module_from_spec(spec)
-            sys.modules[name] = package
-            spec.loader.exec_module(package)
-            copies[slip] = importlib.import_module(f"{name}.wiring")
+            copies[slip] = slipped_package(folder, slip, ("wiring",)).wiring
         return copies[slip]
 
     yield copy
