@@ -128,7 +128,7 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
             y = cell.pins[port] + height - cell.height
             pins.setdefault(net, []).append((cell.name, x, cell.width, y))
 
-    # join the delayed clock with metal3 jogs in the gap, nested so that they never cross
+    # join the delayed clock with metal3 jogs in the gap, and refuse metal2 pieces that come too close
     areas, ends, jogs = {}, {}, []
     for net in DELAYED:
         places = {place[0]: place[3] for place in pins.pop(net, [])}
