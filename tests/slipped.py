@@ -32,3 +32,23 @@ def slipped_package(folder, slip, modules):
     for module in modules:
         importlib.import_module(f"{name}.{module}")
     return package
+
+
+def copies(tmp_path_factory, prepare, modules):
+    """A function that returns the copy for a slip, made once with `prepare(folder)` first."""
+    made = {}
+
+    def copy(slip):
+        if slip not in made:
+            folder = tmp_path_factory.mktemp(slip)
+            prepare(folder)
+            made[slip] = slipped_package(folder, slip, modules)
+        return made[slip]
+
+    return copy
+
+
+def forget():
+    """Drop every slipped copy from the imported modules."""
+    for name in [name for name in sys.modules if name.startswith("slipped_")]:
+        del sys.modules[name]

@@ -15,7 +15,7 @@ from botsine.kit import corner_table, load_kit
 from botsine.simulate import printed_values, run_log
 
 import spice
-from slipped import slipped_package
+from slipped import copies as slipped_copies, forget as forget_slipped
 
 # a table point in moderate to strong inversion
 CHECK_LENGTH = 0.5
@@ -121,22 +121,14 @@ def test_pelgrom_fit_predicts_a_fresh_draw(kit_name, fresh_draw):
 @pytest.fixture(scope="module")
 def slipped(tmp_path_factory):
     """A copy of the package and its tables with a slip patched in, imported under a name of its own."""
-    copies = {}
+    def tables(folder):
+        for kind in ("gmid", "mismatch", "resistor"):
+            (folder / "data" / kind).mkdir(parents=True)
+            for kit_name in KITS:
+                shutil.copy(gmid.table_path(kind, kit_name), folder / "data" / kind)
 
-    def copy(slip):
-        if slip not in copies:
-            folder = tmp_path_factory.mktemp(slip)
-            for kind in ("gmid", "mismatch", "resistor"):
-                (folder / "data" / kind).mkdir(parents=True)
-                for kit_name in KITS:
-                    shutil.copy(gmid.table_path(kind, kit_name), folder / "data" / kind)
-            package = slipped_package(folder, slip, ("gmid", "model"))
-            copies[slip] = package
-        return copies[slip]
-
-    yield copy
-    for name in [name for name in sys.modules if name.startswith("slipped_")]:
-        del sys.modules[name]
+    yield slipped_copies(tmp_path_factory, tables, ("gmid", "model"))
+    forget_slipped()
 
 
 @pytest.mark.parametrize("slip", ["pelgrom_divided", "pelgrom_multiplied"])

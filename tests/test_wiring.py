@@ -1,7 +1,6 @@
 """The wiring table of the sensitive nets."""
 
 import shutil
-import sys
 
 import pytest
 
@@ -9,7 +8,7 @@ from botsine import ROOT, BotsineError, wiring
 from botsine.kit import load_kit
 from botsine.parity import design_hash
 from botsine.simulate import deck_header, printed_values, run_deck, write_init
-from slipped import slipped_package
+from slipped import copies as slipped_copies, forget as forget_slipped
 
 CASES = ROOT / "tests" / "cases" / "wiring"
 FREQUENCY = 1e6
@@ -266,18 +265,10 @@ def test_source_sum_matches_ac_in_strong_inversion(kit, probes, tmp_path):
 @pytest.fixture(scope="module")
 def slipped(tmp_path_factory):
     """A copy of the package with a slip patched in, imported under a name of its own."""
-    copies = {}
-
-    def copy(slip):
-        if slip not in copies:
-            folder = tmp_path_factory.mktemp(slip)
-            shutil.copytree(ROOT / "kits", folder / "kits")
-            copies[slip] = slipped_package(folder, slip, ("wiring",)).wiring
-        return copies[slip]
-
-    yield copy
-    for name in [name for name in sys.modules if name.startswith("slipped_wiring")]:
-        del sys.modules[name]
+    copy = slipped_copies(tmp_path_factory, lambda folder: shutil.copytree(ROOT / "kits", folder / "kits"),
+                          ("wiring",))
+    yield lambda slip: copy(slip).wiring
+    forget_slipped()
 
 
 @pytest.mark.parametrize("slip", ["wiring_mos_not_swapped", "wiring_terminals_summed", "wiring_resistor_halved",
