@@ -465,7 +465,8 @@ the extracted shape_error at tt is 0.16 % of peak above the 64-period figure.
 After CLKD took the short route and the cells took their junction areas
 (see Drawn capacitance in place of wiring), the record of the design of
 commit bef281f (``python3 -m botsine.parity sky130``, committed at
-b715f72) gives:
+b715f72, and made again with the same figures at commit c1c6d39 once a
+comment of the layout writer had changed) gives:
 
 .. list-table::
    :header-rows: 1
