@@ -515,6 +515,48 @@ def supply_figures(time, i_outp, i_outn, v_clk, i_vdd, fs, settle=SETTLE, period
     return {"idd_ma": supply * 1e3}
 
 
+# read the trim search's record
+
+TRIM_RECORD = "trim.txt"
+HELD_NAMES = ("held_plus", "held_minus")
+
+
+def read_trim(path):
+    """Values of the trim search's record, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BotsineError(f"{path} is missing: the shape deck's trim search wrote no record")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or not name or not math.isfinite(value):
+            raise BotsineError(f"{path} line {number} is not 'name = number': {line.strip()!r}")
+        values[name] = value
+    missing = [name for name in HELD_NAMES if name not in values]
+    if missing:
+        raise BotsineError(f"{path} gives no {' and no '.join(missing)}")
+    return values
+
+
+def split_figures(record):
+    """The static split as a share of the pulse-area figure, from the two held-bit averages."""
+    plus, minus = record["held_plus"], record["held_minus"]
+    if not plus > 0 > minus:
+        raise BotsineError(f"the held-bit averages {plus:.6g} A and {minus:.6g} A do not straddle zero, "
+                           "so the search read no split")
+
+    # I_diff is I1 + split with the bit held high and -I1 + split held low, and the split moves the area
+    # figure by 2 split / I1.
+    return {"split_pct": 200 * (plus + minus) / (plus - minus)}
+
+
 # run from the command line
 
 def measure(bench, path, fs, settle=SETTLE, periods=None):
@@ -528,7 +570,9 @@ def measure(bench, path, fs, settle=SETTLE, periods=None):
         note = (f"shape: tau {result.delay * 1e12:.4g} ps, latency {result.latency} periods, "
                 f"{result.steady_periods} steady periods for the envelope fit, envelope minimum "
                 f"{result.minima['fitted']:.4g} deg fitted and {result.minima['located']:.4g} deg located")
-        return result.figures, note
+        figures = dict(result.figures)
+        figures.update(split_figures(read_trim(Path(path).parent / TRIM_RECORD)))
+        return figures, note
     if bench == "ripple":
         return ripple_figures(*arrays, fs, settle, periods), f"ripple: {periods} periods after {settle} settling periods"
     return supply_figures(*arrays, fs, settle, periods), f"supply: {periods} periods after {settle} settling periods"

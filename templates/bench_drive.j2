@@ -12,9 +12,13 @@ Vclkp clkp 0 sin({vclk_cm} {vclk_amp} {fs})
 Vclkn clkn 0 sin({vclk_cm} {-vclk_amp} {fs})
 
 * latch input, changed half a period before each sampling edge
+* The trim search holds it at +-200 mV by hold = 1 or -1.
+.param hold=0
 Vincm incm 0 {vin_cm}
-Vinp inp incm pwl({{ drive.positive }})
-Vinn inn incm pwl({{ drive.negative }})
+Vseqp seqp 0 pwl({{ drive.positive }})
+Vseqn seqn 0 pwl({{ drive.negative }})
+Binp inp incm v = (1 - abs(hold)) * v(seqp) + hold * {{ bench.held_mv / 2000 }}
+Binn inn incm v = (1 - abs(hold)) * v(seqn) - hold * {{ bench.held_mv / 2000 }}
 
 * devices under test
 xlatch clkp clkn inp inn bitp bitn ibias_latch vdd vss comparator_latch

@@ -8,6 +8,26 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+
+* trim search, latch input held high then low
+alterparam hold = 1
+reset
+tran {{ bench.step }} {{ bench.held_stop }} 0 {{ bench.max_step }}
+let held = i(Vop) - i(Von)
+meas tran held_plus avg held from={{ bench.held_start }} to={{ bench.held_stop }}
+set trim_plus = "$&held_plus"
+alterparam hold = -1
+reset
+tran {{ bench.step }} {{ bench.held_stop }} 0 {{ bench.max_step }}
+let held = i(Vop) - i(Von)
+meas tran held_minus avg held from={{ bench.held_start }} to={{ bench.held_stop }}
+set trim_minus = "$&held_minus"
+echo held_plus = $trim_plus > trim.txt
+echo held_minus = $trim_minus >> trim.txt
+
+* measured run
+alterparam hold = 0
+reset
 tran {{ bench.step }} {{ bench.stop }} 0 {{ bench.max_step }}
 linearize
 let i_outp = i(Vop)

@@ -9,10 +9,10 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat
+from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat, write_trim
 
 SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
-               "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg"]
+               "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg", "split_pct"]
 
 # envelope minimum of the ideal waveform after each rising clock crossing, 0.23 x 360
 TAU_DEG = 82.8
@@ -847,7 +847,57 @@ def test_clean_run_without_mismatch_prints_every_figure(tmp_path, capsys, monkey
     assert code == 0 and names == SHAPE_NAMES
 
 
-@pytest.mark.parametrize("seed, option, count", [(None, "exact", 1), ("", "count", 9), (None, None, 9)])
+@pytest.mark.parametrize("seed, option, count", [(None, "exact", 1), ("", "count", len(SHAPE_NAMES)),
+                                                (None, None, len(SHAPE_NAMES))])
 def test_decision_mode_option_wins(tmp_path, capsys, monkeypatch, seed, option, count):
     code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + 3), capsys, monkeypatch, seed, option)
     assert code == 0 and len(names) == count
+
+
+# read the trim search's held-bit record
+
+def test_split_from_held_bits_by_hand():
+    # 3 uA of split on 300 uA of I1 moves the area figure by 2 x 3 / 300 = 2 %
+    figures = measure.split_figures({"held_plus": 303e-6, "held_minus": -297e-6})
+    print(figures)
+    assert figures["split_pct"] == pytest.approx(2.0, abs=1e-9)
+    figures = measure.split_figures({"held_plus": 297e-6, "held_minus": -303e-6})
+    assert figures["split_pct"] == pytest.approx(-2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.004])
+def test_split_matches_the_area_figure_of_an_offset(tmp_path, capsys, offset):
+    # an offset of the output difference whatever the bit is what the held bits read as split
+    waves = bench(offset=offset)
+    write_dat(tmp_path / "shape.dat", waves)
+    write_trim(tmp_path, IDC * (1 + offset), -IDC * (1 - offset))
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    print(figures)
+    assert code == 0
+    assert figures["split_pct"] == pytest.approx(200 * offset, abs=1e-6)
+    assert figures["area_mismatch_pct"] == pytest.approx(figures["split_pct"], abs=0.02)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("held_plus = 3e-4\n", "gives no held_minus"),
+    ("held_minus = -3e-4\n", "gives no held_plus"),
+    ("held_plus = 3e-4\nheld_minus = -3e-4x\n", "line 2 is not 'name = number'"),
+    ("held_plus = 3e-4\nheld_minus -3e-4\n", "line 2 is not 'name = number'"),
+    ("held_plus = nan\nheld_minus = -3e-4\n", "line 1 is not 'name = number'"),
+    ("held_plus = -3e-4\nheld_minus = 3e-4\n", "do not straddle zero"),
+    ("held_plus = 3e-4\nheld_minus = 1e-6\n", "do not straddle zero"),
+])
+def test_bad_trim_record_fails(tmp_path, capsys, text, message):
+    write_dat(tmp_path / "shape.dat", bench())
+    if text is None:
+        (tmp_path / "trim.txt").unlink()
+    else:
+        (tmp_path / "trim.txt").write_text(text)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code != 0 and out == ""
+    assert message in err

@@ -105,3 +105,13 @@ def write_dat(path, waves, columns=("time", "i_outp", "i_outn", "v_bit", "v_clk"
     table = np.column_stack([waves[name] for name in columns])
     header = " " + " ".join(f"{name:<16}" for name in columns)
     np.savetxt(path, table, fmt="%.10e", header=header, comments="")
+
+    # give a shape run the trim search's record of a mixer without split
+    if path.name == "shape.dat":
+        write_trim(path.parent)
+
+
+def write_trim(folder, plus=IDC, minus=-IDC, **more):
+    lines = [f"held_plus = {plus:.9g}", f"held_minus = {minus:.9g}"]
+    lines += [f"{name} = {value:.9g}" for name, value in more.items()]
+    (folder / "trim.txt").write_text("\n".join(lines) + "\n")
