@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import os
 import re
 import subprocess
 import sys
@@ -96,7 +97,10 @@ def run_corner(config, corner, folder, schematic, samples, cores):
     if schematic:
         command.append("--schematic")
     print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    # put this interpreter first, so that the post script imports this tree's package
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     if result.returncode:
         raise BotsineError(f"signoff sim failed at {corner}:\n{(result.stdout + result.stderr)[-800:]}")
     return Path(folder) / "spec" / "shape"
