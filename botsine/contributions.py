@@ -1,4 +1,4 @@
-"""Pulse-area mismatch of each matched pair, from an injected offset and the Pelgrom table."""
+"""Pulse-area mismatch of each matched pair, and the remainder that a trim of the static split leaves."""
 
 import argparse
 import math
@@ -17,6 +17,7 @@ from .simulate import RUNS, prepare, run_deck
 
 BENCH = "shape"
 FIGURE = "area_mismatch_pct"
+SPLIT = "split_pct"
 # matched pairs by the instance that takes the offset, and the cell file that holds it
 PAIRS = {
     "M5/M6": ("sine_shaper", "XM5"),
@@ -67,7 +68,8 @@ def area_figure(kit, corner, folder, cells, mismatch=False, seed=None):
     path = prepare(deck, kit, corner, folder, cells, mismatch=mismatch, seed=seed)
     run_deck(path)
     fs = corner_table(load_kit(kit))[corner]["params"]["fs"]
-    return measure(BENCH, path.parent / f"{BENCH}.dat", fs, SETTLE, None)[0][FIGURE]
+    figures = measure(BENCH, path.parent / f"{BENCH}.dat", fs, SETTLE, None)[0]
+    return figures[FIGURE], figures[FIGURE] - figures[SPLIT]
 
 
 def main(argv=None):
@@ -109,20 +111,25 @@ def main(argv=None):
 
     # combine each sensitivity with the pair's Pelgrom sigma
     results = {(pair, sign): value for (pair, sign, _), value in zip(jobs, offsets)}
-    print(f"| pair | W/L (um) | sigma dVth (mV) | {FIGURE} per mV | sigma of {FIGURE} |")
-    print("|---|---|---|---|---|")
-    total = 0.0
+    print(f"| pair | W/L (um) | sigma dVth (mV) | {FIGURE} per mV | sigma of {FIGURE} | remainder per mV "
+          "| sigma of the remainder |")
+    print("|---|---|---|---|---|---|---|")
+    totals = [0.0, 0.0]
     for pair, (cell, instance) in PAIRS.items():
         width, length = gate_area(texts[cell], instance)
         sigma_vth = vth_sigma(tables, width, length)
-        slope = (results[pair, 1] - results[pair, -1]) / (2 * STEP_V * 1e3)
-        sigma = abs(slope) * sigma_vth * 1e3
-        total += sigma ** 2
-        print(f"| {pair} | {width:g}/{length:g} | {sigma_vth * 1e3:.3g} | {slope:+.4g} | {sigma:.3g} |")
-    mean, spread = float(np.mean(samples)), float(np.std(samples, ddof=1))
-    print(f"predicted sigma of the pairs together: {math.sqrt(total):.3g} %")
-    print(f"{args.samples} mismatch samples at {args.corner}: mean {mean:.3g} %, sigma {spread:.3g} %, "
-          f"mean - 3 sigma {mean - 3 * spread:.3g} %, mean + 3 sigma {mean + 3 * spread:.3g} %")
+        slopes = [(results[pair, 1][index] - results[pair, -1][index]) / (2 * STEP_V * 1e3) for index in (0, 1)]
+        sigmas = [abs(slope) * sigma_vth * 1e3 for slope in slopes]
+        totals = [total + sigma ** 2 for total, sigma in zip(totals, sigmas)]
+        print(f"| {pair} | {width:g}/{length:g} | {sigma_vth * 1e3:.3g} | {slopes[0]:+.4g} | {sigmas[0]:.3g} "
+              f"| {slopes[1]:+.4g} | {sigmas[1]:.3g} |")
+    print(f"predicted sigma of the pairs together: {math.sqrt(totals[0]):.3g} %, "
+          f"of the remainder {math.sqrt(totals[1]):.3g} %")
+    for index, name in enumerate((FIGURE, "remainder")):
+        values = [sample[index] for sample in samples]
+        mean, spread = float(np.mean(values)), float(np.std(values, ddof=1))
+        print(f"{args.samples} mismatch samples at {args.corner}, {name}: mean {mean:.3g} %, sigma {spread:.3g} %, "
+              f"mean - 3 sigma {mean - 3 * spread:.3g} %, mean + 3 sigma {mean + 3 * spread:.3g} %")
     return 0
 
 
