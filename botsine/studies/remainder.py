@@ -101,7 +101,9 @@ def run_corner(config, corner, folder, schematic, samples, cores):
     # put this interpreter first, so that the post script imports this tree's package
     environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    if result.returncode:
+
+    # signoff sim exits 1 when a row is missed, which the untrimmed band is
+    if result.returncode not in (0, 1) or "runs in " not in result.stdout:
         raise BotsineError(f"signoff sim failed at {corner}:\n{(result.stdout + result.stderr)[-800:]}")
     return Path(folder) / "spec" / "shape"
 
@@ -127,6 +129,7 @@ def main(argv=None):
     parser.add_argument("--schematic", action="store_true", help="the schematic in place of the extraction")
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--cores", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true", help="read the run folders of an earlier call, and run nothing")
     args = parser.parse_args(argv)
     view = "schematic" if args.schematic else "extracted"
     config = ROOT / "signoff" / f"botsine_{args.kit}.toml"
@@ -137,7 +140,10 @@ def main(argv=None):
         rows = []
         for corner in args.corners.split(","):
             folder = ROOT / "build" / "signoff" / f"remainder_{corner}_{view}"
-            runs = run_corner(config.relative_to(ROOT), corner, folder, args.schematic, args.samples, args.cores)
+            if args.reuse:
+                runs = folder / "spec" / "shape"
+            else:
+                runs = run_corner(config.relative_to(ROOT), corner, folder, args.schematic, args.samples, args.cores)
             rows += read_samples(runs, corner, view, args.samples)
         summary, worst = summarise(rows)
         path = write_record(args.kit, view, rows, command)
