@@ -1,5 +1,33 @@
 * botsine shape bench
 * {{ generator }}
+{#- Two held transients, whose averages go to the variables NAME_plus and NAME_minus -#}
+{%- macro held_pair(name) -%}
+{%- for sign, side in ((1, 'plus'), (-1, 'minus')) %}
+alterparam hold = {{ sign }}
+reset
+tran {{ bench.step }} {{ bench.held_stop }} 0 {{ bench.max_step }}
+let held = i(Vop) - i(Von)
+meas tran {{ name }}_{{ side }} avg held from={{ bench.held_start }} to={{ bench.held_stop }}
+set {{ name }}_{{ side }} = "$&{{ name }}_{{ side }}"
+{%- endfor %}
+{%- endmacro -%}
+{#- Clamp the vector code to the range and set trim0 to trim5 from it -#}
+{%- macro apply_code() -%}
+if code gt {{ bench.trim_full_scale }}
+  let code = {{ bench.trim_full_scale }}
+end
+if code lt {{ -bench.trim_full_scale }}
+  let code = {{ -bench.trim_full_scale }}
+end
+let remaining = abs(code)
+{%- for bit in range(bench.trim_bits - 1) | reverse %}
+let bit = floor(remaining / {{ 2 ** bit }})
+let remaining = remaining - {{ 2 ** bit }} * bit
+alterparam trim{{ bit }} = $&bit
+{%- endfor %}
+let bit = code gt 0
+alterparam trim{{ bench.trim_bits - 1 }} = $&bit
+{%- endmacro -%}
 
 {% include 'bench_drive.j2' %}
 
@@ -9,21 +37,30 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 
-* trim search, latch input held high then low
-alterparam hold = 1
-reset
-tran {{ bench.step }} {{ bench.held_stop }} 0 {{ bench.max_step }}
-let held = i(Vop) - i(Von)
-meas tran held_plus avg held from={{ bench.held_start }} to={{ bench.held_stop }}
-set trim_plus = "$&held_plus"
-alterparam hold = -1
-reset
-tran {{ bench.step }} {{ bench.held_stop }} 0 {{ bench.max_step }}
-let held = i(Vop) - i(Von)
-meas tran held_minus avg held from={{ bench.held_start }} to={{ bench.held_stop }}
-set trim_minus = "$&held_minus"
-echo held_plus = $trim_plus > trim.txt
-echo held_minus = $trim_minus >> trim.txt
+* trim search: read the split with the latch input held high and low, set the code
+* from it and the nominal step, read once more and move by a step where that helps
+{{ held_pair('read') }}
+let split = ($read_plus + $read_minus) / 2
+let code = floor(0.5 - split / {{ bench.trim_unit }})
+{{ apply_code() }}
+set first_code = "$&code"
+{{ held_pair('check') }}
+let residual = ($check_plus + $check_minus) / 2
+let code = $first_code
+if residual gt {{ bench.trim_unit / 2 }}
+  let code = code - 1
+end
+if residual lt {{ -bench.trim_unit / 2 }}
+  let code = code + 1
+end
+{{ apply_code() }}
+echo held_plus = $read_plus > trim.txt
+echo held_minus = $read_minus >> trim.txt
+echo check_plus = $check_plus >> trim.txt
+echo check_minus = $check_minus >> trim.txt
+echo first_code = $first_code >> trim.txt
+echo trim_code = $&code >> trim.txt
+echo unit_current = {{ bench.trim_unit }} >> trim.txt
 
 * measured run
 alterparam hold = 0
