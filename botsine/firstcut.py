@@ -1,5 +1,6 @@
 """First cut of the sizes from the tables and the model."""
 
+import copy
 import math
 from dataclasses import dataclass, field
 
@@ -40,6 +41,12 @@ OVERDRIVE_SHARE_DEG = 5.0
 OVERDRIVE_RANGE = (10e-3, 200e-3)
 WIRE_CAP = 20e-15
 VB_CAP = {"w": 8.0, "l": 2.0, "nf": 2}
+# The first cut does not size the trim DAC; it carries the signed-off SKY130 trim (see botsine.trim).
+TRIM = {
+    "reference": {"w": 16.3, "l": 2.0, "nf": 2}, "mirror": {"w": 4.0, "l": 4.0}, "mirror_fingers": 4,
+    "unit": {"w": 2.0, "l": 4.0}, "diode_units": 16, "switch": {"w": 1.0, "l": 0.5, "nf": 1},
+    "sign": {"w": 2.0, "l": 0.5, "nf": 1},
+}
 # Drain junction and overlap, taken as a fraction of the device's own gate capacitance.
 DRAIN_FRACTION = 0.5
 # the envelope is least three quarters of a period after CLKD's rising crossing with this wiring
@@ -267,6 +274,7 @@ def first_cut(kit_name, tables=None):
         },
         "buffer": {"stage": buffer},
         "latch": latch,
+        "trim": copy.deepcopy(TRIM),
     }
     cut.figures["master_tau_ps"] = master_tau * 1e12
 

@@ -10,11 +10,12 @@ import jinja2
 from . import ROOT, BotsineError
 from .kit import load_kit, load_sizes
 
-CELLS = ("sine_mixer", "delay_buffer", "sine_shaper", "comparator_latch")
+CELLS = ("sine_mixer", "delay_buffer", "trim_dac", "sine_shaper", "comparator_latch")
 HIERARCHY = {
     "sine_mixer": ("sine_mixer",),
     "delay_buffer": ("delay_buffer",),
-    "sine_shaper": ("delay_buffer", "sine_mixer", "sine_shaper"),
+    "trim_dac": ("trim_dac",),
+    "sine_shaper": ("delay_buffer", "sine_mixer", "trim_dac", "sine_shaper"),
     "comparator_latch": ("comparator_latch",),
 }
 
@@ -102,11 +103,16 @@ SIZES = {
         "master_pair": "nmos", "master_cross": "nmos", "master_load": "resistor", "slave_clock": "nmos",
         "slave_pair": "nmos", "slave_cross": "nmos", "slave_load": "resistor",
     },
+    "trim": {
+        "reference": "nmos", "mirror": "pmos_unit", "mirror_fingers": "count", "unit": "unit",
+        "diode_units": "count", "switch": "nmos", "sign": "nmos",
+    },
 }
+SECTIONS = ("mixer", "buffer", "latch", "trim")
 # devices that a buffer stage may leave out; every other size is required
 OPTIONAL = {"buffer.stage": {"cap", "pulldown"}}
 # a unit device is one finger, repeated by a count elsewhere in its section
-FIELDS = {"nmos": ("w", "l", "nf"), "unit": ("w", "l"), "resistor": ("w", "l")}
+FIELDS = {"nmos": ("w", "l", "nf"), "unit": ("w", "l"), "pmos_unit": ("w", "l"), "resistor": ("w", "l")}
 DRAWING_KEYS = ("nmos_min_length_um", "nmos_min_finger_um", "nmos_max_finger_um", "resistor_min_length_um")
 
 
@@ -130,6 +136,13 @@ class SizesChecker:
 
     def fail(self, where, text):
         raise BotsineError(f"{self.path}: [{where}] {text}")
+
+    def limit(self, device, name):
+        key = f"{device}_{name}"
+        if key not in self.drawing:
+            raise BotsineError(f"kit {self.kit.get('name', '?')} gives no [drawing] {key}, "
+                               f"so the sizes in {self.path} cannot be checked")
+        return self.drawing[key]
 
     def number(self, where, key, value):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -161,13 +174,15 @@ class SizesChecker:
         for field, value in (("w", width), ("l", length)):
             self.positive(where, f"{key}.{field}", value)
             self.on_grid(where, f"{key}.{field}", value)
-        shortest = self.drawing["nmos_min_length_um"]
+        device = "pmos" if kind == "pmos_unit" else "nmos"
+        shortest = self.limit(device, "min_length_um")
         if length < shortest - 1e-9:
-            self.fail(where, f"{key}.l = {length:g} um is shorter than the kit's least NMOS length of {shortest:g} um")
+            self.fail(where, f"{key}.l = {length:g} um is shorter than the kit's least {device.upper()} length of "
+                             f"{shortest:g} um")
         finger = width / fingers
         if fingers > 1:
             self.on_grid(where, f"{key}.w / {key}.nf", finger)
-        least, largest = self.drawing["nmos_min_finger_um"], self.drawing["nmos_max_finger_um"]
+        least, largest = self.limit(device, "min_finger_um"), self.limit(device, "max_finger_um")
         if finger < least - 1e-9:
             self.fail(where, f"{key} has fingers {finger:g} um wide, narrower than the kit's {least:g} um")
         if finger > largest + 1e-9:
@@ -226,14 +241,15 @@ class SizesChecker:
                     self.transistor(where, key, value, kind)
 
     def check(self, sizes):
-        unknown = sorted(set(sizes) - {"mixer", "buffer", "latch"})
+        unknown = sorted(set(sizes) - set(SECTIONS))
         if unknown:
-            self.fail(unknown[0], "is not a section of a sizes file (mixer, buffer, latch)")
-        for name in ("mixer", "buffer", "latch"):
+            self.fail(unknown[0], f"is not a section of a sizes file ({', '.join(SECTIONS)})")
+        for name in SECTIONS:
             if name not in sizes:
                 self.fail(name, "is missing")
         self.section("mixer", sizes["mixer"])
         self.section("latch", sizes["latch"])
+        self.section("trim", sizes["trim"])
         buffer = sizes["buffer"]
         extra = sorted(set(buffer) - {"stage"})
         if extra:

@@ -4,6 +4,9 @@
 {{ name }} {{ nodes }} {{ kit.devices.nmos }} W={{ d.w }} L={{ d.l }} nf={{ d.nf }}
 {%- if layout %} {{ junctions(d.w, d.l, d.nf, layout) }}{% endif %}
 {%- endmacro -%}
+{%- macro pmos(name, nodes, d, fingers) -%}
+{{ name }} {{ nodes }} {{ kit.devices.pmos }} W={{ (d.w * fingers) | round(3) }} L={{ d.l }} nf={{ fingers }} {{ junctions(d.w * fingers, d.l, fingers, 'whole') }}
+{%- endmacro -%}
 {%- macro res(name, nodes, d) -%}
 {{ name }} {{ nodes }} {{ kit.devices.resistor }} W={{ d.w }} L={{ d.l }}
 {%- endmacro -%}
@@ -14,6 +17,7 @@
 {%- set m = sizes.mixer -%}
 {%- set b = sizes.buffer -%}
 {%- set q = sizes.latch -%}
+{%- set t = sizes.trim -%}
 * {{ generator }}
 
 .subckt sine_mixer clkdp clkdn bitp bitn outp outn ibias vdd vss
@@ -65,9 +69,29 @@
 {%- endfor %}
 .ends delay_buffer
 
-.subckt sine_shaper clkp clkn bitp bitn outp outn ibias vdd vss
+.subckt trim_dac outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vss
+* reference from ibias, mirrored down by the PMOS pair
+{{ nmos('XMR', 'pr ibias vss vss', t.reference, 'whole') }}
+{{ pmos('XMPD', 'pr pr vdd vdd', t.mirror, t.mirror_fingers) }}
+{{ pmos('XMPO', 'tr pr vdd vdd', t.mirror, 1) }}
+* unit array, the diode and 2**k units for bit k
+{{ units('XMD', 'tr', 'tr', t.diode_units, t.unit, 'singles') }}
+{%- for bit in range(5) %}
+{{ units('XMU%d' % bit, 'd%d' % bit, 'tr', 2 ** bit, t.unit, 'singles') }}
+{%- endfor %}
+* bit switches, on at trimK = vdd
+{%- for bit in range(5) %}
+{{ nmos('XS%d' % bit, 't trim%d d%d vss' % (bit, bit), t.switch, 'whole') }}
+{%- endfor %}
+* sign pair: trim5 high sinks from outp, low lets the diode XSB sink from outn
+{{ nmos('XSA', 'outp trim5 t vss', t.sign, 'whole') }}
+{{ nmos('XSB', 'outn outn t vss', t.sign, 'whole') }}
+.ends trim_dac
+
+.subckt sine_shaper clkp clkn bitp bitn outp outn ibias trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 xbuf clkp clkn clkdp clkdn ibias vdd vss delay_buffer
 xmix clkdp clkdn bitp bitn outp outn ibias vdd vss sine_mixer
+xtrim outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vss trim_dac
 .ends sine_shaper
 
 .subckt comparator_latch clkp clkn inp inn outp outn ibias vdd vss

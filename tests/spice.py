@@ -16,6 +16,7 @@ WORKERS = 2
 # Kit devices are subcircuits, so each quantity is read from the element inside them.
 PROBES = {
     "sky130_fd_pr__nfet_01v8": ("m", "msky130_fd_pr__nfet_01v8", "id"),
+    "sky130_fd_pr__pfet_01v8": ("m", "msky130_fd_pr__pfet_01v8", "id"),
     "sky130_fd_pr__res_high_po": ("r", "rbody", "r"),
 }
 

@@ -56,6 +56,13 @@ REFUSED = {
                       r"\[mixer\] m34\.m is not a field of a nmos size"),
     "missing latch size": ("slave_load = { w = 1.41, l = 1.5 }", "",
                            r"\[latch\] slave_load is missing; every size must be given, none has a default"),
+    "pfet just short": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 4.0, l = 0.145 }",
+                        r"\[trim\] mirror\.l = 0\.145 um is shorter than the kit's least PMOS length of 0\.15 um"),
+    "pfet finger just narrow": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 0.415, l = 4.0 }",
+                                r"\[trim\] mirror has fingers 0\.415 um wide, narrower than the kit's 0\.42 um"),
+    "trim diode units zero": ("diode_units = 16", "diode_units = 0", r"\[trim\] diode_units = 0 is less than 1"),
+    "trim switch just short": ("switch = { w = 1.0, l = 0.5, nf = 1 }", "switch = { w = 1.0, l = 0.145, nf = 1 }",
+                               r"\[trim\] switch\.l = 0\.145 um is shorter than the kit's least NMOS length"),
     "width as text": ("m34 = { w = 16.0, l = 0.35, nf = 4 }", 'm34 = { w = "16", l = 0.35, nf = 4 }',
                       r"\[mixer\] m34\.w = '16' is not a number"),
 }
@@ -70,6 +77,9 @@ ACCEPTED = {
     "one finger": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 4.0, l = 0.15, nf = 1 }"),
     "resistor at the least": ("degeneration = { w = 1.41, l = 1.05 }", "degeneration = { w = 1.41, l = 0.6 }"),
     "one unit": ("half_units = 15", "half_units = 1"),
+    "pfet at the least": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 4.0, l = 0.15 }"),
+    "pfet finger at the least": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 0.42, l = 4.0 }"),
+    "one diode unit": ("diode_units = 16", "diode_units = 1"),
     "buffer stage without capacitor": ("cap = { w = 3.0, l = 1.0, nf = 1 }", ""),
 }
 
@@ -156,6 +166,21 @@ def test_sizes_without_a_buffer_stage_fail():
     sizes["buffer"] = {}
     with pytest.raises(BotsineError, match=r"\[buffer\] has no \[\[buffer.stage\]\]"):
         check_sizes(load_kit("sky130"), sizes, "sizes.toml")
+
+
+def test_sizes_without_a_trim_fail():
+    sizes = load_sizes("sky130")
+    del sizes["trim"]
+    with pytest.raises(BotsineError, match=r"\[trim\] is missing"):
+        check_sizes(load_kit("sky130"), sizes, "sizes.toml")
+
+
+def test_kit_without_pmos_limits_fails():
+    kit = load_kit("sky130")
+    del kit["drawing"]["pmos_min_length_um"]
+    with pytest.raises(BotsineError, match=r"gives no \[drawing\] pmos_min_length_um, so the sizes .* cannot be "
+                                           "checked"):
+        check_sizes(kit, load_sizes("sky130"), "sizes/sky130.toml")
 
 
 def test_kit_without_drawing_limits_fails():
