@@ -45,7 +45,7 @@ VB_CAP = {"w": 8.0, "l": 2.0, "nf": 2}
 TRIM = {
     "reference": {"w": 16.3, "l": 2.0, "nf": 2}, "mirror": {"w": 4.0, "l": 4.0}, "mirror_fingers": 4,
     "unit": {"w": 2.0, "l": 4.0}, "diode_units": 16, "switch": {"w": 1.0, "l": 0.5, "nf": 1},
-    "sign": {"w": 2.0, "l": 0.5, "nf": 1},
+    "sign": {"w": 2.0, "l": 0.5, "nf": 1}, "search_unit_ua": 0.425,
 }
 # Drain junction and overlap, taken as a fraction of the device's own gate capacitance.
 DRAIN_FRACTION = 0.5

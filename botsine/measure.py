@@ -518,7 +518,8 @@ def supply_figures(time, i_outp, i_outn, v_clk, i_vdd, fs, settle=SETTLE, period
 # read the trim search's record
 
 TRIM_RECORD = "trim.txt"
-HELD_NAMES = ("held_plus", "held_minus")
+TRIM_NAMES = ("held_plus", "held_minus", "check_plus", "check_minus", "first_code", "trim_code", "unit_current")
+TRIM_FULL_SCALE = 31
 
 
 def read_trim(path):
@@ -539,22 +540,42 @@ def read_trim(path):
         if not equals or not name or not math.isfinite(value):
             raise BotsineError(f"{path} line {number} is not 'name = number': {line.strip()!r}")
         values[name] = value
-    missing = [name for name in HELD_NAMES if name not in values]
+    missing = [name for name in TRIM_NAMES if name not in values]
     if missing:
         raise BotsineError(f"{path} gives no {' and no '.join(missing)}")
     return values
 
 
-def split_figures(record):
-    """The static split as a share of the pulse-area figure, from the two held-bit averages."""
-    plus, minus = record["held_plus"], record["held_minus"]
+def held_split(plus, minus, label):
+    """The static split as a share of the pulse-area figure, from two held-bit averages."""
     if not plus > 0 > minus:
-        raise BotsineError(f"the held-bit averages {plus:.6g} A and {minus:.6g} A do not straddle zero, "
+        raise BotsineError(f"the {label} averages {plus:.6g} A and {minus:.6g} A do not straddle zero, "
                            "so the search read no split")
 
     # I_diff is I1 + split with the bit held high and -I1 + split held low, and the split moves the area
     # figure by 2 split / I1.
-    return {"split_pct": 200 * (plus + minus) / (plus - minus)}
+    return 200 * (plus + minus) / (plus - minus)
+
+
+def trim_code(value, name):
+    if value != round(value) or abs(value) > TRIM_FULL_SCALE:
+        raise BotsineError(f"{name} {value:g} is not a whole number from -{TRIM_FULL_SCALE} to {TRIM_FULL_SCALE}")
+    return int(value)
+
+
+def split_figures(record):
+    """Untrimmed split, the residual at the first code, and the code the search set."""
+    split = held_split(record["held_plus"], record["held_minus"], "held-bit")
+    check = held_split(record["check_plus"], record["check_minus"], "checking pair's")
+    first, final = trim_code(record["first_code"], "first_code"), trim_code(record["trim_code"], "trim_code")
+    if not record["unit_current"] > 0:
+        raise BotsineError(f"the search's step {record['unit_current']:g} A is not positive")
+    if abs(final - first) > 1:
+        raise BotsineError(f"the search moved the code from {first:+d} to {final:+d}, more than one step")
+    if abs(final) == TRIM_FULL_SCALE:
+        raise BotsineError(f"trim_code {final:+d} is at the end of the range, so the split "
+                           f"({split:+.4g} % of the area figure) may lie beyond it")
+    return {"split_pct": split, "trim_check_pct": check, "trim_code": final}
 
 
 # run from the command line

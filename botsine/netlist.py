@@ -105,7 +105,7 @@ SIZES = {
     },
     "trim": {
         "reference": "nmos", "mirror": "pmos_unit", "mirror_fingers": "count", "unit": "unit",
-        "diode_units": "count", "switch": "nmos", "sign": "nmos",
+        "diode_units": "count", "switch": "nmos", "sign": "nmos", "search_unit_ua": "value",
     },
 }
 SECTIONS = ("mixer", "buffer", "latch", "trim")

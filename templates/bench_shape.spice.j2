@@ -6,9 +6,10 @@
 alterparam hold = {{ sign }}
 reset
 tran {{ bench.step }} {{ bench.held_stop }} 0 {{ bench.max_step }}
+linearize
 let held = i(Vop) - i(Von)
-meas tran {{ name }}_{{ side }} avg held from={{ bench.held_start }} to={{ bench.held_stop }}
-set {{ name }}_{{ side }} = "$&{{ name }}_{{ side }}"
+let average = mean(held[{{ bench.held_first }},{{ bench.held_last }}])
+set {{ name }}_{{ side }} = "$&average"
 {%- endfor %}
 {%- endmacro -%}
 {#- Clamp the vector code to the range and set trim0 to trim5 from it -#}
@@ -47,10 +48,10 @@ set first_code = "$&code"
 {{ held_pair('check') }}
 let residual = ($check_plus + $check_minus) / 2
 let code = $first_code
-if residual gt {{ bench.trim_unit / 2 }}
+if residual gt {{ bench.trim_half }}
   let code = code - 1
 end
-if residual lt {{ -bench.trim_unit / 2 }}
+if residual lt -{{ bench.trim_half }}
   let code = code + 1
 end
 {{ apply_code() }}

@@ -12,7 +12,8 @@ from botsine import measure
 from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat, write_trim
 
 SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
-               "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg", "split_pct"]
+               "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg", "split_pct",
+               "trim_check_pct", "trim_code"]
 
 # envelope minimum of the ideal waveform after each rising clock crossing, 0.23 x 360
 TAU_DEG = 82.8
@@ -854,15 +855,47 @@ def test_decision_mode_option_wins(tmp_path, capsys, monkeypatch, seed, option, 
     assert code == 0 and len(names) == count
 
 
-# read the trim search's held-bit record
+# read the trim search's record
+
+def record(**changes):
+    values = {"held_plus": 303e-6, "held_minus": -297e-6, "check_plus": 300.1e-6, "check_minus": -299.9e-6,
+              "first_code": -7, "trim_code": -7, "unit_current": 0.425e-6}
+    values.update(changes)
+    return values
+
 
 def test_split_from_held_bits_by_hand():
-    # 3 uA of split on 300 uA of I1 moves the area figure by 2 x 3 / 300 = 2 %
-    figures = measure.split_figures({"held_plus": 303e-6, "held_minus": -297e-6})
+    # 3 uA of split on 300 uA of I1 moves the area figure by 2 x 3 / 300 = 2 %, and the checking pair's
+    # 0.1 uA left at code -7 by 2 x 0.1 / 300 = 0.0667 %
+    figures = measure.split_figures(record())
     print(figures)
     assert figures["split_pct"] == pytest.approx(2.0, abs=1e-9)
-    figures = measure.split_figures({"held_plus": 297e-6, "held_minus": -303e-6})
+    assert figures["trim_check_pct"] == pytest.approx(0.066667, abs=1e-5)
+    assert figures["trim_code"] == -7
+    figures = measure.split_figures(record(held_plus=297e-6, held_minus=-303e-6, first_code=7, trim_code=7))
     assert figures["split_pct"] == pytest.approx(-2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, fails", [(30, False), (-30, False), (31, True), (-31, True)])
+def test_code_at_the_end_of_the_range_fails(code, fails):
+    changes = {"first_code": code, "trim_code": code}
+    if not fails:
+        assert measure.split_figures(record(**changes))["trim_code"] == code
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.split_figures(record(**changes))
+    print(failure.value)
+    assert "at the end of the range" in str(failure.value)
+
+
+@pytest.mark.parametrize("first, final, fails", [(-7, -8, False), (-8, -7, False), (-7, -9, True), (-9, -7, True),
+                                                  (5, 5.5, True), (32, 31, True)])
+def test_search_moves_the_code_by_one_step_at_most(first, final, fails):
+    if not fails:
+        assert measure.split_figures(record(first_code=first, trim_code=final))["trim_code"] == final
+        return
+    with pytest.raises(measure.BotsineError):
+        measure.split_figures(record(first_code=first, trim_code=final))
 
 
 @pytest.mark.parametrize("offset", [0.01, -0.004])
@@ -880,21 +913,28 @@ def test_split_matches_the_area_figure_of_an_offset(tmp_path, capsys, offset):
     assert figures["area_mismatch_pct"] == pytest.approx(figures["split_pct"], abs=0.02)
 
 
+GOOD = "".join(f"{name} = {value:.9g}\n" for name, value in record().items())
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "is missing"),
-    ("held_plus = 3e-4\n", "gives no held_minus"),
-    ("held_minus = -3e-4\n", "gives no held_plus"),
-    ("held_plus = 3e-4\nheld_minus = -3e-4x\n", "line 2 is not 'name = number'"),
-    ("held_plus = 3e-4\nheld_minus -3e-4\n", "line 2 is not 'name = number'"),
-    ("held_plus = nan\nheld_minus = -3e-4\n", "line 1 is not 'name = number'"),
-    ("held_plus = -3e-4\nheld_minus = 3e-4\n", "do not straddle zero"),
-    ("held_plus = 3e-4\nheld_minus = 1e-6\n", "do not straddle zero"),
+    (GOOD.replace("held_minus", "held_minor"), "gives no held_minus"),
+    (GOOD.replace("trim_code = -7\n", ""), "gives no trim_code"),
+    (GOOD.replace("-2.97e-04", "-2.97e-04x").replace("-0.000297", "-0.000297x"), "line 2 is not 'name = number'"),
+    (GOOD.replace("held_minus = ", "held_minus "), "line 2 is not 'name = number'"),
+    (GOOD.replace("held_plus = 0.000303", "held_plus = nan"), "line 1 is not 'name = number'"),
+    (GOOD.replace("held_plus = 0.000303", "held_plus = -0.000303").replace("held_minus = -0.000297",
+                                                                          "held_minus = 0.000297"),
+     "do not straddle zero"),
+    (GOOD.replace("check_minus = -0.0002999", "check_minus = 1e-06"), "checking pair's averages"),
+    (GOOD.replace("unit_current = 4.25e-07", "unit_current = 0"), "is not positive"),
 ])
 def test_bad_trim_record_fails(tmp_path, capsys, text, message):
     write_dat(tmp_path / "shape.dat", bench())
     if text is None:
         (tmp_path / "trim.txt").unlink()
     else:
+        assert text != GOOD
         (tmp_path / "trim.txt").write_text(text)
     code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
     out, err = capsys.readouterr()

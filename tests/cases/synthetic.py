@@ -111,7 +111,10 @@ def write_dat(path, waves, columns=("time", "i_outp", "i_outn", "v_bit", "v_clk"
         write_trim(path.parent)
 
 
-def write_trim(folder, plus=IDC, minus=-IDC, **more):
-    lines = [f"held_plus = {plus:.9g}", f"held_minus = {minus:.9g}"]
-    lines += [f"{name} = {value:.9g}" for name, value in more.items()]
-    (folder / "trim.txt").write_text("\n".join(lines) + "\n")
+def write_trim(folder, plus=IDC, minus=-IDC, check_plus=None, check_minus=None, first_code=0, trim_code=0,
+               unit_current=0.425e-6):
+    values = {"held_plus": plus, "held_minus": minus,
+              "check_plus": plus if check_plus is None else check_plus,
+              "check_minus": minus if check_minus is None else check_minus,
+              "first_code": first_code, "trim_code": trim_code, "unit_current": unit_current}
+    (folder / "trim.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
