@@ -580,8 +580,12 @@ def split_figures(record):
 
 # run from the command line
 
-def measure(bench, path, fs, settle=SETTLE, periods=None):
-    """Figures of one bench from its wrdata file, and a one-line note for the log."""
+def measure(bench, path, fs, settle=SETTLE, periods=None, trim=True):
+    """Figures of one bench from its wrdata file, and a one-line note for the log.
+
+    A shape run also reads the trim search's record beside the file, unless trim is false (a deck whose
+    code was fixed in place of the search).
+    """
     columns, default_periods = BENCHES[bench]
     periods = default_periods if periods is None else periods
     waves = read_waveforms(path, columns)
@@ -592,7 +596,8 @@ def measure(bench, path, fs, settle=SETTLE, periods=None):
                 f"{result.steady_periods} steady periods for the envelope fit, envelope minimum "
                 f"{result.minima['fitted']:.4g} deg fitted and {result.minima['located']:.4g} deg located")
         figures = dict(result.figures)
-        figures.update(split_figures(read_trim(Path(path).parent / TRIM_RECORD)))
+        if trim:
+            figures.update(split_figures(read_trim(Path(path).parent / TRIM_RECORD)))
         return figures, note
     if bench == "ripple":
         return ripple_figures(*arrays, fs, settle, periods), f"ripple: {periods} periods after {settle} settling periods"
