@@ -89,3 +89,13 @@ def test_post_log_without_split_fails(tmp_path):
 def test_one_sample_gives_no_band():
     with pytest.raises(BotsineError):
         remainder.band([1.0])
+
+
+def test_trimmed_sample_fails(tmp_path):
+    write_sample(tmp_path, "tt", 1, 0.1, 2.0, "trim_code = -7\n")
+    with pytest.raises(BotsineError) as failure:
+        remainder.read_samples(tmp_path, "tt", "extracted", samples=1)
+    print(failure.value)
+    assert "ran with trim code -7" in str(failure.value)
+    (tmp_path / "tt_sample_1" / "post.log").write_text("area_mismatch_pct = 1.9\nsplit_pct = 2.0\ntrim_code = 0\n")
+    assert remainder.read_samples(tmp_path, "tt", "extracted", samples=1)[0]["remainder_pct"] == pytest.approx(-0.1)

@@ -59,6 +59,11 @@ def read_samples(folder, corner, view, samples=SAMPLES):
             continue
         values = read_post(run / "post.log")
         area, split = values["area_mismatch_pct"], values["split_pct"]
+
+        # a trimmed run's figure has lost its split already
+        if values.get("trim_code", 0):
+            raise BotsineError(f"{run.name} ran with trim code {values['trim_code']:+.0f}, and the remainder is "
+                               "read on runs whose split is left in (code 0)")
         rows.append({"corner": corner, "view": view, "sample": number, "area_mismatch_pct": area,
                      "split_pct": split, "remainder_pct": area - split})
     numbers = sorted(row["sample"] for row in rows)
