@@ -1223,6 +1223,142 @@ I2. No capacitance was placed on n1 to match it (design-review fault R11).
 The conflict between the mismatch and ripple rows stays listed with these
 figures.
 
+Attempts before the trim
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sizing alone does not bring the pulse-area row within ±2 %. A study outside
+the project, on the schematic with the project's latch and buffer and 65 fF on
+each CLKD line in place of the wiring, tried the sizing routes at ss, tt and
+ff. Its scripts are not part of the project, and its figures are not
+reproduced here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - σ of the split, ss / tt / ff, %
+     - cm_ripple, %
+     - shape_error, %
+   * - as built, M5/M6 16/0.5 um
+     - 1.59 / 1.80 / 2.15
+     - 3.5 / 3.3 / 2.4
+     - 3.81 / 3.77 / 3.98
+   * - M5/M6 32/1 um with M3/M4 64/1 um
+     - 0.87 / 0.94 / 1.10
+     - 11 to 14
+     - 9 to 10
+   * - M5/M6 256/0.5 um, VB at VDD
+     - 1.00 / 1.15 / 1.37
+     - 33 to 35
+     - 3.9 to 6.2
+   * - M5/M6 64/0.5 um, VB at VDD, 526 Ω (5.73/8 um) in each source, 100 fF
+       on n1
+     - 0.55 / 0.63 / 0.73
+     - 2.8 to 3.7
+     - 4.7 to 4.9
+
+The last route's 30-sample band was −2.48 % to +2.31 % at tt and −3.19 % to
++2.93 % at ff, with M2 only about 50 mV inside saturation at ss. The
+degeneration is bound by headroom, because σ ≈ σ(ΔVt)/(ID/gm + I·Rs) and the
+denominator stays near 0.2 V with M2 saturated at ss.
+
+The project re-checks the first route, the design as built, with its own
+held-bit read of each sample's split (see the next section). On the
+extraction at commit 5d24d1b the split's σ is 1.47 / 1.65 / 2.00 % at ss /
+tt / ff, a little below the study's, and the untrimmed band is −4.73 to
+4.39 %, −5.21 to 4.91 % and −6.36 to 5.99 %.
+
+The remainder after the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim nulls only the static split of M5/M6. Whatever moves the switching
+instant (M3/M4, the latch's output stage and the edge rate) stays, so the
+remainder was measured before the trim was drawn. The shape bench reads each
+sample's split as the trim search does: two transients of four periods with
+the latch input held at +200 mV and −200 mV, I_outp − I_outn averaged over
+the last two periods of each. With the bit held high I_diff is I1 plus the
+split, and with it held low it is −I1 plus the split, so half the sum of the
+two averages is the split and half the difference is I1. The split moves the
+area figure by 2·split/I1, which the bench prints as ``split_pct``. A test
+holds ``split_pct`` to the area figure of a synthetic waveform with a known
+offset.
+
+``python3 -m botsine.studies.remainder sky130`` runs ``signoff sim`` of the
+shape bench with 30 mismatch samples at each corner and takes each sample's
+``split_pct`` from its ``area_mismatch_pct``. The record is
+``runs/studies/remainder_sky130.csv``. Its tt and ff runs were made at commit
+5d24d1b with ``--corners tt,ff --cores 3``, its ss runs by the same module
+and bench at commit f378f2f, and the record was written from those runs with
+``--reuse`` at commit 4756b6c. After extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - untrimmed band, %
+     - σ, %
+     - σ of the split, %
+     - remainder, mean, %
+     - σ of the remainder, %
+   * - ss
+     - −4.73 to 4.39
+     - 1.52
+     - 1.47
+     - −0.10
+     - 0.19
+   * - tt
+     - −5.21 to 4.91
+     - 1.69
+     - 1.65
+     - −0.08
+     - 0.15
+   * - ff
+     - −6.36 to 5.99
+     - 2.06
+     - 2.00
+     - −0.10
+     - 0.16
+
+The remainder is far below the 0.6 % σ that the row allows it, at every
+corner, so M3/M4, the latch's output stage and the edge rate were left as
+they are. The plan's estimate of about 0.6 % σ at tt came from the difference
+of two 30-sample figures, which hid the size of the remainder. With the
+trim's rounding (a step of 0.28 % gives 0.08 % σ) the trimmed band is
+expected near −0.1 % ± 3·√(0.19² + 0.08²) = −0.72 to 0.52 % at ss.
+
+``python3 -m botsine.contributions sky130 --corner C --workers 2`` (commit
+ef7a252, schematic) now also gives each pair's share of the remainder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - σ of the remainder at ss / tt / ff, %
+   * - M3/M4
+     - 0.061 / 0.050 / 0.049
+   * - latch slave pair
+     - 0.031 / 0.024 / 0.030
+   * - latch slave cross pair
+     - 0.020 / 0.012 / 0.006
+   * - M5/M6
+     - 0.007 / 0.011 / 0.016
+   * - every other pair
+     - below 0.004
+   * - the pairs together
+     - 0.072 / 0.058 / 0.060
+   * - 30 samples on the schematic
+     - 0.122 / 0.091 / 0.119
+
+The rest of the remainder on the schematic comes from the read itself. The
+latch's bias settles with a time constant of about 3.5 ns after the operating
+point, so its low output level and with it the off device's share of I1 are
+still moving in the fourth period. In a probe at commit 174732f, with the held
+transients made twelve periods long in a copy of ``botsine/benches.py`` that
+was not committed, the split read at tt and ff differed from the four-period
+read by σ 0.04 % and 0.07 %, and the remainder's σ fell to 0.08 % at both
+corners. The plan allows at most four periods a transient, to keep the
+search within 30 % of a sample's run, so the four-period read stays.
+
 Tables, model and first cut
 ---------------------------
 
