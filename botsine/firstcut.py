@@ -43,7 +43,7 @@ WIRE_CAP = 20e-15
 VB_CAP = {"w": 8.0, "l": 2.0, "nf": 2}
 # The first cut does not size the trim DAC; it carries the signed-off SKY130 trim (see botsine.trim).
 TRIM = {
-    "reference": {"w": 16.3, "l": 2.0, "nf": 2}, "mirror": {"w": 4.0, "l": 4.0}, "mirror_fingers": 4,
+    "reference": {"w": 17.6, "l": 2.0, "nf": 4}, "mirror": {"w": 4.0, "l": 4.0}, "mirror_fingers": 4,
     "unit": {"w": 2.0, "l": 4.0}, "diode_units": 16, "switch": {"w": 1.0, "l": 0.5, "nf": 1},
     "sign": {"w": 2.0, "l": 0.5, "nf": 1},
 }

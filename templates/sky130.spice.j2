@@ -4,8 +4,8 @@
 {{ name }} {{ nodes }} {{ kit.devices.nmos }} W={{ d.w }} L={{ d.l }} nf={{ d.nf }}
 {%- if layout %} {{ junctions(d.w, d.l, d.nf, layout) }}{% endif %}
 {%- endmacro -%}
-{%- macro pmos(name, nodes, d, fingers) -%}
-{{ name }} {{ nodes }} {{ kit.devices.pmos }} W={{ (d.w * fingers) | round(3) }} L={{ d.l }} nf={{ fingers }} {{ junctions(d.w * fingers, d.l, fingers, 'whole') }}
+{%- macro pmos(name, nodes, d, fingers, layout) -%}
+{{ name }} {{ nodes }} {{ kit.devices.pmos }} W={{ (d.w * fingers) | round(3) }} L={{ d.l }} nf={{ fingers }} {{ junctions(d.w * fingers, d.l, fingers, layout) }}
 {%- endmacro -%}
 {%- macro res(name, nodes, d) -%}
 {{ name }} {{ nodes }} {{ kit.devices.resistor }} W={{ d.w }} L={{ d.l }}
@@ -72,8 +72,8 @@
 .subckt trim_dac outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vss
 * reference from ibias, mirrored down by the PMOS pair
 {{ nmos('XMR', 'pr ibias vss vss', t.reference, 'whole') }}
-{{ pmos('XMPD', 'pr pr vdd vdd', t.mirror, t.mirror_fingers) }}
-{{ pmos('XMPO', 'tr pr vdd vdd', t.mirror, 1) }}
+{{ pmos('XMPD', 'pr pr vdd vdd', t.mirror, t.mirror_fingers, 'halves') }}
+{{ pmos('XMPO', 'tr pr vdd vdd', t.mirror, 1, 'whole') }}
 * unit array, the diode and 2**k units for bit k
 {{ units('XMD', 'tr', 'tr', t.diode_units, t.unit, 'singles') }}
 {%- for bit in range(5) %}
