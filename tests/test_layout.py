@@ -12,16 +12,16 @@ import pytest
 
 from botsine import ROOT, BotsineError
 from botsine.layout import LayoutError, build_layout
-from botsine.layout.build import DELAYED, JOG_WIDTH, plan_child, plan_top
+from botsine.layout.build import DELAYED, JOG_WIDTH, array_rows, plan_child, plan_top
 from botsine.layout.cell import (PITCH, RING, SPINE, STRAP, TAP_CONTACT, TAP_STEP, TRACK, CellLayout, ShieldTrack,
                                  fence_tracks)
-from botsine.layout.circuit import buffer_stages, read_netlist
-from botsine.layout.devices import GRID_UM, Footprint, units
-from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, buffer_rows, mixer_rows, pair_sequence,
-                                      quad_sequences)
+from botsine.layout.circuit import PMOS, buffer_stages, check_devices, read_netlist, trim_terminals
+from botsine.layout.devices import GRID_UM, Footprint, Variant, footprint_from_layers, merge, read_mag, units
+from botsine.layout.placement import (MIRROR, NEUTRAL, QUAD, QUAD_ROWS, TRIM_ROWS, array_sequences, buffer_rows,
+                                      mixer_rows, pair_sequence, quad_sequences, trim_rows)
 
 CELLS = ROOT / "cells" / "sky130"
-NETLISTS = ("sine_mixer.spice", "delay_buffer.spice", "sine_shaper.spice")
+NETLISTS = ("sine_mixer.spice", "delay_buffer.spice", "trim_dac.spice", "sine_shaper.spice")
 
 
 @pytest.fixture(scope="module")
@@ -77,7 +77,9 @@ def plan_mixer(subcircuit, footprints):
     top = cells["sine_shaper"]
     nets = dict(zip(subcircuit.ports, top.devices["xmix"].nodes))
     buffer_nets = dict(zip(cells["delay_buffer"].ports, top.devices["xbuf"].nodes))
-    return plan_child(subcircuit, mixer_rows(subcircuit), footprints, nets, buffer_nets, side="left")
+    trim_nets = dict(zip(cells["trim_dac"].ports, top.devices["xtrim"].nodes))
+    return plan_child(subcircuit, mixer_rows(subcircuit), footprints, nets, buffer_nets, side="left",
+                      outer_nets=trim_nets)
 
 
 def assert_centred(plan):
@@ -288,10 +290,11 @@ def test_pin_slots_line_up_the_shared_nets(drawn):
             _, y1, _, y2 = labels[port]
             heights.setdefault(net, {})[instance] = (y1 + y2) / 2 + dy
 
-    # check every shared net but CLKD at one height in both cells and in the top label
-    shared = sorted(net for net, places in heights.items() if len(places) == 2 and net not in DELAYED)
-    print(f"nets shared by {' and '.join(uses)}: {', '.join(shared)}")
-    assert set(shared) == {"vss", "vdd", "ibias"}
+    # check every shared net but CLKD at one height in every cell that has it and in the top label
+    shared = sorted(net for net, places in heights.items() if len(places) >= 2 and net not in DELAYED)
+    print(f"nets shared by two or more of {', '.join(uses)}: {', '.join(shared)}")
+    assert set(shared) == {"vss", "vdd", "ibias", "outp", "outn"}
+    assert {net for net, places in heights.items() if len(places) == 3} == {"vss", "vdd", "ibias"}
     for net in shared:
         _, y1, _, y2 = top_labels[net]
         places = dict(heights[net], top=(y1 + y2) / 2)
@@ -311,7 +314,7 @@ def test_pin_tracks_stop_at_their_edge():
     metal2 = [area for layer, area in plan.paint if layer == "metal2"]
 
     # check that each pin track runs from its spine to its own edge only
-    for net, edge in (("bitp", "right"), ("outn", "right"), ("ibias", "left"), ("vdd", "left")):
+    for net, edge in (("bitp", "right"), ("outn", "right")):
         y = plan.pins[net]
         track = [area for area in metal2 if area[1] == y - TRACK // 2 and area[3] == y + TRACK // 2
                  and (area[0] == 0 or area[2] == plan.width)]
@@ -319,6 +322,11 @@ def test_pin_tracks_stop_at_their_edge():
         x1, _, x2, _ = track[0]
         print(f"{net}: pin track from {x1 * GRID_UM:.2f} to {x2 * GRID_UM:.2f} um of {plan.width * GRID_UM:.2f} um")
         assert (x2 == plan.width and x1 > plan.width // 2) if edge == "right" else (x1 == 0 and x2 < plan.width // 2)
+
+    # check that ibias and vdd cross the mixer, from the buffer to the trim DAC
+    for net in ("ibias", "vdd"):
+        y = plan.pins[net]
+        assert any(area[0] == 0 and area[2] == plan.width and area[1] == y - TRACK // 2 for area in metal2), net
 
     # check that CLKD takes no pin slot and leaves on its channel track
     for net in DELAYED:
@@ -410,14 +418,16 @@ def test_missing_magic_fails_clearly(tmp_path, monkeypatch):
 
 
 def test_build_writes_every_output(drawn):
-    for name in ("sine_mixer.mag", "delay_buffer.mag", "sine_shaper.mag", "sine_shaper.gds",
+    for name in ("sine_mixer.mag", "delay_buffer.mag", "trim_dac.mag", "sine_shaper.mag", "sine_shaper.gds",
                  "sine_shaper.lef"):
         assert (drawn.folder / name).stat().st_size > 0, name
     assert_centred(drawn.result["plans"]["sine_mixer"])
+    assert_trim_centred(drawn.result["plans"]["trim_dac"])
     top = drawn.result["top"]
     assert top.width * top.height * GRID_UM ** 2 < 12000
     text = (drawn.folder / "sine_shaper.mag").read_text()
-    for net in ("clkp", "clkn", "bitp", "bitn", "outp", "outn", "ibias", "vdd", "vss", "clkdp", "clkdn"):
+    for net in ("clkp", "clkn", "bitp", "bitn", "outp", "outn", "ibias", "vdd", "vss", "clkdp", "clkdn",
+                "trim0", "trim1", "trim2", "trim3", "trim4", "trim5"):
         assert f" {net}\n" in text, net
 
 
@@ -473,3 +483,143 @@ def test_clkd_halves_carry_equal_track_lengths():
         lengths = [x2 - x1 for x1, x2 in spans.values()]
         apart = abs(plan.spines["outp"] - plan.spines["outn"])
         assert abs(lengths[0] - lengths[1]) <= apart, f"channel {channel}: CLKD halves differ in length"
+
+
+def trim():
+    return read_netlist(CELLS / "trim_dac.spice")["trim_dac"]
+
+
+def plan_trim(footprints):
+    cells = read_netlist(CELLS / "sine_shaper.spice")
+    top, subcircuit = cells["sine_shaper"], cells["trim_dac"]
+    nets = dict(zip(subcircuit.ports, top.devices["xtrim"].nodes))
+    mixer_nets = dict(zip(cells["sine_mixer"].ports, top.devices["xmix"].nodes))
+    rows = trim_rows(subcircuit)
+    return plan_child(subcircuit, rows, footprints, nets, mixer_nets, side="left", even_rows=array_rows(rows))
+
+
+def assert_trim_centred(plan):
+    names = [name for name in {item.row for item in plan.placed} if name.startswith("array")]
+    centre, points = plan.centroids(names)
+    devices = sorted(device for device in points if device != "dummy")
+    assert devices == ["XMD", "XMU0", "XMU1", "XMU2", "XMU3", "XMU4"]
+    for device in devices:
+        x, y = points[device]
+        print(f"{device}: centroid off the array centre by "
+              f"({(x - centre[0]) * GRID_UM:+.4f}, {(y - centre[1]) * GRID_UM:+.4f}) um")
+        assert abs(x - centre[0]) <= 1 and abs(y - centre[1]) <= 1, device
+
+
+def test_trim_unit_centroids_sit_at_the_array_centre():
+    assert_trim_centred(plan_trim(StandIns()))
+
+
+def test_trim_array_rows_lie_at_an_even_pitch():
+    plan = plan_trim(StandIns())
+    centres = sorted({item.centre[1] for item in plan.placed if item.row.startswith("array")})
+    pitches = {second - first for first, second in zip(centres, centres[1:])}
+    print(f"{len(centres)} array rows at pitches of " + ", ".join(f"{pitch * GRID_UM:.3f}" for pitch in pitches) + " um")
+    assert len(centres) == TRIM_ROWS and len(pitches) == 1
+
+
+def test_trim_rows_end_in_dummies_on_vss():
+    plan = plan_trim(StandIns())
+    devices = trim().devices
+    rows = sorted({item.row for item in plan.placed if item.row.startswith("array")})
+    for row in rows:
+        placed = sorted((item for item in plan.placed if item.row == row), key=lambda item: item.x)
+        print(f"{row}: {' '.join(item.slot.device for item in placed)}")
+        assert placed[0].slot.device == placed[-1].slot.device == "dummy", row
+        assert set(placed[0].slot.nets.values()) == set(placed[-1].slot.nets.values()) == {"vss"}
+        assert all(item.slot.device != "dummy" for item in placed[1:-1]), row
+
+    # check that every unit is drawn once, all of one geometry
+    units = [item for item in plan.placed if item.row in rows and item.slot.device != "dummy"]
+    assert len({item.slot.variant for item in units}) == 1
+    for device in ("XMD", *(f"XMU{bit}" for bit in range(5))):
+        assert sum(item.slot.device == device for item in units) == devices[device].nf, device
+
+
+def test_array_sequences_mirror_about_the_centre():
+    counts = {"XMD": 16, "XMU0": 1, "XMU1": 2, "XMU2": 4, "XMU3": 8, "XMU4": 16}
+    rows = array_sequences(counts)
+    for row in rows:
+        print(" ".join(name[2:] for name in row))
+    assert len(rows) == TRIM_ROWS
+    middle = rows[TRIM_ROWS // 2]
+    assert middle == list(reversed(middle)) and middle[len(middle) // 2] == "XMU0"
+    for index in range(TRIM_ROWS // 2):
+        assert rows[-1 - index] == list(reversed(rows[index]))
+    assert {name: sum(row.count(name) for row in rows) for name in counts} == counts
+
+
+@pytest.mark.parametrize("counts, rows", [({"A": 3, "B": 1}, 7), ({"A": 4, "B": 2}, 6)])
+def test_array_without_a_centre_is_refused(counts, rows):
+    with pytest.raises(LayoutError, match="odd row count and at most one device of odd count"):
+        array_sequences(counts, rows)
+
+
+def test_trim_pins_leave_on_their_own_sides():
+    plan = plan_trim(StandIns())
+    metal2 = [area for layer, area in plan.paint if layer == "metal2"]
+    for net, edge in [("outp", "left"), ("outn", "left"), ("ibias", "left"), ("vdd", "left")] + \
+            [(f"trim{bit}", "right") for bit in range(6)]:
+        y = plan.pins[net]
+        track = [area for area in metal2 if area[1] == y - TRACK // 2 and (area[0] == 0 or area[2] == plan.width)]
+        assert len(track) == 1, net
+        x1, _, x2, _ = track[0]
+        print(f"{net}: pin track from {x1 * GRID_UM:.2f} to {x2 * GRID_UM:.2f} um of {plan.width * GRID_UM:.2f} um")
+        assert (x2 == plan.width and x1 > plan.width // 2) if edge == "right" else (x1 == 0 and x2 < plan.width // 2)
+
+
+def test_trim_wiring_stays_off_the_sensitive_nets(drawn):
+    plan = drawn.result["plans"]["trim_dac"]
+    nets = {net for _, _, net in plan.tracks} | set(plan.spines) | set(plan.pins)
+    print(f"trim_dac nets: {', '.join(sorted(nets))}")
+    assert not nets & {"clkdp", "clkdn", "n1", "n2", "bitp", "bitn", "clkp", "clkn"}
+
+    # check that only the outputs, the bias and the supplies cross from the mixer to the trim DAC
+    _, uses = magic_cell(drawn.folder / "sine_shaper.mag")
+    cells = read_netlist(CELLS / "sine_shaper.spice")
+    top = cells["sine_shaper"]
+    mixer_nets = set(top.devices["xmix"].nodes)
+    trim_nets = set(top.devices["xtrim"].nodes)
+    print(f"nets of both the mixer and the trim DAC: {', '.join(sorted(mixer_nets & trim_nets))}")
+    assert mixer_nets & trim_nets == {"outp", "outn", "ibias", "vdd", "vss"}
+    assert "xtrim" in uses
+
+
+def test_pmos_mirror_shares_one_nwell(drawn):
+    plan = drawn.result["plans"]["trim_dac"]
+    wells = []
+    for item in plan.placed:
+        if item.slot.variant.kind != "pmos":
+            continue
+        layers = read_mag(drawn.folder / "footprints" / f"{item.slot.variant.key}.mag")
+        wells += [(x1 + item.x, y1 + item.y, x2 + item.x, y2 + item.y) for x1, y1, x2, y2 in layers["nwell"]]
+    devices = sorted({item.slot.device for item in plan.placed if item.slot.variant.kind == "pmos"})
+    merged = merge(wells)
+    print(f"{', '.join(devices)}: {len(wells)} n-well boxes in {len(merged)} wells")
+    assert devices == ["XMPD", "XMPO"]
+    assert len(merged) == 1, "the PMOS mirror lies in more than one n-well"
+
+    # check that the n-tap guards' metal reaches vdd and that no other device is a PMOS
+    pads = [item for item in plan.placed if item.slot.variant.kind == "pmos"]
+    assert all(item.slot.nets["b"] == "vdd" for item in pads)
+    assert all(item.slot.variant.kind != "pmos" for item in drawn.result["plans"]["sine_mixer"].placed)
+
+
+def test_pmos_without_a_guard_is_refused():
+    variant = Variant(PMOS, 4.0, 4.0, 1)
+    layers = {"pdiff": [(-450, -360, 450, 430)], "metal1": [(-452, -352, -406, 424), (406, -352, 452, 424),
+                                                           (-396, -451, 396, -405)]}
+    with pytest.raises(LayoutError, match="has no n-tap guard"):
+        footprint_from_layers(variant, layers)
+
+
+def test_pmos_body_off_vdd_is_refused():
+    subcircuit = trim()
+    devices = dict(subcircuit.devices)
+    devices["XMPO"] = dataclasses.replace(devices["XMPO"], nodes=("tr", "pr", "vdd", "vss"))
+    with pytest.raises(LayoutError, match="XMPO has its body on vss; every PMOS body is its n-well on vdd"):
+        check_devices(dataclasses.replace(subcircuit, devices=devices), trim_terminals())

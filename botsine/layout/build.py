@@ -8,14 +8,16 @@ from ..kit import load_kit, load_sizes
 from ..netlist import check_sizes
 from . import LayoutError, magic
 from .cell import RING, STRAP_INSET, TRACK, CellLayout, plan_cell
-from .circuit import buffer_stages, buffer_terminals, check_devices, mixer_terminals, read_netlist
+from .circuit import (buffer_stages, buffer_terminals, check_devices, mixer_terminals, read_netlist,
+                      trim_terminals)
 from .devices import GRID_UM, calibration_script, read_footprints
-from .placement import NEUTRAL, QUAD, QUAD_ROWS, buffer_rows, mixer_rows
+from .placement import DUMMY, NEUTRAL, QUAD, QUAD_ROWS, buffer_rows, mixer_rows, trim_rows
 
 KIT = "sky130"
 TOP = "sine_shaper"
 MIXER = "sine_mixer"
 BUFFER = "delay_buffer"
+TRIM = "trim_dac"
 CELL_GAP = 400  # 2 um between the guard rings
 
 # Pin tracks shared by both cells, top to bottom. Nets that never leave
@@ -23,7 +25,8 @@ CELL_GAP = 400  # 2 um between the guard rings
 # vss shield, drawn in each cell that has pins below it.
 SHIELD = ()
 PIN_SLOTS = (("vss",), ("vdd",), ("ibias",), SHIELD,
-             ("clkp", "bitp"), ("clkn", "bitn"), SHIELD, ("outp",), ("outn",))
+             ("clkp", "bitp"), ("clkn", "bitn"), SHIELD, ("outp",), ("outn",),
+             ("trim0",), ("trim1",), ("trim2",), ("trim3",), ("trim4",), ("trim5",))
 # The delayed clock takes no pin slot. Each cell runs its CLKD track straight
 # out of the side that faces the other cell, and metal3 joins the two across
 # the gap, which keeps the wiring on CLKD short.
@@ -82,35 +85,49 @@ def cell_shields(slots):
     return [position for position, names in enumerate(PIN_SLOTS) if names == SHIELD and position < last]
 
 
-def pin_sides(nets, other_nets, inner_side):
+def pin_sides(nets, other_nets, inner_side, outer_nets=None):
     """Edge that each port's pin track runs to: towards the other cell for a
-    shared net, the outer edge for a net of this cell alone. vss crosses the
-    whole cell to reach the ring on both sides."""
+    shared net, the outer edge for a net of this cell alone. A net shared with
+    the cell beyond the outer edge too (`outer_nets`) crosses the whole cell,
+    and so does vss, to reach the ring on both sides."""
     outer_side = "left" if inner_side == "right" else "right"
     shared = set(other_nets.values())
-    return {port: inner_side if net in shared else outer_side
-            for port, net in nets.items() if net != "vss" and net not in DELAYED}
+    beyond = set((outer_nets or {}).values())
+    sides = {}
+    for port, net in nets.items():
+        if net == "vss" or net in DELAYED or (net in shared and net in beyond):
+            continue
+        sides[port] = inner_side if net in shared else outer_side
+    return sides
 
 
-def plan_child(subcircuit, rows, footprints, nets, other_nets, side):
+def plan_child(subcircuit, rows, footprints, nets, other_nets, side, outer_nets=None, even_rows=()):
     """Plan one child cell on the shared pin slots; `side` faces the other cell and takes the tail strap."""
     slots = cell_slots({port: net for port, net in nets.items() if net not in DELAYED})
     shielded = [port for port, net in nets.items() if net in SHIELDED]
     return plan_cell(subcircuit.name, subcircuit.ports, rows, footprints, slots,
                      straps=tail_rows(rows), strap_side=side,
                      shields=cell_shields(slots), shielded=shielded,
-                     pin_sides=pin_sides(nets, other_nets, side),
-                     side_pins={port: side for port, net in nets.items() if net in DELAYED})
+                     pin_sides=pin_sides(nets, other_nets, side, outer_nets),
+                     side_pins={port: side for port, net in nets.items() if net in DELAYED},
+                     even_rows=even_rows)
 
 
-def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
-    """Buffer on the left, mixer on the right, tops aligned so the pin tracks line up."""
+def plan_top(top, buffer, mixer, buffer_nets, mixer_nets, trim=None, trim_nets=None):
+    """Buffer on the left, mixer right of it and the trim DAC on the right, tops aligned so the pin tracks line up."""
     shaper = CellLayout(TOP, top.ports)
-    height = max(buffer.height, mixer.height)
-    mixer_x = buffer.width + CELL_GAP
-    shaper.width, shaper.height = mixer_x + mixer.width, height
-    placements = [("xbuf", BUFFER, 0, height - buffer.height),
-                  ("xmix", MIXER, mixer_x, height - mixer.height)]
+    children = [(buffer, buffer_nets, "xbuf"), (mixer, mixer_nets, "xmix")]
+    if trim is not None:
+        children.append((trim, trim_nets, "xtrim"))
+    height = max(cell.height for cell, _, _ in children)
+    lefts, x = [], 0
+    for cell, _, _ in children:
+        lefts.append(x)
+        x += cell.width + CELL_GAP
+    mixer_x = lefts[1]
+    shaper.width, shaper.height = x - CELL_GAP, height
+    placements = [(instance, cell.name, left, height - cell.height)
+                  for (cell, _, instance), left in zip(children, lefts)]
 
     # join the tail straps across the gap
     # The metal1 spans only the straps' heights. Run along the whole rings,
@@ -121,9 +138,9 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
         shaper.box("metal1", buffer.width - RING, min(y1 for y1, _ in straps),
                    mixer_x + RING, max(y2 for _, y2 in straps))
 
-    # collect pins by top-level net
+    # collect pins by top-level net, left to right
     pins = {}
-    for cell, nets, x in ((buffer, buffer_nets, 0), (mixer, mixer_nets, mixer_x)):
+    for (cell, nets, _), x in zip(children, lefts):
         for port, net in nets.items():
             y = cell.pins[port] + height - cell.height
             pins.setdefault(net, []).append((cell.name, x, cell.width, y))
@@ -152,18 +169,22 @@ def plan_top(top, buffer, mixer, buffer_nets, mixer_nets):
         shaper.box("via1", buffer.width + STRAP_INSET, y1 + STRAP_INSET,
                    mixer_x - STRAP_INSET, y2 - STRAP_INSET)
 
-    # bridge the shared nets, label the rest at the outer edge
+    # bridge the shared nets, label the rest at their cell's outer edge
     for net, places in pins.items():
         y = places[0][3]
         if len({place[3] for place in places}) != 1:
             raise LayoutError(f"the pins of {net} do not line up")
-        if len(places) > 1:
-            area = (buffer.width - RING, y - TRACK // 2, mixer_x + RING, y + TRACK // 2)
+        bridges = [(left[1] + left[2] - RING, y - TRACK // 2, right[1] + RING, y + TRACK // 2)
+                   for left, right in zip(places, places[1:])]
+        for area in bridges:
             shaper.box("metal2", *area)
-        elif places[0][0] == BUFFER:
+        if bridges:
+            area = bridges[0]
+        elif places[0][1] == 0:
             area = (0, y - TRACK // 2, RING, y + TRACK // 2)
         else:
-            area = (shaper.width - RING, y - TRACK // 2, shaper.width, y + TRACK // 2)
+            right = places[0][1] + places[0][2]
+            area = (right - RING, y - TRACK // 2, right, y + TRACK // 2)
         areas[net] = area
         shaper.pins[net] = y
 
@@ -203,6 +224,10 @@ def tail_rows(rows):
     return {row.name for row in rows if row.name.startswith("tails")}
 
 
+def array_rows(rows):
+    return tuple(row.name for row in rows if row.name.startswith("array"))
+
+
 def clean(folder):
     for pattern in ("*.mag", "*.gds", "*.lef", "*.tcl", "*.log", "footprints/*.mag"):
         for path in folder.glob(pattern):
@@ -223,17 +248,19 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     # read netlists
     buffer = subcircuit(cells / f"{BUFFER}.spice", BUFFER)
     mixer = subcircuit(cells / f"{MIXER}.spice", MIXER)
+    trim = subcircuit(cells / f"{TRIM}.spice", TRIM)
     top = subcircuit(cells / f"{TOP}.spice", TOP)
     stages = buffer_stages(buffer)
     check_stages(sizes, buffer.name, stages)
-    log(f"layout: read {len(buffer.devices)} devices of {BUFFER} ({stages} stages) "
-        f"and {len(mixer.devices)} of {MIXER}")
-    notes = check_devices(buffer, buffer_terminals(stages)) + check_devices(mixer, mixer_terminals())
+    log(f"layout: read {len(buffer.devices)} devices of {BUFFER} ({stages} stages), "
+        f"{len(mixer.devices)} of {MIXER} and {len(trim.devices)} of {TRIM}")
+    notes = (check_devices(buffer, buffer_terminals(stages)) + check_devices(mixer, mixer_terminals())
+             + check_devices(trim, trim_terminals()))
     for note in notes:
         log(f"layout: note: {note}")
 
     # arrange rows
-    rows = {BUFFER: buffer_rows(buffer, stages), MIXER: mixer_rows(mixer)}
+    rows = {BUFFER: buffer_rows(buffer, stages), MIXER: mixer_rows(mixer), TRIM: trim_rows(trim)}
     variants = sorted({slot.variant for cell_rows in rows.values() for row in cell_rows
                        for slot in row.slots}, key=lambda variant: variant.key)
 
@@ -252,15 +279,24 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     # plan cells
     buffer_nets = instance_nets(top, "xbuf", buffer.ports)
     mixer_nets = instance_nets(top, "xmix", mixer.ports)
+    trim_nets = instance_nets(top, "xtrim", trim.ports)
     plans = {
         BUFFER: plan_child(buffer, rows[BUFFER], footprints, buffer_nets, mixer_nets, side="right"),
-        MIXER: plan_child(mixer, rows[MIXER], footprints, mixer_nets, buffer_nets, side="left"),
+        MIXER: plan_child(mixer, rows[MIXER], footprints, mixer_nets, buffer_nets, side="left",
+                          outer_nets=trim_nets),
+        TRIM: plan_child(trim, rows[TRIM], footprints, trim_nets, mixer_nets, side="left",
+                         even_rows=array_rows(rows[TRIM])),
     }
-    shaper, placements = plan_top(top, plans[BUFFER], plans[MIXER], buffer_nets, mixer_nets)
+    shaper, placements = plan_top(top, plans[BUFFER], plans[MIXER], buffer_nets, mixer_nets,
+                                  plans[TRIM], trim_nets)
     centre, points = plans[MIXER].centroids(QUAD_ROWS)
     worst = max(max(abs(x - centre[0]), abs(y - centre[1])) for device, (x, y) in points.items()
                 if device in QUAD + NEUTRAL)
     log(f"layout: quad centroids within {worst * GRID_UM:.4f} um of the quad centre")
+    centre, points = plans[TRIM].centroids(array_rows(rows[TRIM]))
+    worst = max(max(abs(x - centre[0]), abs(y - centre[1])) for device, (x, y) in points.items()
+                if device != DUMMY)
+    log(f"layout: trim unit centroids within {worst * GRID_UM:.4f} um of the array centre")
 
     # write and run scripts
     for name, plan in plans.items():
@@ -275,7 +311,7 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     magic.run(script, folder, f"{TOP}.log")
 
     # check outputs
-    outputs = [folder / f"{name}.mag" for name in (MIXER, BUFFER, TOP)]
+    outputs = [folder / f"{name}.mag" for name in (MIXER, BUFFER, TRIM, TOP)]
     outputs += [folder / f"{TOP}.gds", folder / f"{TOP}.lef"]
     missing = [str(path) for path in outputs if not path.is_file()]
     if missing:

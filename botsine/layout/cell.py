@@ -29,7 +29,7 @@ TAP_REACH = units(14.0)
 TAP = units(0.41)
 TAP_STEP = units(20.0)
 TAP_INSET = units(1.00)
-ROW_GAP = {"mos": units(0.35), "res": units(0.80)}
+ROW_GAP = {"mos": units(0.35), "pmos": units(0.35), "res": units(0.80)}
 # Source strap of a tail row, metal1 under metal2, in place of its vss track.
 STRAP = units(1.50)
 STRAP_INSET = units(0.06)
@@ -116,19 +116,27 @@ def pack(row, footprints):
     """Left edges of the row's slots from 0, and the row's width and height."""
     lefts, cursor, previous = [], 0, None
     for slot in row.slots:
+        footprint = footprints[slot.variant]
         if previous is not None:
-            cursor += max(ROW_GAP[previous], ROW_GAP[slot.variant.kind])
+            cursor += max(ROW_GAP[previous.variant.kind], ROW_GAP[slot.variant.kind])
+
+            # let neighbouring PMOS share a side of their guards
+            if previous.variant.kind == slot.variant.kind == "pmos":
+                abut = {footprints[previous.variant].abut, footprint.abut}
+                if len(abut) != 1:
+                    raise LayoutError(f"{previous.name} and {slot.name} have guards of different widths")
+                cursor -= ROW_GAP["pmos"] + abut.pop()
         lefts.append(cursor)
-        bbox = footprints[slot.variant].bbox
+        bbox = footprint.bbox
         cursor += bbox[2] - bbox[0]
-        previous = slot.variant.kind
+        previous = slot
     height = max(footprints[slot.variant].bbox[3] - footprints[slot.variant].bbox[1]
                  for slot in row.slots)
     return lefts, cursor, height
 
 
 def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="left",
-              shields=(), shielded=(), pin_sides=None, side_pins=None):
+              shields=(), shielded=(), pin_sides=None, side_pins=None, even_rows=()):
     """Rows stacked top to bottom, a channel of tracks above and below each row.
 
     A channel holds the tracks reached from the row above (gates, lower
@@ -141,6 +149,8 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
     spine on that side and its pin track runs only from the spine to that
     edge; the others cross the whole cell. A port named in `side_pins` takes
     no pin slot: its busiest channel track runs on to that edge instead.
+    The channels between two rows named in `even_rows` are made equally
+    deep, so that those rows lie at an even pitch.
     """
     if not rows or any(not row.slots for row in rows):
         raise LayoutError(f"{name}: a row has no devices")
@@ -173,6 +183,15 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
         channels.append((sorted(upper, key=net_key), sorted(lower, key=net_key)))
     fenced_channels = [(fence_tracks(upper, shielded, (index, "down")), fence_tracks(lower, shielded, (index, "up")))
                        for index, (upper, lower) in enumerate(channels)]
+
+    # pad the channels inside an evenly pitched group with empty places
+    inside = [index for index in range(1, len(rows)) if rows[index - 1].name in even_rows
+              and rows[index].name in even_rows]
+    if inside:
+        deepest = max(len(fenced_channels[index][0]) + len(fenced_channels[index][1]) for index in inside)
+        for index in inside:
+            upper, lower = fenced_channels[index]
+            lower += [Spacer((index, "up"), position) for position in range(deepest - len(upper) - len(lower))]
     track_count = {}
     for upper, lower in channels:
         for net in upper + lower:
@@ -408,6 +427,14 @@ def plan_cell(name, ports, rows, footprints, pin_slots, straps=(), strap_side="l
 @dataclass(frozen=True)
 class ShieldTrack:
     """A vss track in a channel, fencing shielded tracks from their other neighbours."""
+
+    channel: tuple
+    position: int
+
+
+@dataclass(frozen=True)
+class Spacer:
+    """An empty track place in a channel."""
 
     channel: tuple
     position: int

@@ -7,11 +7,13 @@ from ..kit import load_kit
 from . import LayoutError
 
 NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS = "sky130_fd_pr__pfet_01v8"
 RESISTOR = "sky130_fd_pr__res_high_po"
 # Each width of the kit's high-resistance poly has its own generator, named by the width (0.69 is 0p69).
 RESISTOR_WIDTHS = {width: f"{width:.2f}".replace(".", "p")
                    for width in load_kit("sky130")["drawing"]["resistor_widths_um"]}
 GROUND = "vss"
+SUPPLY = "vdd"
 
 
 @dataclass(frozen=True)
@@ -25,7 +27,7 @@ class Device:
 
     @property
     def kind(self):
-        if self.model == NMOS:
+        if self.model in (NMOS, PMOS):
             return "mos"
         if self.model.startswith(RESISTOR):
             return "res"
@@ -136,6 +138,21 @@ def mixer_terminals():
     }
 
 
+def trim_terminals():
+    table = {
+        "XMR": ("pr", "ibias", "vss"),
+        "XMPD": ("pr", "pr", "vdd"),
+        "XMPO": ("tr", "pr", "vdd"),
+        "XMD": ("tr", "tr", "vss"),
+        "XSA": ("outp", "trim5", "t"),
+        "XSB": ("outn", "outn", "t"),
+    }
+    for bit in range(5):
+        table[f"XMU{bit}"] = (f"d{bit}", "tr", "vss")
+        table[f"XS{bit}"] = ("t", f"trim{bit}", f"d{bit}")
+    return table
+
+
 def buffer_terminals(stages):
     table = {}
     inputs = ("clkp", "clkn")
@@ -186,9 +203,12 @@ def check_devices(subcircuit, table):
         if device.kind == "cell":
             raise LayoutError(f"{subcircuit.name}: {name} is a subcircuit ({device.model}), "
                               "which the cell layout cannot place")
-        if device.kind == "mos" and device.nodes[3] != GROUND:
+        if device.model == NMOS and device.nodes[3] != GROUND:
             raise LayoutError(f"{subcircuit.name}: {name} has its body on {device.nodes[3]}; "
                               f"every NMOS body is the substrate ({GROUND})")
+        if device.model == PMOS and device.nodes[3] != SUPPLY:
+            raise LayoutError(f"{subcircuit.name}: {name} has its body on {device.nodes[3]}; "
+                              f"every PMOS body is its n-well on {SUPPLY}")
         drawn = table[name]
         expected = netlist_nodes(device)
         if device.kind == "res" and set(drawn) == set(expected):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import LayoutError
 from ..kit import load_kit
-from .circuit import NMOS, resistor_generator
+from .circuit import NMOS, PMOS, resistor_generator
 
 # Internal database units of 0.005 um, the manufacturing grid.
 GRID_UM = 0.005
@@ -35,7 +35,7 @@ class Variant:
 
     @property
     def kind(self):
-        return "mos" if self.generator == NMOS else "res"
+        return {NMOS: "mos", PMOS: "pmos"}.get(self.generator, "res")
 
     @property
     def key(self):
@@ -46,13 +46,17 @@ class Variant:
         if self.kind == "mos":
             return (f"w {figure(self.w)} l {figure(self.l)} nf {self.nf} m 1 guard 0 "
                     "topc 0 botc 1 full_metal 1")
+        # The n-tap guard takes metal1 on its right side only, where no stub crosses it.
+        if self.kind == "pmos":
+            return (f"w {figure(self.w)} l {figure(self.l)} nf {self.nf} m 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 "
+                    "viagl 0 viagr 100 viagt 0 viagb 0 topc 0 botc 1 full_metal 1")
         return f"w {figure(self.w)} l {figure(self.l)} m 1 nx 1 guard 0 full_metal 1"
 
 
 def mos_variant(device, fingers=None):
-    """Variant of an NMOS drawn as `fingers` fingers (default: its own nf)."""
+    """Variant of a transistor drawn as `fingers` fingers (default: its own nf)."""
     fingers = fingers or device.nf
-    return Variant(NMOS, device.w / fingers, device.l, fingers)
+    return Variant(device.model, device.w / fingers, device.l, fingers)
 
 
 def resistor_variant(device):
@@ -61,11 +65,16 @@ def resistor_variant(device):
 
 @dataclass
 class Footprint:
-    """Bounding box and metal1 terminals of a generated device, in grid units."""
+    """Bounding box and metal1 terminals of a generated device, in grid units.
+
+    `abut` is the overlap at which two guarded PMOS share one side of their
+    n-tap rings, and so one n-well.
+    """
 
     bbox: tuple
     up: list
     down: list
+    abut: int = 0
 
 
 def read_mag(path):
@@ -121,8 +130,25 @@ def footprint_from_layers(variant, layers):
             raise LayoutError(f"{variant.key}: expected one metal1 head at each end")
         return Footprint(bbox, [(top[0], "a")], [(bottom[0], "b")])
 
+    # take the n-tap guard's metal as the body pad
+    body, abut = [], 0
+    if variant.kind == "pmos":
+        ring = layers.get("nsubdiff", [])
+        if not ring:
+            raise LayoutError(f"{variant.key}: the PMOS has no n-tap guard")
+        body = [box for box in metal if any(touching(box, tap) for tap in ring)]
+        if len(body) != 1:
+            raise LayoutError(f"{variant.key}: expected metal1 on one side of the n-tap guard, found {len(body)}")
+        metal = [box for box in metal if box not in body]
+        left = min(box[0] for box in ring)
+        side = min(box[2] for box in ring if box[0] == left) - left
+        abut = 2 * (left - bbox[0]) + side
+        if max(box[2] for box in ring) - bbox[2] != bbox[0] - left:
+            raise LayoutError(f"{variant.key}: the n-tap guard is not centred in the cell")
+
     # split diffusion columns from gate pads
-    diffusion = [box for name in ("ndiff", "ndiffc", "nmos") for box in layers.get(name, [])]
+    prefix = "p" if variant.kind == "pmos" else "n"
+    diffusion = [box for name in (f"{prefix}diff", f"{prefix}diffc", f"{prefix}mos") for box in layers.get(name, [])]
     low = min(box[1] for box in diffusion)
     high = max(box[3] for box in diffusion)
     columns = [box for box in metal if low <= (box[1] + box[3]) / 2 <= high]
@@ -131,7 +157,8 @@ def footprint_from_layers(variant, layers):
         raise LayoutError(f"{variant.key}: found {len(columns)} diffusion columns and "
                           f"{len(gates)} gate contacts for nf={variant.nf}")
     roles = ["d" if index % 2 == 0 else "s" for index in range(len(columns))]
-    return Footprint(bbox, list(zip(columns, roles)), [(gate, "g") for gate in gates])
+    return Footprint(bbox, list(zip(columns, roles)) + [(box, "b") for box in body], [(gate, "g") for gate in gates],
+                     abut)
 
 
 def calibration_script(variants, folder):

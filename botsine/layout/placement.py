@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 from . import LayoutError
-from .circuit import GROUND, buffer_terminals, mixer_terminals
+from .circuit import GROUND, PMOS, SUPPLY, buffer_terminals, mixer_terminals, trim_terminals
 from .devices import STAGGER_BELOW_UM, mos_variant, resistor_variant
 
 DUMMY = "dummy"
@@ -11,6 +11,8 @@ QUAD = ("XM3", "XM4", "XM5", "XM6")
 NEUTRAL = ("XM7", "XM8")
 QUAD_ROWS = ("quad_a", "quad_b")
 MIRROR = ("XMB0", "XMV")
+TRIM_BITS = 5
+TRIM_ROWS = 7
 
 
 @dataclass
@@ -29,9 +31,13 @@ class Row:
     slots: list = field(default_factory=list)
 
 
-def mos_nets(terminals):
+def mos_nets(terminals, pmos=False):
+    """Net of each terminal role; a PMOS also has its n-tap guard on the supply."""
     drain, gate, source = terminals
-    return {"d": drain, "g": gate, "s": source}
+    nets = {"d": drain, "g": gate, "s": source}
+    if pmos:
+        nets["b"] = SUPPLY
+    return nets
 
 
 def dummy_slot(name, variant):
@@ -49,7 +55,7 @@ def device_slots(device, terminals):
                      {"a": terminals[0], "b": terminals[1]})]
     if device.nf > 1 and device.l < STAGGER_BELOW_UM:
         return split_fingers(device, device.nf, terminals)
-    return [Slot(device.name, device.name, mos_variant(device), mos_nets(terminals))]
+    return [Slot(device.name, device.name, mos_variant(device), mos_nets(terminals, device.model == PMOS))]
 
 
 def split_fingers(device, pieces, terminals):
@@ -68,7 +74,7 @@ def halve(device, terminals):
         return device_slots(device, terminals)
     counts = (device.nf // 2, device.nf - device.nf // 2)
     return [Slot(f"{device.name}_{index}", device.name, replace(mos_variant(device), nf=count),
-                 mos_nets(terminals))
+                 mos_nets(terminals, device.model == PMOS))
             for index, count in enumerate(counts)]
 
 
@@ -197,5 +203,87 @@ def buffer_rows(subcircuit, stages):
     for stage in range(stages):
         rows.append(Row(f"tails_{stage}", slots_of((f"XMT{stage}a", f"XMT{stage}b"))))
 
+    check_placed(subcircuit, rows)
+    return rows
+
+
+def spread_units(counts, length):
+    """`length` names drawn from `counts`, each as evenly spaced through the sequence as its share allows."""
+    total = sum(counts.values())
+    if total != length:
+        raise LayoutError(f"{total} units do not fill {length} places")
+    placed = dict.fromkeys(counts, 0)
+    sequence = []
+    for index in range(length):
+        name = max(counts, key=lambda name: (counts[name] * (index + 1) / length - placed[name], counts[name]))
+        placed[name] += 1
+        sequence.append(name)
+    return sequence
+
+
+def array_sequences(counts, rows=TRIM_ROWS):
+    """Rows of a common-centroid unit array, by device name, without dummies.
+
+    The one device of odd count sits at the centre of the middle row, which
+    is a palindrome. Every other row is the reverse of its mirror row about
+    the middle, so each device's units are point-symmetric about the array
+    centre and their centroid lies on it.
+    """
+    odd = [name for name, count in counts.items() if count % 2]
+    if rows % 2 == 0 or len(odd) > 1 or (len(odd) == 1) != (sum(counts.values()) % 2 == 1):
+        raise LayoutError("the unit array needs an odd row count and at most one device of odd count")
+    total = sum(counts.values())
+    pairs = rows - 1
+    middle = next((size for size in range(1, total + 1, 2) if (total - size) % pairs == 0), None)
+    if middle is None:
+        raise LayoutError(f"{total} units do not split into {rows} rows")
+    width = (total - middle) // pairs
+
+    # fill the middle row's halves with pairs of the smallest devices
+    half = []
+    for name in sorted(counts, key=lambda name: (counts[name], name)):
+        while len(half) < middle // 2 and counts[name] - 2 * half.count(name) >= 2:
+            half.append(name)
+    if len(half) != middle // 2:
+        raise LayoutError(f"the middle row of {middle} units cannot be filled in pairs")
+    middle_row = half + odd + list(reversed(half))
+
+    # share the rest over the upper rows, and mirror them below
+    rest = {name: (count - middle_row.count(name)) // 2 for name, count in counts.items()}
+    rest = {name: count for name, count in rest.items() if count}
+    upper = spread_units(rest, width * (pairs // 2))
+    upper_rows = [upper[index * width:(index + 1) * width] for index in range(pairs // 2)]
+    return upper_rows + [middle_row] + [list(reversed(row)) for row in reversed(upper_rows)]
+
+
+def trim_rows(subcircuit):
+    terminals = trim_terminals()
+    devices = subcircuit.devices
+    names = ["XMR", "XMPD", "XMPO", "XMD", "XSA", "XSB"]
+    names += [f"XMU{bit}" for bit in range(TRIM_BITS)] + [f"XS{bit}" for bit in range(TRIM_BITS)]
+    require(subcircuit, names)
+    rows = []
+
+    # PMOS mirror, the output between the diode's halves, in one n-well
+    halves = halve(devices["XMPD"], terminals["XMPD"])
+    output = device_slots(devices["XMPO"], terminals["XMPO"])
+    rows.append(Row("mirror", [halves[0], *output, *halves[1:]]))
+
+    # sign pair next to the outputs, then the bit switches and the reference
+    slots = [slot for name in ("XSB", "XSA", *(f"XS{bit}" for bit in range(TRIM_BITS)), "XMR")
+             for slot in device_slots(devices[name], terminals[name])]
+    rows.append(Row("switches", slots))
+
+    # unit array, every unit one finger
+    units = {"XMD": devices["XMD"].nf}
+    units.update({f"XMU{bit}": devices[f"XMU{bit}"].nf for bit in range(TRIM_BITS)})
+    for bit in range(TRIM_BITS):
+        if units[f"XMU{bit}"] != 2 ** bit:
+            raise LayoutError(f"XMU{bit} has {units[f'XMU{bit}']} units, not the {2 ** bit} of its bit")
+    pieces = {name: iter(split_fingers(devices[name], count, terminals[name])) for name, count in units.items()}
+    for index, sequence in enumerate(array_sequences(units)):
+        slots = [next(pieces[name]) for name in sequence]
+        rows.append(Row(f"array_{index}", [dummy_slot(f"XADUM_{index}_L", slots[0].variant), *slots,
+                                           dummy_slot(f"XADUM_{index}_R", slots[-1].variant)]))
     check_placed(subcircuit, rows)
     return rows
