@@ -19,8 +19,8 @@ STEP_RANGE_PCT = (0.272, 0.300)
 OFF_SHARE = 0.01
 # devices that must stay saturated at full scale, by their paths in sine_shaper
 SATURATED = ("xmd", "xmu0", "xmu1", "xmu2", "xmu3", "xmu4", "xmpo")
-PROBED = (*SATURATED, "xsa", "xsb")
-QUANTITIES = ("vds", "vdsat", "id")
+PROBED = (*SATURATED, "xmr", "xsa", "xsb")
+QUANTITIES = ("vds", "vdsat", "id", "gm")
 # The bits sit at the mixer's input levels of the supply bench while the clock is held at its common mode.
 BIT_DROP_V = 0.2
 MISMATCH_CODE = 25
@@ -120,6 +120,9 @@ def corner_figures(points):
         "off_plus_share": abs(sunk["outn"][FULL_SCALE]) / abs(unit),
         "off_minus_share": abs(sunk["outp"][-FULL_SCALE]) / abs(unit),
     }
+    for device, label in (("xmd", "unit"), ("xmr", "reference"), ("xmpo", "pmos")):
+        if (device, "gm") in zero:
+            figures[f"gm_id_{label}"] = abs(zero[device, "gm"] / zero[device, "id"])
     for code, label in ((FULL_SCALE, "plus"), (-FULL_SCALE, "minus")):
         margins = saturation_margins(points[code])
         device = min(margins, key=margins.get)
@@ -202,6 +205,9 @@ def main(argv=None):
                   f"{figures['off_plus_share']:.2e} / {figures['off_minus_share']:.2e} of a step, least margin "
                   f"{figures['margin_plus_v']:.3f} V ({figures['margin_plus_device']}) / "
                   f"{figures['margin_minus_v']:.3f} V ({figures['margin_minus_device']})", flush=True)
+            print(f"{corner}: reference {points[0]['xmr', 'id'] * 1e6:.2f} uA, gm/ID of the unit "
+                  f"{figures['gm_id_unit']:.1f}, the reference {figures['gm_id_reference']:.1f} and the PMOS "
+                  f"output {figures['gm_id_pmos']:.1f} per V", flush=True)
             failures += corner_failures(corner, figures)
         if args.samples:
             print(f"trim {args.kit}: {args.samples} mismatch samples at tt, code {MISMATCH_CODE}", flush=True)
