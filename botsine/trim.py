@@ -173,12 +173,12 @@ def run_corners(kit_name, folder, cells=None, workers=2, corners=CORNERS):
     return by_corner
 
 
-def run_samples(kit_name, folder, samples, cells=None, workers=2):
+def run_samples(kit_name, folder, samples, cells=None, workers=2, corner="tt"):
     jobs = [(code, seed) for seed in range(1, samples + 1) for code in (0, MISMATCH_CODE)]
     jobs += [(0, None), (MISMATCH_CODE, None)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(lambda job: operating_point(
-            kit_name, "tt", job[0], Path(folder) / f"mc_{job[1] or 'nominal'}_{job[0]:+d}", cells,
+            kit_name, corner, job[0], Path(folder) / f"mc_{corner}_{job[1] or 'nominal'}_{job[0]:+d}", cells,
             mismatch=job[1] is not None, seed=job[1]), jobs))
     nominal = (points[-2], points[-1])
     pairs = [(points[2 * index], points[2 * index + 1]) for index in range(samples)]
@@ -188,7 +188,8 @@ def run_samples(kit_name, folder, samples, cells=None, workers=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m botsine.trim", description=__doc__)
     parser.add_argument("kit")
-    parser.add_argument("--samples", type=int, default=0, help="mismatch samples at tt for the gain error")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples for the gain error")
+    parser.add_argument("--corner", default="tt", choices=CORNERS, help="corner of the mismatch samples")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
     try:
@@ -210,8 +211,8 @@ def main(argv=None):
                   f"output {figures['gm_id_pmos']:.1f} per V", flush=True)
             failures += corner_failures(corner, figures)
         if args.samples:
-            print(f"trim {args.kit}: {args.samples} mismatch samples at tt, code {MISMATCH_CODE}", flush=True)
-            errors = run_samples(args.kit, folder, args.samples, workers=args.workers)
+            print(f"trim {args.kit}: {args.samples} mismatch samples at {args.corner}, code {MISMATCH_CODE}", flush=True)
+            errors = run_samples(args.kit, folder, args.samples, workers=args.workers, corner=args.corner)
             print(f"gain error at code {MISMATCH_CODE}: mean {100 * statistics.mean(errors):+.3f} %, sigma "
                   f"{100 * statistics.stdev(errors):.3f} %, worst {100 * max(errors, key=abs):+.3f} %", flush=True)
     except BotsineError as error:
