@@ -248,6 +248,157 @@ use (M3/M4 16/0.35 um, M5/M6 16/0.5 um) come from the extracted sweeps of
 Shape fidelity, which meet the ripple row and leave the mismatch row open.
 The conflict is recorded as an open finding in :doc:`design_review`.
 
+Trim DAC
+--------
+
+The split of M5/M6 is trimmed by ``trim_dac``, a small current DAC inside
+``sine_shaper`` that sinks a static current from ``outp`` or ``outn``. A
+current δ moves the pulse-area figure by 2δ/Idc, so one unit current Iu gives
+a step of 2·Iu/Idc. The code is sign and magnitude:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - function
+   * - ``trim5``
+     - sign, high sinks from ``outp`` and low sinks from ``outn``
+   * - ``trim0`` to ``trim4``
+     - magnitude, ``trimK`` high adds 2^K units
+   * - ``outp``, ``outn``
+     - the only outputs, shared with the mixer
+
+A reference device XMR on ``ibias`` beside the mixer's bias diode feeds a
+PMOS mirror whose diode has four fingers and whose output has one. The output
+current runs into a diode of 16 units, and the bit devices XMU0 to XMU4 (1,
+2, 4, 8 and 16 units of the same geometry) mirror it. Each bit has a small
+switch from its units to a common node t, and the sign pair joins t to an
+output. XSA takes ``outp`` when ``trim5`` is high. XSB is diode-connected on
+``outn`` and carries the current when XSA is off. With ``trim5`` high, t sits
+at VDD less Vgs(XSA), so Vgs(XSB) is 0.5 V lower than Vgs(XSA) (the held
+output is 0.5 V below VDD at every corner) and XSB stays off. No separate
+reference voltage is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W/L um
+     - current at tt
+   * - reference XMR
+     - 17.6/2, 4 fingers
+     - 27.4 uA
+   * - PMOS mirror XMPD, XMPO
+     - fingers of 4/4, 4 on the diode and 1 on the output
+     - 27.4 uA and 6.8 uA
+   * - diode XMD and bits XMU0 to XMU4
+     - units of 2/4, 16 and 1 to 16 units
+     - 0.427 uA a unit
+   * - bit switches XS0 to XS4
+     - 1/0.5
+     - up to 6.8 uA
+   * - sign pair XSA, XSB
+     - 2/0.5
+     - up to 13.4 uA
+
+Sizing. The step must stay within 0.272 % to 0.300 % of Idc at every corner,
+so Iu is between 0.41 and 0.45 uA at Idc = 300 uA. Then 31 steps cover at least
+8.4 %, four times the σ of the untrimmed figure at ff. Iu is
+I(XMR)/(4 × 16), so XMR must carry about 27 uA. XMR's own mismatch is a gain
+error of the trim, because the mixer's bias diode sets Idc and the trim
+together. A copy of the mixer's 8/1 um unit would give
+σ(ΔVth) = 4.85 mV·um / √8 um = 1.71 mV, about 2.1 % at a similar gm/ID. A 17.6/2 um
+device gives 4.71 mV·um / √35.2 um = 0.79 mV and 0.96 % at its gm/ID of 12.1.
+Its current is set by simulation, not by its W/L, because the kit's models
+are binned by finger width and length. The width of 17.6 um centres the step
+in its window. The units are 2/4 um, so that the 25 units of code 25 against
+the 16 of the diode give gm/ID × (4.71 mV·um / √8 um) × √(1/16 + 1/25) =
+17.7 × 1.67 mV × 0.32 = 0.95 %. The A_vt used here is the table's value at
+L = 2 um, because the table stops there. No PMOS mismatch table exists, and at
+the NMOS A_vt the 4/4 um fingers at gm/ID 4.3 add 0.57 %. Together these give
+1.47 % at tt against the 2 % that the calibration tolerates (half a step at
+code 25). The switches and the sign pair are small, because XSA's drain and
+XSB's gate and drain load the outputs.
+
+The 12-unit diode of the first plan was tried with 4/2 um units and a 16/2 um
+reference. ``python3 -m botsine.trim sky130`` on those sizes, which were not
+committed, gave a step of 0.36 % to 0.40 %, because the reference carries
+about a third more than 20 uA, and the two signs differed by 5 %. The
+difference is channel-length modulation of the units. Their drains sit about
+0.4 V lower with ``trim5`` low, where t follows the held output through XSB,
+than with ``trim5`` high. The diode count went to 16 for the larger
+reference, and the units to L = 4 um, which roughly halves the difference.
+
+The operating points and the gain error come from ``python3 -m botsine.trim
+sky130 --samples 30`` at commit 91035cd, and the ss and ff samples from the
+same command with ``--corner ss`` and ``--corner ff`` at commit 1abed3b. Idc
+is half the output sum at code 0, read from an operating point of the whole
+``sine_shaper`` with the clock at its common mode. The margin is
+\|Vds\| − \|Vdsat\| of the least saturated of XMD, XMU0 to XMU4 and XMPO at
+code +31 or −31. The gain error is the change of the current at code 25 over
+Idc, in 30 mismatch samples (seeds 1 to 30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Idc uA
+     - Iu uA
+     - step % (+31 / −31)
+     - off side, share of a step
+     - least margin V
+     - σ of the gain error
+   * - ss
+     - 287.5
+     - 0.406
+     - 0.2860 / 0.2783
+     - 2.0e-3
+     - 0.145 (XMU4 at −31)
+     - 1.16 %
+   * - tt
+     - 294.0
+     - 0.427
+     - 0.2940 / 0.2865
+     - 2.9e-4
+     - 0.317 (XMU4 at −31)
+     - 1.35 %
+   * - ff
+     - 296.9
+     - 0.432
+     - 0.2953 / 0.2865
+     - 2.3e-5
+     - 0.492 (XMU4 at −31)
+     - 1.57 %
+
+``test_full_scale_sinks_31_units_from_the_signed_side`` holds the array at
+tt. At commit 1abed3b (``python -m pytest -q -s tests/test_trim.py``) code +31
+sank 31.36 units from ``outp`` and code −31 30.56 units from ``outn``, a unit
+being the diode's current over 16, and code 0 left 2.4e-5 of a unit in the
+sign pair with ``trim5`` high and 1.7e-5 with it low. At code 0 the
+extracted ``shape`` run at tt (``signoff sim signoff/botsine_sky130.toml
+shape --corner tt --samples 0`` at commit a1c8054) gave a shape error of
+3.858 % of peak, an envelope phase of 4.72° and depth 0.910, against 3.853 %,
+4.64° and 0.910 in the parity record without the trim. The code search of
+the ``shape`` bench, the trimmed Monte Carlo runs and the ripple and supply
+rows with the trim are not run here.
+
+Layout. ``trim_dac`` is a third child of ``sine_shaper``, right of the mixer
+in its own p-tap guard ring, and shares the pin slots of the other two cells.
+``outp`` and ``outn`` cross the 2 um gap from the mixer, and ``ibias`` and
+``vdd`` now cross the whole mixer in its pin area. The bit nets stop at the
+mixer's right edge, where they are labelled, and the trim carries none of
+CLKD, n1, n2 or the bit nets. ``trim0`` to ``trim5`` are labelled at the right
+edge of the top cell. The 47 units lie in seven rows with a dummy on ``vss`` at
+each row end. The middle row is a palindrome with XMU0 at its centre, and every
+other row is the reverse of its mirror row, so the centroid of the diode and
+of every bit lies at the array centre. The channels between the array's rows
+are padded to the same depth, so that the rows lie at an even pitch. The PMOS
+mirror is drawn with the kit generator's n-tap guard, with metal1 on the
+guard's right side only, where no stub crosses it. XMPO sits between the two
+halves of XMPD, and the three cells overlap by one guard side, so they share
+one n-well and its tap on ``vdd``. With the trim, ``sine_shaper`` is
+122.9 × 93.6 um to the guard ring's outer edge.
+
 Results
 -------
 

@@ -61,6 +61,14 @@ def test_step_just_past_each_bound_is_missed(step, missed):
     assert bool(failures) == missed
 
 
+@pytest.mark.parametrize("step", [0.272, 0.300])
+def test_step_on_a_bound_is_met(step):
+    figures = {"step_plus_pct": step, "step_minus_pct": step, "off_plus_share": 0.0, "off_minus_share": 0.0,
+               "margin_plus_v": 0.0, "margin_plus_device": "xmd", "margin_minus_v": 0.0,
+               "margin_minus_device": "xmd"}
+    assert trim.corner_failures("tt", figures) == []
+
+
 @pytest.mark.parametrize("share, missed", [(0.0099, False), (0.0101, True)])
 def test_off_side_just_past_its_share_is_missed(share, missed):
     figures = trim.corner_figures(synthetic_corner(0.286, off_share=share))
