@@ -382,6 +382,16 @@ shape --corner tt --samples 0`` at commit a1c8054) gave a shape error of
 the ``shape`` bench, the trimmed Monte Carlo runs and the ripple and supply
 rows with the trim are not run here.
 
+The trim makes the extracted runs slower. The CPU time of ngspice on the
+extracted ``shape`` deck at tt, taken as ``python3 -m botsine.budget sky130``
+takes it, was 108.7 s at commit d9fa825 against 50.9 s for the design of
+commit 48e56cc, both on the same machine while other runs shared it (the
+record of 34.8 s was taken on a quieter machine). The extracted
+``sine_shaper`` grew from 122 to 199 devices and from 581 to about 920 nodes.
+In a copy of that deck with the vss resistor network collapsed into one node
+the run took 19.7 s, and with the 20 dummy transistors removed about 65 s.
+These copies served only to find the cost and are not kept.
+
 Layout. ``trim_dac`` is a third child of ``sine_shaper``, right of the mixer
 in its own p-tap guard ring, and shares the pin slots of the other two cells.
 ``outp`` and ``outn`` cross the 2 um gap from the mixer, and ``ibias`` and
