@@ -219,3 +219,45 @@ def test_latch_has_no_junctions_until_it_is_drawn():
     laid_out = (ROOT / "cells" / "sky130" / "sine_shaper.spice").read_text()
     assert " ad=" not in text
     assert all(" ad=" in line for line in laid_out.splitlines() if "nfet" in line and line.startswith("X"))
+
+
+def instance_sizes(text):
+    """W, L and nf of each instance line, by name."""
+    sizes = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            sizes[fields[0]] = (float(values["W"]), float(values["L"]), int(values["nf"]), fields)
+    return sizes
+
+
+def test_template_renders_the_trim_from_the_sizes(tmp_path):
+    trim = load_sizes("sky130")["trim"]
+    write_cells("sky130", tmp_path, SIZES)
+    rendered = instance_sizes((tmp_path / "trim_dac.spice").read_text())
+    unit, mirror = trim["unit"], trim["mirror"]
+    expected = {
+        "XMR": (trim["reference"]["w"], trim["reference"]["l"], trim["reference"]["nf"]),
+        "XMPD": (mirror["w"] * trim["mirror_fingers"], mirror["l"], trim["mirror_fingers"]),
+        "XMPO": (mirror["w"], mirror["l"], 1),
+        "XMD": (unit["w"] * trim["diode_units"], unit["l"], trim["diode_units"]),
+        "XSA": (trim["sign"]["w"], trim["sign"]["l"], trim["sign"]["nf"]),
+        "XSB": (trim["sign"]["w"], trim["sign"]["l"], trim["sign"]["nf"]),
+    }
+    for bit in range(5):
+        expected[f"XMU{bit}"] = (unit["w"] * 2 ** bit, unit["l"], 2 ** bit)
+        expected[f"XS{bit}"] = (trim["switch"]["w"], trim["switch"]["l"], trim["switch"]["nf"])
+    assert sorted(rendered) == sorted(expected)
+    for name, (w, l, nf) in expected.items():
+        print(f"{name}: W={rendered[name][0]:g} L={rendered[name][1]:g} nf={rendered[name][2]}")
+        assert rendered[name][:3] == (pytest.approx(w), pytest.approx(l), nf), name
+
+    # check the models, the bodies and the instance in sine_shaper
+    assert all(rendered[name][3][5] == "sky130_fd_pr__pfet_01v8" and rendered[name][3][4] == "vdd"
+               for name in ("XMPD", "XMPO"))
+    assert all(fields[5] == "sky130_fd_pr__nfet_01v8" and fields[4] == "vss"
+               for name, (_, _, _, fields) in rendered.items() if name not in ("XMPD", "XMPO"))
+    shaper = (tmp_path / "sine_shaper.spice").read_text()
+    assert "xtrim outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vss trim_dac" in shaper
+    assert (tmp_path / "trim_dac.spice").read_bytes() == (COMMITTED / "trim_dac.spice").read_bytes()
