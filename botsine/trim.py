@@ -21,7 +21,8 @@ OFF_SHARE = 0.01
 SATURATED = ("xmd", "xmu0", "xmu1", "xmu2", "xmu3", "xmu4", "xmpo")
 PROBED = (*SATURATED, "xmr", "xsa", "xsb")
 QUANTITIES = ("vds", "vdsat", "id", "gm")
-# The bits sit at the mixer's input levels of the supply bench while the clock is held at its common mode.
+# Both bits sit this far below VDD, so that M3 and M4 share I1. The trim's currents are read as
+# differences from code 0, which the bit levels do not change.
 BIT_DROP_V = 0.2
 MISMATCH_CODE = 25
 
@@ -193,7 +194,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
     try:
-        load_sizes(args.kit)["trim"]
+        if "trim" not in load_sizes(args.kit):
+            raise BotsineError(f"sizes/{args.kit}.toml has no [trim]")
         corner_table(load_kit(args.kit))
         folder = RUNS / "trim" / args.kit
         print(f"trim {args.kit}: operating points at codes 0, +{FULL_SCALE} and -{FULL_SCALE} at "
