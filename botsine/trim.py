@@ -19,9 +19,10 @@ STEP_RANGE_PCT = (0.272, 0.300)
 OFF_SHARE = 0.01
 # devices that must stay saturated at full scale, by their paths in sine_shaper
 SATURATED = ("xmd", "xmu0", "xmu1", "xmu2", "xmu3", "xmu4", "xmpo")
-PROBED = (*SATURATED, "xsa", "xsb")
-QUANTITIES = ("vds", "vdsat", "id")
-# The bits sit at the mixer's input levels of the supply bench while the clock is held at its common mode.
+PROBED = (*SATURATED, "xmr", "xsa", "xsb")
+QUANTITIES = ("vds", "vdsat", "id", "gm")
+# Both bits sit this far below VDD, so that M3 and M4 share I1. The trim's currents are read as
+# differences from code 0, which the bit levels do not change.
 BIT_DROP_V = 0.2
 MISMATCH_CODE = 25
 
@@ -120,6 +121,9 @@ def corner_figures(points):
         "off_plus_share": abs(sunk["outn"][FULL_SCALE]) / abs(unit),
         "off_minus_share": abs(sunk["outp"][-FULL_SCALE]) / abs(unit),
     }
+    for device, label in (("xmd", "unit"), ("xmr", "reference"), ("xmpo", "pmos")):
+        if (device, "gm") in zero:
+            figures[f"gm_id_{label}"] = abs(zero[device, "gm"] / zero[device, "id"])
     for code, label in ((FULL_SCALE, "plus"), (-FULL_SCALE, "minus")):
         margins = saturation_margins(points[code])
         device = min(margins, key=margins.get)
@@ -170,12 +174,12 @@ def run_corners(kit_name, folder, cells=None, workers=2, corners=CORNERS):
     return by_corner
 
 
-def run_samples(kit_name, folder, samples, cells=None, workers=2):
+def run_samples(kit_name, folder, samples, cells=None, workers=2, corner="tt"):
     jobs = [(code, seed) for seed in range(1, samples + 1) for code in (0, MISMATCH_CODE)]
     jobs += [(0, None), (MISMATCH_CODE, None)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         points = list(pool.map(lambda job: operating_point(
-            kit_name, "tt", job[0], Path(folder) / f"mc_{job[1] or 'nominal'}_{job[0]:+d}", cells,
+            kit_name, corner, job[0], Path(folder) / f"mc_{corner}_{job[1] or 'nominal'}_{job[0]:+d}", cells,
             mismatch=job[1] is not None, seed=job[1]), jobs))
     nominal = (points[-2], points[-1])
     pairs = [(points[2 * index], points[2 * index + 1]) for index in range(samples)]
@@ -185,11 +189,13 @@ def run_samples(kit_name, folder, samples, cells=None, workers=2):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m botsine.trim", description=__doc__)
     parser.add_argument("kit")
-    parser.add_argument("--samples", type=int, default=0, help="mismatch samples at tt for the gain error")
+    parser.add_argument("--samples", type=int, default=0, help="mismatch samples for the gain error")
+    parser.add_argument("--corner", default="tt", choices=CORNERS, help="corner of the mismatch samples")
     parser.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
     try:
-        load_sizes(args.kit)["trim"]
+        if "trim" not in load_sizes(args.kit):
+            raise BotsineError(f"sizes/{args.kit}.toml has no [trim]")
         corner_table(load_kit(args.kit))
         folder = RUNS / "trim" / args.kit
         print(f"trim {args.kit}: operating points at codes 0, +{FULL_SCALE} and -{FULL_SCALE} at "
@@ -202,10 +208,13 @@ def main(argv=None):
                   f"{figures['off_plus_share']:.2e} / {figures['off_minus_share']:.2e} of a step, least margin "
                   f"{figures['margin_plus_v']:.3f} V ({figures['margin_plus_device']}) / "
                   f"{figures['margin_minus_v']:.3f} V ({figures['margin_minus_device']})", flush=True)
+            print(f"{corner}: reference {points[0]['xmr', 'id'] * 1e6:.2f} uA, gm/ID of the unit "
+                  f"{figures['gm_id_unit']:.1f}, the reference {figures['gm_id_reference']:.1f} and the PMOS "
+                  f"output {figures['gm_id_pmos']:.1f} per V", flush=True)
             failures += corner_failures(corner, figures)
         if args.samples:
-            print(f"trim {args.kit}: {args.samples} mismatch samples at tt, code {MISMATCH_CODE}", flush=True)
-            errors = run_samples(args.kit, folder, args.samples, workers=args.workers)
+            print(f"trim {args.kit}: {args.samples} mismatch samples at {args.corner}, code {MISMATCH_CODE}", flush=True)
+            errors = run_samples(args.kit, folder, args.samples, workers=args.workers, corner=args.corner)
             print(f"gain error at code {MISMATCH_CODE}: mean {100 * statistics.mean(errors):+.3f} %, sigma "
                   f"{100 * statistics.stdev(errors):.3f} %, worst {100 * max(errors, key=abs):+.3f} %", flush=True)
     except BotsineError as error:
