@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -96,6 +97,18 @@ def signoff_figures(kit_name, bench, corner, root=ROOT, schematic=False):
     return signoff_line(result.stdout + result.stderr, bench, corner)
 
 
+def signoff_corners(kit_name, bench, corners, out, jobs=1, root=ROOT):
+    """Figures that signoff sim prints for one bench at several corners, without mismatch, run into out."""
+    if not shutil.which("signoff"):
+        raise BotsineError("signoff is not on PATH")
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    command = ["signoff", "sim", f"signoff/botsine_{kit_name}.toml", bench, "--corner", ",".join(corners),
+               "--samples", "0", "-j", str(jobs), "--out", str(out)]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, env=environment)
+    return {corner: signoff_line(result.stdout + result.stderr, bench, corner) for corner in corners}
+
+
 def prepare(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=False, seed=None, cells=CELL_FILES):
     """Write a runnable deck (the title line, the corner's header, the bench) and its .spiceinit."""
     run_dir = Path(run_dir)
@@ -108,22 +121,49 @@ def prepare(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=
     return path
 
 
-def run_deck(path, limit_lines=None):
-    """Run one deck in its own folder. A run that ngspice ends with an error raises."""
-    path = Path(path)
-    if not (path.parent / ".spiceinit").is_file():
-        raise BotsineError(f"{path.parent} has no .spiceinit, so ngspice would run without the kit's settings")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                            env=environment)
-    (path.parent / "ngspice.log").write_text(result.stdout + result.stderr)
-    output = result.stdout + result.stderr
-    failed = (result.returncode != 0 or "Error" in result.stderr or "simulation(s) aborted" in result.stdout
+def check_run(folder, returncode, stdout, stderr, limit_lines=None):
+    """Keep the log of a finished ngspice run, and raise if ngspice ended it with an error."""
+    output = stdout + stderr
+    (folder / "ngspice.log").write_text(output)
+    failed = (returncode != 0 or "Error" in stderr or "simulation(s) aborted" in stdout
               or "Simulation interrupted" in output)
     if failed:
         tail = "\n".join(output.splitlines()[-(limit_lines or 8):])
-        raise BotsineError(f"ngspice failed in {path.parent}:\n{tail}")
+        raise BotsineError(f"ngspice failed in {folder}:\n{tail}")
+
+
+def runnable(path):
+    path = Path(path)
+    if not (path.parent / ".spiceinit").is_file():
+        raise BotsineError(f"{path.parent} has no .spiceinit, so ngspice would run without the kit's settings")
+    return path
+
+
+def run_deck(path, limit_lines=None):
+    """Run one deck in its own folder. A run that ngspice ends with an error raises."""
+    path = runnable(path)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                            env=environment)
+    check_run(path.parent, result.returncode, result.stdout, result.stderr, limit_lines)
     return path.parent
+
+
+def run_timed(path, limit_lines=None):
+    """Run one deck as run_deck does, and return the CPU seconds of that ngspice process alone."""
+    path = runnable(path)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Reap the process with wait4, because its own rusage stays apart from runs on other threads.
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=stdout, stderr=stderr,
+                                   stdin=subprocess.DEVNULL, text=True, env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        check_run(path.parent, process.returncode, stdout.read(), stderr.read(), limit_lines)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_log(deck_text, kit_name, corner_name, run_dir, cells_dir=None, mismatch=False, seed=None, cells=CELL_FILES):
