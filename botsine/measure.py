@@ -27,6 +27,9 @@ CONDITION_LIMIT = 1e3
 CROSSING_LEVEL = 0.25
 STEER_LEVEL = 0.8
 
+WINDOW_FILE = "shape_window.dat"
+WINDOW_FIELDS = ("settle", "periods")
+
 BENCHES = {
     "shape": (("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in"), 64),
     "ripple": (("time", "i_outp", "i_outn", "v_clk"), 32),
@@ -81,6 +84,31 @@ def read_waveforms(path, columns):
     if steps.size:
         raise BotsineError(f"{path} time does not increase at line {rows[steps[0] + 1][0]}")
     return waveforms
+
+
+def read_window(path):
+    """Settle and measured periods that the shape deck recorded for the run it made."""
+    path = Path(path)
+    if not path.is_file():
+        raise BotsineError(f"{path} is missing, so the window that the deck ran is unknown")
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise BotsineError(f"{path} cannot be read: {error}") from None
+    if len(lines) != 2 or [name.lower() for name in lines[0]] != list(WINDOW_FIELDS) or len(lines[1]) != 2:
+        raise BotsineError(f"{path} must hold the line '{' '.join(WINDOW_FIELDS)}' and one line of their two values")
+
+    # parse the counts
+    counts = []
+    for name, text in zip(WINDOW_FIELDS, lines[1]):
+        try:
+            counts.append(int(text))
+        except ValueError:
+            raise BotsineError(f"{path}: {name} = {text!r} is not a whole number") from None
+    settle, periods = counts
+    if settle < 0 or periods < 1:
+        raise BotsineError(f"{path}: settle must be 0 or more and periods 1 or more (got {settle} and {periods})")
+    return settle, periods
 
 
 # find the window
@@ -517,15 +545,32 @@ def supply_figures(time, i_outp, i_outn, v_clk, i_vdd, fs, settle=SETTLE, period
 
 # run from the command line
 
-def measure(bench, path, fs, settle=SETTLE, periods=None):
-    """Figures of one bench from its wrdata file, and a one-line note for the log."""
+def shape_window(path, settle, periods):
+    """The window recorded beside a shape wrdata file, which must agree with any settle or periods asked."""
+    recorded = read_window(Path(path).with_name(WINDOW_FILE))
+    for name, asked, value in zip(WINDOW_FIELDS, (settle, periods), recorded):
+        if asked is not None and asked != value:
+            raise BotsineError(f"the deck recorded {name} = {value} in {WINDOW_FILE}, not the {asked} asked")
+    return recorded
+
+
+def measure(bench, path, fs, settle=None, periods=None):
+    """Figures of one bench from its wrdata file, and a one-line note for the log.
+
+    The shape bench's window is read from the deck's own record, the others take SETTLE and their default
+    periods unless told.
+    """
     columns, default_periods = BENCHES[bench]
+    if bench == "shape":
+        settle, periods = shape_window(path, settle, periods)
+    settle = SETTLE if settle is None else settle
     periods = default_periods if periods is None else periods
     waves = read_waveforms(path, columns)
     arrays = [waves[name] for name in columns]
     if bench == "shape":
         result = analyse_shape(*arrays, fs, settle, periods)
-        note = (f"shape: tau {result.delay * 1e12:.4g} ps, latency {result.latency} periods, "
+        note = (f"shape: {periods} periods after {settle} settling periods, "
+                f"tau {result.delay * 1e12:.4g} ps, latency {result.latency} periods, "
                 f"{result.steady_periods} steady periods for the envelope fit, envelope minimum "
                 f"{result.minima['fitted']:.4g} deg fitted and {result.minima['located']:.4g} deg located")
         return result.figures, note
@@ -581,8 +626,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=tuple(BENCHES))
     parser.add_argument("--dir", help="folder holding BENCH.dat (default $SIGNOFF_DIR, else the current folder)")
     parser.add_argument("--fs", type=float, help="sampling rate in Hz (default $SIGNOFF_FS)")
-    parser.add_argument("--settle", type=int, default=SETTLE, help="periods skipped before the window")
-    parser.add_argument("--periods", type=int, help="periods in the window (default depends on the bench)")
+    parser.add_argument("--settle", type=int,
+                        help=f"periods skipped before the window (default {SETTLE}, and for shape the deck's record)")
+    parser.add_argument("--periods", type=int,
+                        help=f"periods in the window (default depends on the bench, and for shape the deck's "
+                             f"record in {WINDOW_FILE}, which any value given must equal)")
     parser.add_argument("--decisions", choices=("exact", "count"),
                         help="exact withholds the shape figures on any decision error (default: exact where "
                              "$SIGNOFF_SEED is set and empty, a run without mismatch)")

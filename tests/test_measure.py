@@ -9,7 +9,8 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat
+from cases.synthetic import (EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat,
+                             write_window)
 
 SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
                "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg"]
@@ -25,6 +26,7 @@ def shape(waves, periods=PERIODS):
 
 def run(tmp_path, bench_name, waves, capsys):
     write_dat(tmp_path / f"{bench_name}.dat", waves)
+    write_window(tmp_path)
     code = measure.main([bench_name, "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
     out, err = capsys.readouterr()
     figures = {}
@@ -66,6 +68,7 @@ def test_command_line_prints_figures_only(tmp_path, capsys, monkeypatch):
     waves = bench()
     waves["v_extra"] = np.zeros_like(waves["time"])
     write_dat(tmp_path / "shape.dat", waves, ("v_in", "v_extra", "i_outn", "time", "v_clk", "v_bit", "i_outp"))
+    write_window(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FS", "1e9")
     assert measure.main(["shape", "--periods", str(PERIODS)]) == 0
@@ -818,6 +821,7 @@ def test_vdd_without_output_current_fails(tmp_path, capsys):
 
 def run_with_seed(tmp_path, waves, capsys, monkeypatch, seed, option=None):
     write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path)
     if seed is None:
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     else:
@@ -851,3 +855,99 @@ def test_clean_run_without_mismatch_prints_every_figure(tmp_path, capsys, monkey
 def test_decision_mode_option_wins(tmp_path, capsys, monkeypatch, seed, option, count):
     code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + 3), capsys, monkeypatch, seed, option)
     assert code == 0 and len(names) == count
+
+
+# read the shape deck's window record
+
+@pytest.mark.parametrize("text, expected", [
+    ("settle periods\n8 16\n", (8, 16)),
+    ("settle periods\n0 1\n", (0, 1)),
+    ("\n Settle  Periods \n\n 8   64\n\n", (8, 64)),
+])
+def test_window_record_reads(tmp_path, text, expected):
+    path = tmp_path / "shape_window.dat"
+    path.write_text(text)
+    print(f"{text!r} reads as {measure.read_window(path)}")
+    assert measure.read_window(path) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "must hold the line"),
+    ("settle periods\n", "must hold the line"),
+    ("periods settle\n16 8\n", "must hold the line"),
+    ("settle periods\n8\n", "must hold the line"),
+    ("settle periods\n8 16 2\n", "must hold the line"),
+    ("settle periods\n8 16\n8 16\n", "must hold the line"),
+    ("settle periods\n8 1.6e+01\n", r"periods = '1.6e\+01' is not a whole number"),
+    ("settle periods\neight 16\n", "settle = 'eight' is not a whole number"),
+    # one past each limit
+    ("settle periods\n8 0\n", "periods 1 or more"),
+    ("settle periods\n-1 16\n", "settle must be 0 or more"),
+], ids=["empty", "no values", "names swapped", "one value", "three values", "two value lines", "float periods",
+        "word settle", "no period", "negative settle"])
+def test_garbled_window_record_fails(tmp_path, text, message):
+    path = tmp_path / "shape_window.dat"
+    path.write_text(text)
+    with pytest.raises(measure.BotsineError, match=message) as failure:
+        measure.read_window(path)
+    print(failure.value)
+
+
+def test_shape_without_a_window_record_fails(tmp_path, capsys):
+    write_dat(tmp_path / "shape.dat", bench())
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 1 and out == ""
+    assert "shape_window.dat is missing" in err
+
+
+def test_garbled_window_record_fails_the_command(tmp_path, capsys):
+    write_dat(tmp_path / "shape.dat", bench())
+    (tmp_path / "shape_window.dat").write_text("settle periods\n8 sixteen\n")
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 1 and out == ""
+    assert "is not a whole number" in err
+
+
+def test_shape_measures_the_recorded_window(tmp_path, capsys):
+    # the scaled pulses lie after the 24 recorded periods, so only a 32-period window sees them
+    waves = bench()
+    late = waves["time"] > (SETTLE + 24) * TS + TAU
+    waves["i_outp"] = np.where(late, 1.05 * waves["i_outp"], waves["i_outp"])
+    write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path, SETTLE, 24)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 0, err
+    assert "24 periods after 8 settling periods" in err
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    expected = shape(waves, 24).figures
+    assert printed["area_mismatch_pct"] == pytest.approx(expected["area_mismatch_pct"], abs=1e-5)
+    assert abs(printed["area_mismatch_pct"] - shape(waves, PERIODS).figures["area_mismatch_pct"]) > 0.5
+
+
+def test_recorded_window_longer_than_the_file_fails(tmp_path, capsys):
+    # the synthetic file holds SETTLE + PERIODS + 4 periods, so a window of PERIODS + 5 runs past its end
+    write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path, SETTLE, PERIODS + 5)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    _, err = capsys.readouterr()
+    print(err)
+    assert code == 1
+    assert "file is shorter than" in err
+
+
+@pytest.mark.parametrize("option, asked", [("--periods", PERIODS - 1), ("--periods", PERIODS + 1),
+                                           ("--settle", SETTLE - 1), ("--settle", SETTLE + 1)])
+def test_window_asked_against_the_record(tmp_path, capsys, option, asked):
+    write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), option, str(asked)])
+    _, err = capsys.readouterr()
+    print(err)
+    assert code == 1
+    assert f"not the {asked} asked" in err

@@ -105,3 +105,8 @@ def write_dat(path, waves, columns=("time", "i_outp", "i_outn", "v_bit", "v_clk"
     table = np.column_stack([waves[name] for name in columns])
     header = " " + " ".join(f"{name:<16}" for name in columns)
     np.savetxt(path, table, fmt="%.10e", header=header, comments="")
+
+
+def write_window(folder, settle=SETTLE, periods=PERIODS):
+    """The window record that the shape deck writes beside shape.dat."""
+    (folder / "shape_window.dat").write_text(f"settle periods\n{settle} {periods}\n")
