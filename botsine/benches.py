@@ -23,7 +23,6 @@ STEP = "5p"
 # The solver may take up to 50 steps a period, which moved no figure by more than 0.04 in its unit.
 MAX_STEP = "20p"
 OPTIONS = ""
-GRID = ""
 # kit parameter that is 1 in a Monte Carlo sample, where the shape bench runs its shorter window
 MISMATCH_SWITCH = {"sky130": "MC_MM_SWITCH"}
 EDGE = 20e-12
@@ -61,7 +60,7 @@ def stop_time(periods, fs):
     return f"{(SETTLE + periods + 1.5) / fs:.6g}"
 
 
-def render_bench(kit_name, bench, periods=None):
+def render_bench(kit_name, bench, periods=None, sample_periods=None):
     if bench not in BENCHES:
         raise BotsineError(f"unknown bench {bench!r}; there are {', '.join(BENCHES)}")
     kit = load_kit(kit_name)
@@ -69,8 +68,7 @@ def render_bench(kit_name, bench, periods=None):
     periods = periods or BENCHES[bench]["periods"]
     edges = SETTLE + periods + 3
     settings = {"step": STEP, "max_step": MAX_STEP, "stop": stop_time(periods, fs), "wire_cap": WIRE_CAP,
-                "periods": periods, "settle": SETTLE, "options": f" {OPTIONS}" if OPTIONS else "",
-                "grid": f" {GRID}" if GRID else ""}
+                "periods": periods, "settle": SETTLE, "options": f" {OPTIONS}" if OPTIONS else ""}
     counted = f"{periods} periods"
 
     # give the shape bench its sample window
@@ -78,7 +76,7 @@ def render_bench(kit_name, bench, periods=None):
         if kit_name not in MISMATCH_SWITCH:
             raise BotsineError(f"kit {kit_name} names no mismatch switch, so the shape bench cannot tell a "
                                f"Monte Carlo sample from a nominal run")
-        sample_periods = min(periods, BENCHES[bench]["sample_periods"])
+        sample_periods = min(periods, sample_periods or BENCHES[bench]["sample_periods"])
         settings.update(switch=f"{{{MISMATCH_SWITCH[kit_name]}}}", sample_periods=sample_periods,
                         sample_stop=stop_time(sample_periods, fs))
         counted += f", {sample_periods} in a mismatch sample"

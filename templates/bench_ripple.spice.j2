@@ -9,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 option noinit{{ bench.options }}
 tran {{ bench.step }} {{ bench.stop }} 0 {{ bench.max_step }}
-linearize{{ bench.grid }}
+linearize
 let i_outp = i(Vop)
 let i_outn = i(Von)
 let v_bit = v(bitp) - v(bitn)

@@ -17,7 +17,7 @@ else
   set shape_periods = {{ bench.periods }}
   tran {{ bench.step }} {{ bench.stop }} 0 {{ bench.max_step }}
 end
-linearize{{ bench.grid }}
+linearize
 let i_outp = i(Vop)
 let i_outn = i(Von)
 let v_bit = v(bitp) - v(bitn)

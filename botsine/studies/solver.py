@@ -21,7 +21,8 @@ class Setting:
     name: str
     options: str
     max_step: str
-    grid: str = ""
+    # the tran step, which also sets the linearize grid
+    step: str = "5p"
 
 
 # The first entry is the reference, the settings of commit 48e56cc.
@@ -31,12 +32,15 @@ SETTINGS = (
     Setting("step_40p", "", "40p"),
     Setting("klu_reltol_2m", "klu reltol=2e-3", "20p"),
     Setting("klu_abstol", "klu abstol=1e-10 chgtol=1e-13", "20p"),
+    Setting("klu_step_25p", "klu", "25p"),
     Setting("klu_step_30p", "klu", "30p"),
     Setting("klu_step_40p", "klu", "40p"),
     Setting("klu_step_60p", "klu", "60p"),
     Setting("klu_trtol_14_step_40p", "klu trtol=14", "40p"),
     Setting("klu_gear_step_40p", "klu method=gear", "40p"),
-    Setting("klu_step_40p_grid_10p", "klu", "40p", "10p"),
+    Setting("klu_step_30p_grid_10p", "klu", "30p", "10p"),
+    Setting("klu_reltol_2m_step_30p", "klu reltol=2e-3", "30p"),
+    Setting("klu_reltol_2m_abstol_step_30p", "klu reltol=2e-3 abstol=1e-10 chgtol=1e-13", "30p"),
     Setting("klu_reltol_2m_step_60p", "klu reltol=2e-3", "60p"),
 )
 CORNERS = ("ss", "tt", "ff")
@@ -45,26 +49,24 @@ BOUNDS = {"rms_error_pct": 0.1, "area_mismatch_pct": 0.1, "phase_error_deg": 0.5
 RIPPLE_BOUND = 0.1
 SHAPE_FIGURES = ("rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors", "depth",
                  "envelope_h2_pct", "envelope_h3_pct")
-COLUMNS = ("setting", "options", "max_step", "grid", "bench", "corner", "cpu_s", *SHAPE_FIGURES, "cm_ripple_pct",
+COLUMNS = ("setting", "options", "step", "max_step", "bench", "corner", "cpu_s", *SHAPE_FIGURES, "cm_ripple_pct",
            "verdict", "note")
 OPTION_LINE = re.compile(r"(?m)^option noinit\b.*$")
-TRAN_LINE = re.compile(r"(?m)^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)[ \t]*$")
-LINEARIZE_LINE = re.compile(r"(?m)^(\s*)linearize\b.*$")
+TRAN_LINE = re.compile(r"(?m)^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)[ \t]*$")
 
 
 def with_setting(text, setting):
-    """A deck with its option line, the max step of its tran lines and its linearize grid set to a setting."""
+    """A deck with its option line and the step and max step of its tran lines set to a setting."""
     control = text.find("\n.control")
     if control < 0 or text.find("\n.endc", control) < 0:
         raise BotsineError("the deck has no .control section")
     head, body = text[:control], text[control:]
-    counts = [len(pattern.findall(body)) for pattern in (OPTION_LINE, TRAN_LINE, LINEARIZE_LINE)]
-    if counts[0] != 1 or not counts[1] or not counts[2]:
-        raise BotsineError(f"the deck's control section holds {counts[0]} 'option noinit' lines, {counts[1]} tran "
-                           f"lines with a max step and {counts[2]} linearize lines, so the setting cannot be applied")
+    options, trans = len(OPTION_LINE.findall(body)), len(TRAN_LINE.findall(body))
+    if options != 1 or not trans:
+        raise BotsineError(f"the deck's control section holds {options} 'option noinit' lines and {trans} tran "
+                           f"lines with a max step, so the setting cannot be applied")
     body = OPTION_LINE.sub(f"option noinit {setting.options}".rstrip(), body)
-    body = TRAN_LINE.sub(lambda match: match.group(1) + setting.max_step, body)
-    body = LINEARIZE_LINE.sub(lambda match: f"{match.group(1)}linearize {setting.grid}".rstrip(), body)
+    body = TRAN_LINE.sub(lambda match: match.group(1) + setting.step + match.group(3) + setting.max_step, body)
     return head + body
 
 
@@ -106,8 +108,8 @@ def run_one(kit, bench, corner, setting, source, folder):
     (folder / "deck.spice").write_text(with_setting((source / "run.sp").read_text(), setting))
     shutil.copy(source / "cells.spice", folder / "cells.spice")
     write_init(folder, kit)
-    row = {"setting": setting.name, "options": setting.options, "max_step": setting.max_step,
-           "grid": setting.grid, "bench": bench, "corner": corner}
+    row = {"setting": setting.name, "options": setting.options, "step": setting.step,
+           "max_step": setting.max_step, "bench": bench, "corner": corner}
     try:
         seconds = run_timed(folder / "deck.spice")
         fs = corner_table(load_kit(kit))[corner]["params"]["fs"]
@@ -116,7 +118,7 @@ def run_one(kit, bench, corner, setting, source, folder):
         print(f"solver {kit}: {setting.name} {bench} at {corner} failed: {' '.join(str(error).split())}", flush=True)
         return dict(row, verdict="failed", note=" ".join(str(error).split())[:200])
     names = SHAPE_FIGURES if bench == "shape" else ("cm_ripple_pct",)
-    row.update({name: figures[name] for name in names}, cpu_s=round(seconds, 2), note="")
+    row.update({name: figures[name] for name in names}, cpu_s=round(seconds, 2), verdict="ran", note="")
     print(f"solver {kit}: {setting.name} {bench} at {corner}: {seconds:.2f} s, "
           + ", ".join(f"{name} {row[name]:.5g}" for name in names), flush=True)
     return row
