@@ -20,9 +20,10 @@ SEED = 1
 OVERDRIVE_MV = (10.0, 200.0)
 WIRE_CAP = "20f"
 STEP = "5p"
-# The solver may take up to 50 steps a period, which moved no figure by more than 0.04 in its unit.
-MAX_STEP = "20p"
-OPTIONS = ""
+# KLU, RELTOL 2e-3 and a 30 ps max step were the fastest solver settings that kept the shape and ripple
+# figures within bounds at every corner (runs/solver_sky130.csv). A 40 ps step moved rms_error_pct by 0.15.
+MAX_STEP = "30p"
+OPTIONS = "klu reltol=2e-3"
 # kit parameter that is 1 in a Monte Carlo sample, where the shape bench runs its shorter window
 MISMATCH_SWITCH = {"sky130": "MC_MM_SWITCH"}
 EDGE = 20e-12

@@ -20,10 +20,9 @@ LATENCIES = (-1, 0, 1, 2, 3)
 SPACING_TOLERANCE = 0.1
 HARMONICS = 3
 # A relative error e in the samples can move the envelope fit by up to cond x e of its size. The shape bench
-# sets no RELTOL, so its samples carry ngspice's default of 1e-3, and past a condition number of 1e3 the
-# fitted terms can be all error. Whole periods give sqrt 2, because the columns are then orthogonal with
-# norms sqrt N and sqrt(N / 2).
-CONDITION_LIMIT = 1e3
+# sets RELTOL to 2e-3, and past a condition number of 500 the fitted terms can be all error. Whole periods
+# give sqrt 2, because the columns are then orthogonal with norms sqrt N and sqrt(N / 2).
+CONDITION_LIMIT = 500
 CROSSING_LEVEL = 0.25
 STEER_LEVEL = 0.8
 

@@ -14,11 +14,11 @@ REFERENCE = {"rms_error_pct": 3.85, "phase_error_deg": 4.64, "area_mismatch_pct"
 
 def test_setting_reaches_every_tran_line():
     deck = render_bench("sky130", "shape")
-    setting = solver.Setting("test", "klu reltol=2e-3", "60p", "10p")
+    setting = solver.Setting("test", "klu trtol=14", "60p", "10p")
     changed = solver.with_setting(deck, setting)
     lines = [line.strip() for line in changed.splitlines()]
     print("\n".join(line for line in lines if line.startswith(("option", "tran"))))
-    assert "option noinit klu reltol=2e-3" in lines
+    assert "option noinit klu trtol=14" in lines
     trans = [line.split() for line in lines if line.startswith("tran ")]
     assert len(trans) == 2
     assert all(fields[1] == "10p" and fields[-1] == "60p" for fields in trans)

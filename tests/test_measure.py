@@ -230,10 +230,10 @@ def test_envelope_fit_of_a_sample_that_is_not_finite_fails(name, value):
     assert f"envelope fit's {name} holds {value} at sample 3 of 512" in str(failure.value)
 
 
-@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.37, False), (0.36, True), (0.01, True)])
+@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.405, False), (0.40, True), (0.01, True)])
 def test_envelope_fit_over_part_of_a_period(spread, fails):
-    # 256 samples over 0.37 and 0.36 of a period give condition numbers of 912 and 1096 against the bound
-    # of 1000, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
+    # 256 samples over 0.405 and 0.40 of a period give condition numbers of 497 and 540 against the bound
+    # of 500, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
     time = (np.arange(256) / 256 * spread + 0.3) / FS
     angle = 2 * np.pi * FS * time
     magnitude = 1 + 0.5 * np.sin(angle) + 0.1 * np.cos(3 * angle)
@@ -247,7 +247,7 @@ def test_envelope_fit_over_part_of_a_period(spread, fails):
     with pytest.raises(measure.BotsineError) as failure:
         measure.envelope_fit(FS, time, magnitude)
     print(failure.value)
-    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 1000" \
+    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 500" \
         in str(failure.value)
 
 
