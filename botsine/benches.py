@@ -11,7 +11,8 @@ from .kit import corner_table, load_kit
 from .netlist import environment
 
 BENCHES = {
-    "shape": {"periods": 64, "sample_periods": 64},
+    # 52 periods kept area_mismatch_pct within 0.1 % of the full window on every sample (runs/window_sky130.csv)
+    "shape": {"periods": 64, "sample_periods": 52},
     "ripple": {"periods": 32},
     "supply": {"periods": 16},
 }
