@@ -1,14 +1,14 @@
 """The committed run-time record of the extracted shape bench."""
 
 import json
-import resource
 
 import pytest
 
 from botsine import BotsineError, budget
 
-RECORD = {"kit": "sky130", "bench": "shape", "corner": "tt", "netlist": "extracted", "ngspice_cpu_s": 15.0,
-          "cap_s": 15.0, "commit": "0000000", "command": "python3 -m botsine.budget sky130"}
+RECORD = {"kit": "sky130", "bench": "shape", "corner": "tt", "netlist": "extracted", "ngspice_cpu_s": 25.0,
+          "cap_s": 25.0, "sample": 1, "sample_cpu_s": 12.0, "sample_cap_s": 12.0, "commit": "0000000",
+          "command": "python3 -m botsine.budget sky130"}
 
 
 def written(tmp_path, **changes):
@@ -20,13 +20,28 @@ def written(tmp_path, **changes):
 def test_committed_record_reads():
     record = budget.read_record(budget.record_path("sky130"))
     print(f"{record['bench']} at {record['corner']} on the {record['netlist']} netlist: "
-          f"{record['ngspice_cpu_s']} s against {record['cap_s']} s, commit {record['commit']}")
+          f"{record['ngspice_cpu_s']} s against {record['cap_s']} s, mismatch sample {record['sample']} "
+          f"{record['sample_cpu_s']} s against {record['sample_cap_s']} s, commit {record['commit']}")
 
 
-@pytest.mark.parametrize("seconds, within", [(15.0, True), (15.01, False), (14.99, True)])
-def test_cap_edges(tmp_path, seconds, within):
-    record = budget.read_record(written(tmp_path, ngspice_cpu_s=seconds))
-    print(f"{seconds} s against {record['cap_s']} s")
+def test_committed_record_holds_the_caps_of_the_review():
+    record = budget.read_record(budget.record_path("sky130"))
+    assert (record["cap_s"], record["sample_cap_s"]) == (budget.CAP_S, budget.SAMPLE_CAP_S) == (25.0, 12.0)
+    assert budget.within_cap(record), (f"{record['ngspice_cpu_s']} s and {record['sample_cpu_s']} s against "
+                                       f"{record['cap_s']} s and {record['sample_cap_s']} s")
+
+
+@pytest.mark.parametrize("seconds, sample_seconds, within", [
+    (25.0, 12.0, True),
+    (24.99, 11.99, True),
+    (25.01, 12.0, False),
+    (25.0, 12.01, False),
+    (25.01, 11.0, False),
+    (20.0, 12.01, False),
+])
+def test_cap_edges(tmp_path, seconds, sample_seconds, within):
+    record = budget.read_record(written(tmp_path, ngspice_cpu_s=seconds, sample_cpu_s=sample_seconds))
+    print(f"{seconds} s against {record['cap_s']} s, {sample_seconds} s against {record['sample_cap_s']} s")
     assert budget.within_cap(record) is within
 
 
@@ -41,6 +56,12 @@ def test_missing_record_fails(tmp_path):
     (json.dumps(dict(RECORD, ngspice_cpu_s="28")), "is not a number"),
     (json.dumps(dict(RECORD, ngspice_cpu_s=0)), "is not positive"),
     (json.dumps(dict(RECORD, commit=7)), "is not text"),
+    (json.dumps({name: value for name, value in RECORD.items() if name != "sample_cpu_s"}), "has no sample_cpu_s"),
+    (json.dumps({name: value for name, value in RECORD.items() if name != "sample_cap_s"}), "has no sample_cap_s"),
+    (json.dumps(dict(RECORD, sample_cpu_s=None)), "is not a number"),
+    (json.dumps(dict(RECORD, sample_cpu_s=-1.0)), "sample_cpu_s = -1.0 is not positive"),
+    (json.dumps(dict(RECORD, sample=1.5)), "is not a whole number"),
+    (json.dumps(dict(RECORD, sample=True)), "is not a whole number"),
 ])
 def test_garbled_record_fails(tmp_path, text, message):
     path = tmp_path / "budget.json"
@@ -66,7 +87,7 @@ CELLS = ".subckt wire a b\nRw0 a b 1k\n.ends wire\n"
 
 def deck_folder(tmp_path, deck=DECK, cells=CELLS):
     folder = tmp_path / "tt"
-    folder.mkdir()
+    folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text(cells)
     return folder
@@ -99,11 +120,20 @@ def test_time_run_refuses_a_missing_file(tmp_path, missing, message):
 
 
 def test_time_run_refuses_a_run_without_cpu_time(tmp_path, monkeypatch):
-    # every reading the same, as if ngspice had taken no time
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    monkeypatch.setattr(budget.resource, "getrusage", lambda who: usage)
+    # a reading of no time, as a process reaped without its usage would give
+    monkeypatch.setattr(budget, "run_timed", lambda path: 0.0)
     with pytest.raises(BotsineError, match="was not timed"):
         budget.time_run("sky130", deck_folder(tmp_path), tmp_path / "run")
+
+
+def test_timed_runs_side_by_side_count_only_their_own_process(tmp_path):
+    # one deck ten times as long as the other, run at the same time
+    long_deck = DECK.replace("tran 1p 100n", "tran 1p 1000n")
+    folders = [deck_folder(tmp_path / name, deck=deck) for name, deck in (("short", DECK), ("long", long_deck))]
+    with budget.ThreadPoolExecutor(max_workers=2) as pool:
+        short, long = pool.map(lambda folder: budget.time_run("sky130", folder, folder.parent / "run"), folders)
+    print(f"short deck {short:.3f} s, long deck {long:.3f} s")
+    assert long > 3 * short
 
 
 @pytest.mark.parametrize("cells, accepted", [
