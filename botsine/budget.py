@@ -19,6 +19,8 @@ CORNER = "tt"
 CAP_S = 25.0
 SAMPLE_CAP_S = 12.0
 SAMPLE = 1
+# signoff sim runs no fewer than two samples
+DRAWN = 2
 FIELDS = {"kit": str, "bench": str, "corner": str, "netlist": str, "ngspice_cpu_s": float, "cap_s": float,
           "sample": int, "sample_cpu_s": float, "sample_cap_s": float, "commit": str, "command": str}
 
@@ -48,7 +50,7 @@ def signoff_decks(kit, out=None):
     out = Path(out or ROOT / "build" / "budget" / kit)
     environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
     command = ["signoff", "sim", f"signoff/botsine_{kit}.toml", BENCH, "--corner", CORNER,
-               "--samples", str(SAMPLE), "-j", "2", "--out", str(out)]
+               "--samples", str(max(DRAWN, SAMPLE)), "-j", "2", "--out", str(out)]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     folders = []
