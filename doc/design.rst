@@ -1555,3 +1555,197 @@ already decide.
 
 The SG13G2 first cut is written, and has no cells yet, because SG13G2 has no
 cell template yet.
+
+Benches and run time
+--------------------
+
+The CI run on two cores spends most of its time in the extracted Monte Carlo
+of the shape bench, 30 samples at each of ss, tt and ff. The design review
+(R19) caps an extracted mismatch sample of the shape bench at 12 s of CPU,
+trim search included, and the nominal extracted run at 25 s. You time both
+with ``python3 -m botsine.budget sky130``. It has signoff write and run its
+own extracted shape deck at tt with two mismatch samples, runs copies of the
+nominal deck and of the first sample single-threaded with the kit's init
+lines, and records the CPU time of each ngspice process in
+``runs/budget_sky130.json``.
+
+.. list-table:: CPU time of the extracted shape bench at tt, single-threaded
+   :header-rows: 1
+
+   * - run
+     - commit 48e56cc
+     - commit 5b269d0
+     - cap
+   * - nominal
+     - 51.82 s
+     - 14.06 s
+     - 25 s
+   * - mismatch sample 1
+     - not timed
+     - 12.12 s
+     - 12 s
+
+The figure of commit 48e56cc was made with
+``python3 -m botsine.budget sky130 --out build/budget_before.json``, when the
+command timed the nominal run alone. A sample then ran the same 64 periods
+as the nominal run. Neither commit has the trim search, which adds up to
+30 % to a sample, so the mismatch sample misses its cap already without it
+and is listed in the open items. The nominal run should stay within its cap
+with the trim.
+
+Note that every CPU time here was taken on a shared machine beside other
+runs. The reference deck at tt took 49.6 s and 56.4 s in two runs of the
+solver study, so a difference of a few seconds between two settings does not
+rank them.
+
+Solver settings
+~~~~~~~~~~~~~~~
+
+Every bench runs with KLU, RELTOL 2e-3 and a 30 ps max step at a 5 ps print
+step (``option noinit klu reltol=2e-3`` and ``tran 5p STOP 0 30p``). The
+setting was chosen by ``python3 -m botsine.studies.solver sky130 --workers 3``
+at commit cedae45, whose table is ``runs/solver_sky130.csv``. The study runs
+signoff's extracted shape deck at ss, tt and ff with the reference settings
+of commit 48e56cc (the Sparse solver, the default RELTOL of 1e-3 and a 20 ps
+max step) and with 14 other settings. It takes the fastest setting, by CPU
+time summed over the three corners, whose rms_error_pct and
+area_mismatch_pct stay within 0.1 and whose phase_error_deg stays within
+0.5° of the reference at every corner, with decision_errors unchanged. It
+then runs the ripple bench at that setting, which must keep cm_ripple_pct
+within 0.1 % of Idc.
+
+.. list-table:: Shape bench settings against the reference, commit cedae45
+   :header-rows: 1
+
+   * - setting
+     - CPU ss / tt / ff (s)
+     - largest change of rms_error_pct / phase_error_deg / area_mismatch_pct
+     - verdict
+   * - reference (Sparse, 20 ps)
+     - 57.1 / 56.4 / 55.6
+     -
+     - reference
+   * - KLU
+     - 27.6 / 25.8 / 29.3
+     - 0.000 / 0.000 / 0.000
+     - within
+   * - Sparse, 40 ps
+     - 43.9 / 48.6 / 49.0
+     - 0.154 / 0.141 / 0.002
+     - outside
+   * - KLU, RELTOL 2e-3
+     - 26.8 / 34.6 / 37.9
+     - 0.000 / 0.002 / 0.001
+     - within
+   * - KLU, ABSTOL 1e-10, CHGTOL 1e-13
+     - 31.4 / 29.4 / 30.2
+     - 0.000 / 0.000 / 0.000
+     - within
+   * - KLU, 25 ps
+     - 24.7 / 23.6 / 24.1
+     - 0.032 / 0.037 / 0.001
+     - within
+   * - KLU, 30 ps
+     - 21.4 / 24.6 / 33.1
+     - 0.067 / 0.055 / 0.001
+     - within
+   * - KLU, 40 ps
+     - 19.6 / 16.8 / 20.1
+     - 0.154 / 0.141 / 0.002
+     - outside
+   * - KLU, 60 ps
+     - 21.3 / 25.3 / 26.3
+     - 0.322 / 0.491 / 0.025
+     - outside
+   * - KLU, TRTOL 14, 40 ps
+     - 15.2 / 17.3 / 19.4
+     - 0.154 / 0.136 / 0.003
+     - outside
+   * - KLU, Gear, 40 ps
+     - 17.3 / 16.1 / 26.8
+     - 0.363 / 0.663 / 0.006
+     - outside
+   * - KLU, 30 ps, 10 ps print step
+     - 23.3 / 25.3 / 20.2
+     - 0.068 / 0.058 / 0.001
+     - within
+   * - KLU, RELTOL 2e-3, 30 ps
+     - 18.2 / 17.8 / 20.5
+     - 0.067 / 0.055 / 0.001
+     - chosen
+   * - KLU, RELTOL 2e-3, ABSTOL 1e-10, CHGTOL 1e-13, 30 ps
+     - 18.3 / 19.8 / 19.8
+     - 0.067 / 0.055 / 0.001
+     - within
+   * - KLU, RELTOL 2e-3, 60 ps
+     - 17.7 / 22.3 / 25.2
+     - 0.329 / 0.580 / 0.023
+     - outside
+
+KLU alone halves the time and leaves every figure as it was. The rest of the
+gain comes from the max step, and a TRTOL of 14 gives the figures of the
+plain 40 ps step, because the solver runs at its max step and truncation
+error does not limit it. At 40 ps rms_error_pct moves by 0.154 at ff, so
+30 ps is the longest step within bounds. The chosen setting and the one with
+ABSTOL and CHGTOL loosened as well differ by 1.4 s over three corners, which
+is within the spread of the timings.
+
+At the chosen setting the ripple bench gives cm_ripple_pct of 3.970 / 3.030
+/ 1.709 % at ss / tt / ff against 3.959 / 3.010 / 1.685 % with the reference,
+a change of 0.024 % of Idc at most, and its CPU time falls from 30.6 / 30.5 /
+30.6 s to 13.2 / 9.9 / 10.6 s. The supply bench takes the same setting and
+was not compared. The envelope fit of ``botsine.measure`` refuses a
+condition number above 500, because RELTOL 2e-3 lets the samples carry twice
+the relative error of the default.
+
+Window of a mismatch sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a Monte Carlo sample signoff sets MC_MM_SWITCH to 1, and to 0 in a
+nominal run. The shape deck reads the switch with ``.csparam`` and, in a
+sample, measures 52 periods after the 8 settling periods instead of 64. The
+deck writes the settling and measured period counts that it ran to
+``shape_window.dat``, and ``python3 -m botsine.measure shape`` measures that
+window. The measurement fails when the record is missing or garbled, or when
+it disagrees with a ``--settle`` or ``--periods`` that you give. Nominal runs
+keep the full window, so their figures do not change. A kit must name its
+mismatch switch in ``botsine/benches.py`` before its shape bench can be
+rendered, and only SKY130 does so far.
+
+The count was chosen by ``python3 -m botsine.studies.window sky130
+--workers 3`` at commit 9aef0e9, whose table is ``runs/window_sky130.csv``.
+The study runs ``signoff sim`` on a copy of the configuration with five
+samples (seeds 1 to 5) at tt and ff, once with the full window and once for
+each shorter window. It takes the fewest periods whose area_mismatch_pct is
+within 0.1 % of the full window's on every sample, with every figure still
+printed.
+
+.. list-table:: Largest change of area_mismatch_pct from the 64-period window over five samples, commit 9aef0e9
+   :header-rows: 1
+
+   * - measured periods
+     - tt (%)
+     - ff (%)
+     - verdict
+   * - 32
+     - 0.111
+     - 0.084
+     - outside
+   * - 44
+     - 0.109
+     - 0.068
+     - outside
+   * - 52
+     - 0.082
+     - 0.045
+     - chosen
+   * - 60
+     - 0.082
+     - 0.044
+     - within
+
+Every change is negative, and it is nearly the same on every sample of a
+corner. A pulse's area depends on its place in a run of equal bits, so the
+figure follows the mix of pulses in the window, and the last periods of the
+64-period sequence raise it by about 0.1 % over any shorter window. Every
+figure was printed at every window. The ss corner was not compared.
