@@ -1594,9 +1594,9 @@ and is listed in the open items. The nominal run should stay within its cap
 with the trim.
 
 Note that every CPU time here was taken on a shared machine beside other
-runs. The reference deck at tt took 49.6 s and 56.4 s in two runs of the
-solver study, so a difference of a few seconds between two settings does not
-rank them.
+runs. The chosen solver setting took 17.8 s at tt in the solver study below
+and 14.06 s in the budget record, so a difference of a few seconds between
+two settings does not rank them.
 
 Solver settings
 ~~~~~~~~~~~~~~~
@@ -1683,9 +1683,9 @@ within 0.1 % of Idc.
      - outside
 
 KLU alone halves the time and leaves every figure as it was. The rest of the
-gain comes from the max step, and a TRTOL of 14 gives the figures of the
-plain 40 ps step, because the solver runs at its max step and truncation
-error does not limit it. At 40 ps rms_error_pct moves by 0.154 at ff, so
+gain comes from the max step. A TRTOL of 14 gives nearly the figures of the
+plain 40 ps step, so truncation error limits few steps and the max step sets
+the time step. At 40 ps rms_error_pct moves by 0.154 at ff, so
 30 ps is the longest step within bounds. The chosen setting and the one with
 ABSTOL and CHGTOL loosened as well differ by 1.4 s over three corners, which
 is within the spread of the timings.
