@@ -129,13 +129,21 @@ def test_time_run_refuses_a_run_without_cpu_time(tmp_path, monkeypatch):
         budget.time_run("sky130", deck_folder(tmp_path), tmp_path / "run")
 
 
-def test_timed_runs_side_by_side_count_only_their_own_process(tmp_path):
-    # one deck ten times as long as the other, run at the same time
+@pytest.mark.parametrize("order", ["long first", "side by side"])
+def test_timed_runs_count_only_their_own_process(tmp_path, order):
+    # one deck ten times as long as the other
     long_deck = DECK.replace("tran 1p 100n", "tran 1p 1000n")
-    folders = [deck_folder(tmp_path / name, deck=deck) for name, deck in (("short", DECK), ("long", long_deck))]
-    with budget.ThreadPoolExecutor(max_workers=2) as pool:
-        short, long = pool.map(lambda folder: budget.time_run("sky130", folder, folder.parent / "run"), folders)
-    print(f"short deck {short:.3f} s, long deck {long:.3f} s")
+    folders = [deck_folder(tmp_path / name, deck=deck) for name, deck in (("long", long_deck), ("short", DECK))]
+
+    def timed(folder):
+        return budget.time_run("sky130", folder, folder.parent / "run")
+
+    if order == "long first":
+        long, short = [timed(folder) for folder in folders]
+    else:
+        with budget.ThreadPoolExecutor(max_workers=2) as pool:
+            long, short = pool.map(timed, folders)
+    print(f"{order}: long deck {long:.3f} s, short deck {short:.3f} s")
     assert long > 3 * short
 
 
