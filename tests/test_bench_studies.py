@@ -1,9 +1,12 @@
 """Solver and window studies of the shape bench."""
 
+import shutil
+
 import pytest
 
-from botsine import BotsineError
-from botsine.benches import render_bench
+from botsine import BotsineError, measure
+from botsine.benches import BENCHES, SETTLE, render_bench
+from botsine.simulate import run_deck, write_init
 from botsine.studies import solver, window
 
 CORNERS = solver.CORNERS
@@ -187,3 +190,38 @@ def test_sample_missing_a_figure_is_unprintable(tmp_path):
 def test_sample_folder_that_did_not_run_the_window_fails(tmp_path, switch, periods, message):
     with pytest.raises(BotsineError, match=message):
         window.sample_row(sample_folder(tmp_path, switch, periods), 44, "tt", 1)
+
+
+# run the shape deck's control section on stand-in cells
+
+STAND_INS = """.param vdd=1.8 fs=1e9 vclk_cm=1.3 vclk_amp=0.3 vin_cm=1.3 vout=1.3 iref=20e-6
+.param MC_MM_SWITCH={switch}
+.subckt comparator_latch clkp clkn inp inn outp outn ibias vdd vss
+Rp inp outp 1k
+Rn inn outn 1k
+Rb ibias vss 10k
+.ends comparator_latch
+.subckt sine_shaper clkp clkn bitp bitn outp outn ibias vdd vss
+Rp outp vss 10k
+Rn outn vss 10k
+Rb ibias vss 10k
+.ends sine_shaper
+"""
+
+
+@pytest.mark.parametrize("switch, periods", [(0, BENCHES["shape"]["periods"]),
+                                             (1, BENCHES["shape"]["sample_periods"])],
+                         ids=["nominal", "mismatch sample"])
+def test_shape_deck_runs_the_sample_window_only_in_a_sample(tmp_path, switch, periods):
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so the deck cannot be run"
+    title, _, body = render_bench("sky130", "shape").partition("\n")
+    deck = tmp_path / "deck.spice"
+    deck.write_text(f"{title}\n{STAND_INS.format(switch=switch)}{body}")
+    write_init(tmp_path, "sky130")
+    run_deck(deck)
+
+    recorded = measure.read_window(tmp_path / measure.WINDOW_FILE)
+    time = measure.read_waveforms(tmp_path / "shape.dat", ("time",))["time"]
+    print(f"MC_MM_SWITCH={switch}: recorded {recorded}, data ends at {time[-1] * 1e9:.4g} ns")
+    assert recorded == (SETTLE, periods)
+    assert time[-1] == pytest.approx((SETTLE + periods + 1.5) * 1e-9, abs=1e-12)
