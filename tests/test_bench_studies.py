@@ -225,3 +225,15 @@ def test_shape_deck_runs_the_sample_window_only_in_a_sample(tmp_path, switch, pe
     print(f"MC_MM_SWITCH={switch}: recorded {recorded}, data ends at {time[-1] * 1e9:.4g} ns")
     assert recorded == (SETTLE, periods)
     assert time[-1] == pytest.approx((SETTLE + periods + 1.5) * 1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["sky130", "--periods", "52,x"], "not a list of whole numbers"),
+    (["sky130", "--periods", "64"], "between 1 and 63"),
+    (["sky130", "--periods", "0,52"], "between 1 and 63"),
+], ids=["word", "full window", "no period"])
+def test_window_study_refuses_a_bad_window(argv, message, capsys):
+    assert window.main(argv) == 2
+    err = capsys.readouterr().err
+    print(err)
+    assert message in err

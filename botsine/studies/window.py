@@ -66,16 +66,16 @@ def sample_row(folder, periods, corner, sample):
     return row
 
 
-def run_window(kit, periods, folder, workers):
+def run_window(kit, periods, folder, workers, corners=CORNERS):
     config = config_copy(kit, periods, folder)
-    out = folder / f"signoff_{periods}"
+    out = folder / f"signoff_{periods}_{'_'.join(corners)}"
     environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "shape", "--corner", ",".join(CORNERS),
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "shape", "--corner", ",".join(corners),
                "--samples", str(SAMPLES), "-j", str(workers), "--out", str(out)]
     print(" ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     rows = [sample_row(out / "spec" / "shape" / f"{corner}_sample_{sample}", periods, corner, sample)
-            for corner in CORNERS for sample in range(1, SAMPLES + 1)]
+            for corner in corners for sample in range(1, SAMPLES + 1)]
     for row in rows:
         print(f"window {kit}: {periods} periods, {row['corner']} sample {row['sample']} (seed {row['seed']}): "
               f"area_mismatch_pct {row['area_mismatch_pct']}, {row['verdict']}", flush=True)
@@ -99,12 +99,12 @@ def judge(rows, full):
     return rows
 
 
-def choose(rows, full):
+def choose(rows, full, corners=CORNERS):
     """The fewest periods whose every sample at every corner is within the bound, else the full window."""
     passing = []
     for periods in sorted({row["periods"] for row in rows} - {full}):
         own = [row for row in rows if row["periods"] == periods]
-        if len(own) == len(CORNERS) * SAMPLES and all(row["verdict"] == "within" for row in own):
+        if len(own) == len(corners) * SAMPLES and all(row["verdict"] == "within" for row in own):
             passing.append(periods)
     return passing[0] if passing else full
 
@@ -117,19 +117,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m botsine.studies.window", description=__doc__)
     parser.add_argument("kit", choices=KITS)
     parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--corners", default=",".join(CORNERS), help="corners with commas between them")
+    parser.add_argument("--periods", default=",".join(map(str, CANDIDATES)),
+                        help="shorter windows to compare, with commas between them")
     parser.add_argument("--out", help="record to write (default runs/window_KIT.csv)")
     args = parser.parse_args(argv)
     command = " ".join(["python3 -m botsine.studies.window", *(argv if argv is not None else sys.argv[1:])])
     folder = ROOT / "build" / "studies" / "window" / args.kit
     full = BENCHES["shape"]["periods"]
     try:
-        print(f"window {args.kit}: {SAMPLES} mismatch samples at {', '.join(CORNERS)} over {full} periods and "
-              f"over {', '.join(map(str, CANDIDATES))}", flush=True)
+        corners = tuple(args.corners.split(","))
+        try:
+            candidates = [int(text) for text in args.periods.split(",")]
+        except ValueError:
+            raise BotsineError(f"--periods {args.periods!r} is not a list of whole numbers") from None
+        if any(not 1 <= periods < full for periods in candidates):
+            raise BotsineError(f"every window of --periods must lie between 1 and {full - 1} periods")
+        print(f"window {args.kit}: {SAMPLES} mismatch samples at {', '.join(corners)} over {full} periods and "
+              f"over {', '.join(map(str, candidates))}", flush=True)
         rows = []
-        for periods in (full, *CANDIDATES):
-            rows += run_window(args.kit, periods, folder, args.workers)
+        for periods in (full, *candidates):
+            rows += run_window(args.kit, periods, folder, args.workers, corners)
         judge(rows, full)
-        chosen = choose(rows, full)
+        chosen = choose(rows, full, corners)
         out = Path(args.out) if args.out else record_path(args.kit)
         out.parent.mkdir(parents=True, exist_ok=True)
         with open(out, "w", newline="") as handle:
