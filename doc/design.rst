@@ -1748,4 +1748,10 @@ Every change is negative, and it is nearly the same on every sample of a
 corner. A pulse's area depends on its place in a run of equal bits, so the
 figure follows the mix of pulses in the window, and the last periods of the
 64-period sequence raise it by about 0.1 % over any shorter window. Every
-figure was printed at every window. The ss corner was not compared.
+figure was printed at every window.
+
+The ss corner was compared afterwards at 52 periods alone, with
+``python3 -m botsine.studies.window sky130 --corners ss --periods 52 --out
+runs/window_sky130_ss.csv --workers 3`` at commit aa73629. Its largest
+change is 0.0996 % (sample 1), within the bound by only 0.0004 %, so a window
+shorter than 52 periods should not be taken for ss without a new comparison.

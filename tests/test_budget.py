@@ -158,3 +158,40 @@ def test_extracted_deck_needs_a_wire_resistor(tmp_path, cells, accepted):
     else:
         with pytest.raises(BotsineError, match="holds no wire resistors"):
             budget.extracted_deck(folder)
+
+
+# find signoff's run folders
+
+FIGURES = "rms_error_pct = 3.9\narea_mismatch_pct = 0.03\n"
+
+
+@pytest.mark.parametrize("logs, message", [
+    ({"tt": FIGURES, "tt_sample_1": FIGURES}, None),
+    ({"tt": FIGURES}, "tt_sample_1/post.log"),
+    ({"tt_sample_1": FIGURES}, "tt/post.log"),
+    ({"tt": "decision_errors = 1\n", "tt_sample_1": FIGURES}, "tt/post.log"),
+    ({"tt": FIGURES, "tt_sample_1": ""}, "tt_sample_1/post.log"),
+], ids=["both", "no sample", "no nominal run", "figures withheld", "empty sample log"])
+def test_signoff_folders_need_shape_figures(tmp_path, monkeypatch, logs, message):
+    # stand in for signoff sim, which would have written these logs
+    for name, text in logs.items():
+        folder = tmp_path / "spec" / "shape" / name
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+    monkeypatch.setattr(budget.shutil, "which", lambda tool: f"/bin/{tool}")
+    monkeypatch.setattr(budget.subprocess, "run",
+                        lambda *args, **kwargs: budget.subprocess.CompletedProcess(args, 1, "", ""))
+    if message is None:
+        assert budget.signoff_decks("sky130", tmp_path) == [tmp_path / "spec" / "shape" / name
+                                                            for name in ("tt", "tt_sample_1")]
+        return
+    with pytest.raises(BotsineError, match="left no shape figures") as failure:
+        budget.signoff_decks("sky130", tmp_path)
+    print(failure.value)
+    assert message in str(failure.value)
+
+
+def test_signoff_folders_need_signoff(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget.shutil, "which", lambda tool: None if tool == "signoff" else f"/bin/{tool}")
+    with pytest.raises(BotsineError, match="signoff is not on PATH"):
+        budget.signoff_decks("sky130", tmp_path)
