@@ -1688,7 +1688,7 @@ plain 40 ps step, so truncation error limits few steps and the max step sets
 the time step. At 40 ps rms_error_pct moves by 0.154 at ff, so
 30 ps is the longest step within bounds. Of the figures that the study
 does not judge, the chosen setting moves depth by 0.002 and envelope_h3_pct
-by 0.10 to 0.17 % (at ss and ff), so records made before it, such as the
+by 0.10 to 0.17 % (most at ff), so records made before it, such as the
 parity records, must be made again. The chosen setting and the one with
 ABSTOL and CHGTOL loosened as well differ by 1.4 s over three corners, which
 is within the spread of the timings.
