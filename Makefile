@@ -42,7 +42,7 @@ tables: | $(PYTHON)
 first-cut: | $(PYTHON)
 	$(WITH_VENV) $(PYTHON) -m botsine.cli size --first-cut --kit $(KIT)
 
-# CPU time of the extracted shape run, recorded in runs/
+# CPU time of the extracted shape run and of one mismatch sample, recorded in runs/
 budget: build
 	$(WITH_VENV) $(PYTHON) -m botsine.budget $(KIT)
 
