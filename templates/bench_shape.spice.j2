@@ -31,12 +31,14 @@ alterparam trim{{ bench.trim_bits - 1 }} = $&bit
 {%- endmacro -%}
 
 {% include 'bench_drive.j2' %}
+* read the mismatch switch, 1 in a Monte Carlo sample and 0 otherwise
+.csparam mismatch_sample={{ bench.switch }}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
+option noinit{{ bench.options }}
 
 * trim search: read the split with the latch input held high and low, set the code
 * from it and the nominal step, read once more and move by a step where that helps
@@ -66,7 +68,13 @@ echo unit_current = {{ bench.trim_unit }} >> trim.txt
 * measured run
 alterparam hold = 0
 reset
-tran {{ bench.step }} {{ bench.stop }} 0 {{ bench.max_step }}
+if mismatch_sample > 0
+  set shape_periods = {{ bench.sample_periods }}
+  tran {{ bench.step }} {{ bench.sample_stop }} 0 {{ bench.max_step }}
+else
+  set shape_periods = {{ bench.periods }}
+  tran {{ bench.step }} {{ bench.stop }} 0 {{ bench.max_step }}
+end
 linearize
 let i_outp = i(Vop)
 let i_outn = i(Von)
@@ -75,6 +83,9 @@ let v_clk = v(clkp) - v(clkn)
 let v_in = v(inp) - v(inn)
 let i_vdd = i(Vdd)
 wrdata shape.dat i_outp i_outn v_bit v_clk v_in i_vdd
+* record the window for botsine.measure
+echo "settle periods" > shape_window.dat
+echo "{{ bench.settle }} $shape_periods" >> shape_window.dat
 .endc
 
 .end

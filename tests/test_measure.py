@@ -9,7 +9,8 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat, write_trim
+from cases.synthetic import (EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat,
+                             write_trim, write_window)
 
 SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
                "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg", "split_pct",
@@ -26,6 +27,7 @@ def shape(waves, periods=PERIODS):
 
 def run(tmp_path, bench_name, waves, capsys):
     write_dat(tmp_path / f"{bench_name}.dat", waves)
+    write_window(tmp_path)
     code = measure.main([bench_name, "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
     out, err = capsys.readouterr()
     figures = {}
@@ -67,6 +69,7 @@ def test_command_line_prints_figures_only(tmp_path, capsys, monkeypatch):
     waves = bench()
     waves["v_extra"] = np.zeros_like(waves["time"])
     write_dat(tmp_path / "shape.dat", waves, ("v_in", "v_extra", "i_outn", "time", "v_clk", "v_bit", "i_outp"))
+    write_window(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FS", "1e9")
     assert measure.main(["shape", "--periods", str(PERIODS)]) == 0
@@ -228,10 +231,10 @@ def test_envelope_fit_of_a_sample_that_is_not_finite_fails(name, value):
     assert f"envelope fit's {name} holds {value} at sample 3 of 512" in str(failure.value)
 
 
-@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.37, False), (0.36, True), (0.01, True)])
+@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.405, False), (0.40, True), (0.01, True)])
 def test_envelope_fit_over_part_of_a_period(spread, fails):
-    # 256 samples over 0.37 and 0.36 of a period give condition numbers of 912 and 1096 against the bound
-    # of 1000, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
+    # 256 samples over 0.405 and 0.40 of a period give condition numbers of 497 and 540 against the bound
+    # of 500, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
     time = (np.arange(256) / 256 * spread + 0.3) / FS
     angle = 2 * np.pi * FS * time
     magnitude = 1 + 0.5 * np.sin(angle) + 0.1 * np.cos(3 * angle)
@@ -245,7 +248,7 @@ def test_envelope_fit_over_part_of_a_period(spread, fails):
     with pytest.raises(measure.BotsineError) as failure:
         measure.envelope_fit(FS, time, magnitude)
     print(failure.value)
-    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 1000" \
+    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 500" \
         in str(failure.value)
 
 
@@ -819,6 +822,7 @@ def test_vdd_without_output_current_fails(tmp_path, capsys):
 
 def run_with_seed(tmp_path, waves, capsys, monkeypatch, seed, option=None):
     write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path)
     if seed is None:
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     else:
@@ -903,6 +907,7 @@ def test_split_matches_the_area_figure_of_an_offset(tmp_path, capsys, offset):
     # an offset of the output difference whatever the bit is what the held bits read as split
     waves = bench(offset=offset)
     write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path)
     write_trim(tmp_path, IDC * (1 + offset), -IDC * (1 - offset))
     code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
     out, err = capsys.readouterr()
@@ -931,6 +936,7 @@ GOOD = "".join(f"{name} = {value:.9g}\n" for name, value in record().items())
 ])
 def test_bad_trim_record_fails(tmp_path, capsys, text, message):
     write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path)
     if text is None:
         (tmp_path / "trim.txt").unlink()
     else:
@@ -941,3 +947,99 @@ def test_bad_trim_record_fails(tmp_path, capsys, text, message):
     print(err)
     assert code != 0 and out == ""
     assert message in err
+
+
+# read the shape deck's window record
+
+@pytest.mark.parametrize("text, expected", [
+    ("settle periods\n8 16\n", (8, 16)),
+    ("settle periods\n0 1\n", (0, 1)),
+    ("\n Settle  Periods \n\n 8   64\n\n", (8, 64)),
+])
+def test_window_record_reads(tmp_path, text, expected):
+    path = tmp_path / "shape_window.dat"
+    path.write_text(text)
+    print(f"{text!r} reads as {measure.read_window(path)}")
+    assert measure.read_window(path) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "must hold the line"),
+    ("settle periods\n", "must hold the line"),
+    ("periods settle\n16 8\n", "must hold the line"),
+    ("settle periods\n8\n", "must hold the line"),
+    ("settle periods\n8 16 2\n", "must hold the line"),
+    ("settle periods\n8 16\n8 16\n", "must hold the line"),
+    ("settle periods\n8 1.6e+01\n", r"periods = '1.6e\+01' is not a whole number"),
+    ("settle periods\neight 16\n", "settle = 'eight' is not a whole number"),
+    # one past each limit
+    ("settle periods\n8 0\n", "periods 1 or more"),
+    ("settle periods\n-1 16\n", "settle must be 0 or more"),
+], ids=["empty", "no values", "names swapped", "one value", "three values", "two value lines", "float periods",
+        "word settle", "no period", "negative settle"])
+def test_garbled_window_record_fails(tmp_path, text, message):
+    path = tmp_path / "shape_window.dat"
+    path.write_text(text)
+    with pytest.raises(measure.BotsineError, match=message) as failure:
+        measure.read_window(path)
+    print(failure.value)
+
+
+def test_shape_without_a_window_record_fails(tmp_path, capsys):
+    write_dat(tmp_path / "shape.dat", bench())
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 1 and out == ""
+    assert "shape_window.dat is missing" in err
+
+
+def test_garbled_window_record_fails_the_command(tmp_path, capsys):
+    write_dat(tmp_path / "shape.dat", bench())
+    (tmp_path / "shape_window.dat").write_text("settle periods\n8 sixteen\n")
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 1 and out == ""
+    assert "is not a whole number" in err
+
+
+def test_shape_measures_the_recorded_window(tmp_path, capsys):
+    # the scaled pulses lie after the 24 recorded periods, so only a 32-period window sees them
+    waves = bench()
+    late = waves["time"] > (SETTLE + 24) * TS + TAU
+    waves["i_outp"] = np.where(late, 1.05 * waves["i_outp"], waves["i_outp"])
+    write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path, SETTLE, 24)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 0, err
+    assert "24 periods after 8 settling periods" in err
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    expected = shape(waves, 24).figures
+    assert printed["area_mismatch_pct"] == pytest.approx(expected["area_mismatch_pct"], abs=1e-5)
+    assert abs(printed["area_mismatch_pct"] - shape(waves, PERIODS).figures["area_mismatch_pct"]) > 0.5
+
+
+def test_recorded_window_longer_than_the_file_fails(tmp_path, capsys):
+    # the synthetic file holds SETTLE + PERIODS + 4 periods, so a window of PERIODS + 5 runs past its end
+    write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path, SETTLE, PERIODS + 5)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    _, err = capsys.readouterr()
+    print(err)
+    assert code == 1
+    assert "file is shorter than" in err
+
+
+@pytest.mark.parametrize("option, asked", [("--periods", PERIODS - 1), ("--periods", PERIODS + 1),
+                                           ("--settle", SETTLE - 1), ("--settle", SETTLE + 1)])
+def test_window_asked_against_the_record(tmp_path, capsys, option, asked):
+    write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), option, str(asked)])
+    _, err = capsys.readouterr()
+    print(err)
+    assert code == 1
+    assert f"not the {asked} asked" in err

@@ -118,3 +118,7 @@ def write_trim(folder, plus=IDC, minus=-IDC, check_plus=None, check_minus=None, 
               "check_minus": minus if check_minus is None else check_minus,
               "first_code": first_code, "trim_code": trim_code, "unit_current": unit_current}
     (folder / "trim.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+
+def write_window(folder, settle=SETTLE, periods=PERIODS):
+    """The window record that the shape deck writes beside shape.dat."""
+    (folder / "shape_window.dat").write_text(f"settle periods\n{settle} {periods}\n")
