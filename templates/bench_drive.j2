@@ -8,26 +8,25 @@ Vop vdd outp {vdd - vout}
 Von vdd outn {vdd - vout}
 
 * trim code, set by the shape bench's search
-.param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=0
-Vtrim0 trim0 0 {trim0 * vdd}
-Vtrim1 trim1 0 {trim1 * vdd}
-Vtrim2 trim2 0 {trim2 * vdd}
-Vtrim3 trim3 0 {trim3 * vdd}
-Vtrim4 trim4 0 {trim4 * vdd}
-Vtrim5 trim5 0 {trim5 * vdd}
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 0
+Vtrim5 trim5 0 0
 
 * sampling clock
 Vclkp clkp 0 sin({vclk_cm} {vclk_amp} {fs})
 Vclkn clkn 0 sin({vclk_cm} {-vclk_amp} {fs})
 
 * latch input, changed half a period before each sampling edge
-* The trim search holds it at +-200 mV by hold = 1 or -1.
-.param hold=0
+* The trim search holds it at +-200 mV by setting Vhold to 1 or -1.
 Vincm incm 0 {vin_cm}
+Vhold hold 0 0
 Vseqp seqp 0 pwl({{ drive.positive }})
 Vseqn seqn 0 pwl({{ drive.negative }})
-Binp inp incm v = (1 - abs(hold)) * v(seqp) + hold * {{ bench.held_mv / 2000 }}
-Binn inn incm v = (1 - abs(hold)) * v(seqn) - hold * {{ bench.held_mv / 2000 }}
+Binp inp incm v = (1 - abs(v(hold))) * v(seqp) + v(hold) * {{ bench.held_mv / 2000 }}
+Binn inn incm v = (1 - abs(v(hold))) * v(seqn) - v(hold) * {{ bench.held_mv / 2000 }}
 
 * devices under test
 xlatch clkp clkn inp inn bitp bitn ibias_latch vdd vss comparator_latch

@@ -3,8 +3,7 @@
 {#- Two held transients, whose averages go to the variables NAME_plus and NAME_minus -#}
 {%- macro held_pair(name) -%}
 {%- for sign, side in ((1, 'plus'), (-1, 'minus')) %}
-alterparam hold = {{ sign }}
-reset
+alter vhold dc = {{ sign }}
 tran {{ bench.step }} {{ bench.held_stop }} 0 {{ bench.max_step }}
 linearize
 let held = i(Vop) - i(Von)
@@ -24,15 +23,17 @@ let remaining = abs(code)
 {%- for bit in range(bench.trim_bits - 1) | reverse %}
 let bit = floor(remaining / {{ 2 ** bit }})
 let remaining = remaining - {{ 2 ** bit }} * bit
-alterparam trim{{ bit }} = $&bit
+let level = bit * supply
+alter vtrim{{ bit }} dc = $&level
 {%- endfor %}
-let bit = code gt 0
-alterparam trim{{ bench.trim_bits - 1 }} = $&bit
+let level = (code gt 0) * supply
+alter vtrim{{ bench.trim_bits - 1 }} dc = $&level
 {%- endmacro -%}
 
 {% include 'bench_drive.j2' %}
-* read the mismatch switch, 1 in a Monte Carlo sample and 0 otherwise
+* read the mismatch switch, 1 in a Monte Carlo sample and 0 otherwise, and the supply for the trim levels
 .csparam mismatch_sample={{ bench.switch }}
+.csparam supply={vdd}
 
 .control
 set num_threads=1
@@ -66,8 +67,7 @@ echo trim_code = $&code >> trim.txt
 echo unit_current = {{ bench.trim_unit }} >> trim.txt
 
 * measured run
-alterparam hold = 0
-reset
+alter vhold dc = 0
 if mismatch_sample > 0
   set shape_periods = {{ bench.sample_periods }}
   tran {{ bench.step }} {{ bench.sample_stop }} 0 {{ bench.max_step }}

@@ -8,14 +8,11 @@ from botsine.studies import trim_drift
 DECK = """* shape
 .control
 set num_threads=1
-alterparam hold = 1
-reset
+alter vhold dc = 1
 tran 5p 4e-09 0 20p
-alterparam hold = -1
-reset
-alterparam trim4 = $&bit
-alterparam hold = 0
-reset
+alter vhold dc = -1
+alter vtrim4 dc = $&level
+alter vhold dc = 0
 tran 5p 7.35e-08 0 20p
 .endc
 """
@@ -26,15 +23,16 @@ tran 5p 7.35e-08 0 20p
 def test_code_replaces_the_search(code, bits):
     deck = trim_drift.fixed_code(DECK, code)
     print(deck)
-    assert "alterparam hold = 1" not in deck and "$&bit" not in deck
-    assert [f"alterparam trim{bit} = {value}" in deck for bit, value in enumerate(bits)] == [True] * 6
-    assert deck.index("alterparam trim5") < deck.index("alterparam hold = 0")
+    assert "alter vhold dc = 1" not in deck and "alter vhold dc = -1" not in deck
+    assert [f"let level = {value} * supply\nalter vtrim{bit} dc = $&level" in deck
+            for bit, value in enumerate(bits)] == [True] * 6
+    assert deck.index("alter vtrim5") < deck.index("alter vhold dc = 0")
     assert "tran 5p 7.35e-08 0 20p" in deck
 
 
 def test_deck_without_a_search_fails():
     with pytest.raises(BotsineError):
-        trim_drift.fixed_code(DECK.replace("alterparam hold = 0\n", ""), 3)
+        trim_drift.fixed_code(DECK.replace("alter vhold dc = 0\n", ""), 3)
 
 
 def test_missing_sample_fails(tmp_path):

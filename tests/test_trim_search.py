@@ -31,7 +31,7 @@ def test_code_nulls_the_split_of_m5_and_m6_by_hand(tmp_path):
 
     # read M5 and M6 at the operating point of the same sample, bit held high and code 0
     probes = [PROBE.format(name=name) for name in ("xm5", "xm6")]
-    op_deck = control_section(deck, ["set num_threads=1", "alterparam hold = 1", "reset", "op",
+    op_deck = control_section(deck, ["set num_threads=1", "alter vhold dc = 1", "op",
                                      *(f"print {probe}" for probe in probes)])
     path = prepare(op_deck, spice.KIT, CORNER, tmp_path / "op", cells, mismatch=True, seed=SEED)
     log = (run_deck(path) / "ngspice.log").read_text()

@@ -26,7 +26,7 @@ CALIBRATION = "tt"
 CONDITIONS = ("temp", "vdd", "vclk_cm", "vin_cm", "vout")
 COLUMNS = ("corner", "sample", "code_own", "code_calibrated", "area_own_pct", "area_calibrated_pct", "drift_pct")
 # the search block of the shape deck runs from the first held transient to the measured run's release
-SEARCH = re.compile(r"(?ms)^alterparam hold = 1\n.*?(?=^alterparam hold = 0\n)")
+SEARCH = re.compile(r"(?ms)^alter vhold dc = 1\n.*?(?=^alter vhold dc = 0\n)")
 
 
 def record_path(kit, schematic=False):
@@ -47,10 +47,10 @@ def fixed_code(deck, code):
     """The deck with its trim search replaced by the code's bits."""
     magnitude = abs(code)
     bits = [(magnitude >> bit) & 1 for bit in range(TRIM_BITS - 1)] + [int(code > 0)]
-    lines = "".join(f"alterparam trim{bit} = {value}\n" for bit, value in enumerate(bits))
+    lines = "".join(f"let level = {value} * supply\nalter vtrim{bit} dc = $&level\n" for bit, value in enumerate(bits))
     changed, count = SEARCH.subn(lines, deck, count=1)
     if count != 1:
-        raise BotsineError("the deck has no trim search between 'alterparam hold = 1' and 'alterparam hold = 0'")
+        raise BotsineError("the deck has no trim search between 'alter vhold dc = 1' and 'alter vhold dc = 0'")
     return changed
 
 
