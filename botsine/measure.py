@@ -575,13 +575,14 @@ def read_trim(path):
 
 def held_split(plus, minus, label):
     """The static split as a share of the pulse-area figure, from two held-bit averages."""
-    if not plus > 0 > minus:
+    if not plus * minus < 0:
         raise BotsineError(f"the {label} averages {plus:.6g} A and {minus:.6g} A do not straddle zero, "
                            "so the search read no split")
 
     # I_diff is I1 + split with the bit held high and -I1 + split held low, and the split moves the area
-    # figure by 2 split / I1.
-    return 200 * (plus + minus) / (plus - minus)
+    # figure by 2 split / I1. A latch whose outputs are swapped gives -I1 held high, and its split reads
+    # the same, so that the phase row and not the search reports the fault.
+    return 200 * (plus + minus) / abs(plus - minus)
 
 
 def trim_code(value, name):

@@ -879,6 +879,10 @@ def test_split_from_held_bits_by_hand():
     figures = measure.split_figures(record(held_plus=297e-6, held_minus=-303e-6, first_code=7, trim_code=7))
     assert figures["split_pct"] == pytest.approx(-2.0, abs=1e-9)
 
+    # swapped latch outputs turn I1 round and leave the split
+    figures = measure.split_figures(record(held_plus=-297e-6, held_minus=303e-6))
+    assert figures["split_pct"] == pytest.approx(2.0, abs=1e-9)
+
 
 @pytest.mark.parametrize("code, fails", [(30, False), (-30, False), (31, True), (-31, True)])
 def test_code_at_the_end_of_the_range_fails(code, fails):
@@ -928,9 +932,9 @@ GOOD = "".join(f"{name} = {value:.9g}\n" for name, value in record().items())
     (GOOD.replace("-2.97e-04", "-2.97e-04x").replace("-0.000297", "-0.000297x"), "line 2 is not 'name = number'"),
     (GOOD.replace("held_minus = ", "held_minus "), "line 2 is not 'name = number'"),
     (GOOD.replace("held_plus = 0.000303", "held_plus = nan"), "line 1 is not 'name = number'"),
-    (GOOD.replace("held_plus = 0.000303", "held_plus = -0.000303").replace("held_minus = -0.000297",
-                                                                          "held_minus = 0.000297"),
-     "do not straddle zero"),
+    (GOOD.replace("held_minus = -0.000297", "held_minus = 0.000297"), "do not straddle zero"),
+    (GOOD.replace("held_plus = 0.000303", "held_plus = -0.000303"), "do not straddle zero"),
+    (GOOD.replace("held_plus = 0.000303", "held_plus = 0"), "do not straddle zero"),
     (GOOD.replace("check_minus = -0.0002999", "check_minus = 1e-06"), "checking pair's averages"),
     (GOOD.replace("unit_current = 4.25e-07", "unit_current = 0"), "is not positive"),
 ])
