@@ -1520,6 +1520,78 @@ read by σ 0.04 % and 0.07 %, and the remainder's σ fell to 0.08 % at both
 corners. The plan allows at most four periods a transient, to keep the
 search within 30 % of a sample's run, so the four-period read stays.
 
+The trim search
+~~~~~~~~~~~~~~~
+
+The ``shape`` bench finds the trim code as a power-up calibration would, at
+the corner's own temperature and supply, before its measured run. The
+control section holds the latch input at +200 mV and then at −200 mV for
+four periods each and averages I_outp − I_outn over the last two periods of
+each. Half the sum of the two averages is the split, and the code is the
+split over the nominal step, rounded and turned in sign, so that the trim
+takes the split back. The nominal step is ``search_unit_ua`` in the
+``[trim]`` section of ``sizes/sky130.toml``, 0.427 uA, the unit current at tt
+from ``python3 -m botsine.trim sky130``. One more pair of held transients
+reads what is left at that code. Where more than half a step is left, the
+code moves by one step towards zero residual, and the measured run follows.
+The deck sets the held input and the code with ``alter`` on the sources
+``Vhold`` and ``Vtrim0`` to ``Vtrim5``. An earlier form with ``alterparam``
+and ``reset`` re-read the extracted netlist before every transient and
+needed gmin stepping for each operating point, which doubled the CPU time of
+a sample.
+
+The search writes ``trim.txt`` in the run folder, and ``botsine.measure
+shape`` prints from it ``split_pct`` (the untrimmed split as a share of the
+area figure), ``trim_check_pct`` (what the checking pair read at the first
+code) and ``trim_code``. The post script fails the run when the record is
+missing or garbled, when a held pair does not straddle zero, when the code
+moved by more than one step, and when the code is at either end of the range
+(±31), where the split may lie beyond it.
+
+``test_code_nulls_the_split_of_m5_and_m6_by_hand`` holds the search to a hand
+calculation on sample 9 at tt on the schematic. At commit 9c39dbc an
+operating point of that sample with the bit held high gave
+I(M5) − I(M6) = 6.43 uA, so the code by hand is round(−6.43 / 0.427) = −15.
+The bench's held pair read a split of 6.51 uA and set −15 first, and its
+checking pair moved the code to −16.
+
+.. list-table:: Trimmed pulse-area band after extraction, 30 samples
+   :header-rows: 1
+
+   * - corner
+     - untrimmed band, design before the trim, %
+     - trimmed band, mean ± 3σ, %
+     - trimmed σ, %
+     - σ of the split that the search read, %
+     - codes
+   * - ss
+     - −4.73 to 4.39
+     - −0.81 to 0.48
+     - 0.215
+     - 1.48
+     - −9 to +10
+   * - tt
+     - −5.21 to 4.91
+     - −0.65 to 0.39
+     - 0.172
+     - 1.66
+     - −10 to +11
+   * - ff
+     - −6.36 to 5.99
+     - −0.67 to 0.43
+     - 0.183
+     - 1.93
+     - −13 to +13
+
+The untrimmed bands are those of the remainder record (commit 5d24d1b). The
+trimmed ones come from ``signoff sim signoff/botsine_sky130.toml shape
+--corner C --samples 30 -j 4`` at commit 9c39dbc. The trim adds devices to
+the netlist, so a sample of the same seed draws other mismatch values in the
+two designs, and the samples are not compared one by one. The trimmed σ of
+0.17 % to 0.22 % lies near the √(remainder² + rounding²) ≈ 0.17 % to 0.21 %
+that the remainder record predicts. The largest code is 13 of 31, so the
+range is less than half used.
+
 Tables, model and first cut
 ---------------------------
 

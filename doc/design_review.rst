@@ -400,3 +400,52 @@ reading belong to this part.
        layout figures.
      - Open. The optimiser, its re-run and ``make reach`` are not built yet,
        so nothing is drawn from a search.
+
+Third round: trim and bench run time
+------------------------------------
+
+The same reading gave two faults on the trim of the right pair and on the
+benches' run time.
+
+.. list-table:: Faults of the third round on the trim and the benches
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R16
+     - The trim nulls only the static split. At tt the rest was put at
+       √(1.71² − 1.61²) ≈ 0.58 % σ (1.73 % at 3σ), and the same share at ff
+       would leave 2.47 % at 3σ with a perfect trim, before the split drifts
+       between a 27 °C trim and −40 °C. The plan's ±1 % expectation had no
+       basis.
+     - High
+     - The remainder is measured first, by nulling each sample's static split
+       in post-processing, and held at or below 0.6 % σ at every corner. The
+       code is found at the corner's own conditions, as a power-up
+       calibration would, and the drift from a 27 °C calibration is a study
+       figure for the datasheet.
+     - ``python3 -m botsine.studies.remainder sky130``
+       (``runs/studies/remainder_sky130.csv``), the trimmed 30-sample band of
+       CI's ``signoff run``, and ``python3 -m botsine.studies.trim_drift
+       sky130`` (``runs/studies/trim_drift_sky130.csv``).
+     - REMAINDER_STATUS
+   * - R19
+     - With the trim, a 34.8 s extracted sample grows to about 45 s, and the
+       SKY130 Monte Carlo to 34 minutes on two cores. With SG13G2 and the
+       re-run, CI reaches 57 to 67 minutes before the latch's layout. A
+       shorter window alone leaves the trim transients (about 8 minutes)
+       untouched.
+     - High
+     - Trim transients of at most four periods, an extracted Monte Carlo
+       sample within 12 s of CPU with the trim, the nominal extracted run
+       within 25 s, and the budget table recomputed from measured figures
+       with the latch's layout in place.
+     - ``runs/budget_sky130.json`` with
+       ``test_committed_record_holds_the_caps_of_the_review``, and CI's
+       per-step times on two cores.
+     - BUDGET_STATUS
