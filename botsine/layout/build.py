@@ -325,4 +325,4 @@ def build_layout(kit, out_dir=None, cells_dir=None, sizes_path=None, log=print):
     # The GDS also holds the implant that Magic grows around the guard ring, so signoff's area is larger.
     log(f"layout: {TOP} is {width:.2f} x {height:.2f} um to the guard ring's outer edge ({width * height:.0f} um2), "
         f"done in {time.monotonic() - started:.1f} s")
-    return {"plans": plans, "top": shaper, "folder": folder}
+    return {"plans": plans, "top": shaper, "placements": placements, "folder": folder}
