@@ -8,6 +8,10 @@ import tempfile
 from pathlib import Path
 
 from . import KITS, ROOT, BotsineError
+from .layout.cell import RING, SPINE, TAP, TRACK
+from .layout.placement import DUMMY
+from .budget import commit
+from .layout import LayoutError, build_layout
 from .parasitics import ELEMENT, net, read_cells
 
 GROUND = "vss"
@@ -80,7 +84,7 @@ def piece_name(node, label):
 
 
 def device_kind(cell, slot):
-    if slot.device == "dummy":
+    if slot.device == DUMMY:
         return "dummies"
     if cell == TRIM and (slot.device.startswith("XMU") or slot.device == "XMD"):
         return "trim units"
@@ -91,8 +95,6 @@ def device_kind(cell, slot):
 
 def regions(plans, placements, top):
     """Boxes of each region in the top cell's units, in the order of REGIONS."""
-    from .layout.cell import RING, SPINE, TAP, TRACK
-
     found = {name: [] for name in REGIONS}
     offsets = {name: (x, y) for _, name, x, y in placements}
     for name, plan in plans.items():
@@ -111,7 +113,8 @@ def regions(plans, placements, top):
         for layer, box in plan.paint:
             if layer != "psd":
                 continue
-            kind = "tap strips" if box[3] - box[1] == TAP and box[2] - box[0] == plan.width else "guard ring"
+            strip = box[3] - box[1] == TAP and RING < box[1] and box[3] < plan.height - RING
+            kind = "tap strips" if strip else "guard ring"
             found[kind].append(shifted(box))
         found["guard ring"] += [shifted(box) for box in ((0, 0, RING, plan.height),
                                                          (plan.width - RING, 0, plan.width, plan.height),
@@ -169,9 +172,6 @@ def count(cells, resistance, plans, placements, top):
 
 
 def main(argv=None):
-    from .budget import commit
-    from .layout import LayoutError, build_layout
-
     parser = argparse.ArgumentParser(prog="python3 -m botsine.vssnet", description=__doc__)
     parser.add_argument("kit", choices=KITS)
     parser.add_argument("--cells", help="extracted netlist (default build/vss/KIT/sine_shaper.spice, from "
