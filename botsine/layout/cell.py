@@ -27,7 +27,7 @@ TAP_BAND = units(1.40)
 # Latch-up rule LU.2 of Magic's deck: n-diffusion within 15 um of a p-tap contact.
 TAP_REACH = units(14.0)
 TAP = units(0.41)
-TAP_STEP = units(28.0)
+TAP_STEP = units(20.0)
 TAP_INSET = units(1.00)
 ROW_GAP = {"mos": units(0.35), "pmos": units(0.35), "res": units(0.80)}
 # Source strap of a tail row, metal1 under metal2, in place of its vss track.
