@@ -20,7 +20,6 @@ RING = units(0.50)
 TAP_CONTACT = units(0.17)
 RING_LI = units(0.33)
 CORNER_CLEAR = units(0.20)
-TAP_GAP = units(0.30)
 MARGIN = units(0.40)
 SIDE_GAP = units(0.80)
 PIN_GAP = units(0.60)
@@ -522,6 +521,7 @@ def draw_ring(cell, strip_ys=()):
     middle = RING // 2
     for area in ((0, 0, RING, height), (width - RING, 0, width, height),
                  (0, 0, width, RING), (0, height - RING, width, height)):
+        cell.box("psd", *area)
         cell.box("metal1", *area)
 
     # contact the sides, the left one also where each strip ends
@@ -533,7 +533,6 @@ def draw_ring(cell, strip_ys=()):
         points += [(x, middle), (x, height - middle)]
     for x, y in points:
         tap_contact(cell, x, y)
-        cell.box("psd", x - RING // 2, y - RING // 2, x + RING // 2, y + RING // 2)
 
 
 def draw_tap_strip(cell, y):
@@ -543,7 +542,7 @@ def draw_tap_strip(cell, y):
     so then every channel between rows carries one. The li1 stops short of
     the right side to avoid a second path to the ring.
     """
-    cell.box("psd", 0, y - TAP // 2, cell.width - RING - TAP_GAP, y + TAP // 2)
+    cell.box("psd", 0, y - TAP // 2, cell.width, y + TAP // 2)
     cell.box("locali", 0, y - RING_LI // 2, cell.width - RING - CORNER_CLEAR, y + RING_LI // 2)
 
     # contact at single cuts

@@ -12,9 +12,6 @@ GRID_UM = 0.005
 STAGGER_BELOW_UM = load_kit("sky130")["drawing"]["stagger_below_um"]
 
 
-SPARSE = " diffcov 20 polycov 20 viasrc 1 viadrn 1 viagate 1"
-
-
 def units(value_um):
     return round(value_um / GRID_UM)
 
@@ -35,7 +32,6 @@ class Variant:
     w: float
     l: float
     nf: int = 1
-    sparse: bool = False
 
     @property
     def kind(self):
@@ -43,13 +39,13 @@ class Variant:
 
     @property
     def key(self):
-        text = f"{self.generator}_w{figure(self.w)}_l{figure(self.l)}_nf{self.nf}{'_sparse' if self.sparse else ''}"
+        text = f"{self.generator}_w{figure(self.w)}_l{figure(self.l)}_nf{self.nf}"
         return text.replace(".", "p")
 
     def parameters(self):
         if self.kind == "mos":
             return (f"w {figure(self.w)} l {figure(self.l)} nf {self.nf} m 1 guard 0 "
-                    "topc 0 botc 1 full_metal 1" + (SPARSE if self.sparse else ""))
+                    "topc 0 botc 1 full_metal 1")
         # The n-tap guard takes metal1 on its right side only, where no stub crosses it.
         if self.kind == "pmos":
             return (f"w {figure(self.w)} l {figure(self.l)} nf {self.nf} m 1 guard 1 glc 1 grc 1 gtc 1 gbc 1 "

@@ -42,7 +42,6 @@ def mos_nets(terminals, pmos=False):
 
 def dummy_slot(name, variant):
     if variant.kind == "mos":
-        variant = replace(variant, sparse=True)
         nets = {"d": GROUND, "g": GROUND, "s": GROUND}
     else:
         nets = {"a": GROUND, "b": GROUND}
