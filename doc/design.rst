@@ -1895,6 +1895,101 @@ runs. The chosen solver setting took 17.8 s at tt in the solver study below
 and 14.06 s in the budget record, so a difference of a few seconds between
 two settings does not rank them.
 
+The extracted vss network
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff extracts ``sine_shaper`` with Magic's full resistance extraction and
+then removes every node that no device, port or capacitor uses, as long as
+that does not link the remaining nodes more densely, so most of the vss
+nodes that remain are device terminals. You tally the vss resistors by the
+layout region of their ends with::
+
+    signoff extract signoff/botsine_sky130.toml sine_shaper --to build/vss/sky130
+    python3 -m botsine.vssnet sky130
+
+The second command draws the layout again in a scratch folder to place each
+node, so it must run on the sources that the extraction was made from. It
+writes ``runs/vss_sky130.json``. At commit 0e95b5d, whose layout is that of
+branch ``search``, it counted 1439 vss resistors between 357 vss nodes. A
+resistor between two regions counts in both rows of the table.
+
+.. list-table:: vss resistors by region at commit 0e95b5d
+   :header-rows: 1
+
+   * - region
+     - resistors
+     - nodes
+   * - guard ring
+     - 788
+     - 33
+   * - dummies
+     - 577
+     - 78
+   * - signal devices
+     - 441
+     - 159
+   * - trim units
+     - 198
+     - 54
+   * - tracks and spines
+     - 135
+     - 14
+   * - straps
+     - 97
+     - 8
+   * - tap strips
+     - 55
+     - 2
+   * - between cells
+     - 26
+     - 1
+   * - trim reference
+     - 16
+     - 8
+   * - shields
+     - 0
+     - 0
+
+The guard ring holds few nodes itself, but a probe that is not kept found
+its nodes to be the hubs left after the reduction, each linked to device
+terminals across the cell. Four layout trials were committed, tallied and
+reverted. Only the last was timed with ``python3 -m botsine.budget sky130``,
+with its sources uncommitted but equal to its commit.
+
+.. list-table:: Layout trials on the vss network
+   :header-rows: 1
+
+   * - commit
+     - change
+     - vss resistors
+     - CPU, nominal / sample 1
+   * - 0e95b5d
+     - none (layout of branch ``search``)
+     - 1439
+     - 39.64 s / 32.65 s
+   * - aa866bb
+     - ring and strip taps at most 28 um apart instead of 20 um
+     - 1317
+     - not timed
+   * - 6b59667
+     - dummies with diffcov and polycov 20 and one via per terminal
+     - 1428
+     - not timed
+   * - 1d6cab2
+     - tap strip diffusion stops 0.3 um short of the ring's right side
+     - 1243
+     - not timed
+   * - 63e5bfa
+     - ring diffusion only around its tap contacts, with the two changes above
+     - 973
+     - 70.08 s / 65.88 s
+
+Note that the run time does not follow the resistor count. In a copy of the
+timed trial's deck with ngspice's resource report, which is not kept, the
+run took more Newton iterations and rejected more timepoints than the
+layout of branch ``search``. None of the trials was checked for DRC or LVS,
+and none is kept.
+
 Solver settings
 ~~~~~~~~~~~~~~~
 
