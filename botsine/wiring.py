@@ -202,7 +202,8 @@ def flatten(subcircuits, top, kit):
                 elements.append(Element("bench", full, (resolve(tokens[1]), resolve(tokens[2]))))
             elif kind == "r" and path and name.startswith("rw"):
                 continue
-            elif kind in "vi" and not path:
+            # the bench's sources, behavioural ones included, hold no capacitance
+            elif kind in "vib" and not path:
                 continue
             else:
                 raise BotsineError(f"{where} is an element that the table cannot count: {' '.join(tokens)}")

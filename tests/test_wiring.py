@@ -93,7 +93,8 @@ def test_net_in_no_element_is_refused(kit, tmp_path):
     ("X9 clkdp__label0xn0 bitp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=2", "sets a multiplier"),
     ("L9 clkdp__label0xn0 vss 1n", "is an element that the table cannot count"),
     ("C9 clkdp__label0xn0 vss 1f", "is an element that the table cannot count"),
-], ids=["unknown cell", "multiplier", "inductor", "capacitor that is no wire"])
+    ("B9 clkdp__label0xn0 vss v=0", "is an element that the table cannot count"),
+], ids=["unknown cell", "multiplier", "inductor", "capacitor that is no wire", "behavioural source in a cell"])
 def test_element_that_cannot_be_counted_is_refused(kit, tmp_path, line, message):
     cells = cells_with(line + "\nCw0 clkdp__label0xn0 vss__label10xn0 1.5e-15")
     with pytest.raises(BotsineError, match=message) as error:
