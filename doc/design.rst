@@ -379,18 +379,12 @@ extracted ``shape`` run at tt (``signoff sim signoff/botsine_sky130.toml
 shape --corner tt --samples 0`` at commit a1c8054) gave a shape error of
 3.858 % of peak, an envelope phase of 4.72° and depth 0.910, against 3.853 %,
 4.64° and 0.910 in the parity record without the trim. The code search of
-the ``shape`` bench, the trimmed Monte Carlo runs and the ripple and supply
-rows with the trim are not run here.
+the ``shape`` bench and the trimmed bands are described in the section The
+trim search.
 
-The trim makes the extracted runs slower. The CPU time of ngspice on the
-extracted ``shape`` deck at tt, taken as ``python3 -m botsine.budget sky130``
-takes it, was 108.7 s at commit d9fa825 against 50.9 s for the design of
-commit 48e56cc, both on the same machine while other runs shared it (the
-record of 34.8 s was taken on a quieter machine). The extracted
+The trim makes the extracted runs slower, because the extracted
 ``sine_shaper`` grew from 122 to 199 devices and from 581 to about 920 nodes.
-In a copy of that deck with the vss resistor network collapsed into one node
-the run took 19.7 s, and with the 20 dummy transistors removed about 65 s.
-These copies served only to find the cost and are not kept.
+The CPU times are in the section Benches and run time.
 
 Layout. ``trim_dac`` is a third child of ``sine_shaper``, right of the mixer
 in its own p-tap guard ring, and shares the pin slots of the other two cells.
@@ -1592,6 +1586,47 @@ two designs, and the samples are not compared one by one. The trimmed σ of
 that the remainder record predicts. The largest code is 13 of 31, so the
 range is less than half used.
 
+A calibration at room temperature does not carry to the cold corner.
+``python3 -m botsine.studies.trim_drift sky130 --samples 10 --cores 4`` at
+commit 53acdc9 (``runs/studies/trim_drift_sky130.csv``) finds each sample's
+code at the ss or ff process with 27 °C, 1.8 V and the typical levels, then
+runs signoff's own deck of that sample at the corner's conditions with the
+code fixed in place of the search. Where the two codes agree, the figures
+agree to 1e-6 %, which checks the fixed-code deck against the search.
+
+.. list-table:: Drift from a 27 °C calibration, 10 extracted samples
+   :header-rows: 1
+
+   * - corner
+     - codes at the corner
+     - codes at 27 °C
+     - band with the corner's code, %
+     - band with the 27 °C code, %
+     - drift, mean and σ, %
+   * - ss
+     - −9 to +3
+     - −10 to +3
+     - −0.86 to 0.56
+     - −1.12 to 0.78
+     - −0.02, 0.17
+   * - ff
+     - −13 to +4
+     - −24 to +10
+     - −0.50 to 0.28
+     - −7.19 to 5.53
+     - −0.72, 2.21
+
+At ss the 27 °C code is the corner's own or one step off. At ff the split
+that the search reads at 27 °C is up to 5.5 % larger than at −40 °C (sample
+2: 5.64 % against 0.19 %). The cause was not traced. A larger leak of the
+held bit's off device of M3/M4 at 27 °C, where its threshold is lower, would
+enter the read in this way. The code must therefore be found at the
+operating temperature, as the bench does, or found again when the
+temperature moves. The record holds
+10 samples, not 30, to keep the study within about half an hour on four
+cores.
+
+
 Tables, model and first cut
 ---------------------------
 
@@ -1944,14 +1979,17 @@ lines, and records the CPU time of each ngspice process in
    * - run
      - commit 48e56cc
      - commit 5b269d0
+     - commit 0e95b5d, trim drawn and searched
      - cap
    * - nominal
      - 51.82 s
      - 14.06 s
+     - 39.64 s
      - 25 s
    * - mismatch sample 1
      - not timed
      - 12.12 s
+     - 32.65 s
      - 12 s
 
 The figure of commit 48e56cc was made with
@@ -1961,6 +1999,26 @@ as the nominal run. Neither commit has the trim search, which adds up to
 30 % to a sample, so the mismatch sample misses its cap already without it
 and is listed in the open items. The nominal run should stay within its cap
 with the trim.
+
+The trim raised both figures about two and a half times. Its drawing grew
+the extracted netlist, and the search adds four transients of four periods.
+In the first form of the search, which set the held input and the code with
+``alterparam`` and ``reset``, the record at commit f2d1ee1 read 61.47 s and
+55.83 s, because each ``reset`` re-read the extracted netlist and its
+operating point then needed gmin stepping. The search now uses ``alter`` and
+no ``reset``. An attempt to lighten the extracted vss network (section The
+extracted vss network) found no layout change that made the run faster.
+
+KLU has a hazard on this netlist. In the trimmed 30-sample runs of commit
+9c39dbc at ss, tt and ff, four samples of 90 took 349 s to 579 s of wall time
+where the median was 40 s to 48 s, with four runs side by side. In the
+drift study, sample 5 at the ff process, 27 °C and 1.8 V ran for over 11
+minutes of CPU with KLU, and a copy of that deck took 72 s with the Sparse
+solver. The same sample at the ff corner with its 27 °C code (−7) fixed in
+the deck ran for over 7 minutes with KLU, and 33 s with the code set to 0,
+so the slow runs come with the trim switched on. A typical sample takes
+about 60 s with the Sparse solver, against about 28 s with KLU, so KLU stays,
+and its slow samples are counted in CI's time.
 
 Note that every CPU time here was taken on a shared machine beside other
 runs. The chosen solver setting took 17.8 s at tt in the solver study below
