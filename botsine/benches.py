@@ -24,8 +24,10 @@ STEP = "5p"
 STEP_S = 5e-12
 # KLU, RELTOL 2e-3 and a 30 ps max step were the fastest solver settings that kept the shape and ripple
 # figures within bounds at every corner (runs/solver_sky130.csv). A 40 ps step moved rms_error_pct by 0.15.
+# With the trim switched on, KLU at the default ABSTOL ran some samples ten times longer, so the benches take
+# the study's setting with ABSTOL 1e-10 and CHGTOL 1e-13, which was within the same bounds.
 MAX_STEP = "30p"
-OPTIONS = "klu reltol=2e-3"
+OPTIONS = "klu reltol=2e-3 abstol=1e-10 chgtol=1e-13"
 # kit parameter that is 1 in a Monte Carlo sample, where the shape bench runs its shorter window
 MISMATCH_SWITCH = {"sky130": "MC_MM_SWITCH"}
 EDGE = 20e-12

@@ -2016,9 +2016,16 @@ drift study, sample 5 at the ff process, 27 °C and 1.8 V ran for over 11
 minutes of CPU with KLU, and a copy of that deck took 72 s with the Sparse
 solver. The same sample at the ff corner with its 27 °C code (−7) fixed in
 the deck ran for over 7 minutes with KLU, and 33 s with the code set to 0,
-so the slow runs come with the trim switched on. A typical sample takes
-about 60 s with the Sparse solver, against about 28 s with KLU, so KLU stays,
-and its slow samples are counted in CI's time.
+so the slow runs come with the trim switched on. With ABSTOL 1e-10 and
+CHGTOL 1e-13 added, a setting that the solver study below had found within
+its bounds (18.3 / 19.8 / 19.8 s at ss / tt / ff on the design before the
+trim), the four slow samples of the 30-sample runs took 27 s to 68 s of CPU
+and a typical one 24 s, against about 60 s with the Sparse solver. The
+benches now run that setting. It moved those five samples' area figures by
+at most 0.014 %, except sample 3 at ff, whose checking pair settled one step
+away (code −6 against −7, a move of 0.30 %). These runs were copies of the
+sample decks of commit 9c39dbc with the option line changed, and are not
+kept.
 
 Note that every CPU time here was taken on a shared machine beside other
 runs. The chosen solver setting took 17.8 s at tt in the solver study below
@@ -2123,8 +2130,9 @@ and none is kept.
 Solver settings
 ~~~~~~~~~~~~~~~
 
-Every bench runs with KLU, RELTOL 2e-3 and a 30 ps max step at a 5 ps print
-step (``option noinit klu reltol=2e-3`` and ``tran 5p STOP 0 30p``). The
+Every bench runs with KLU, RELTOL 2e-3, ABSTOL 1e-10, CHGTOL 1e-13 and a
+30 ps max step at a 5 ps print step (``option noinit klu reltol=2e-3
+abstol=1e-10 chgtol=1e-13`` and ``tran 5p STOP 0 30p``). The
 setting was chosen by ``python3 -m botsine.studies.solver sky130 --workers 3``
 at commit cedae45, whose table is ``runs/solver_sky130.csv``. The study runs
 signoff's extracted shape deck at ss, tt and ff with the reference settings
@@ -2194,11 +2202,11 @@ within 0.1 % of Idc.
    * - KLU, RELTOL 2e-3, 30 ps
      - 18.2 / 17.8 / 20.5
      - 0.067 / 0.055 / 0.001
-     - chosen
+     - fastest, chosen first
    * - KLU, RELTOL 2e-3, ABSTOL 1e-10, CHGTOL 1e-13, 30 ps
      - 18.3 / 19.8 / 19.8
      - 0.067 / 0.055 / 0.001
-     - within
+     - within, in use since the trim
    * - KLU, RELTOL 2e-3, 60 ps
      - 17.7 / 22.3 / 25.2
      - 0.329 / 0.580 / 0.023
@@ -2211,9 +2219,10 @@ the time step. At 40 ps rms_error_pct moves by 0.154 at ff, so
 30 ps is the longest step within bounds. Of the figures that the study
 does not judge, the chosen setting moves depth by 0.002 and envelope_h3_pct
 by 0.10 to 0.17 % (most at ff), so records made before it, such as the
-parity records, must be made again. The chosen setting and the one with
+parity records, must be made again. The fastest setting and the one with
 ABSTOL and CHGTOL loosened as well differ by 1.4 s over three corners, which
-is within the spread of the timings.
+is within the spread of the timings. The second is in use, because the first
+ran some trimmed samples ten times longer (section Benches and run time).
 
 At the chosen setting the ripple bench gives cm_ripple_pct of 3.970 / 3.030
 / 1.709 % at ss / tt / ff against 3.959 / 3.010 / 1.685 % with the reference,
