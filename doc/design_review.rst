@@ -433,7 +433,13 @@ benches' run time.
        (``runs/studies/remainder_sky130.csv``), the trimmed 30-sample band of
        CI's ``signoff run``, and ``python3 -m botsine.studies.trim_drift
        sky130`` (``runs/studies/trim_drift_sky130.csv``).
-     - REMAINDER_STATUS
+     - Built. Before the trim the remainder's σ was 0.19 / 0.15 / 0.16 % at
+       ss / tt / ff after extraction (commit 5d24d1b), within the 0.6 %
+       bar, so no contributor was resized. The trimmed 30-sample band is
+       −0.81 to 0.48 % at worst (ss, signoff run at commit f115a62). A
+       27 °C calibration holds at ss (drift σ 0.17 %) but not at ff (drift
+       σ 2.21 %, band −7.19 to 5.53 % over 10 samples, commit 53acdc9), so
+       the code must be found at the operating temperature.
    * - R19
      - With the trim, a 34.8 s extracted sample grows to about 45 s, and the
        SKY130 Monte Carlo to 34 minutes on two cores. With SG13G2 and the
@@ -448,4 +454,8 @@ benches' run time.
      - ``runs/budget_sky130.json`` with
        ``test_committed_record_holds_the_caps_of_the_review``, and CI's
        per-step times on two cores.
-     - BUDGET_STATUS
+     - Open. The held transients are four periods long, and the benches run
+       KLU with a 30 ps step and a 52-period sample window. With the trim
+       drawn and searched, the nominal extracted run takes 39.64 s and a
+       mismatch sample 32.65 s (commit 0e95b5d), over both caps. The
+       latch's layout, SG13G2 and the budget table are not built yet.
