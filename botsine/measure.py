@@ -20,12 +20,14 @@ LATENCIES = (-1, 0, 1, 2, 3)
 SPACING_TOLERANCE = 0.1
 HARMONICS = 3
 # A relative error e in the samples can move the envelope fit by up to cond x e of its size. The shape bench
-# sets no RELTOL, so its samples carry ngspice's default of 1e-3, and past a condition number of 1e3 the
-# fitted terms can be all error. Whole periods give sqrt 2, because the columns are then orthogonal with
-# norms sqrt N and sqrt(N / 2).
-CONDITION_LIMIT = 1e3
+# sets RELTOL to 2e-3, and past a condition number of 500 the fitted terms can be all error. Whole periods
+# give sqrt 2, because the columns are then orthogonal with norms sqrt N and sqrt(N / 2).
+CONDITION_LIMIT = 500
 CROSSING_LEVEL = 0.25
 STEER_LEVEL = 0.8
+
+WINDOW_FILE = "shape_window.dat"
+WINDOW_FIELDS = ("settle", "periods")
 
 BENCHES = {
     "shape": (("time", "i_outp", "i_outn", "v_bit", "v_clk", "v_in"), 64),
@@ -81,6 +83,31 @@ def read_waveforms(path, columns):
     if steps.size:
         raise BotsineError(f"{path} time does not increase at line {rows[steps[0] + 1][0]}")
     return waveforms
+
+
+def read_window(path):
+    """Settle and measured periods that the shape deck recorded for the run it made."""
+    path = Path(path)
+    if not path.is_file():
+        raise BotsineError(f"{path} is missing, so the window that the deck ran is unknown")
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise BotsineError(f"{path} cannot be read: {error}") from None
+    if len(lines) != 2 or [name.lower() for name in lines[0]] != list(WINDOW_FIELDS) or len(lines[1]) != 2:
+        raise BotsineError(f"{path} must hold the line '{' '.join(WINDOW_FIELDS)}' and one line of their two values")
+
+    # parse the counts
+    counts = []
+    for name, text in zip(WINDOW_FIELDS, lines[1]):
+        try:
+            counts.append(int(text))
+        except ValueError:
+            raise BotsineError(f"{path}: {name} = {text!r} is not a whole number") from None
+    settle, periods = counts
+    if settle < 0 or periods < 1:
+        raise BotsineError(f"{path}: settle must be 0 or more and periods 1 or more (got {settle} and {periods})")
+    return settle, periods
 
 
 # find the window
@@ -515,20 +542,105 @@ def supply_figures(time, i_outp, i_outn, v_clk, i_vdd, fs, settle=SETTLE, period
     return {"idd_ma": supply * 1e3}
 
 
+# read the trim search's record
+
+TRIM_RECORD = "trim.txt"
+TRIM_NAMES = ("held_plus", "held_minus", "check_plus", "check_minus", "first_code", "trim_code", "unit_current")
+TRIM_FULL_SCALE = 31
+
+
+def read_trim(path):
+    """Values of the trim search's record, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BotsineError(f"{path} is missing: the shape deck's trim search wrote no record")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not equals or not name or not math.isfinite(value):
+            raise BotsineError(f"{path} line {number} is not 'name = number': {line.strip()!r}")
+        values[name] = value
+    missing = [name for name in TRIM_NAMES if name not in values]
+    if missing:
+        raise BotsineError(f"{path} gives no {' and no '.join(missing)}")
+    return values
+
+
+def held_split(plus, minus, label):
+    """The static split as a share of the pulse-area figure, from two held-bit averages."""
+    if not plus * minus < 0:
+        raise BotsineError(f"the {label} averages {plus:.6g} A and {minus:.6g} A do not straddle zero, "
+                           "so the search read no split")
+
+    # I_diff is I1 + split with the bit held high and -I1 + split held low, and the split moves the area
+    # figure by 2 split / I1. A latch whose outputs are swapped gives -I1 held high, and its split reads
+    # the same, so that the phase row and not the search reports the fault.
+    return 200 * (plus + minus) / abs(plus - minus)
+
+
+def trim_code(value, name):
+    if value != round(value) or abs(value) > TRIM_FULL_SCALE:
+        raise BotsineError(f"{name} {value:g} is not a whole number from -{TRIM_FULL_SCALE} to {TRIM_FULL_SCALE}")
+    return int(value)
+
+
+def split_figures(record):
+    """Untrimmed split, the residual at the first code, and the code the search set."""
+    split = held_split(record["held_plus"], record["held_minus"], "held-bit")
+    check = held_split(record["check_plus"], record["check_minus"], "checking pair's")
+    first, final = trim_code(record["first_code"], "first_code"), trim_code(record["trim_code"], "trim_code")
+    if not record["unit_current"] > 0:
+        raise BotsineError(f"the search's step {record['unit_current']:g} A is not positive")
+    if abs(final - first) > 1:
+        raise BotsineError(f"the search moved the code from {first:+d} to {final:+d}, more than one step")
+    if abs(final) == TRIM_FULL_SCALE:
+        raise BotsineError(f"trim_code {final:+d} is at the end of the range, so the split "
+                           f"({split:+.4g} % of the area figure) may lie beyond it")
+    return {"split_pct": split, "trim_check_pct": check, "trim_code": final}
+
+
 # run from the command line
 
-def measure(bench, path, fs, settle=SETTLE, periods=None):
-    """Figures of one bench from its wrdata file, and a one-line note for the log."""
+def shape_window(path, settle, periods):
+    """The window recorded beside a shape wrdata file, which must agree with any settle or periods asked."""
+    recorded = read_window(Path(path).with_name(WINDOW_FILE))
+    for name, asked, value in zip(WINDOW_FIELDS, (settle, periods), recorded):
+        if asked is not None and asked != value:
+            raise BotsineError(f"the deck recorded {name} = {value} in {WINDOW_FILE}, not the {asked} asked")
+    return recorded
+
+
+def measure(bench, path, fs, settle=None, periods=None, trim=True):
+    """Figures of one bench from its wrdata file, and a one-line note for the log.
+
+    The shape bench's window is read from the deck's own record, the others take SETTLE and their default
+    periods unless told. A shape run also reads the trim search's record beside the file, unless trim is
+    false (a deck whose code was fixed in place of the search).
+    """
     columns, default_periods = BENCHES[bench]
+    if bench == "shape":
+        settle, periods = shape_window(path, settle, periods)
+    settle = SETTLE if settle is None else settle
     periods = default_periods if periods is None else periods
     waves = read_waveforms(path, columns)
     arrays = [waves[name] for name in columns]
     if bench == "shape":
         result = analyse_shape(*arrays, fs, settle, periods)
-        note = (f"shape: tau {result.delay * 1e12:.4g} ps, latency {result.latency} periods, "
+        note = (f"shape: {periods} periods after {settle} settling periods, "
+                f"tau {result.delay * 1e12:.4g} ps, latency {result.latency} periods, "
                 f"{result.steady_periods} steady periods for the envelope fit, envelope minimum "
                 f"{result.minima['fitted']:.4g} deg fitted and {result.minima['located']:.4g} deg located")
-        return result.figures, note
+        figures = dict(result.figures)
+        if trim:
+            figures.update(split_figures(read_trim(Path(path).parent / TRIM_RECORD)))
+        return figures, note
     if bench == "ripple":
         return ripple_figures(*arrays, fs, settle, periods), f"ripple: {periods} periods after {settle} settling periods"
     return supply_figures(*arrays, fs, settle, periods), f"supply: {periods} periods after {settle} settling periods"
@@ -581,8 +693,11 @@ def main(argv=None):
     parser.add_argument("bench", choices=tuple(BENCHES))
     parser.add_argument("--dir", help="folder holding BENCH.dat (default $SIGNOFF_DIR, else the current folder)")
     parser.add_argument("--fs", type=float, help="sampling rate in Hz (default $SIGNOFF_FS)")
-    parser.add_argument("--settle", type=int, default=SETTLE, help="periods skipped before the window")
-    parser.add_argument("--periods", type=int, help="periods in the window (default depends on the bench)")
+    parser.add_argument("--settle", type=int,
+                        help=f"periods skipped before the window (default {SETTLE}, and for shape the deck's record)")
+    parser.add_argument("--periods", type=int,
+                        help=f"periods in the window (default depends on the bench, and for shape the deck's "
+                             f"record in {WINDOW_FILE}, which any value given must equal)")
     parser.add_argument("--decisions", choices=("exact", "count"),
                         help="exact withholds the shape figures on any decision error (default: exact where "
                              "$SIGNOFF_SEED is set and empty, a run without mismatch)")

@@ -248,6 +248,161 @@ use (M3/M4 16/0.35 um, M5/M6 16/0.5 um) come from the extracted sweeps of
 Shape fidelity, which meet the ripple row and leave the mismatch row open.
 The conflict is recorded as an open finding in :doc:`design_review`.
 
+Trim DAC
+--------
+
+The split of M5/M6 is trimmed by ``trim_dac``, a small current DAC inside
+``sine_shaper`` that sinks a static current from ``outp`` or ``outn``. A
+current δ moves the pulse-area figure by 2δ/Idc, so one unit current Iu gives
+a step of 2·Iu/Idc. The code is sign and magnitude:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - function
+   * - ``trim5``
+     - sign, high sinks from ``outp`` and low sinks from ``outn``
+   * - ``trim0`` to ``trim4``
+     - magnitude, ``trimK`` high adds 2^K units
+   * - ``outp``, ``outn``
+     - the only outputs, shared with the mixer
+
+A reference device XMR on ``ibias`` beside the mixer's bias diode feeds a
+PMOS mirror whose diode has four fingers and whose output has one. The output
+current runs into a diode of 16 units, and the bit devices XMU0 to XMU4 (1,
+2, 4, 8 and 16 units of the same geometry) mirror it. Each bit has a small
+switch from its units to a common node t, and the sign pair joins t to an
+output. XSA takes ``outp`` when ``trim5`` is high. XSB is diode-connected on
+``outn`` and carries the current when XSA is off. With ``trim5`` high, t sits
+at VDD less Vgs(XSA), so Vgs(XSB) is 0.5 V lower than Vgs(XSA) (the held
+output is 0.5 V below VDD at every corner) and XSB stays off. No separate
+reference voltage is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - W/L um
+     - current at tt
+   * - reference XMR
+     - 17.6/2, 4 fingers
+     - 27.4 uA
+   * - PMOS mirror XMPD, XMPO
+     - fingers of 4/4, 4 on the diode and 1 on the output
+     - 27.4 uA and 6.8 uA
+   * - diode XMD and bits XMU0 to XMU4
+     - units of 2/4, 16 and 1 to 16 units
+     - 0.427 uA a unit
+   * - bit switches XS0 to XS4
+     - 1/0.5
+     - up to 6.8 uA
+   * - sign pair XSA, XSB
+     - 2/0.5
+     - up to 13.4 uA
+
+Sizing. The step must stay within 0.272 % to 0.300 % of Idc at every corner,
+so Iu is between 0.41 and 0.45 uA at Idc = 300 uA. Then 31 steps cover at least
+8.4 %, four times the σ of the untrimmed figure at ff. Iu is
+I(XMR)/(4 × 16), so XMR must carry about 27 uA. XMR's own mismatch is a gain
+error of the trim, because the mixer's bias diode sets Idc and the trim
+together. A copy of the mixer's 8/1 um unit would give
+σ(ΔVth) = 4.85 mV·um / √8 um = 1.71 mV, about 2.1 % at a similar gm/ID. A 17.6/2 um
+device gives 4.71 mV·um / √35.2 um = 0.79 mV and 0.96 % at its gm/ID of 12.1.
+Its current is set by simulation, not by its W/L, because the kit's models
+are binned by finger width and length. The width of 17.6 um centres the step
+in its window. The units are 2/4 um, so that the 25 units of code 25 against
+the 16 of the diode give gm/ID × (4.71 mV·um / √8 um) × √(1/16 + 1/25) =
+17.7 × 1.67 mV × 0.32 = 0.95 %. The A_vt used here is the table's value at
+L = 2 um, because the table stops there. No PMOS mismatch table exists, and at
+the NMOS A_vt the 4/4 um fingers at gm/ID 4.3 add 0.57 %. Together these give
+1.47 % at tt against the 2 % that the calibration tolerates (half a step at
+code 25). The switches and the sign pair are small, because XSA's drain and
+XSB's gate and drain load the outputs.
+
+The 12-unit diode of the first plan was tried with 4/2 um units and a 16/2 um
+reference. ``python3 -m botsine.trim sky130`` on those sizes, which were not
+committed, gave a step of 0.36 % to 0.40 %, because the reference carries
+about a third more than 20 uA, and the two signs differed by 5 %. The
+difference is channel-length modulation of the units. Their drains sit about
+0.4 V lower with ``trim5`` low, where t follows the held output through XSB,
+than with ``trim5`` high. The diode count went to 16 for the larger
+reference, and the units to L = 4 um, which roughly halves the difference.
+
+The operating points and the gain error come from ``python3 -m botsine.trim
+sky130 --samples 30`` at commit 91035cd, and the ss and ff samples from the
+same command with ``--corner ss`` and ``--corner ff`` at commit 1abed3b. Idc
+is half the output sum at code 0, read from an operating point of the whole
+``sine_shaper`` with the clock at its common mode. The margin is
+\|Vds\| − \|Vdsat\| of the least saturated of XMD, XMU0 to XMU4 and XMPO at
+code +31 or −31. The gain error is the change of the current at code 25 over
+Idc, in 30 mismatch samples (seeds 1 to 30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Idc uA
+     - Iu uA
+     - step % (+31 / −31)
+     - off side, share of a step
+     - least margin V
+     - σ of the gain error
+   * - ss
+     - 287.5
+     - 0.406
+     - 0.2860 / 0.2783
+     - 2.0e-3
+     - 0.145 (XMU4 at −31)
+     - 1.16 %
+   * - tt
+     - 294.0
+     - 0.427
+     - 0.2940 / 0.2865
+     - 2.9e-4
+     - 0.317 (XMU4 at −31)
+     - 1.35 %
+   * - ff
+     - 296.9
+     - 0.432
+     - 0.2953 / 0.2865
+     - 2.3e-5
+     - 0.492 (XMU4 at −31)
+     - 1.57 %
+
+``test_full_scale_sinks_31_units_from_the_signed_side`` holds the array at
+tt. At commit 1abed3b (``python -m pytest -q -s tests/test_trim.py``) code +31
+sank 31.36 units from ``outp`` and code −31 30.56 units from ``outn``, a unit
+being the diode's current over 16, and code 0 left 2.4e-5 of a unit in the
+sign pair with ``trim5`` high and 1.7e-5 with it low. At code 0 the
+extracted ``shape`` run at tt (``signoff sim signoff/botsine_sky130.toml
+shape --corner tt --samples 0`` at commit a1c8054) gave a shape error of
+3.858 % of peak, an envelope phase of 4.72° and depth 0.910, against 3.853 %,
+4.64° and 0.910 in the parity record without the trim. The code search of
+the ``shape`` bench and the trimmed bands are described in the section The
+trim search.
+
+The trim makes the extracted runs slower, because the extracted
+``sine_shaper`` grew from 122 to 199 devices and from 581 to about 920 nodes.
+The CPU times are in the section Benches and run time.
+
+Layout. ``trim_dac`` is a third child of ``sine_shaper``, right of the mixer
+in its own p-tap guard ring, and shares the pin slots of the other two cells.
+``outp`` and ``outn`` cross the 2 um gap from the mixer, and ``ibias`` and
+``vdd`` now cross the whole mixer in its pin area. The bit nets stop at the
+mixer's right edge, where they are labelled, and the trim carries none of
+CLKD, n1, n2 or the bit nets. ``trim0`` to ``trim5`` are labelled at the right
+edge of the top cell. The 47 units lie in seven rows with a dummy on ``vss`` at
+each row end. The middle row is a palindrome with XMU0 at its centre, and every
+other row is the reverse of its mirror row, so the centroid of the diode and
+of every bit lies at the array centre. The channels between the array's rows
+are padded to the same depth, so that the rows lie at an even pitch. The PMOS
+mirror is drawn with the kit generator's n-tap guard, with metal1 on the
+guard's right side only, where no stub crosses it. XMPO sits between the two
+halves of XMPD, and the three cells overlap by one guard side, so they share
+one n-well and its tap on ``vdd``. With the trim, ``sine_shaper`` is
+122.9 × 93.6 um to the guard ring's outer edge.
+
 Results
 -------
 
@@ -1223,6 +1378,255 @@ I2. No capacitance was placed on n1 to match it (design-review fault R11).
 The conflict between the mismatch and ripple rows stays listed with these
 figures.
 
+Attempts before the trim
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sizing alone does not bring the pulse-area row within ±2 %. A study outside
+the project, on the schematic with the project's latch and buffer and 65 fF on
+each CLKD line in place of the wiring, tried the sizing routes at ss, tt and
+ff. Its scripts are not part of the project, and its figures are not
+reproduced here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - σ of the split, ss / tt / ff, %
+     - cm_ripple, %
+     - shape_error, %
+   * - as built, M5/M6 16/0.5 um
+     - 1.59 / 1.80 / 2.15
+     - 3.5 / 3.3 / 2.4
+     - 3.81 / 3.77 / 3.98
+   * - M5/M6 32/1 um with M3/M4 64/1 um
+     - 0.87 / 0.94 / 1.10
+     - 11 to 14
+     - 9 to 10
+   * - M5/M6 256/0.5 um, VB at VDD
+     - 1.00 / 1.15 / 1.37
+     - 33 to 35
+     - 3.9 to 6.2
+   * - M5/M6 64/0.5 um, VB at VDD, 526 Ω (5.73/8 um) in each source, 100 fF
+       on n1
+     - 0.55 / 0.63 / 0.73
+     - 2.8 to 3.7
+     - 4.7 to 4.9
+
+The last route's 30-sample band was −2.48 % to +2.31 % at tt and −3.19 % to
++2.93 % at ff, with M2 only about 50 mV inside saturation at ss. The
+degeneration is bound by headroom, because σ ≈ σ(ΔVt)/(ID/gm + I·Rs) and the
+denominator stays near 0.2 V with M2 saturated at ss.
+
+The project re-checks the first route, the design as built, with its own
+held-bit read of each sample's split (see the next section). On the
+extraction at commit 5d24d1b the split's σ is 1.47 / 1.65 / 2.00 % at ss /
+tt / ff, a little below the study's, and the untrimmed band is −4.73 to
+4.39 %, −5.21 to 4.91 % and −6.36 to 5.99 %.
+
+The remainder after the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim nulls only the static split of M5/M6. Whatever moves the switching
+instant (M3/M4, the latch's output stage and the edge rate) stays, so the
+remainder was measured before the trim was drawn. The shape bench reads each
+sample's split as the trim search does: two transients of four periods with
+the latch input held at +200 mV and −200 mV, I_outp − I_outn averaged over
+the last two periods of each. With the bit held high I_diff is I1 plus the
+split, and with it held low it is −I1 plus the split, so half the sum of the
+two averages is the split and half the difference is I1. The split moves the
+area figure by 2·split/I1, which the bench prints as ``split_pct``. A test
+holds ``split_pct`` to the area figure of a synthetic waveform with a known
+offset.
+
+``python3 -m botsine.studies.remainder sky130`` runs ``signoff sim`` of the
+shape bench with 30 mismatch samples at each corner and takes each sample's
+``split_pct`` from its ``area_mismatch_pct``. The record is
+``runs/studies/remainder_sky130.csv``. Its tt and ff runs were made at commit
+5d24d1b with ``--corners tt,ff --cores 3``, its ss runs by the same module
+and bench at commit f378f2f, and the record was written from those runs with
+``--reuse`` at commit 4756b6c. After extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - untrimmed band, %
+     - σ, %
+     - σ of the split, %
+     - remainder, mean, %
+     - σ of the remainder, %
+   * - ss
+     - −4.73 to 4.39
+     - 1.52
+     - 1.47
+     - −0.10
+     - 0.19
+   * - tt
+     - −5.21 to 4.91
+     - 1.69
+     - 1.65
+     - −0.08
+     - 0.15
+   * - ff
+     - −6.36 to 5.99
+     - 2.06
+     - 2.00
+     - −0.10
+     - 0.16
+
+The remainder is far below the 0.6 % σ that the row allows it, at every
+corner, so M3/M4, the latch's output stage and the edge rate were left as
+they are. The plan's estimate of about 0.6 % σ at tt came from the difference
+of two 30-sample figures, which hid the size of the remainder. With the
+trim's rounding (a step of 0.28 % gives 0.08 % σ) the trimmed band is
+expected near −0.1 % ± 3·√(0.19² + 0.08²) = −0.72 to 0.52 % at ss.
+
+``python3 -m botsine.contributions sky130 --corner C --workers 2`` (commit
+ef7a252, schematic) now also gives each pair's share of the remainder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - σ of the remainder at ss / tt / ff, %
+   * - M3/M4
+     - 0.061 / 0.050 / 0.049
+   * - latch slave pair
+     - 0.031 / 0.024 / 0.030
+   * - latch slave cross pair
+     - 0.020 / 0.012 / 0.006
+   * - M5/M6
+     - 0.007 / 0.011 / 0.016
+   * - every other pair
+     - below 0.004
+   * - the pairs together
+     - 0.072 / 0.058 / 0.060
+   * - 30 samples on the schematic
+     - 0.122 / 0.091 / 0.119
+
+The rest of the remainder on the schematic comes from the read itself. The
+latch's bias settles with a time constant of about 3.5 ns after the operating
+point, so its low output level and with it the off device's share of I1 are
+still moving in the fourth period. In a probe at commit 174732f, with the held
+transients made twelve periods long in a copy of ``botsine/benches.py`` that
+was not committed, the split read at tt and ff differed from the four-period
+read by σ 0.04 % and 0.07 %, and the remainder's σ fell to 0.08 % at both
+corners. The plan allows at most four periods a transient, to keep the
+search within 30 % of a sample's run, so the four-period read stays.
+
+The trim search
+~~~~~~~~~~~~~~~
+
+The ``shape`` bench finds the trim code as a power-up calibration would, at
+the corner's own temperature and supply, before its measured run. The
+control section holds the latch input at +200 mV and then at −200 mV for
+four periods each and averages I_outp − I_outn over the last two periods of
+each. Half the sum of the two averages is the split, and the code is the
+split over the nominal step, rounded and turned in sign, so that the trim
+takes the split back. The nominal step is ``search_unit_ua`` in the
+``[trim]`` section of ``sizes/sky130.toml``, 0.427 uA, the unit current at tt
+from ``python3 -m botsine.trim sky130``. One more pair of held transients
+reads what is left at that code. Where more than half a step is left, the
+code moves by one step towards zero residual, and the measured run follows.
+The deck sets the held input and the code with ``alter`` on the sources
+``Vhold`` and ``Vtrim0`` to ``Vtrim5``. An earlier form with ``alterparam``
+and ``reset`` re-read the extracted netlist before every transient and
+needed gmin stepping for each operating point, which doubled the CPU time of
+a sample.
+
+The search writes ``trim.txt`` in the run folder, and ``botsine.measure
+shape`` prints from it ``split_pct`` (the untrimmed split as a share of the
+area figure), ``trim_check_pct`` (what the checking pair read at the first
+code) and ``trim_code``. The post script fails the run when the record is
+missing or garbled, when a held pair does not straddle zero, when the code
+moved by more than one step, and when the code is at either end of the range
+(±31), where the split may lie beyond it.
+
+``test_code_nulls_the_split_of_m5_and_m6_by_hand`` holds the search to a hand
+calculation on sample 9 at tt on the schematic. At commit 9c39dbc an
+operating point of that sample with the bit held high gave
+I(M5) − I(M6) = 6.43 uA, so the code by hand is round(−6.43 / 0.427) = −15.
+The bench's held pair read a split of 6.51 uA and set −15 first, and its
+checking pair moved the code to −16.
+
+.. list-table:: Trimmed pulse-area band after extraction, 30 samples
+   :header-rows: 1
+
+   * - corner
+     - untrimmed band, design before the trim, %
+     - trimmed band, mean ± 3σ, %
+     - trimmed σ, %
+     - σ of the split that the search read, %
+     - codes
+   * - ss
+     - −4.73 to 4.39
+     - −0.81 to 0.48
+     - 0.215
+     - 1.48
+     - −9 to +10
+   * - tt
+     - −5.21 to 4.91
+     - −0.65 to 0.39
+     - 0.172
+     - 1.66
+     - −10 to +11
+   * - ff
+     - −6.36 to 5.99
+     - −0.67 to 0.43
+     - 0.183
+     - 1.93
+     - −13 to +13
+
+The untrimmed bands are those of the remainder record (commit 5d24d1b). The
+trimmed ones come from ``signoff sim signoff/botsine_sky130.toml shape
+--corner C --samples 30 -j 4`` at commit 9c39dbc. The trim adds devices to
+the netlist, so a sample of the same seed draws other mismatch values in the
+two designs, and the samples are not compared one by one. The trimmed σ of
+0.17 % to 0.22 % lies near the √(remainder² + rounding²) ≈ 0.17 % to 0.21 %
+that the remainder record predicts. The largest code is 13 of 31, so the
+range is less than half used.
+
+A calibration at room temperature does not carry to the cold corner.
+``python3 -m botsine.studies.trim_drift sky130 --samples 10 --cores 4`` at
+commit 53acdc9 (``runs/studies/trim_drift_sky130.csv``) finds each sample's
+code at the ss or ff process with 27 °C, 1.8 V and the typical levels, then
+runs signoff's own deck of that sample at the corner's conditions with the
+code fixed in place of the search. Where the two codes agree, the figures
+agree to 1e-6 %, which checks the fixed-code deck against the search.
+
+.. list-table:: Drift from a 27 °C calibration, 10 extracted samples
+   :header-rows: 1
+
+   * - corner
+     - codes at the corner
+     - codes at 27 °C
+     - band with the corner's code, %
+     - band with the 27 °C code, %
+     - drift, mean and σ, %
+   * - ss
+     - −9 to +3
+     - −10 to +3
+     - −0.86 to 0.56
+     - −1.12 to 0.78
+     - −0.02, 0.17
+   * - ff
+     - −13 to +4
+     - −24 to +10
+     - −0.50 to 0.28
+     - −7.19 to 5.53
+     - −0.72, 2.21
+
+At ss the 27 °C code is the corner's own or one step off. At ff the split
+that the search reads at 27 °C is up to 5.5 % larger than at −40 °C (sample
+2: 5.64 % against 0.19 %). The cause was not traced. A larger leak of the
+held bit's off device of M3/M4 at 27 °C, where its threshold is lower, would
+enter the read in this way. The code must therefore be found at the
+operating temperature, as the bench does, or found again when the
+temperature moves. The record holds
+10 samples, not 30, to keep the study within about half an hour on four
+cores.
+
+
 Tables, model and first cut
 ---------------------------
 
@@ -1555,3 +1959,333 @@ already decide.
 
 The SG13G2 first cut is written, and has no cells yet, because SG13G2 has no
 cell template yet.
+
+Benches and run time
+--------------------
+
+The CI run on two cores spends most of its time in the extracted Monte Carlo
+of the shape bench, 30 samples at each of ss, tt and ff. The design review
+(R19) caps an extracted mismatch sample of the shape bench at 12 s of CPU,
+trim search included, and the nominal extracted run at 25 s. You time both
+with ``python3 -m botsine.budget sky130``. It has signoff write and run its
+own extracted shape deck at tt with two mismatch samples, runs copies of the
+nominal deck and of the first sample single-threaded with the kit's init
+lines, and records the CPU time of each ngspice process in
+``runs/budget_sky130.json``.
+
+.. list-table:: CPU time of the extracted shape bench at tt, single-threaded
+   :header-rows: 1
+
+   * - run
+     - commit 48e56cc
+     - commit 5b269d0
+     - commit 0e95b5d, trim drawn and searched
+     - cap
+   * - nominal
+     - 51.82 s
+     - 14.06 s
+     - 39.64 s
+     - 25 s
+   * - mismatch sample 1
+     - not timed
+     - 12.12 s
+     - 32.65 s
+     - 12 s
+
+The figure of commit 48e56cc was made with
+``python3 -m botsine.budget sky130 --out build/budget_before.json``, when the
+command timed the nominal run alone. A sample then ran the same 64 periods
+as the nominal run. Neither commit has the trim search, which adds up to
+30 % to a sample, so the mismatch sample misses its cap already without it
+and is listed in the open items. The nominal run should stay within its cap
+with the trim.
+
+The trim raised both figures about two and a half times. Its drawing grew
+the extracted netlist, and the search adds four transients of four periods.
+In the first form of the search, which set the held input and the code with
+``alterparam`` and ``reset``, the record at commit f2d1ee1 read 61.47 s and
+55.83 s, because each ``reset`` re-read the extracted netlist and its
+operating point then needed gmin stepping. The search now uses ``alter`` and
+no ``reset``. An attempt to lighten the extracted vss network (section The
+extracted vss network) found no layout change that made the run faster.
+
+KLU has a hazard on this netlist. In the trimmed 30-sample runs of commit
+9c39dbc at ss, tt and ff, four samples of 90 took 349 s to 579 s of wall time
+where the median was 40 s to 48 s, with four runs side by side. In the
+drift study, sample 5 at the ff process, 27 °C and 1.8 V ran for over 11
+minutes of CPU with KLU, and a copy of that deck took 72 s with the Sparse
+solver. The same sample at the ff corner with its 27 °C code (−7) fixed in
+the deck ran for over 7 minutes with KLU, and 33 s with the code set to 0,
+so the slow runs come with the trim switched on. With ABSTOL 1e-10 and
+CHGTOL 1e-13 added, a setting that the solver study below had found within
+its bounds (18.3 / 19.8 / 19.8 s at ss / tt / ff on the design before the
+trim), the four slow samples of the 30-sample runs took 27 s to 68 s of CPU
+and a typical one 24 s, against about 60 s with the Sparse solver. The
+benches now run that setting. It moved those five samples' area figures by
+at most 0.014 %, except sample 3 at ff, whose checking pair settled one step
+away (code −6 against −7, a move of 0.30 %). These runs were copies of the
+sample decks of commit 9c39dbc with the option line changed, and are not
+kept.
+
+Note that every CPU time here was taken on a shared machine beside other
+runs. The chosen solver setting took 17.8 s at tt in the solver study below
+and 14.06 s in the budget record, so a difference of a few seconds between
+two settings does not rank them.
+
+The extracted vss network
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff extracts ``sine_shaper`` with Magic's full resistance extraction and
+then removes every node that no device, port or capacitor uses, as long as
+that does not link the remaining nodes more densely, so most of the vss
+nodes that remain are device terminals. You tally the vss resistors by the
+layout region of their ends with::
+
+    signoff extract signoff/botsine_sky130.toml sine_shaper --to build/vss/sky130
+    python3 -m botsine.vssnet sky130
+
+The second command draws the layout again in a scratch folder to place each
+node, so it must run on the sources that the extraction was made from. It
+writes ``runs/vss_sky130.json``. At commit 0e95b5d, whose layout is that of
+branch ``search``, it counted 1439 vss resistors between 357 vss nodes. A
+resistor between two regions counts in both rows of the table.
+
+.. list-table:: vss resistors by region at commit 0e95b5d
+   :header-rows: 1
+
+   * - region
+     - resistors
+     - nodes
+   * - guard ring
+     - 788
+     - 33
+   * - dummies
+     - 577
+     - 78
+   * - signal devices
+     - 441
+     - 159
+   * - trim units
+     - 198
+     - 54
+   * - tracks and spines
+     - 135
+     - 14
+   * - straps
+     - 97
+     - 8
+   * - tap strips
+     - 55
+     - 2
+   * - between cells
+     - 26
+     - 1
+   * - trim reference
+     - 16
+     - 8
+   * - shields
+     - 0
+     - 0
+
+The guard ring holds few nodes itself, but a probe that is not kept found
+its nodes to be the hubs left after the reduction, each linked to device
+terminals across the cell. Four layout trials were committed, tallied and
+reverted. Only the last was timed with ``python3 -m botsine.budget sky130``,
+with its sources uncommitted but equal to its commit.
+
+.. list-table:: Layout trials on the vss network
+   :header-rows: 1
+
+   * - commit
+     - change
+     - vss resistors
+     - CPU, nominal / sample 1
+   * - 0e95b5d
+     - none (layout of branch ``search``)
+     - 1439
+     - 39.64 s / 32.65 s
+   * - aa866bb
+     - ring and strip taps at most 28 um apart instead of 20 um
+     - 1317
+     - not timed
+   * - 6b59667
+     - dummies with diffcov and polycov 20 and one via per terminal
+     - 1428
+     - not timed
+   * - 1d6cab2
+     - tap strip diffusion stops 0.3 um short of the ring's right side
+     - 1243
+     - not timed
+   * - 63e5bfa
+     - ring diffusion only around its tap contacts, with the two changes above
+     - 973
+     - 70.08 s / 65.88 s
+
+Note that the run time does not follow the resistor count. In a copy of the
+timed trial's deck with ngspice's resource report, which is not kept, the
+run took more Newton iterations and rejected more timepoints than the
+layout of branch ``search``. None of the trials was checked for DRC or LVS,
+and none is kept.
+
+Solver settings
+~~~~~~~~~~~~~~~
+
+Every bench runs with KLU, RELTOL 2e-3, ABSTOL 1e-10, CHGTOL 1e-13 and a
+30 ps max step at a 5 ps print step (``option noinit klu reltol=2e-3
+abstol=1e-10 chgtol=1e-13`` and ``tran 5p STOP 0 30p``). The
+setting was chosen by ``python3 -m botsine.studies.solver sky130 --workers 3``
+at commit cedae45, whose table is ``runs/solver_sky130.csv``. The study runs
+signoff's extracted shape deck at ss, tt and ff with the reference settings
+of commit 48e56cc (the Sparse solver, the default RELTOL of 1e-3 and a 20 ps
+max step) and with 14 other settings. It takes the fastest setting, by CPU
+time summed over the three corners, whose rms_error_pct and
+area_mismatch_pct stay within 0.1 and whose phase_error_deg stays within
+0.5° of the reference at every corner, with decision_errors unchanged. It
+then runs the ripple bench at that setting, which must keep cm_ripple_pct
+within 0.1 % of Idc.
+
+.. list-table:: Shape bench settings against the reference, commit cedae45
+   :header-rows: 1
+
+   * - setting
+     - CPU ss / tt / ff (s)
+     - largest change of rms_error_pct / phase_error_deg / area_mismatch_pct
+     - verdict
+   * - reference (Sparse, 20 ps)
+     - 57.1 / 56.4 / 55.6
+     -
+     - reference
+   * - KLU
+     - 27.6 / 25.8 / 29.3
+     - 0.000 / 0.000 / 0.000
+     - within
+   * - Sparse, 40 ps
+     - 43.9 / 48.6 / 49.0
+     - 0.154 / 0.141 / 0.002
+     - outside
+   * - KLU, RELTOL 2e-3
+     - 26.8 / 34.6 / 37.9
+     - 0.000 / 0.002 / 0.001
+     - within
+   * - KLU, ABSTOL 1e-10, CHGTOL 1e-13
+     - 31.4 / 29.4 / 30.2
+     - 0.000 / 0.000 / 0.000
+     - within
+   * - KLU, 25 ps
+     - 24.7 / 23.6 / 24.1
+     - 0.032 / 0.037 / 0.001
+     - within
+   * - KLU, 30 ps
+     - 21.4 / 24.6 / 33.1
+     - 0.067 / 0.055 / 0.001
+     - within
+   * - KLU, 40 ps
+     - 19.6 / 16.8 / 20.1
+     - 0.154 / 0.141 / 0.002
+     - outside
+   * - KLU, 60 ps
+     - 21.3 / 25.3 / 26.3
+     - 0.322 / 0.491 / 0.025
+     - outside
+   * - KLU, TRTOL 14, 40 ps
+     - 15.2 / 17.3 / 19.4
+     - 0.154 / 0.136 / 0.003
+     - outside
+   * - KLU, Gear, 40 ps
+     - 17.3 / 16.1 / 26.8
+     - 0.363 / 0.663 / 0.006
+     - outside
+   * - KLU, 30 ps, 10 ps print step
+     - 23.3 / 25.3 / 20.2
+     - 0.068 / 0.058 / 0.001
+     - within
+   * - KLU, RELTOL 2e-3, 30 ps
+     - 18.2 / 17.8 / 20.5
+     - 0.067 / 0.055 / 0.001
+     - fastest, chosen first
+   * - KLU, RELTOL 2e-3, ABSTOL 1e-10, CHGTOL 1e-13, 30 ps
+     - 18.3 / 19.8 / 19.8
+     - 0.067 / 0.055 / 0.001
+     - within, in use since the trim
+   * - KLU, RELTOL 2e-3, 60 ps
+     - 17.7 / 22.3 / 25.2
+     - 0.329 / 0.580 / 0.023
+     - outside
+
+KLU alone halves the time and leaves every figure as it was. The rest of the
+gain comes from the max step. A TRTOL of 14 gives nearly the figures of the
+plain 40 ps step, so truncation error limits few steps and the max step sets
+the time step. At 40 ps rms_error_pct moves by 0.154 at ff, so
+30 ps is the longest step within bounds. Of the figures that the study
+does not judge, the chosen setting moves depth by 0.002 and envelope_h3_pct
+by 0.10 to 0.17 % (most at ff), so records made before it, such as the
+parity records, must be made again. The fastest setting and the one with
+ABSTOL and CHGTOL loosened as well differ by 1.4 s over three corners, which
+is within the spread of the timings. The second is in use, because the first
+ran some trimmed samples ten times longer (section Benches and run time).
+
+At the chosen setting the ripple bench gives cm_ripple_pct of 3.970 / 3.030
+/ 1.709 % at ss / tt / ff against 3.959 / 3.010 / 1.685 % with the reference,
+a change of 0.024 % of Idc at most, and its CPU time falls from 30.6 / 30.5 /
+30.6 s to 13.2 / 9.9 / 10.6 s. The supply bench takes the same setting and
+was not compared. The envelope fit of ``botsine.measure`` refuses a
+condition number above 500, because RELTOL 2e-3 lets the samples carry twice
+the relative error of the default.
+
+Window of a mismatch sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a Monte Carlo sample signoff sets MC_MM_SWITCH to 1, and to 0 in a
+nominal run. The shape deck reads the switch with ``.csparam`` and, in a
+sample, measures 52 periods after the 8 settling periods instead of 64. The
+deck writes the settling and measured period counts that it ran to
+``shape_window.dat``, and ``python3 -m botsine.measure shape`` measures that
+window. The measurement fails when the record is missing or garbled, or when
+it disagrees with a ``--settle`` or ``--periods`` that you give. Nominal runs
+keep the full window, so their figures do not change. A kit must name its
+mismatch switch in ``botsine/benches.py`` before its shape bench can be
+rendered, and only SKY130 does so far.
+
+The count was chosen by ``python3 -m botsine.studies.window sky130
+--workers 3`` at commit 9aef0e9, whose table is ``runs/window_sky130.csv``.
+The study runs ``signoff sim`` on a copy of the configuration with five
+samples (seeds 1 to 5) at tt and ff, once with the full window and once for
+each shorter window. It takes the fewest periods whose area_mismatch_pct is
+within 0.1 % of the full window's on every sample, with every figure still
+printed.
+
+.. list-table:: Largest change of area_mismatch_pct from the 64-period window over five samples, commit 9aef0e9
+   :header-rows: 1
+
+   * - measured periods
+     - tt (%)
+     - ff (%)
+     - verdict
+   * - 32
+     - 0.111
+     - 0.084
+     - outside
+   * - 44
+     - 0.109
+     - 0.068
+     - outside
+   * - 52
+     - 0.082
+     - 0.045
+     - chosen
+   * - 60
+     - 0.082
+     - 0.044
+     - within
+
+Every change is negative, and it is nearly the same on every sample of a
+corner. A pulse's area depends on its place in a run of equal bits, so the
+figure follows the mix of pulses in the window, and the last periods of the
+64-period sequence raise it by about 0.1 % over any shorter window. Every
+figure was printed at every window.
+
+The ss corner was compared afterwards at 52 periods alone, with
+``python3 -m botsine.studies.window sky130 --corners ss --periods 52 --out
+runs/window_sky130_ss.csv --workers 3`` at commit aa73629. Its largest
+change is 0.0996 % (sample 1), within the bound by only 0.0004 %, so a window
+shorter than 52 periods should not be taken for ss without a new comparison.

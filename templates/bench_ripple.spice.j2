@@ -7,7 +7,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
+option noinit{{ bench.options }}
 tran {{ bench.step }} {{ bench.stop }} 0 {{ bench.max_step }}
 linearize
 let i_outp = i(Vop)

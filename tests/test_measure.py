@@ -9,10 +9,12 @@ import pytest
 
 from botsine import ROOT
 from botsine import measure
-from cases.synthetic import EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat
+from cases.synthetic import (EDGE, FS, IDC, PERIODS, SETTLE, TAU, TS, V_BIT, bench, seconds, write_dat,
+                             write_trim, write_window)
 
 SHAPE_NAMES = ["rms_error_pct", "phase_error_deg", "area_mismatch_pct", "decision_errors",
-               "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg"]
+               "depth", "envelope_h2_pct", "envelope_h3_pct", "located_minimum_deg", "steer_deg", "split_pct",
+               "trim_check_pct", "trim_code"]
 
 # envelope minimum of the ideal waveform after each rising clock crossing, 0.23 x 360
 TAU_DEG = 82.8
@@ -25,6 +27,7 @@ def shape(waves, periods=PERIODS):
 
 def run(tmp_path, bench_name, waves, capsys):
     write_dat(tmp_path / f"{bench_name}.dat", waves)
+    write_window(tmp_path)
     code = measure.main([bench_name, "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
     out, err = capsys.readouterr()
     figures = {}
@@ -66,6 +69,7 @@ def test_command_line_prints_figures_only(tmp_path, capsys, monkeypatch):
     waves = bench()
     waves["v_extra"] = np.zeros_like(waves["time"])
     write_dat(tmp_path / "shape.dat", waves, ("v_in", "v_extra", "i_outn", "time", "v_clk", "v_bit", "i_outp"))
+    write_window(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_FS", "1e9")
     assert measure.main(["shape", "--periods", str(PERIODS)]) == 0
@@ -227,10 +231,10 @@ def test_envelope_fit_of_a_sample_that_is_not_finite_fails(name, value):
     assert f"envelope fit's {name} holds {value} at sample 3 of 512" in str(failure.value)
 
 
-@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.37, False), (0.36, True), (0.01, True)])
+@pytest.mark.parametrize("spread, fails", [(1.0, False), (2.0, False), (0.405, False), (0.40, True), (0.01, True)])
 def test_envelope_fit_over_part_of_a_period(spread, fails):
-    # 256 samples over 0.37 and 0.36 of a period give condition numbers of 912 and 1096 against the bound
-    # of 1000, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
+    # 256 samples over 0.405 and 0.40 of a period give condition numbers of 497 and 540 against the bound
+    # of 500, and over 1 % of a period 4.1e12. Whole periods give sqrt 2.
     time = (np.arange(256) / 256 * spread + 0.3) / FS
     angle = 2 * np.pi * FS * time
     magnitude = 1 + 0.5 * np.sin(angle) + 0.1 * np.cos(3 * angle)
@@ -244,7 +248,7 @@ def test_envelope_fit_over_part_of_a_period(spread, fails):
     with pytest.raises(measure.BotsineError) as failure:
         measure.envelope_fit(FS, time, magnitude)
     print(failure.value)
-    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 1000" \
+    assert f"envelope fit over 256 samples has a condition number of {condition:.3g}, above 500" \
         in str(failure.value)
 
 
@@ -818,6 +822,7 @@ def test_vdd_without_output_current_fails(tmp_path, capsys):
 
 def run_with_seed(tmp_path, waves, capsys, monkeypatch, seed, option=None):
     write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path)
     if seed is None:
         monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     else:
@@ -847,7 +852,198 @@ def test_clean_run_without_mismatch_prints_every_figure(tmp_path, capsys, monkey
     assert code == 0 and names == SHAPE_NAMES
 
 
-@pytest.mark.parametrize("seed, option, count", [(None, "exact", 1), ("", "count", 9), (None, None, 9)])
+@pytest.mark.parametrize("seed, option, count", [(None, "exact", 1), ("", "count", len(SHAPE_NAMES)),
+                                                (None, None, len(SHAPE_NAMES))])
 def test_decision_mode_option_wins(tmp_path, capsys, monkeypatch, seed, option, count):
     code, names, err = run_with_seed(tmp_path, bench(flip=SETTLE + 3), capsys, monkeypatch, seed, option)
     assert code == 0 and len(names) == count
+
+
+# read the trim search's record
+
+def record(**changes):
+    values = {"held_plus": 303e-6, "held_minus": -297e-6, "check_plus": 300.1e-6, "check_minus": -299.9e-6,
+              "first_code": -7, "trim_code": -7, "unit_current": 0.425e-6}
+    values.update(changes)
+    return values
+
+
+def test_split_from_held_bits_by_hand():
+    # 3 uA of split on 300 uA of I1 moves the area figure by 2 x 3 / 300 = 2 %, and the checking pair's
+    # 0.1 uA left at code -7 by 2 x 0.1 / 300 = 0.0667 %
+    figures = measure.split_figures(record())
+    print(figures)
+    assert figures["split_pct"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["trim_check_pct"] == pytest.approx(0.066667, abs=1e-5)
+    assert figures["trim_code"] == -7
+    figures = measure.split_figures(record(held_plus=297e-6, held_minus=-303e-6, first_code=7, trim_code=7))
+    assert figures["split_pct"] == pytest.approx(-2.0, abs=1e-9)
+
+    # swapped latch outputs turn I1 round and leave the split
+    figures = measure.split_figures(record(held_plus=-297e-6, held_minus=303e-6))
+    assert figures["split_pct"] == pytest.approx(2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("code, fails", [(30, False), (-30, False), (31, True), (-31, True)])
+def test_code_at_the_end_of_the_range_fails(code, fails):
+    changes = {"first_code": code, "trim_code": code}
+    if not fails:
+        assert measure.split_figures(record(**changes))["trim_code"] == code
+        return
+    with pytest.raises(measure.BotsineError) as failure:
+        measure.split_figures(record(**changes))
+    print(failure.value)
+    assert "at the end of the range" in str(failure.value)
+
+
+@pytest.mark.parametrize("first, final, fails", [(-7, -8, False), (-8, -7, False), (-7, -9, True), (-9, -7, True),
+                                                  (5, 5.5, True), (32, 31, True)])
+def test_search_moves_the_code_by_one_step_at_most(first, final, fails):
+    if not fails:
+        assert measure.split_figures(record(first_code=first, trim_code=final))["trim_code"] == final
+        return
+    with pytest.raises(measure.BotsineError):
+        measure.split_figures(record(first_code=first, trim_code=final))
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.004])
+def test_split_matches_the_area_figure_of_an_offset(tmp_path, capsys, offset):
+    # an offset of the output difference whatever the bit is what the held bits read as split
+    waves = bench(offset=offset)
+    write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path)
+    write_trim(tmp_path, IDC * (1 + offset), -IDC * (1 - offset))
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    print(figures)
+    assert code == 0
+    assert figures["split_pct"] == pytest.approx(200 * offset, abs=1e-6)
+    assert figures["area_mismatch_pct"] == pytest.approx(figures["split_pct"], abs=0.02)
+
+
+GOOD = "".join(f"{name} = {value:.9g}\n" for name, value in record().items())
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    (GOOD.replace("held_minus", "held_minor"), "gives no held_minus"),
+    (GOOD.replace("trim_code = -7\n", ""), "gives no trim_code"),
+    (GOOD.replace("-2.97e-04", "-2.97e-04x").replace("-0.000297", "-0.000297x"), "line 2 is not 'name = number'"),
+    (GOOD.replace("held_minus = ", "held_minus "), "line 2 is not 'name = number'"),
+    (GOOD.replace("held_plus = 0.000303", "held_plus = nan"), "line 1 is not 'name = number'"),
+    (GOOD.replace("held_minus = -0.000297", "held_minus = 0.000297"), "do not straddle zero"),
+    (GOOD.replace("held_plus = 0.000303", "held_plus = -0.000303"), "do not straddle zero"),
+    (GOOD.replace("held_plus = 0.000303", "held_plus = 0"), "do not straddle zero"),
+    (GOOD.replace("check_minus = -0.0002999", "check_minus = 1e-06"), "checking pair's averages"),
+    (GOOD.replace("unit_current = 4.25e-07", "unit_current = 0"), "is not positive"),
+])
+def test_bad_trim_record_fails(tmp_path, capsys, text, message):
+    write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path)
+    if text is None:
+        (tmp_path / "trim.txt").unlink()
+    else:
+        assert text != GOOD
+        (tmp_path / "trim.txt").write_text(text)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), "--periods", str(PERIODS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code != 0 and out == ""
+    assert message in err
+
+
+# read the shape deck's window record
+
+@pytest.mark.parametrize("text, expected", [
+    ("settle periods\n8 16\n", (8, 16)),
+    ("settle periods\n0 1\n", (0, 1)),
+    ("\n Settle  Periods \n\n 8   64\n\n", (8, 64)),
+])
+def test_window_record_reads(tmp_path, text, expected):
+    path = tmp_path / "shape_window.dat"
+    path.write_text(text)
+    print(f"{text!r} reads as {measure.read_window(path)}")
+    assert measure.read_window(path) == expected
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "must hold the line"),
+    ("settle periods\n", "must hold the line"),
+    ("periods settle\n16 8\n", "must hold the line"),
+    ("settle periods\n8\n", "must hold the line"),
+    ("settle periods\n8 16 2\n", "must hold the line"),
+    ("settle periods\n8 16\n8 16\n", "must hold the line"),
+    ("settle periods\n8 1.6e+01\n", r"periods = '1.6e\+01' is not a whole number"),
+    ("settle periods\neight 16\n", "settle = 'eight' is not a whole number"),
+    # one past each limit
+    ("settle periods\n8 0\n", "periods 1 or more"),
+    ("settle periods\n-1 16\n", "settle must be 0 or more"),
+], ids=["empty", "no values", "names swapped", "one value", "three values", "two value lines", "float periods",
+        "word settle", "no period", "negative settle"])
+def test_garbled_window_record_fails(tmp_path, text, message):
+    path = tmp_path / "shape_window.dat"
+    path.write_text(text)
+    with pytest.raises(measure.BotsineError, match=message) as failure:
+        measure.read_window(path)
+    print(failure.value)
+
+
+def test_shape_without_a_window_record_fails(tmp_path, capsys):
+    write_dat(tmp_path / "shape.dat", bench())
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 1 and out == ""
+    assert "shape_window.dat is missing" in err
+
+
+def test_garbled_window_record_fails_the_command(tmp_path, capsys):
+    write_dat(tmp_path / "shape.dat", bench())
+    (tmp_path / "shape_window.dat").write_text("settle periods\n8 sixteen\n")
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 1 and out == ""
+    assert "is not a whole number" in err
+
+
+def test_shape_measures_the_recorded_window(tmp_path, capsys):
+    # the scaled pulses lie after the 24 recorded periods, so only a 32-period window sees them
+    waves = bench()
+    late = waves["time"] > (SETTLE + 24) * TS + TAU
+    waves["i_outp"] = np.where(late, 1.05 * waves["i_outp"], waves["i_outp"])
+    write_dat(tmp_path / "shape.dat", waves)
+    write_window(tmp_path, SETTLE, 24)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    out, err = capsys.readouterr()
+    print(err)
+    assert code == 0, err
+    assert "24 periods after 8 settling periods" in err
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+    expected = shape(waves, 24).figures
+    assert printed["area_mismatch_pct"] == pytest.approx(expected["area_mismatch_pct"], abs=1e-5)
+    assert abs(printed["area_mismatch_pct"] - shape(waves, PERIODS).figures["area_mismatch_pct"]) > 0.5
+
+
+def test_recorded_window_longer_than_the_file_fails(tmp_path, capsys):
+    # the synthetic file holds SETTLE + PERIODS + 4 periods, so a window of PERIODS + 5 runs past its end
+    write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path, SETTLE, PERIODS + 5)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS)])
+    _, err = capsys.readouterr()
+    print(err)
+    assert code == 1
+    assert "file is shorter than" in err
+
+
+@pytest.mark.parametrize("option, asked", [("--periods", PERIODS - 1), ("--periods", PERIODS + 1),
+                                           ("--settle", SETTLE - 1), ("--settle", SETTLE + 1)])
+def test_window_asked_against_the_record(tmp_path, capsys, option, asked):
+    write_dat(tmp_path / "shape.dat", bench())
+    write_window(tmp_path)
+    code = measure.main(["shape", "--dir", str(tmp_path), "--fs", str(FS), option, str(asked)])
+    _, err = capsys.readouterr()
+    print(err)
+    assert code == 1
+    assert f"not the {asked} asked" in err

@@ -56,6 +56,13 @@ REFUSED = {
                       r"\[mixer\] m34\.m is not a field of a nmos size"),
     "missing latch size": ("slave_load = { w = 1.41, l = 1.5 }", "",
                            r"\[latch\] slave_load is missing; every size must be given, none has a default"),
+    "pfet just short": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 4.0, l = 0.145 }",
+                        r"\[trim\] mirror\.l = 0\.145 um is shorter than the kit's least PMOS length of 0\.15 um"),
+    "pfet finger just narrow": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 0.415, l = 4.0 }",
+                                r"\[trim\] mirror has fingers 0\.415 um wide, narrower than the kit's 0\.42 um"),
+    "trim diode units zero": ("diode_units = 16", "diode_units = 0", r"\[trim\] diode_units = 0 is less than 1"),
+    "trim switch just short": ("switch = { w = 1.0, l = 0.5, nf = 1 }", "switch = { w = 1.0, l = 0.145, nf = 1 }",
+                               r"\[trim\] switch\.l = 0\.145 um is shorter than the kit's least NMOS length"),
     "width as text": ("m34 = { w = 16.0, l = 0.35, nf = 4 }", 'm34 = { w = "16", l = 0.35, nf = 4 }',
                       r"\[mixer\] m34\.w = '16' is not a number"),
 }
@@ -70,6 +77,9 @@ ACCEPTED = {
     "one finger": ("m12 = { w = 32.0, l = 0.15, nf = 8 }", "m12 = { w = 4.0, l = 0.15, nf = 1 }"),
     "resistor at the least": ("degeneration = { w = 1.41, l = 1.05 }", "degeneration = { w = 1.41, l = 0.6 }"),
     "one unit": ("half_units = 15", "half_units = 1"),
+    "pfet at the least": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 4.0, l = 0.15 }"),
+    "pfet finger at the least": ("mirror = { w = 4.0, l = 4.0 }", "mirror = { w = 0.42, l = 4.0 }"),
+    "one diode unit": ("diode_units = 16", "diode_units = 1"),
     "buffer stage without capacitor": ("cap = { w = 3.0, l = 1.0, nf = 1 }", ""),
 }
 
@@ -158,6 +168,21 @@ def test_sizes_without_a_buffer_stage_fail():
         check_sizes(load_kit("sky130"), sizes, "sizes.toml")
 
 
+def test_sizes_without_a_trim_fail():
+    sizes = load_sizes("sky130")
+    del sizes["trim"]
+    with pytest.raises(BotsineError, match=r"\[trim\] is missing"):
+        check_sizes(load_kit("sky130"), sizes, "sizes.toml")
+
+
+def test_kit_without_pmos_limits_fails():
+    kit = load_kit("sky130")
+    del kit["drawing"]["pmos_min_length_um"]
+    with pytest.raises(BotsineError, match=r"gives no \[drawing\] pmos_min_length_um, so the sizes .* cannot be "
+                                           "checked"):
+        check_sizes(kit, load_sizes("sky130"), "sizes/sky130.toml")
+
+
 def test_kit_without_drawing_limits_fails():
     kit = load_kit("sky130")
     del kit["drawing"]["nmos_min_finger_um"]
@@ -194,3 +219,45 @@ def test_latch_has_no_junctions_until_it_is_drawn():
     laid_out = (ROOT / "cells" / "sky130" / "sine_shaper.spice").read_text()
     assert " ad=" not in text
     assert all(" ad=" in line for line in laid_out.splitlines() if "nfet" in line and line.startswith("X"))
+
+
+def instance_sizes(text):
+    """W, L and nf of each instance line, by name."""
+    sizes = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            values = dict(field.split("=", 1) for field in fields if "=" in field)
+            sizes[fields[0]] = (float(values["W"]), float(values["L"]), int(values["nf"]), fields)
+    return sizes
+
+
+def test_template_renders_the_trim_from_the_sizes(tmp_path):
+    trim = load_sizes("sky130")["trim"]
+    write_cells("sky130", tmp_path, SIZES)
+    rendered = instance_sizes((tmp_path / "trim_dac.spice").read_text())
+    unit, mirror = trim["unit"], trim["mirror"]
+    expected = {
+        "XMR": (trim["reference"]["w"], trim["reference"]["l"], trim["reference"]["nf"]),
+        "XMPD": (mirror["w"] * trim["mirror_fingers"], mirror["l"], trim["mirror_fingers"]),
+        "XMPO": (mirror["w"], mirror["l"], 1),
+        "XMD": (unit["w"] * trim["diode_units"], unit["l"], trim["diode_units"]),
+        "XSA": (trim["sign"]["w"], trim["sign"]["l"], trim["sign"]["nf"]),
+        "XSB": (trim["sign"]["w"], trim["sign"]["l"], trim["sign"]["nf"]),
+    }
+    for bit in range(5):
+        expected[f"XMU{bit}"] = (unit["w"] * 2 ** bit, unit["l"], 2 ** bit)
+        expected[f"XS{bit}"] = (trim["switch"]["w"], trim["switch"]["l"], trim["switch"]["nf"])
+    assert sorted(rendered) == sorted(expected)
+    for name, (w, l, nf) in expected.items():
+        print(f"{name}: W={rendered[name][0]:g} L={rendered[name][1]:g} nf={rendered[name][2]}")
+        assert rendered[name][:3] == (pytest.approx(w), pytest.approx(l), nf), name
+
+    # check the models, the bodies and the instance in sine_shaper
+    assert all(rendered[name][3][5] == "sky130_fd_pr__pfet_01v8" and rendered[name][3][4] == "vdd"
+               for name in ("XMPD", "XMPO"))
+    assert all(fields[5] == "sky130_fd_pr__nfet_01v8" and fields[4] == "vss"
+               for name, (_, _, _, fields) in rendered.items() if name not in ("XMPD", "XMPO"))
+    shaper = (tmp_path / "sine_shaper.spice").read_text()
+    assert "xtrim outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vdd vss trim_dac" in shaper
+    assert (tmp_path / "trim_dac.spice").read_bytes() == (COMMITTED / "trim_dac.spice").read_bytes()

@@ -105,3 +105,20 @@ def write_dat(path, waves, columns=("time", "i_outp", "i_outn", "v_bit", "v_clk"
     table = np.column_stack([waves[name] for name in columns])
     header = " " + " ".join(f"{name:<16}" for name in columns)
     np.savetxt(path, table, fmt="%.10e", header=header, comments="")
+
+    # give a shape run the trim search's record of a mixer without split
+    if path.name == "shape.dat":
+        write_trim(path.parent)
+
+
+def write_trim(folder, plus=IDC, minus=-IDC, check_plus=None, check_minus=None, first_code=0, trim_code=0,
+               unit_current=0.425e-6):
+    values = {"held_plus": plus, "held_minus": minus,
+              "check_plus": plus if check_plus is None else check_plus,
+              "check_minus": minus if check_minus is None else check_minus,
+              "first_code": first_code, "trim_code": trim_code, "unit_current": unit_current}
+    (folder / "trim.txt").write_text("".join(f"{name} = {value:.9g}\n" for name, value in values.items()))
+
+def write_window(folder, settle=SETTLE, periods=PERIODS):
+    """The window record that the shape deck writes beside shape.dat."""
+    (folder / "shape_window.dat").write_text(f"settle periods\n{settle} {periods}\n")
