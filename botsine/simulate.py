@@ -97,6 +97,23 @@ def signoff_figures(kit_name, bench, corner, root=ROOT, schematic=False):
     return signoff_line(result.stdout + result.stderr, bench, corner)
 
 
+def signoff_samples(kit_name, bench, corner, out, samples, jobs, extra=(), root=ROOT):
+    """Run signoff sim of one bench at one corner with mismatch samples into out, and return its run folders.
+
+    signoff sim exits 1 when a row is missed, so only another status or a missing summary line fails.
+    """
+    if not shutil.which("signoff"):
+        raise BotsineError("signoff is not on PATH")
+    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
+    command = ["signoff", "sim", f"signoff/botsine_{kit_name}.toml", bench, "--corner", corner,
+               "--samples", str(samples), "--out", str(out), "-j", str(jobs), *extra]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, env=environment)
+    if result.returncode not in (0, 1) or "runs in " not in result.stdout:
+        raise BotsineError(f"signoff sim failed at {corner}:\n{(result.stdout + result.stderr)[-800:]}")
+    return Path(out) / "spec" / bench
+
+
 def signoff_corners(kit_name, bench, corners, out, jobs=1, root=ROOT):
     """Figures that signoff sim prints for one bench at several corners, without mismatch, run into out."""
     if not shutil.which("signoff"):

@@ -1545,7 +1545,7 @@ moved by more than one step, and when the code is at either end of the range
 ``test_code_nulls_the_split_of_m5_and_m6_by_hand`` holds the search to a hand
 calculation on sample 9 at tt on the schematic. At commit 9c39dbc an
 operating point of that sample with the bit held high gave
-I(M5) − I(M6) = 6.43 uA, so the code by hand is round(−6.43 / 0.427) = −15.
+I(M5) − I(M6) = 6.43 uA, so the hand calculation gives round(−6.43 / 0.427) = −15.
 The bench's held pair read a split of 6.51 uA and set −15 first, and its
 checking pair moved the code to −16.
 

@@ -3,9 +3,7 @@
 import argparse
 import csv
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import numpy as np
 
 from .. import ROOT, BotsineError
 from ..parity import commit, design_hash
+from ..simulate import signoff_samples
 
 CORNERS = ("ss", "tt", "ff")
 SAMPLES = 30
@@ -96,23 +95,6 @@ def summarise(rows):
     return summary, worst
 
 
-def run_corner(config, corner, folder, schematic, samples, cores):
-    command = ["signoff", "sim", str(config), "shape", "--corner", corner, "--samples", str(samples),
-               "--out", str(folder), "-j", str(cores)]
-    if schematic:
-        command.append("--schematic")
-    print(" ".join(command), flush=True)
-
-    # put this interpreter first, so that the post script imports this tree's package
-    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-
-    # signoff sim exits 1 when a row is missed, which the untrimmed band is
-    if result.returncode not in (0, 1) or "runs in " not in result.stdout:
-        raise BotsineError(f"signoff sim failed at {corner}:\n{(result.stdout + result.stderr)[-800:]}")
-    return Path(folder) / "spec" / "shape"
-
-
 def write_record(kit, view, rows, command):
     path = record_path(kit, view)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -151,7 +133,8 @@ def main(argv=None):
             if args.reuse:
                 runs = folder / "spec" / "shape"
             else:
-                runs = run_corner(config.relative_to(ROOT), corner, folder, args.schematic, args.samples, args.cores)
+                runs = signoff_samples(args.kit, "shape", corner, folder, args.samples, args.cores,
+                                       ["--schematic"] if args.schematic else [])
             rows += read_samples(runs, corner, view, args.samples)
         summary, worst = summarise(rows)
         path = write_record(args.kit, view, rows, command)

@@ -2,10 +2,8 @@
 
 import argparse
 import csv
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,7 +15,7 @@ from ..benches import TRIM_BITS
 from ..kit import corner_table, load_kit
 from ..measure import SETTLE, TRIM_RECORD, measure, read_trim, split_figures
 from ..parity import commit, design_hash
-from ..simulate import RUNS, run_deck, write_init
+from ..simulate import RUNS, run_deck, signoff_samples, write_init
 
 CORNERS = ("ss", "ff")
 SAMPLES = 10
@@ -78,18 +76,6 @@ def post_figure(run):
     return float(match.group(1))
 
 
-def signoff_sim(kit, corner, folder, samples, cores, extra=()):
-    config = Path("signoff") / f"botsine_{kit}.toml"
-    command = ["signoff", "sim", str(config), "shape", "--corner", corner, "--samples", str(samples),
-               "--out", str(folder), "-j", str(cores), *extra]
-    print(" ".join(command), flush=True)
-    environment = dict(os.environ, PATH=f"{Path(sys.executable).parent}{os.pathsep}{os.environ['PATH']}")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
-    if result.returncode not in (0, 1) or "runs in " not in result.stdout:
-        raise BotsineError(f"signoff sim failed at {corner}:\n{(result.stdout + result.stderr)[-800:]}")
-    return Path(folder) / "spec" / "shape"
-
-
 def applied_figure(kit, corner, source, code, folder):
     """The area figure of signoff's own deck of a sample, with the code fixed in place of the search."""
     folder = Path(folder)
@@ -124,10 +110,11 @@ def main(argv=None):
     try:
         for corner in args.corners.split(","):
             # find each sample's code at its own corner, and at 27 C and the nominal supply
-            own = signoff_sim(args.kit, corner, ROOT / "build" / "signoff" / f"drift_{corner}_own", args.samples,
-                              args.cores, view)
-            calibrated = signoff_sim(args.kit, corner, ROOT / "build" / "signoff" / f"drift_{corner}_calibrated",
-                                     args.samples, args.cores, [*view, *calibration_options(args.kit)])
+            own = signoff_samples(args.kit, "shape", corner, ROOT / "build" / "signoff" / f"drift_{corner}_own",
+                                  args.samples, args.cores, view)
+            calibrated = signoff_samples(args.kit, "shape", corner,
+                                         ROOT / "build" / "signoff" / f"drift_{corner}_calibrated",
+                                         args.samples, args.cores, [*view, *calibration_options(args.kit)])
             own_runs = sample_folders(own, corner, args.samples)
             calibrated_runs = sample_folders(calibrated, f"{corner}_temp", args.samples)
 
