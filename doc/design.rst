@@ -682,6 +682,14 @@ grows. The row ``botsine:parity:sky130`` and the two records' tests stay
 listed in ``signoff/pending``. The attempts and their analysis are in Drawn
 capacitance in place of wiring.
 
+With the trim drawn and the benches on KLU, the record was made again at
+commit 7658fe6 and the long form at commit 223abf8. Every bounded
+difference moved by 0.09 or less in its unit: shape_error −7.51 / −7.50 /
+−8.90 % of peak, envelope_phase −22.39 / −16.51 / −21.28°, depth −0.288 /
+−0.272 / −0.201 and cm_ripple +0.89 / +0.56 / −0.02 % of Idc at ss / tt /
+ff. Over 512 periods at tt the extracted shape_error is 4.033 % against
+3.887 % over 64.
+
 Shape fidelity
 --------------
 
