@@ -1988,16 +1988,19 @@ lines, and records the CPU time of each ngspice process in
      - commit 48e56cc
      - commit 5b269d0
      - commit 0e95b5d, trim drawn and searched
+     - commit acdf6a2, ABSTOL 1e-10
      - cap
    * - nominal
      - 51.82 s
      - 14.06 s
      - 39.64 s
+     - 24.52 s
      - 25 s
    * - mismatch sample 1
      - not timed
      - 12.12 s
      - 32.65 s
+     - 20.78 s
      - 12 s
 
 The figure of commit 48e56cc was made with
@@ -2008,7 +2011,10 @@ as the nominal run. Neither commit has the trim search, which adds up to
 and is listed in the open items. The nominal run should stay within its cap
 with the trim.
 
-The trim raised both figures about two and a half times. Its drawing grew
+The trim raised both figures about two and a half times at first. With
+ABSTOL 1e-10 and CHGTOL 1e-13 (see below) the nominal run is back within its
+cap by a margin that the spread of the timings covers, and a sample still
+takes almost twice its cap. Its drawing grew
 the extracted netlist, and the search adds four transients of four periods.
 In the first form of the search, which set the held input and the code with
 ``alterparam`` and ``reset``, the record at commit f2d1ee1 read 61.47 s and
