@@ -456,6 +456,7 @@ benches' run time.
        per-step times on two cores.
      - Open. The held transients are four periods long, and the benches run
        KLU with a 30 ps step and a 52-period sample window. With the trim
-       drawn and searched, the nominal extracted run takes 39.64 s and a
-       mismatch sample 32.65 s (commit 0e95b5d), over both caps. The
-       latch's layout, SG13G2 and the budget table are not built yet.
+       drawn and searched, the nominal extracted run takes 24.52 s, within
+       its cap, and a mismatch sample 20.78 s, over its cap (commit
+       acdf6a2). The latch's layout, SG13G2 and the budget table are not
+       built yet.
