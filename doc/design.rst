@@ -2014,7 +2014,12 @@ with the trim.
 The trim raised both figures about two and a half times at first. With
 ABSTOL 1e-10 and CHGTOL 1e-13 (see below) the nominal run is back within its
 cap by a margin that the spread of the timings covers, and a sample still
-takes almost twice its cap. Its drawing grew
+takes almost twice its cap. The search itself adds 35 % to a sample, against
+the 30 % that the plan allows it: a copy of sample 1's deck at commit
+513dbf2 took 26.12 s, and the same deck with its code fixed in place of the
+search 19.27 s, timed side by side. Three held periods in place of four
+would bring it near 28 %, at the cost of a read taken closer to the
+latch's settling, and were not tried. Its drawing grew
 the extracted netlist, and the search adds four transients of four periods.
 In the first form of the search, which set the held input and the code with
 ``alterparam`` and ``reset``, the record at commit f2d1ee1 read 61.47 s and
