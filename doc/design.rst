@@ -406,16 +406,16 @@ one n-well and its tap on ``vdd``. With the trim, ``sine_shaper`` is
 Results
 -------
 
-The table gives the figures of the design at commit 7d722da. "signoff run"
-is ``signoff run signoff/botsine_sky130.toml``, which ended in SIGNOFF OPEN
-once the abstract was committed (the run itself failed only the committed
-LEF, which commit 5a72de6 brought up to date).
-It simulates ``sine_shaper`` from its RC extraction and the latch from its
-schematic, and reports these as the rows' schematic items because the latch
-has no layout yet. "Schematic" is
-``signoff sim signoff/botsine_sky130.toml BENCH --schematic --samples 0`` at
-the same design, from the parity record and, for the supply, three runs of
-the supply bench. The mismatch row gives mean ± 3σ of 30 samples.
+The table gives the figures of the design at commit a0f85cb, from CI's run
+on two cores (``CI=true HOME=$(mktemp -d) bash .ci/run`` on a fresh clone,
+which ended in SIGNOFF OPEN). That run is ``signoff run
+signoff/botsine_sky130.toml``. It simulates ``sine_shaper`` from its RC
+extraction and the latch from its schematic, and reports these as the rows'
+schematic items because the latch has no layout yet. "Schematic" is the
+parity record of commit 7658fe6 for the shape, phase, ripple and offset, and
+three runs of the supply bench on the schematic at commit 7d722da, before
+the trim. The mismatch row gives mean ± 3σ of 30 samples, trimmed by the
+shape bench's search.
 
 .. list-table::
    :header-rows: 1
@@ -426,32 +426,39 @@ the supply bench. The mismatch row gives mean ± 3σ of 30 samples.
      - schematic ss / tt / ff
    * - shape_error (% of peak)
      - ≤ 3
-     - 3.89 / 3.85 / 3.82
-     - 11.55 / 11.51 / 12.80
+     - 3.92 / 3.89 / 3.75
+     - 11.44 / 11.39 / 12.65
    * - envelope_phase (°)
      - ≤ 20
-     - 2.94 / 4.64 / 2.67
-     - 25.4 / 21.3 / 24.0
+     - 3.02 / 4.66 / 2.60
+     - 25.4 / 21.2 / 23.9
    * - cm_ripple (% of Idc)
      - ≤ 5
-     - 3.96 / 3.01 / 1.69
-     - 3.01 / 2.36 / 1.61
+     - 3.90 / 2.94 / 1.60
+     - 3.02 / 2.37 / 1.62
    * - pulse_area_mismatch (%)
      - -2 to 2
-     - -4.73..4.39 / -5.21..4.91 / -6.36..5.99
-     - not run
+     - -0.80..0.48 / -0.65..0.39 / -0.74..0.51
+     - met (signoff's schematic item), figures not kept
    * - pulse_area_offset (%)
      - -2 to 2
-     - 0.026 / 0.036 / 0.025
-     - -0.008 / -0.017 / -0.026
+     - 0.026 / 0.036 / 0.026
+     - -0.008 / -0.016 / -0.027
    * - supply_current (mA)
      - ≤ 3
-     - 2.43 / 2.60 / 2.62
-     - 2.45 / 2.60 / 2.61
+     - 2.46 / 2.63 / 2.65
+     - 2.45 / 2.60 / 2.61, before the trim
    * - area (um²)
      - ≤ 12,000
-     - 5466
+     - 11556
      -
+
+Before the trim, at commit 7d722da, the same run gave 3.89 / 3.85 / 3.82 %
+for the shape, 2.94 / 4.64 / 2.67° for the phase, 3.96 / 3.01 / 1.69 % for
+the ripple, −4.73..4.39 / −5.21..4.91 / −6.36..5.99 % for the untrimmed
+mismatch band, 0.026 / 0.036 / 0.025 % for the offset, 2.43 / 2.60 /
+2.62 mA and 5466 um². The trim cell more than doubled the area, its
+reference adds 0.03 mA, and the shape at ss and tt is 0.04 % of peak worse.
 
 At commit a0a387f, before CLKD took the short route, the same run gave
 3.65 / 3.87 / 4.03 % for the shape, 6.81 / 8.61 / 3.68° for the phase,
@@ -1587,7 +1594,9 @@ checking pair moved the code to −16.
 
 The untrimmed bands are those of the remainder record (commit 5d24d1b). The
 trimmed ones come from ``signoff sim signoff/botsine_sky130.toml shape
---corner C --samples 30 -j 4`` at commit 9c39dbc. The trim adds devices to
+--corner C --samples 30 -j 4`` at commit 9c39dbc, with KLU at its default
+ABSTOL. With ABSTOL 1e-10, CI's run at commit a0f85cb gave −0.80 to 0.48 %,
+−0.65 to 0.39 % and −0.74 to 0.51 % with the same code ranges. The trim adds devices to
 the netlist, so a sample of the same seed draws other mismatch values in the
 two designs, and the samples are not compared one by one. The trimmed σ of
 0.17 % to 0.22 % lies near the √(remainder² + rounding²) ≈ 0.17 % to 0.21 %

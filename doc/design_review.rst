@@ -435,8 +435,9 @@ benches' run time.
        sky130`` (``runs/studies/trim_drift_sky130.csv``).
      - Built. Before the trim the remainder's σ was 0.19 / 0.15 / 0.16 % at
        ss / tt / ff after extraction (commit 5d24d1b), within the 0.6 %
-       bar, so no contributor was resized. The trimmed 30-sample band is
-       −0.81 to 0.48 % at worst (ss, signoff run at commit f115a62). A
+       bar, so no contributor was resized. The trimmed 30-sample bands are
+       −0.80 to 0.48, −0.65 to 0.39 and −0.74 to 0.51 % at ss, tt and ff
+       (CI's run at commit a0f85cb). A
        27 °C calibration holds at ss (drift σ 0.17 %) but not at ff (drift
        σ 2.21 %, band −7.19 to 5.53 % over 10 samples, commit 53acdc9), so
        the code must be found at the operating temperature.

@@ -40,9 +40,9 @@ and the tests are run with
 make test
 ```
 
-Both create `.venv` first if it is missing. `make signoff` builds every cell netlist, testbench and layout from source, then runs signoff on them, prints the table of figures and ends with signoff's verdict line, which is also kept in `build/signoff_sky130.txt`. At commit 5fec2ea, `make signoff` took 1735 s (29 minutes) in CI on 2 cores. The console stays quiet for most of that time, about 27 minutes in that run, while the corners and the Monte Carlo samples are simulated, because signoff prints each group only when it is done.
+Both create `.venv` first if it is missing. `make signoff` builds every cell netlist, testbench and layout from source, then runs signoff on them, prints the table of figures and ends with signoff's verdict line, which is also kept in `build/signoff_sky130.txt`. At commit a0f85cb, `make signoff` took 1277 s (21 minutes) in CI on 2 cores (`CI=true HOME=$(mktemp -d) bash .ci/run` on a fresh clone, pinned to two cores, 1408 s in all). The console stays quiet for most of that time, about 20 minutes in that run, while the corners and the Monte Carlo samples are simulated, because signoff prints each group only when it is done.
 
-`make test` runs pytest (104 s in the same run, with the set-up of `.venv`), then the whole of `make signoff` again, then prints the open items. Expect it to take as long as `make signoff` plus a minute.
+`make test` runs pytest (131 s in the same run, with the set-up of `.venv`), then the whole of `make signoff` again, then prints the open items. Expect it to take as long as `make signoff` plus a minute.
 
 The targets are these.
 
@@ -59,7 +59,7 @@ The targets are these.
 | `pending` | prints `signoff/pending` |
 | `tables` | runs the gm/ID, mismatch and resistor sweeps of `KIT` into `data/` |
 | `first-cut` | sizes every cell of `KIT` from those tables into `sizes/first_cut/KIT.toml` |
-| `budget` | times the short shape run on the extracted layout and writes `runs/budget_KIT.json` |
+| `budget` | times the nominal shape run and one mismatch sample on the extracted layout and writes `runs/budget_KIT.json` |
 | `clean` | removes `build/` |
 
 ### Where the figures are
