@@ -115,3 +115,15 @@ def test_record_names_its_generator_and_design(tmp_path):
     assert lines[1].startswith("# design_sha256: ")
     assert lines[2] == ",".join(remainder.COLUMNS)
     assert lines[3] == "tt,extracted,1,0.123457,0.1,0.0234568"
+
+
+def test_record_leaves_a_missing_column_empty_and_refuses_an_extra_one(tmp_path):
+    from botsine import BotsineError
+    from botsine.studies import write_record
+
+    path = write_record(tmp_path / "record.csv", "botsine.studies.solver", "x", "sky130", ("a", "b"), [{"a": 1.5}],
+                        ("chosen: a",))
+    lines = path.read_text().splitlines()
+    assert lines[2] == "# chosen: a" and lines[-1] == "1.5,"
+    with pytest.raises(BotsineError, match="no column for c"):
+        write_record(tmp_path / "other.csv", "botsine.studies.solver", "x", "sky130", ("a",), [{"a": 1, "c": 2}])
