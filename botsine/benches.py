@@ -9,6 +9,7 @@ import numpy as np
 from . import ROOT, BotsineError
 from .kit import corner_table, load_kit, load_sizes
 from .netlist import environment
+from .trim import BITS, FULL_SCALE
 
 BENCHES = {
     # 52 periods kept area_mismatch_pct within 0.1 % of the full window on every sample (runs/window_sky130.csv)
@@ -36,7 +37,6 @@ EDGE = 20e-12
 HELD_MV = 200.0
 HELD_PERIODS = 4
 HELD_AVERAGED = 2
-TRIM_BITS = 6
 
 
 def drive_sequence(count, seed=SEED):
@@ -92,8 +92,8 @@ def render_bench(kit_name, bench, periods=None, sample_periods=None):
                 "periods": periods, "settle": SETTLE, "options": f" {OPTIONS}" if OPTIONS else "",
                 "held_mv": HELD_MV, "held_stop": f"{HELD_PERIODS / fs:.6g}",
                 "held_first": round((HELD_PERIODS - HELD_AVERAGED) / fs / STEP_S),
-                "held_last": round(HELD_PERIODS / fs / STEP_S) - 1, "trim_bits": TRIM_BITS,
-                "trim_full_scale": 2 ** (TRIM_BITS - 1) - 1, "trim_unit": f"{unit:.6g}", "trim_half": f"{unit / 2:.6g}"}
+                "held_last": round(HELD_PERIODS / fs / STEP_S) - 1, "trim_bits": BITS,
+                "trim_full_scale": FULL_SCALE, "trim_unit": f"{unit:.6g}", "trim_half": f"{unit / 2:.6g}"}
 
     # give the shape bench its sample window
     if "sample_periods" in BENCHES[bench]:

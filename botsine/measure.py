@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from . import BotsineError
+from .trim import FULL_SCALE as TRIM_FULL_SCALE
 
 POINTS_PER_PERIOD = 256
 DELAY_STEPS = 200
@@ -546,7 +547,6 @@ def supply_figures(time, i_outp, i_outn, v_clk, i_vdd, fs, settle=SETTLE, period
 
 TRIM_RECORD = "trim.txt"
 TRIM_NAMES = ("held_plus", "held_minus", "check_plus", "check_minus", "first_code", "trim_code", "unit_current")
-TRIM_FULL_SCALE = 31
 
 
 def read_trim(path):

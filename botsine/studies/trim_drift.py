@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT, BotsineError
-from ..benches import TRIM_BITS
 from ..kit import corner_table, load_kit
 from ..measure import SETTLE, TRIM_RECORD, measure, read_trim, split_figures
 from ..simulate import RUNS, run_deck, signoff_samples, write_init
+from ..trim import bits_of
 from . import write_record
 
 CORNERS = ("ss", "ff")
@@ -42,8 +42,7 @@ def calibration_options(kit):
 
 def fixed_code(deck, code):
     """The deck with its trim search replaced by the code's bits."""
-    magnitude = abs(code)
-    bits = [(magnitude >> bit) & 1 for bit in range(TRIM_BITS - 1)] + [int(code > 0)]
+    bits = bits_of(code, sign=int(code > 0))
     lines = "".join(f"let level = {value} * supply\nalter vtrim{bit} dc = $&level\n" for bit, value in enumerate(bits))
     changed, count = SEARCH.subn(lines, deck, count=1)
     if count != 1:
