@@ -33,6 +33,7 @@ PARTS = {
     "views:verilog_a": lambda: (ROOT / "models" / "sine_dac.va").is_file(),
     "views:datasheet": lambda: (ROOT / "doc" / "datasheet_sky130.rst").is_file(),
     "study:crossings": lambda: make_target("crossings"),
+    "study:clkd_target": lambda: (ROOT / "runs" / "clkd_target_sky130.csv").is_file(),
     "stretch:loop": lambda: (ROOT / "botsine" / "loop.py").is_file(),
     "doc:design_review": lambda: (ROOT / "doc" / "design_review.rst").is_file(),
     "release:sg13g2_layout": lambda: bool(cell_layout("sg13g2", "sine_shaper")),
