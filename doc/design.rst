@@ -1592,6 +1592,10 @@ checking pair moved the code to −16.
      - 1.93
      - −13 to +13
 
+The band holds at the specification's ss, tt and ff corners, and fails at ff
+transistors with 85 °C and 1.62 V, where the latch's swing under mismatch
+differs between the bit states.
+
 The untrimmed bands are those of the remainder record (commit 5d24d1b). The
 trimmed ones come from ``signoff sim signoff/botsine_sky130.toml shape
 --corner C --samples 30 -j 4`` at commit 9c39dbc, with KLU at its default
